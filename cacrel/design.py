@@ -1,0 +1,20 @@
+"""Design constants shared by the benches and the conversion."""
+
+# bench reference voltage at the vref pin (V)
+VREF = 0.35
+
+# ring node that takes the start kick, and its size (V)
+KICK_NODE = "xdut.xprobe.n1"
+KICK_V = 0.01
+
+# trim target at 30 C
+F_TARGET = 1.0e6
+T_TRIM = 30.0
+
+# reference clock of the counter and the transistor benches' window
+F_REF = 10.0e6
+DMAX = 256
+
+# probe figures used for first guesses only (transient lengths, the trim prediction)
+ALPHA_PER_K = 0.035
+S_PER_V = 20.0
