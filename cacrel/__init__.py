@@ -1,0 +1,1 @@
+"""Measurement, conversion and trim code of the cacrel temperature sensor."""

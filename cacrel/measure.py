@@ -1,0 +1,201 @@
+"""Waveform measurements, ngspice wrdata reading and the counter emulation."""
+
+import math
+from dataclasses import dataclass
+from fractions import Fraction
+
+import numpy as np
+
+COUNT_MODULUS = 1 << 13
+
+
+class MeasurementError(ValueError):
+    """A waveform or a data file that cannot give the asked figure."""
+
+
+def _waveform(times, values):
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.ndim != 1 or times.shape != values.shape:
+        raise MeasurementError("times and values must be 1-D arrays of one length")
+    if times.size < 2:
+        raise MeasurementError("a waveform needs at least two samples")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise MeasurementError("waveform holds a value that is not finite")
+    if np.any(np.diff(times) <= 0):
+        raise MeasurementError("times must rise strictly")
+    return times, values
+
+
+def crossings(times, values, threshold, edge="rising", after=None):
+    """Times at which values cross threshold on the chosen edge, interpolated linearly."""
+    times, values = _waveform(times, values)
+    if edge == "rising":
+        hits = np.nonzero((values[:-1] < threshold) & (values[1:] >= threshold))[0]
+    elif edge == "falling":
+        hits = np.nonzero((values[:-1] > threshold) & (values[1:] <= threshold))[0]
+    else:
+        raise ValueError(f"edge must be 'rising' or 'falling', not {edge!r}")
+
+    before, after_value = values[hits], values[hits + 1]
+    edge_times = times[hits] + (threshold - before) * (times[hits + 1] - times[hits]) / (after_value - before)
+    if after is not None:
+        edge_times = edge_times[edge_times >= after]
+    return edge_times
+
+
+def frequency(times, values, threshold, edge="rising", after=None):
+    """Frequency over the whole cycles between the first and the last chosen edge."""
+    edge_times = crossings(times, values, threshold, edge, after)
+    if edge_times.size < 2:
+        raise MeasurementError(f"{edge_times.size} {edge} edge(s) through {threshold}, need two")
+    return (edge_times.size - 1) / (edge_times[-1] - edge_times[0])
+
+
+def cycle_average(times, values, edge_times):
+    """Average of a sampled signal (a supply current, for example) from the first to the last edge."""
+    times, values = _waveform(times, values)
+    edge_times = np.asarray(edge_times, dtype=float)
+    if edge_times.size < 2:
+        raise MeasurementError("averaging needs at least two edges")
+    start, stop = edge_times[0], edge_times[-1]
+    if start < times[0] or stop > times[-1] or stop <= start:
+        raise MeasurementError("edges lie outside the waveform")
+
+    inside = (times > start) & (times < stop)
+    grid = np.concatenate(([start], times[inside], [stop]))
+    samples = np.interp(grid, times, values)
+    area = np.sum((samples[1:] + samples[:-1]) * np.diff(grid)) / 2
+    return area / (stop - start)
+
+
+def read_wrdata(path, names=None):
+    """Read an ngspice wrdata file into a dict of arrays, with the scale under 'time'.
+
+    A file written with wr_vecnames carries its own names; otherwise names lists
+    the vectors in order. Both the paired layout (a scale column before every
+    vector) and the wr_singlescale layout are read.
+    """
+    try:
+        with open(path, encoding="ascii") as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except UnicodeDecodeError:
+        raise MeasurementError(f"{path}: not a text file") from None
+    if not lines:
+        raise MeasurementError(f"{path}: no data")
+
+    header = None
+    try:
+        [float(token) for token in lines[0]]
+    except ValueError:
+        header = lines[0]
+        lines = lines[1:]
+    if len(lines) < 2:
+        raise MeasurementError(f"{path}: fewer than two rows")
+
+    width = len(lines[0])
+    if any(len(row) != width for row in lines):
+        raise MeasurementError(f"{path}: rows of unequal length")
+    try:
+        table = np.array([[float(token) for token in row] for row in lines])
+    except ValueError as fault:
+        raise MeasurementError(f"{path}: garbled number ({fault})") from None
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path}: value that is not finite")
+
+    # Layout: the paired one repeats the scale before every vector
+    scale = table[:, 0]
+    paired = width > 2 and width % 2 == 0 and bool(np.all(table[:, 0::2] == scale[:, None]))
+    if header is not None:
+        if len(header) != width:
+            raise MeasurementError(f"{path}: header names {len(header)} columns, rows have {width}")
+        if paired != (width > 2 and all(name == header[0] for name in header[0::2])):
+            raise MeasurementError(f"{path}: scale columns disagree with the header")
+        names = header[1::2] if paired else header[1:]
+    elif not names:
+        raise MeasurementError(f"{path}: no header, so the vector names must be given")
+    if len(names) != (width // 2 if paired else width - 1):
+        raise MeasurementError(f"{path}: {width} columns do not fit {len(names)} vectors")
+    columns = table[:, 1::2] if paired else table[:, 1:]
+    if np.any(np.diff(scale) <= 0):
+        raise MeasurementError(f"{path}: scale does not rise")
+
+    result = {"time": scale}
+    for index, name in enumerate(names):
+        result[name] = columns[:, index]
+    return result
+
+
+# Counter emulation
+
+@dataclass(frozen=True)
+class CounterResult:
+    n_count: int
+    d_count: int
+    few_edges: bool
+
+    def frequency(self, f_ref):
+        """Probe frequency that the counts give."""
+        if self.few_edges or self.d_count == 0:
+            raise MeasurementError("a window with fewer than two changes gives no frequency")
+        return self.n_count * f_ref / self.d_count
+
+
+def counter_window(f_probe, phase, f_ref=10e6, dmax=256):
+    """N and D exactly as the counter RTL forms them.
+
+    The window sees dmax + 1 samples of the probe count, taken at the reference
+    edges m / f_ref (m = 0 to dmax); window cycle i compares samples i and i + 1.
+    Probe edges lie at (phase + j) / f_probe for every integer j, with phase in
+    [0, 1) of a probe period, and an edge is counted by a sample only when it
+    comes strictly before it. Arithmetic is exact, so ties behave like the RTL.
+    """
+    if not 0 <= phase < 1:
+        raise ValueError("phase must lie in [0, 1)")
+    if f_probe < 0 or f_ref <= 0:
+        raise ValueError("frequencies must be positive")
+    if not 0 <= dmax < 4096:
+        raise ValueError("dmax is a 12-bit number")
+
+    window = max(dmax, 1)
+    if f_probe == 0:
+        return CounterResult(0, 0, True)
+    step = Fraction(f_probe) / Fraction(f_ref)
+    offset = Fraction(phase)
+    counts = [math.ceil(m * step - offset) for m in range(window + 1)]
+
+    changes = [i for i in range(window) if counts[i + 1] != counts[i]]
+    if len(changes) < 2:
+        return CounterResult(0, 0, True)
+    first, last = changes[0], changes[-1]
+    n_count = (counts[last + 1] - counts[first + 1]) % COUNT_MODULUS
+    return CounterResult(n_count, last - first, False)
+
+
+def counting_error(result, f_probe, f_ref):
+    """Relative error of the frequency that a window gives; infinite for a failed window."""
+    if result.few_edges or result.d_count == 0:
+        return math.inf
+    return result.n_count * f_ref / (result.d_count * f_probe) - 1
+
+
+def pick_worst(candidates):
+    """The (phase, result, error) entry whose error is largest in magnitude; the first one on a tie."""
+    candidates = list(candidates)
+    if not candidates:
+        raise ValueError("nothing to pick from")
+    worst = candidates[0]
+    for candidate in candidates[1:]:
+        if abs(candidate[2]) > abs(worst[2]):
+            worst = candidate
+    return worst
+
+
+def worst_counter_window(f_probe, f_ref=10e6, dmax=256, phases=8):
+    """Worst window over phases of the first probe edge spaced evenly over one probe period."""
+    candidates = []
+    for k in range(phases):
+        phase = Fraction(k, phases)
+        result = counter_window(f_probe, phase, f_ref, dmax)
+        candidates.append((phase, result, counting_error(result, f_probe, f_ref)))
+    return pick_worst(candidates)
