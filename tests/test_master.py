@@ -1,0 +1,92 @@
+import json
+import math
+import re
+import subprocess
+
+import numpy as np
+import pytest
+
+from cacrel.convert import TEMPERATURES
+from cacrel.master import MasterCurve, fit_master_curve, fit_ratios, read_master_curve, write_master_curve
+
+POINTS = np.arange(-20.0, 86.0, 5.0)
+
+
+def test_exponential_is_recovered():
+    frequencies = 1e6 * np.exp(0.035 * (POINTS - 30))
+    ratios = fit_ratios(POINTS, frequencies)
+    assert ratios == pytest.approx([math.exp(0.035 * (t - 30)) for t in TEMPERATURES], rel=1e-9)
+    assert ratios[0] < 1 < ratios[15]
+
+
+def test_quadratic_log_is_recovered_and_quantized():
+    frequencies = 3e5 * np.exp(0.04 * (POINTS - 30) - 1e-4 * (POINTS - 30) ** 2)
+    curve = fit_master_curve(POINTS, frequencies, "typical")
+    expected = [round(4096 * math.exp(0.04 * (t - 30) - 1e-4 * (t - 30) ** 2)) for t in TEMPERATURES]
+    assert list(curve.values) == expected
+
+
+def test_fit_needs_the_whole_range():
+    inside = np.arange(-10.0, 86.0, 5.0)
+    with pytest.raises(ValueError):
+        fit_ratios(inside, np.exp(0.03 * inside))
+    with pytest.raises(ValueError):
+        fit_ratios(POINTS[:3], np.ones(3))
+    with pytest.raises(ValueError):
+        fit_ratios(POINTS, -np.ones_like(POINTS))
+
+
+def test_falling_or_oversized_curve_fails():
+    with pytest.raises(ValueError):
+        fit_master_curve(POINTS, np.exp(-0.03 * POINTS), "typical")
+    with pytest.raises(ValueError):
+        fit_master_curve(POINTS, np.exp(0.06 * (POINTS - 30)), "typical")
+
+
+def test_files_round_trip(tmp_path):
+    curve = fit_master_curve(POINTS, 1e6 * np.exp(0.03 * (POINTS - 30)), "tt-30C-run-7")
+    svh, data = tmp_path / "master_curve.svh", tmp_path / "master_curve.json"
+    write_master_curve(curve, svh, data)
+    assert read_master_curve(data) == curve
+
+    text = svh.read_text()
+    assert "tt-30C-run-7" in text
+    words = [int(word, 16) for word in re.findall(r"16'h([0-9A-F]{4})", text)]
+    assert words == list(reversed(curve.values))
+
+
+def test_svh_compiles_with_entries_in_place(tmp_path):
+    curve = fit_master_curve(POINTS, 1e6 * np.exp(0.03 * (POINTS - 30)), "typical")
+    write_master_curve(curve, tmp_path / "master_curve.svh", tmp_path / "master_curve.json")
+    bench = tmp_path / "table_tb.sv"
+    bench.write_text(
+        "`timescale 1ns / 1ps\n"
+        "module table_tb;\n"
+        '`include "master_curve.svh"\n'
+        "initial for (int k = 0; k < 16; k++) $display(\"%0d\", MASTER_CURVE[16 * k +: 16]);\n"
+        "endmodule\n"
+    )
+    image = tmp_path / "table_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-I", str(tmp_path), "-o", str(image), str(bench)], check=True)
+    output = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True).stdout
+    assert [int(line) for line in output.split()] == list(curve.values)
+
+
+def test_bad_records_fail(tmp_path):
+    good = fit_master_curve(POINTS, 1e6 * np.exp(0.03 * (POINTS - 30)), "typical")
+    path = tmp_path / "curve.json"
+    write_master_curve(good, tmp_path / "curve.svh", path)
+    record = json.loads(path.read_text())
+
+    with pytest.raises(OSError):
+        read_master_curve(tmp_path / "missing.json")
+    path.write_text(path.read_text()[:-20])
+    with pytest.raises(ValueError):
+        read_master_curve(path)
+    for change in ({"values": record["values"][::-1]}, {"values": record["values"][:15]},
+                   {"values": [str(v) for v in record["values"]]}, {"format": "Q8.8"}, {"run": "a\nb"}):
+        path.write_text(json.dumps({**record, **change}))
+        with pytest.raises(ValueError):
+            read_master_curve(path)
+    with pytest.raises(ValueError):
+        write_master_curve(MasterCurve("two\nlines", good.values), tmp_path / "x.svh", tmp_path / "x.json")
