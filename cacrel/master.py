@@ -106,3 +106,42 @@ def read_master_curve(json_path):
     curve = MasterCurve(record["run"], tuple(values))
     quantize(curve.ratios)
     return curve
+
+
+def read_points(csv_path):
+    """(T, f) points from a CSV file with the header temperature_c,frequency_hz."""
+    with open(csv_path, encoding="ascii") as handle:
+        rows = [line.strip() for line in handle if line.strip()]
+    if not rows or rows[0].replace(" ", "") != "temperature_c,frequency_hz":
+        raise ValueError(f"{csv_path}: header must be temperature_c,frequency_hz")
+    temperatures, frequencies = [], []
+    for row in rows[1:]:
+        fields = row.split(",")
+        if len(fields) != 2:
+            raise ValueError(f"{csv_path}: row {row!r} is not two fields")
+        try:
+            temperatures.append(float(fields[0]))
+            frequencies.append(float(fields[1]))
+        except ValueError:
+            raise ValueError(f"{csv_path}: row {row!r} is not two numbers") from None
+    return temperatures, frequencies
+
+
+def main(argv=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(description="Fit the master curve from typical (T, f) points.")
+    parser.add_argument("points", help="CSV with the header temperature_c,frequency_hz")
+    parser.add_argument("--run", required=True, help="name of the run that made the points")
+    parser.add_argument("--svh", default="rtl/master_curve.svh")
+    parser.add_argument("--json", default="data/master_curve.json")
+    arguments = parser.parse_args(argv)
+
+    curve = fit_master_curve(*read_points(arguments.points), arguments.run)
+    write_master_curve(curve, arguments.svh, arguments.json)
+    for k, ratio in enumerate(curve.ratios):
+        print(f"L{k} = {ratio:.6f}")
+
+
+if __name__ == "__main__":
+    main()

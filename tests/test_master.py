@@ -90,3 +90,17 @@ def test_bad_records_fail(tmp_path):
             read_master_curve(path)
     with pytest.raises(ValueError):
         write_master_curve(MasterCurve("two\nlines", good.values), tmp_path / "x.svh", tmp_path / "x.json")
+
+
+def test_command_line(tmp_path):
+    from cacrel.master import main
+
+    points = tmp_path / "points.csv"
+    points.write_text("temperature_c,frequency_hz\n" + "".join(f"{t},{1e6 * math.exp(0.03 * (t - 30))}\n" for t in POINTS))
+    main([str(points), "--run", "typical-sweep", "--svh", str(tmp_path / "c.svh"), "--json", str(tmp_path / "c.json")])
+    curve = read_master_curve(tmp_path / "c.json")
+    assert curve.run == "typical-sweep" and curve.values[7] < 4096 < curve.values[8]
+
+    points.write_text("temperature_c,frequency_hz\n-20,1e5,7\n")
+    with pytest.raises(ValueError):
+        main([str(points), "--run", "x", "--svh", str(tmp_path / "d.svh"), "--json", str(tmp_path / "d.json")])
