@@ -4,11 +4,12 @@
 """
 
 import math
+from fractions import Fraction
 import sys
 
 import numpy as np
 
-from . import convert, design, measure, spice, trim, whole
+from . import convert, design, master, measure, spice, trim, whole
 
 # ring start-up allowance and measured cycles of a probe transient
 GROW_CYCLES = 12
@@ -43,7 +44,7 @@ def trim_search(prefix, vdd, vprobe_of_code):
     """Trim at 30 C: predict from the DC vprobe of every code and the supply slope, then confirm."""
     def frequency(code):
         return ring(f"{prefix}_code{code}", design.T_TRIM, vdd, code, design.F_TARGET)["f"]
-    return trim.search(vprobe_of_code, design.S_PER_V, design.F_TARGET, frequency)
+    return trim.trim_search([vprobe_of_code[code] for code in range(32)], design.S_PER_V, frequency, design.F_TARGET)
 
 
 def bench_trim():
@@ -101,12 +102,93 @@ def bench_top():
     say("count_error_pct", 100 * abs(f_counted / f_simulated - 1))
 
 
+SUPPLIES = (1.08, 1.20, 1.32)
+SUPPLY_TEMPERATURES = (-20.0, 30.0, 85.0)
+PHASES = 8
+
+
+def trimmed_sweep(points):
+    """Trim at 30 C on the corner's supply, then the probe frequency at each (temperature, supply)."""
+    corner = spice.corner()
+    vprobe = whole.dc_vprobe("codes", design.T_TRIM, corner["vdd"])
+    found = trim_search("trim", corner["vdd"], vprobe)
+    frequencies = {(design.T_TRIM, corner["vdd"]): found.frequency}
+    for temp, vdd in points:
+        if (temp, vdd) not in frequencies:
+            name = f"ring_{temp:+.0f}C_{vdd * 1000:.0f}mV"
+            frequencies[(temp, vdd)] = ring(name, temp, vdd, found.code, guess_frequency(temp))["f"]
+    return found, frequencies
+
+
+def coded_temperature(f_probe, calibration, curve, phase):
+    window = measure.counter_window(f_probe, phase, design.F_REF, design.DMAX)
+    result = convert.convert(window.n_count, window.d_count, calibration.n_count, calibration.d_count,
+                             curve.values, window.few_edges)
+    if not result.valid:
+        raise measure.MeasurementError(f"no valid code at {f_probe:.4g} Hz: {result.reason}")
+    return convert.code_temperature(result.code)
+
+
+def bench_accuracy():
+    corner = spice.corner()
+    curve = master.read_master_curve(spice.ROOT / "data" / "master_curve.json")
+    points = [(temp, corner["vdd"]) for temp in convert.TEMPERATURES]
+    points += [(temp, vdd) for temp in SUPPLY_TEMPERATURES for vdd in SUPPLIES]
+    found, frequencies = trimmed_sweep(points)
+    f_trim = frequencies[(design.T_TRIM, corner["vdd"])]
+
+    # one trim code and one (N30, D30) per die, used at every temperature and supply
+    worst = (0.0, None)
+    phases = [Fraction(k, PHASES) for k in range(PHASES)]
+    for calibration_phase in phases:
+        calibration = measure.counter_window(f_trim, calibration_phase, design.F_REF, design.DMAX)
+        if calibration.few_edges:
+            raise measure.MeasurementError("the 30 C window holds fewer than two probe edges")
+        for (temp, vdd), f_probe in frequencies.items():
+            for phase in phases:
+                error = coded_temperature(f_probe, calibration, curve, phase) - temp
+                if abs(error) > abs(worst[0]):
+                    worst = (error, (temp, vdd))
+
+    # supply sensitivity from frequencies through the curve's local slope, no counting or rounding
+    sensitivity = {temp: convert.supply_sensitivity(frequencies[(temp, SUPPLIES[0])], frequencies[(temp, SUPPLIES[-1])],
+                                                    SUPPLIES[0], SUPPLIES[-1], f_trim, curve.ratios)
+                   for temp in SUPPLY_TEMPERATURES}
+
+    say("trim_code", found.code)
+    for temp in convert.TEMPERATURES:
+        ratio = frequencies[(temp, corner["vdd"])] / f_trim
+        say(f"exact_error_{temp:+.0f}C".replace("+", "p").replace("-", "m"), convert.exact_temperature(ratio, curve.ratios) - temp)
+    say("error_worst_at_c", worst[1][0] if worst[1] else 0.0)
+    say("error_worst_at_v", worst[1][1] if worst[1] else corner["vdd"])
+    say("error_signed_c", worst[0])
+    say("error_abs_max_c", abs(worst[0]))
+    for temp, value in sensitivity.items():
+        say(f"sens_{temp:+.0f}C".replace("+", "p").replace("-", "m"), value)
+    say("sens_c_per_v", max(sensitivity.values()))
+
+
+def bench_master():
+    """Fit the master curve at typical and write rtl/master_curve.svh and data/master_curve.json."""
+    corner = spice.corner()
+    temperatures = sorted({*convert.TEMPERATURES, design.T_TRIM})
+    found, frequencies = trimmed_sweep([(temp, corner["vdd"]) for temp in temperatures])
+    run = f"make master: bench master at {corner['name']} ({corner['process']}, {corner['vdd']:g} V), trim code {found.code}"
+    curve = master.fit_master_curve(temperatures, [frequencies[(temp, corner["vdd"])] for temp in temperatures], run)
+    master.write_master_curve(curve, spice.ROOT / "rtl" / "master_curve.svh", spice.ROOT / "data" / "master_curve.json")
+    for temp in temperatures:
+        say(f"f_{temp:+.0f}C_mhz".replace("+", "p").replace("-", "m"), frequencies[(temp, corner["vdd"])] / 1e6)
+    for k, ratio in enumerate(curve.ratios):
+        say(f"l{k}", ratio)
+
+
 def say(name, value):
     print(f"{name} = {value:.6g}")
 
 
 def main(argv):
-    benches = {"trim": bench_trim, "top": bench_top, "accuracy": bench_accuracy, "current": bench_current}
+    benches = {"trim": bench_trim, "top": bench_top, "accuracy": bench_accuracy, "current": bench_current,
+               "master": bench_master}
     if len(argv) != 2 or argv[1] not in benches:
         print(f"usage: python3 -m cacrel.benches {'|'.join(benches)}", file=sys.stderr)
         return 2

@@ -80,5 +80,8 @@ def trim_search(vprobe, slope, measure, f_target=F_TARGET, anchor_code=CODES // 
             frequency_at(code)
     best = min(measured, key=lambda c: (miss(c), c))
 
-    steps = miss(best) / (slope * local_step(vprobe, best))
+    # one step in ln f, from the measured neighbours where there are any
+    neighbours = [abs(math.log(measured[c] / measured[best])) for c in (best - 1, best + 1) if c in measured]
+    log_step = sum(neighbours) / len(neighbours) if neighbours else slope * local_step(vprobe, best)
+    steps = miss(best) / log_step
     return TrimResult(best, measured[best], predicted, steps, dict(measured))
