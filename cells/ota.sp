@@ -5,8 +5,8 @@
 * input pair
 * Wells on vdda, not on the tail: the body effect lifts the tail node, and more
 * so at high vdda, which keeps the output ceiling above the pass gate at fast_hot.
-XMp1 diode inp tail vdda sg13_lv_pmos w=2u l=10u ng=1
-XMp2 out inn tail vdda sg13_lv_pmos w=2u l=10u ng=1
+XMp1 diode inp tail vdda sg13_lv_pmos w=6u l=10u ng=1
+XMp2 out inn tail vdda sg13_lv_pmos w=6u l=10u ng=1
 
 * nMOS mirror load
 * The lv nMOS has an Early voltage of only 3 to 4 V at L = 10 um in
