@@ -1,0 +1,154 @@
+Regulator design notes
+======================
+
+The probe supply vprobe comes from a pMOS pass device whose gate is driven by a
+pMOS-input five-transistor OTA. The OTA compares a ladder tap (fb, on the diode
+side) with the bench reference vref (0.40 V through 10 kohm), and Cc from the
+gate to vdda sets the dominant pole. The bias block mirrors the 1 uA bench
+current into the OTA tail and the two shifter tails. All figures below are from
+schematic runs with estimated wire loads and a stand-in probe load.
+
+Sizes
+-----
+
+============================  ======================  =================================================
+Device                        Size (um)               Reason
+============================  ======================  =================================================
+bias nMOS units               0.5/8 under 2/1         Self-cascode. Four units carry the 1 uA, one unit
+                                                      each feeds the pMOS reference and pcas (0.25 uA).
+bias pMOS mirror              1/4 per 0.25 uA         Weak inversion. The 0.5 uA output is two units.
+bias pMOS cascodes            1/1                     Shifter outputs and reference only.
+pcas diode                    0.15/12                 Puts pcas about 0.15 V under the mirror gate.
+OTA input pair                6/10, wells on vdda     Wide for gm/Id, body effect lifts the tail node.
+OTA nMOS mirror               0.5/20                  Longest Early voltage found for the lv nMOS.
+Pass device                   0.22/1                  Near the zero-temperature-coefficient Vsg.
+Cc (cap_cmim)                 63.2 x 63.2, 6.0 pF     Dominant pole. Phase margin is at least 63.8 deg.
+Tapped ladder segments        w = 7.5, l = 9.1 to 14  1.70 to 2.60 kohm, each at least 68 um^2.
+Ladder top, bottom            w = 1, 1 x 48.7, 4 x 44 72 kohm and 262 kohm.
+Tap mux switches              0.3/0.5 nMOS, 62 off    Binary tree, trim0 next to the taps.
+Trim inverters                0.3/0.13 pairs on vdda  One to invert, one to buffer, for each pin.
+============================  ======================  =================================================
+
+The OTA tail source has no cascode. At slow_cold the tail sits at 0.89 V
+(vref plus the pair's Vsg with body effect), which leaves 0.19 V across the
+source at vdda = 1.08 V, not enough for two devices. The shifter outputs keep
+their cascodes.
+
+Ladder
+------
+
+``scripts/ladder.py`` writes the whole of ``cells/ldo_pass.sp``. The taps are
+placed so that vprobe moves by exactly 3.90 mV a code, with code 0 lowest,
+from 0.4896 V to 0.6104 V (mid 0.55 V, span 120.9 mV). The regulated tap
+voltage is modelled as fb = vref + offset + slope (vprobe - vmid). The OTA's
+systematic offset (1.01 mV) and the finite-gain slope (-0.0027) are read from
+``benches/ladder.sp`` at typical and passed back to the script::
+
+    python3 scripts/ladder.py --vref 0.40 --pass-w 0.22 --fb-slope -0.0027 --fb-offset-mv 1.01
+
+For another probe supply, change ``--vmid`` (0.45 to 0.70 V). vref must stay at
+least 5% below the code-0 vprobe, so for a mid value under about 0.47 V it has to
+come down to 0.35 V, and the gate window must then be checked again. The common
+bar width grows above 7.5 um where the smallest segment would fall under 50 um^2
+(8.2 um at 0.70 V). The resistance formula follows the kit's model, which
+narrows rhigh by 0.08 um in all and adds 80 ohm um / w at each head.
+
+Budgets
+-------
+
+Stability needs Cc / gm_ota >= (gm_pass R_L) beta R_L C_out / 1.09. At
+slow_cold, -20 C, light load the run gives gm_ota = 2.71 uS, gm_pass = 7.3 uS
+at 1.02 uA, R_L = 0.53 Mohm (ladder at the wcs sheet in parallel with the pass
+and load output resistances) and beta = 0.75. With C_out of about 0.4 pF the
+right side is 0.56 us and the left side 2.2 us, a factor of 4. The measured
+margin (63.8 deg) is lower than the two-pole estimate (77 deg) because the
+OTA's mirror pole (0.5/20 nMOS gates) and the fb node add phase near the
+unity-gain frequency.
+
+The pass gate must stay 50 mV inside the OTA's output window, from 0.12 V up to
+the tail node less 4 UT. The pass device works close to its zero-temperature
+coefficient, so its Vsg moves by only about 50 mV from -20 to 85 C, while the
+supply and process move the gate by 0.35 V between ss at 1.08 V and ff at
+1.32 V. vref = 0.40 V puts the ceiling as high as the tail headroom at
+slow_cold allows.
+
+Start-up needs no assist. Cc holds the gate at vdda during the ramp, and the
+OTA pulls it down by about 0.8 V at I_tail / Cc (about 40 mV/us).
+
+Results
+-------
+
+Loads: 0.05 uA (light, code 12) and 0.6 uA (heavy, code 19) through an nMOS
+mirror from a bench current, with 0.3 pF of cap_cmim. The light mirror gives
+0.062 uA at slow_cold. Both loads are run at -20 and 85 C at every corner,
+which is harsher than the probe (light only when cold, heavy only when hot).
+
+========== ===== ======== ======== ======= ======= ======== ======== ========
+Corner     T (C) PM light PM heavy UGF     Loop    Gate     Gate     Margin
+                 (deg)    (deg)    (kHz)   (dB)    light V  heavy V  (mV)
+========== ===== ======== ======== ======= ======= ======== ======== ========
+typical    -20   67.0     67.3     187     50.4    0.524    0.451    252
+typical    85    78.0     78.2     107     46.7    0.470    0.386    223
+slow_cold  -20   63.8     64.7     177     50.4    0.374    0.296    176
+slow_cold  85    76.5     77.6     102     46.2    0.328    0.237    117
+fast_hot   -20   71.4     71.5     188     47.1    0.670    0.602    82
+fast_hot   85    80.3     80.2     107     42.5    0.602    0.523    67
+========== ===== ======== ======== ======= ======= ======== ======== ========
+
+The loop gain column is the light-load DC loop gain. UGF is the light-load one.
+
+========== ============ ========== ========== ========= ==========
+Corner     OTA gain dB  settle us  step max   step min  span mV
+                                   mV         mV
+========== ============ ========== ========== ========= ==========
+typical    41.5         10.5       3.902      3.899     120.9
+slow_cold  41.0         16.8       3.884      3.880     120.3
+fast_hot   40.0         7.6        3.934      3.900     121.3
+========== ============ ========== ========== ========= ==========
+
+The ladder testbench uses a 0.2 uA load, start-up code 16 with the heavy load.
+
+Open problems
+-------------
+
+The OTA gain is 40 to 41.5 dB, against 61 dB that the supply-sensitivity budget
+asks for. The ladder testbench at 1.08 and 1.32 V moves vprobe by 2.4 mV (code
+0) to 3.3 mV (code 31), typical and fast_hot. This is 1/(A beta) of the 0.24 V
+that the pass gate must follow, and it is about ten times the regulator's share
+of the supply-sensitivity row. The lv nMOS sets the limit: its Early voltage in
+subthreshold is 3 to 4 V at L = 10 um and 7 to 9 V at L = 20 to 40 um, so its
+intrinsic gain stays under 80. An OTA whose output rests at a pMOS Vsg under
+vdda (nMOS input pair, pMOS mirror) would let the gate follow vdda with no
+input error. That is an architecture change and needs a review.
+
+The light and heavy codes are fixed at 12 and 19 until the trim search gives
+each corner's code. Mismatch has not been run, and the fast_hot step of
+3.934 mV leaves 1.7% to the 4.0 mV limit against a 0.7% sigma for each step.
+
+Design failures
+---------------
+
+OTA gain of 32 dB with a 1/10 nMOS mirror. The lv nMOS in subthreshold has
+an Early voltage of about 3 V at that length. A 0.5/20 mirror and a wider pair
+(6/10, gm/Id up from 12 to about 20 /V) raised it to 40 to 41.5 dB.
+
+Tail current 32% high at fast_hot. The nMOS copies in the bias block worked
+at a drain voltage of 0.8 V against 0.2 V on the diode, with the same short
+Early voltage. Self-cascoded nMOS units bring all copies to the same drain
+voltage, and the tail is now 0.26 uA.
+
+Pass gate out of its window at slow_cold, 85 C, heavy load (0.133 V, loop gain
+13 dB). The 0.15/1 pass device with vref = 0.35 V was too weak at ss and hot,
+because above its zero-temperature-coefficient point it weakens with
+temperature. A 0.22/1 device with vref = 0.40 V gives 117 mV there and still
+67 mV at fast_hot, 85 C, where the gate is highest.
+
+Ladder span 0.4% high after the first finite-gain correction. The OTA's
+systematic offset (1.0 to 1.4 mV at typical) scales every tap, which the slope
+term alone cannot see. The generator now takes the offset as well, and the
+typical span is 120.9 mV. The offset moves from -0.5 to 2.5 mV over the
+corners, which gives the 120.3 to 121.3 mV spread in the table.
+
+Ladder retargeted to a 0.45 V mid value with vref = 0.40 V. The code-0 vprobe
+then falls below vref and the top resistor would be negative. The generator
+rejects a vref closer than 5% to the code-0 vprobe.
