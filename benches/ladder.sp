@@ -62,18 +62,23 @@ while code < 32
   let code = code + 1
 end
 
+* figures only for a ladder that rises with the code
 let steps = vprobe_code[1,31] - vprobe_code[0,30]
-let step_max_mv = 1000*vecmax(steps)
-let step_min_mv = 1000*vecmin(steps)
-let span_mv = 1000*(vprobe_code[31] - vprobe_code[0])
-let vprobe_code0_v = vprobe_code[0]
-let vprobe_code31_v = vprobe_code[31]
-let gate_code0_v = gate_code[0]
-let gate_code31_v = gate_code[31]
-let fb_slope = (fb_code[31] - fb_code[0])/(vprobe_code[31] - vprobe_code[0])
-print vprobe_code0_v vprobe_code31_v gate_code0_v gate_code31_v
-let fb_offset_mv = 1000*((fb_code[15] + fb_code[16])/2 - vref_node)
-print step_max_mv step_min_mv span_mv fb_slope fb_offset_mv
+if vecmin(steps) > 0
+  let step_max_mv = 1000*vecmax(steps)
+  let step_min_mv = 1000*vecmin(steps)
+  let span_mv = 1000*(vprobe_code[31] - vprobe_code[0])
+  let vprobe_code0_v = vprobe_code[0]
+  let vprobe_code31_v = vprobe_code[31]
+  let gate_code0_v = gate_code[0]
+  let gate_code31_v = gate_code[31]
+  let fb_slope = (fb_code[31] - fb_code[0])/(vprobe_code[31] - vprobe_code[0])
+  let fb_offset_mv = 1000*((fb_code[15] + fb_code[16])/2 - vref_node)
+  print vprobe_code0_v vprobe_code31_v gate_code0_v gate_code31_v
+  print step_max_mv step_min_mv span_mv fb_slope fb_offset_mv
+else
+  echo "ladder: vprobe does not rise with the code"
+end
 .endc
 
 .end
