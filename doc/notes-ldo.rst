@@ -20,9 +20,9 @@ bias pMOS mirror              1/4 per 0.25 uA         Weak inversion. The 0.5 uA
 bias pMOS cascodes            1/1                     Shifter outputs and reference only.
 pcas diode                    0.15/12                 Puts pcas about 0.15 V under the mirror gate.
 OTA input pair                6/10, wells on vdda     Wide for gm/Id, body effect lifts the tail node.
-OTA nMOS mirror               0.5/20                  Longest Early voltage found for the lv nMOS.
+OTA nMOS mirror               0.5/40                  Early voltage about 8 V, still weak inversion.
 Pass device                   0.22/1                  Near the zero-temperature-coefficient Vsg.
-Cc (cap_cmim)                 63.2 x 63.2, 6.0 pF     Dominant pole. Phase margin is at least 63.8 deg.
+Cc (cap_cmim)                 63.2 x 63.2, 6.0 pF     Dominant pole. Phase margin is at least 59 deg.
 Tapped ladder segments        w = 7.5, l = 9.1 to 14  1.70 to 2.60 kohm, each at least 68 um^2.
 Ladder top, bottom            w = 1, 1 x 48.7, 4 x 44 72 kohm and 262 kohm.
 Tap mux switches              0.3/0.5 nMOS, 62 off    Binary tree, trim0 next to the taps.
@@ -41,10 +41,10 @@ Ladder
 placed so that vprobe moves by exactly 3.90 mV a code, with code 0 lowest,
 from 0.4896 V to 0.6104 V (mid 0.55 V, span 120.9 mV). The regulated tap
 voltage is modelled as fb = vref + offset + slope (vprobe - vmid). The OTA's
-systematic offset (1.01 mV) and the finite-gain slope (-0.0027) are read from
+systematic offset (0.28 mV) and the finite-gain slope (-0.00196) are read from
 ``benches/ladder.sp`` at typical and passed back to the script::
 
-    python3 scripts/ladder.py --vref 0.40 --pass-w 0.22 --fb-slope -0.0027 --fb-offset-mv 1.01
+    python3 scripts/ladder.py --vref 0.40 --pass-w 0.22 --fb-slope -0.00196 --fb-offset-mv 0.28
 
 For another probe supply, change ``--vmid`` (0.45 to 0.70 V). vref must stay at
 least 5% below the code-0 vprobe, so for a mid value under about 0.47 V it has to
@@ -61,9 +61,9 @@ slow_cold, -20 C, light load the run gives gm_ota = 2.71 uS, gm_pass = 7.3 uS
 at 1.02 uA, R_L = 0.53 Mohm (ladder at the wcs sheet in parallel with the pass
 and load output resistances) and beta = 0.75. With C_out of about 0.4 pF the
 right side is 0.56 us and the left side 2.2 us, a factor of 4. The measured
-margin (63.8 deg) is lower than the two-pole estimate (77 deg) because the
-OTA's mirror pole (0.5/20 nMOS gates) and the fb node add phase near the
-unity-gain frequency.
+margin (59 deg) is lower than the two-pole estimate (77 deg) because the
+OTA's mirror pole (0.5/40 nMOS gates, 40 um^2 on the diode node) and the fb
+node add phase near the unity-gain frequency.
 
 The pass gate must stay 50 mV inside the OTA's output window, from 0.12 V up to
 the tail node less 4 UT. The pass device works close to its zero-temperature
@@ -83,54 +83,84 @@ mirror from a bench current, with 0.3 pF of cap_cmim. The light mirror gives
 0.062 uA at slow_cold. Both loads are run at -20 and 85 C at every corner,
 which is harsher than the probe (light only when cold, heavy only when hot).
 
-========== ===== ======== ======== ======= ======= ======== ======== ========
-Corner     T (C) PM light PM heavy UGF     Loop    Gate     Gate     Margin
-                 (deg)    (deg)    (kHz)   (dB)    light V  heavy V  (mV)
-========== ===== ======== ======== ======= ======= ======== ======== ========
-typical    -20   67.0     67.3     187     50.4    0.524    0.451    252
-typical    85    78.0     78.2     107     46.7    0.470    0.386    223
-slow_cold  -20   63.8     64.7     177     50.4    0.374    0.296    176
-slow_cold  85    76.5     77.6     102     46.2    0.328    0.237    117
-fast_hot   -20   71.4     71.5     188     47.1    0.670    0.602    82
-fast_hot   85    80.3     80.2     107     42.5    0.602    0.523    67
-========== ===== ======== ======== ======= ======= ======== ======== ========
+========== ===== ======== ======== ======= ======= ======= ======== ======== ========
+Corner     T (C) PM light PM heavy UGF     Loop    Loop    Gate     Gate     Margin
+                 (deg)    (deg)    (kHz)   light   heavy   light V  heavy V  (mV)
+                                           (dB)    (dB)
+========== ===== ======== ======== ======= ======= ======= ======== ======== ========
+typical    -20   62.0     62.2     182     53.1    53.4    0.524    0.451    252
+typical    85    73.7     73.8     105     49.5    49.0    0.470    0.386    223
+slow_cold  -20   59.0     59.6     173     53.4    52.9    0.374    0.296    176
+slow_cold  85    72.5     75.4     100     47.0    30.0    0.328    0.238    118
+fast_hot   -20   66.4     66.3     182     48.9    51.3    0.670    0.602    81
+fast_hot   85    76.0     75.9     105     44.1    48.0    0.602    0.524    66
+========== ===== ======== ======== ======= ======= ======= ======== ======== ========
 
-The loop gain column is the light-load DC loop gain. UGF is the light-load one.
+UGF is the light-load one. The crossings were run once as well: fast_hot at
+1.08 V and slow_cold at 1.32 V keep at least 62 deg and 159 mV.
 
 ========== ============ ========== ========== ========= ==========
 Corner     OTA gain dB  settle us  step max   step min  span mV
                                    mV         mV
 ========== ============ ========== ========== ========= ==========
-typical    41.5         10.5       3.902      3.899     120.9
-slow_cold  41.0         16.8       3.884      3.880     120.3
-fast_hot   40.0         7.6        3.934      3.900     121.3
+typical    44.3         10.0       3.902      3.899     120.9
+slow_cold  43.9         17.0       3.889      3.884     120.5
+fast_hot   42.0         6.9        3.929      3.895     121.2
 ========== ============ ========== ========== ========= ==========
 
 The ladder testbench uses a 0.2 uA load, start-up code 16 with the heavy load.
+Start-up was also run once at code 0 with the light load and at code 31 with
+both loads (at most 17.3 us), and at slow_cold, 85 C and fast_hot, -20 C.
+
+vprobe moves with vdda from 1.08 to 1.32 V as follows (ladder testbench, 0.2 uA).
+
+========== ===== ============ =============
+Corner     T (C) code 0 (mV)  code 31 (mV)
+========== ===== ============ =============
+typical    -20   1.7          2.1
+typical    85    1.9          2.6
+slow_cold  -20   1.7          2.1
+slow_cold  85    1.9          3.0
+fast_hot   -20   1.8          2.2
+fast_hot   85    1.9          2.5
+========== ===== ============ =============
 
 Open problems
 -------------
 
-The OTA gain is 40 to 41.5 dB, against 61 dB that the supply-sensitivity budget
-asks for. The ladder testbench at 1.08 and 1.32 V moves vprobe by 2.4 mV (code
-0) to 3.3 mV (code 31), typical and fast_hot. This is 1/(A beta) of the 0.24 V
-that the pass gate must follow, and it is about ten times the regulator's share
-of the supply-sensitivity row. The lv nMOS sets the limit: its Early voltage in
+The OTA gain is 42 to 44 dB, against 61 dB that the supply-sensitivity budget
+asks for. vprobe moves by up to 3.0 mV over the supply range (table above).
+This is about 1/(A beta) of the 0.24 V that the pass gate must follow, and with
+S = 20 /V it is about eight times the regulator's 0.7% share of the
+supply-sensitivity row. The lv nMOS sets the limit: its Early voltage in
 subthreshold is 3 to 4 V at L = 10 um and 7 to 9 V at L = 20 to 40 um, so its
 intrinsic gain stays under 80. An OTA whose output rests at a pMOS Vsg under
 vdda (nMOS input pair, pMOS mirror) would let the gate follow vdda with no
 input error. That is an architecture change and needs a review.
 
+At slow_cold, 85 C, heavy load the gate sits at 0.238 V and the loop gain
+falls to 30 dB, because the output nMOS is close to leaving saturation there.
+The 0.12 V floor that gate_margin_mv uses is optimistic for this mirror when
+hot. A stronger pass device would lift the gate but take the 66 mV left at
+fast_hot, 85 C.
+
 The light and heavy codes are fixed at 12 and 19 until the trim search gives
 each corner's code. Mismatch has not been run, and the fast_hot step of
-3.934 mV leaves 1.7% to the 4.0 mV limit against a 0.7% sigma for each step.
+3.929 mV leaves 1.8% to the 4.0 mV limit against a 0.7% sigma for each step.
 
 Design failures
 ---------------
 
 OTA gain of 32 dB with a 1/10 nMOS mirror. The lv nMOS in subthreshold has
 an Early voltage of about 3 V at that length. A 0.5/20 mirror and a wider pair
-(6/10, gm/Id up from 12 to about 20 /V) raised it to 40 to 41.5 dB.
+(6/10, gm/Id up from 12 to about 20 /V) raised it to 40 to 41.5 dB, and a
+0.5/40 mirror to 42 to 44 dB.
+
+Loop gain of 22 to 25 dB at slow_cold, 85 C, heavy load with a 0.2/40 or
+0.3/40 mirror, which alone gave 44 to 47 dB. Narrow nMOS reach a longer Early
+voltage in moderate inversion, but their saturation voltage then exceeds the
+0.24 V gate level at that corner. The 0.5/40 mirror gives the smallest supply
+shift over all corners (3.0 mV against 3.5 to 5.9 mV).
 
 Tail current 32% high at fast_hot. The nMOS copies in the bias block worked
 at a drain voltage of 0.8 V against 0.2 V on the diode, with the same short
@@ -144,11 +174,27 @@ temperature. A 0.22/1 device with vref = 0.40 V gives 117 mV there and still
 67 mV at fast_hot, 85 C, where the gate is highest.
 
 Ladder span 0.4% high after the first finite-gain correction. The OTA's
-systematic offset (1.0 to 1.4 mV at typical) scales every tap, which the slope
-term alone cannot see. The generator now takes the offset as well, and the
-typical span is 120.9 mV. The offset moves from -0.5 to 2.5 mV over the
-corners, which gives the 120.3 to 121.3 mV spread in the table.
+systematic offset (1.0 to 1.4 mV at typical with the earlier mirrors) scales
+every tap, which the slope term alone cannot see. The generator now takes the
+offset as well, and the typical span is 120.9 mV. The offset moves from -0.7 to
+1.2 mV over the corners, which gives the 120.5 to 121.2 mV spread in the table.
 
 Ladder retargeted to a 0.45 V mid value with vref = 0.40 V. The code-0 vprobe
 then falls below vref and the top resistor would be negative. The generator
 rejects a vref closer than 5% to the code-0 vprobe.
+
+Ladder figures printed from a trim source that was not connected. ngspice
+ignores an alter of a missing source, so the figures came out with codes 16 to
+31 repeating 0 to 15. The testbench now prints its figures only when vprobe
+rises with the code, and a known-answer test covers the case.
+
+Measurement tests
+-----------------
+
+``scripts/test_bench_measures.py`` runs the unchanged control block of each
+testbench on a small circuit with a known answer: a settling waveform with and
+without overshoot, a two-pole loop with a computed phase margin, gate margins
+with the worse side swapped, and a synthetic ladder with one larger step at
+three codes. Each also checks that a missing node or source gives no figure.
+``scripts/test_ladder.py`` checks the grading with finite gain and offset, the
+segment area at 0.45, 0.55 and 0.70 V and the rejection of bad arguments.
