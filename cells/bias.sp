@@ -22,9 +22,9 @@ XMk2 pcas ibias nref2 vssa sg13_lv_nmos w=2u l=1u ng=1
 * pMOS reference, low-voltage cascode
 XMp0 pref pgate vdda vdda sg13_lv_pmos w=1u l=4u ng=1
 XMc0 pgate pcas pref vdda sg13_lv_pmos w=1u l=1u ng=1
-* Long narrow diode sets pcas about 0.15 V below the mirror gate, which keeps
-* the mirror devices saturated down to vdda = 1.08 V at ss and -20 C.
-XMb0 pcas pcas vdda vdda sg13_lv_pmos w=0.15u l=12u ng=1
+* pcas diode: its Vsg exceeds the cascode's by about 0.2 V, which is the
+* drain margin left to the mirror devices (0.2 V at ss, -20 C, 1.08 V).
+XMb0 pcas pcas vdda vdda sg13_lv_pmos w=0.5u l=10u ng=1
 
 * OTA tail, 0.25 uA
 * No cascode here: at slow_cold the tail node sits near 0.9 V and leaves

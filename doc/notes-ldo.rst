@@ -18,11 +18,11 @@ bias nMOS units               0.5/8 under 2/1         Self-cascode. Four units c
                                                       each feeds the pMOS reference and pcas (0.25 uA).
 bias pMOS mirror              1/4 per 0.25 uA         Weak inversion. The 0.5 uA output is two units.
 bias pMOS cascodes            1/1                     Shifter outputs and reference only.
-pcas diode                    0.15/12                 Puts pcas about 0.15 V under the mirror gate.
+pcas diode                    0.5/10                  Leaves 0.2 V on the mirror devices at ss.
 OTA input pair                6/10, wells on vdda     Wide for gm/Id, body effect lifts the tail node.
 OTA nMOS mirror               0.5/40                  Early voltage about 8 V, still weak inversion.
 Pass device                   0.22/1                  Near the zero-temperature-coefficient Vsg.
-Cc (cap_cmim)                 63.2 x 63.2, 6.0 pF     Dominant pole. Phase margin is at least 59 deg.
+Cc (cap_cmim)                 63.2 x 63.2, 6.0 pF     Dominant pole. Phase margin is at least 58.8 deg.
 Tapped ladder segments        w = 7.5, l = 9.1 to 14  1.70 to 2.60 kohm, each at least 68 um^2.
 Ladder top, bottom            w = 1, 1 x 48.7, 4 x 44 72 kohm and 262 kohm.
 Tap mux switches              0.3/0.5 nMOS, 62 off    Binary tree, trim0 next to the taps.
@@ -61,7 +61,7 @@ slow_cold, -20 C, light load the run gives gm_ota = 2.71 uS, gm_pass = 7.3 uS
 at 1.02 uA, R_L = 0.53 Mohm (ladder at the wcs sheet in parallel with the pass
 and load output resistances) and beta = 0.75. With C_out of about 0.4 pF the
 right side is 0.56 us and the left side 2.2 us, a factor of 4. The measured
-margin (59 deg) is lower than the two-pole estimate (77 deg) because the
+margin (58.8 deg) is lower than the two-pole estimate (77 deg) because the
 OTA's mirror pole (0.5/40 nMOS gates, 40 um^2 on the diode node) and the fb
 node add phase near the unity-gain frequency.
 
@@ -88,24 +88,24 @@ Corner     T (C) PM light PM heavy UGF     Loop    Loop    Gate     Gate     Mar
                  (deg)    (deg)    (kHz)   light   heavy   light V  heavy V  (mV)
                                            (dB)    (dB)
 ========== ===== ======== ======== ======= ======= ======= ======== ======== ========
-typical    -20   62.0     62.2     182     53.1    53.4    0.524    0.451    252
-typical    85    73.7     73.8     105     49.5    49.0    0.470    0.386    223
-slow_cold  -20   59.0     59.6     173     53.4    52.9    0.374    0.296    176
-slow_cold  85    72.5     75.4     100     47.0    30.0    0.328    0.238    118
-fast_hot   -20   66.4     66.3     182     48.9    51.3    0.670    0.602    81
-fast_hot   85    76.0     75.9     105     44.1    48.0    0.602    0.524    66
+typical    -20   61.8     62.0     184     53.1    53.3    0.524    0.451    253
+typical    85    73.7     73.7     106     49.5    49.0    0.470    0.386    223
+slow_cold  -20   58.8     59.4     175     53.4    52.9    0.374    0.296    176
+slow_cold  85    72.4     75.4     101     46.8    29.9    0.328    0.238    118
+fast_hot   -20   66.2     66.2     184     48.8    51.3    0.670    0.602    82
+fast_hot   85    76.0     75.8     105     44.1    48.0    0.602    0.524    66
 ========== ===== ======== ======== ======= ======= ======= ======== ======== ========
 
 UGF is the light-load one. The crossings were run once as well: fast_hot at
-1.08 V and slow_cold at 1.32 V keep at least 62 deg and 159 mV.
+1.08 V and slow_cold at 1.32 V keep at least 57.5 deg and 159 mV.
 
 ========== ============ ========== ========== ========= ==========
 Corner     OTA gain dB  settle us  step max   step min  span mV
                                    mV         mV
 ========== ============ ========== ========== ========= ==========
-typical    44.3         10.0       3.902      3.899     120.9
-slow_cold  43.9         17.0       3.889      3.884     120.5
-fast_hot   42.0         6.9        3.929      3.895     121.2
+typical    44.3         9.9        3.902      3.899     120.9
+slow_cold  43.9         16.7       3.889      3.884     120.5
+fast_hot   42.0         6.8        3.929      3.895     121.2
 ========== ============ ========== ========== ========= ==========
 
 The ladder testbench uses a 0.2 uA load, start-up code 16 with the heavy load.
@@ -120,7 +120,7 @@ Corner     T (C) code 0 (mV)  code 31 (mV)
 typical    -20   1.7          2.1
 typical    85    1.9          2.6
 slow_cold  -20   1.7          2.1
-slow_cold  85    1.9          3.0
+slow_cold  85    1.9          3.1
 fast_hot   -20   1.8          2.2
 fast_hot   85    1.9          2.5
 ========== ===== ============ =============
@@ -129,7 +129,7 @@ Open problems
 -------------
 
 The OTA gain is 42 to 44 dB, against 61 dB that the supply-sensitivity budget
-asks for. vprobe moves by up to 3.0 mV over the supply range (table above).
+asks for. vprobe moves by up to 3.1 mV over the supply range (table above).
 This is about 1/(A beta) of the 0.24 V that the pass gate must follow, and with
 S = 20 /V it is about eight times the regulator's 0.7% share of the
 supply-sensitivity row. The lv nMOS sets the limit: its Early voltage in
@@ -160,7 +160,7 @@ Loop gain of 22 to 25 dB at slow_cold, 85 C, heavy load with a 0.2/40 or
 0.3/40 mirror, which alone gave 44 to 47 dB. Narrow nMOS reach a longer Early
 voltage in moderate inversion, but their saturation voltage then exceeds the
 0.24 V gate level at that corner. The 0.5/40 mirror gives the smallest supply
-shift over all corners (3.0 mV against 3.5 to 5.9 mV).
+shift over all corners (3.0 mV against 3.1 to 5.9 mV).
 
 Tail current 32% high at fast_hot. The nMOS copies in the bias block worked
 at a drain voltage of 0.8 V against 0.2 V on the diode, with the same short
@@ -182,6 +182,13 @@ offset as well, and the typical span is 120.9 mV. The offset moves from -0.7 to
 Ladder retargeted to a 0.45 V mid value with vref = 0.40 V. The code-0 vprobe
 then falls below vref and the top resistor would be negative. The generator
 rejects a vref closer than 5% to the code-0 vprobe.
+
+Shifter cascodes in triode with a 0.15/12 pcas diode. The narrow diode is in
+strong inversion and its Vsg reached 0.92 V at fast_hot, so the mirror devices
+took 0.5 V and the cascodes kept 10 mV at slow_cold with the comparator tail
+0.28 V under vdda. The currents still held at 0.25, 0.5 and 0.25 uA, because
+the mirror devices stayed saturated. A 0.5/10 diode leaves the mirror devices
+0.2 V and gives the cascodes the rest.
 
 Ladder figures printed from a trim source that was not connected. ngspice
 ignores an alter of a missing source, so the figures came out with codes 16 to
