@@ -25,7 +25,7 @@ Pass device                   0.22/1                  Near the zero-temperature-
 Cc (cap_cmim)                 63.2 x 63.2, 6.0 pF     Dominant pole. Phase margin is at least 58.8 deg.
 Tapped ladder segments        w = 7.5, l = 9.1 to 14  1.70 to 2.60 kohm, each at least 68 um^2.
 Ladder top, bottom            w = 1, 1 x 48.7, 4 x 44 72 kohm and 262 kohm.
-Tap mux switches              0.3/0.5 nMOS, 62 off    Binary tree, trim0 next to the taps.
+Tap mux switches              0.3/0.5 nMOS, 62 in all  Binary tree, trim0 next to the taps.
 Trim inverters                0.3/0.13 pairs on vdda  One to invert, one to buffer, for each pin.
 ============================  ======================  =================================================
 
@@ -47,7 +47,7 @@ systematic offset (0.28 mV) and the finite-gain slope (-0.00196) are read from
     python3 scripts/ladder.py --vref 0.40 --pass-w 0.22 --fb-slope -0.00196 --fb-offset-mv 0.28
 
 For another probe supply, change ``--vmid`` (0.45 to 0.70 V). vref must stay at
-least 5% below the code-0 vprobe, so for a mid value under about 0.47 V it has to
+least 5% below the code-0 vprobe, so for a mid value under about 0.48 V it has to
 come down to 0.35 V, and the gate window must then be checked again. The common
 bar width grows above 7.5 um where the smallest segment would fall under 50 um^2
 (8.2 um at 0.70 V). The resistance formula follows the kit's model, which
