@@ -24,7 +24,7 @@ OTA nMOS mirror               0.5/40                  Early voltage about 8 V, s
 Pass device                   0.22/1                  Near the zero-temperature-coefficient Vsg.
 Cc (cap_cmim)                 63.2 x 63.2, 6.0 pF     Dominant pole. Phase margin is at least 58.8 deg.
 Tapped ladder segments        w = 7.5, l = 9.1 to 14  1.70 to 2.60 kohm, each at least 68 um^2.
-Ladder top, bottom            w = 1, 1 x 48.7, 4 x 44 72 kohm and 262 kohm.
+Ladder top, bottom            w = 1, 48.7 + 4 x 44    72 kohm and 262 kohm.
 Tap mux switches              62 x 0.3/0.5 nMOS       Binary tree, trim0 next to the taps.
 Trim inverters                0.3/0.13 pairs on vdda  One to invert, one to buffer, for each pin.
 ============================  ======================  =================================================
