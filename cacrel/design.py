@@ -1,7 +1,7 @@
 """Design constants shared by the benches and the conversion."""
 
 # bench reference voltage at the vref pin (V)
-VREF = 0.35
+VREF = 0.40
 
 # ring node that takes the start kick, and its size (V)
 KICK_NODE = "xdut.xprobe.n1"

@@ -80,14 +80,15 @@ def counter_lines(vdd, t_start, dmax=design.DMAX):
     outputs = [f"{word}{bit}" for word, width in COUNTER_BITS.items() for bit in reversed(range(width))]
     lines = [f"vref_clk ref_clk_src 0 pulse(0 {vdd} {period / 2:.4g} 1n 1n {period / 2 - 1e-9:.4g} {period:.4g})",
              "rref_clk ref_clk_src ref_clk 1k", "cref_clk ref_clk 0 10f",
-             f"vrst rst_src 0 pwl(0 0 {2 * period:.4g} 0 {2 * period + 1e-9:.4g} {vdd})",
+             # rst_n starts high: the counter's reset acts on a falling edge, which a low start never gives
+             f"vrst rst_src 0 pwl(0 {vdd} {period:.4g} {vdd} {period + 1e-9:.4g} 0 {3 * period:.4g} 0 {3 * period + 1e-9:.4g} {vdd})",
              "rrst rst_src rst_n 1k", "crst rst_n 0 10f",
              f"vstart start_src 0 pwl(0 0 {t_start:.6g} 0 {t_start + 1e-9:.6g} {vdd} {t_start + period:.6g} {vdd} {t_start + period + 1e-9:.6g} 0)",
              "rstart start_src start 1k", "cstart start 0 10f",
              f"vhigh high 0 {vdd}",
              "ain [rst_n ref_clk probe_clk start high] [d_rst_n d_ref_clk d_probe_clk d_start d_high] bridge_in",
              f".model bridge_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p",
-             "alow [d_high] [d_low] inverter",
+             "alow d_high d_low inverter",
              ".model inverter d_inverter rise_delay=10p fall_delay=10p",
              "acounter [d_rst_n d_ref_clk d_probe_clk d_start " + " ".join("d_high" if bit else "d_low" for bit in dmax_bits) + "]",
              "+ [" + " ".join(f"d{name}" for name in outputs) + " d_done d_few] counter_model",
