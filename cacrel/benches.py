@@ -182,13 +182,29 @@ def bench_master():
         say(f"l{k}", ratio)
 
 
+def bench_ldo_ac():
+    """Loop gain at the light (trimmed code - 3) and heavy (trimmed code + 3) probe loads."""
+    corner = spice.corner()
+    vprobe = whole.dc_vprobe("codes", design.T_TRIM, corner["vdd"])
+    found = trim_search("trim", corner["vdd"], vprobe)
+    light = whole.loop_gain("light", corner["temp"], corner["vdd"], max(found.code - design.LOAD_CODES, 0))
+    heavy = whole.loop_gain("heavy", corner["temp"], corner["vdd"], min(found.code + design.LOAD_CODES, 31))
+    say("trim_code", found.code)
+    for name, run in (("light", light), ("heavy", heavy)):
+        say(f"pm_{name}_deg", run["pm_deg"])
+        say(f"ugf_{name}_khz", run["ugf_hz"] / 1e3)
+        say(f"dc_gain_{name}_db", run["dc_gain_db"])
+        say(f"gate_{name}_v", run["gate_v"])
+    say("gate_margin_mv", 1e3 * min(light["gate_margin_v"], heavy["gate_margin_v"]))
+
+
 def say(name, value):
     print(f"{name} = {value:.6g}")
 
 
 def main(argv):
     benches = {"trim": bench_trim, "top": bench_top, "accuracy": bench_accuracy, "current": bench_current,
-               "master": bench_master}
+               "master": bench_master, "ldo_ac": bench_ldo_ac}
     if len(argv) != 2 or argv[1] not in benches:
         print(f"usage: python3 -m cacrel.benches {'|'.join(benches)}", file=sys.stderr)
         return 2

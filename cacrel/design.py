@@ -16,5 +16,11 @@ F_REF = 10.0e6
 DMAX = 256
 
 # probe figures used for first guesses only (transient lengths, the trim prediction)
-ALPHA_PER_K = 0.035
-S_PER_V = 20.0
+ALPHA_PER_K = 0.004
+S_PER_V = 3.5
+
+# lowest pass-gate level that the OTA's nMOS mirror output holds (V)
+GATE_FLOOR_V = 0.12
+
+# codes below and above the trimmed one that set the light and heavy probe loads
+LOAD_CODES = 3

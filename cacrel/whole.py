@@ -18,7 +18,8 @@ def stimulus(vdd, code, vref=None):
     and the counter's input buffer as the load of probe_clk."""
     vref = design.VREF if vref is None else vref
     lines = [f"vdda vdda 0 {vdd}",
-             "ibias vdda ibias 1u",
+             # bench current with its source's output resistance and the pin's wiring
+             "ibias vdda ibias 1u", "ribias vdda ibias 1g", "cibias ibias 0 50f",
              f"vrefsrc vref_src 0 {vref}",
              "rref vref_src vref 10k"]
     for bit, level in enumerate(code_bits(code)):
@@ -120,3 +121,37 @@ def counted(name, temp, vdd, code, t_start, stop, kick=design.KICK_V):
     if missing:
         raise spice.SimulationError(f"{name}: the counter gave no {', '.join(missing)}")
     return found, spice.work_folder() / f"{name}.txt"
+
+
+def loop_gain(name, temp, vdd, code):
+    """Regulator loop gain with the probe and shifter attached, broken at fb by a bench inductor
+    with the test signal through a bench capacitor, so the operating point is kept. The deck wires
+    the leaf blocks as cacrel_analog does, since the break sits inside it."""
+    lines = [*spice.circuit_lines(), f'.include "{STDCELL}"', f".temp {temp}",
+             *[line for line in stimulus(vdd, code) if not line.startswith("xdut")],
+             "xbias vdda 0 ibias ota_tail cmp_tail gain_tail bias",
+             "xota vdda 0 fb_open vref gate ota_tail ota",
+             "xpass vdda 0 gate vprobe fb trim0 trim1 trim2 trim3 trim4 ldo_pass",
+             "xprobe vprobe 0 ph_a ph_b probe",
+             "xshift vdda 0 ph_a ph_b cmp_tail gain_tail probe_clk shifter",
+             "xw_gate gate 0 cparasitic c=4f", "xw_fb fb 0 cparasitic c=3f", "xw_vprobe vprobe 0 cparasitic c=15f",
+             "xw_pha ph_a 0 cparasitic c=2f", "xw_phb ph_b 0 cparasitic c=2f", "xw_tail ota_tail 0 cparasitic c=2f",
+             "xw_clk probe_clk 0 cparasitic c=3f",
+             "lbreak fb fb_open 1e6", "cinject inject fb_open 1", "vinject inject 0 dc 0 ac 1",
+             "btemp ut 0 v=8.617e-5*(temper+273.15)",
+             ".control", "set num_threads=1", "op",
+             "let ceiling = v(ota_tail) - 4*v(ut)",
+             'echo "gate_v = $&v(gate)"', 'echo "ceiling_v = $&ceiling"', 'echo "vprobe_v = $&v(vprobe)"',
+             "ac dec 40 1 1e9",
+             "let loop = -v(fb)/v(fb_open)", "let loop_db = db(loop)", "let loop_phase = 180/pi*cph(loop)",
+             "meas ac dc_gain_db find loop_db at=1",
+             "meas ac ugf_hz when loop_db=0 fall=1",
+             "meas ac phase_deg find loop_phase when loop_db=0 fall=1",
+             ".endc"]
+    found = spice.measures(spice.run(name, "\n".join(lines)))
+    missing = [key for key in ("gate_v", "ceiling_v", "dc_gain_db", "ugf_hz", "phase_deg") if key not in found]
+    if missing:
+        raise spice.SimulationError(f"{name}: no {', '.join(missing)}")
+    found["pm_deg"] = 180 + found["phase_deg"]
+    found["gate_margin_v"] = min(found["gate_v"] - design.GATE_FLOOR_V, found["ceiling_v"] - found["gate_v"])
+    return found

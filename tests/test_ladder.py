@@ -6,10 +6,10 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import ladder  # noqa: E402
 
-SCRIPT = Path(__file__).parent / "ladder.py"
+SCRIPT = Path(__file__).resolve().parent.parent / "scripts" / "ladder.py"
 
 
 def closed_loop(below, rtotal, vref, vmid, fb_slope, fb_offset):

@@ -1,4 +1,4 @@
-ldo_ac: regulator loop gain at light and heavy probe load
+ldo_loop: regulator loop gain at stand-in light and heavy probe loads
 
 * Two copies of the regulator run side by side: light load (0.05 uA at
 * code 12) and heavy load (0.6 uA at code 19). The loop is broken at fb by a

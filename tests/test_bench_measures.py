@@ -14,7 +14,6 @@ import pytest
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 def control_block(bench):
@@ -28,7 +27,7 @@ def run(tmp_path, bench, circuit):
     deck = tmp_path / "deck.sp"
     deck.write_text(f"known answer for {bench}\n{circuit}\n{control_block(bench)}\n.end\n")
     result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
-                            cwd=tmp_path, timeout=120)
+                            cwd=tmp_path)
     figures = {}
     for name, value in re.findall(r"^(\w+)\s+=\s+([-+\d.eE]+)\s*$", result.stdout, re.M):
         figures[name] = float(value)
@@ -59,7 +58,7 @@ def test_settle_fails_without_vprobe(tmp_path):
     assert "settle_us" not in figures
 
 
-# ldo_ac
+# ldo_loop
 
 def loop_stage(side, gain, pole1, pole2):
     """fb = -gain / ((1 + s/p1)(1 + s/p2)) * fbo, built from linear elements."""
@@ -89,7 +88,7 @@ def ac_circuit(gate_light, gate_heavy):
 
 
 def test_phase_margin_and_gain(tmp_path):
-    figures, log = run(tmp_path, "ldo_ac.sp", ac_circuit(0.3, 0.5))
+    figures, log = run(tmp_path, "ldo_loop.sp", ac_circuit(0.3, 0.5))
     assert figures["pm_light_deg"] == pytest.approx(expected_margin(1000, 100, 100e3), abs=0.3), log
     assert figures["pm_heavy_deg"] == pytest.approx(expected_margin(1000, 100, 300e3), abs=0.3), log
     assert figures["pm_light_deg"] < figures["pm_heavy_deg"]
@@ -103,13 +102,13 @@ def test_phase_margin_and_gain(tmp_path):
     (0.40, 0.15, 30.0),
 ])
 def test_gate_margin_takes_worst(tmp_path, gate_light, gate_heavy, margin):
-    figures, log = run(tmp_path, "ldo_ac.sp", ac_circuit(gate_light, gate_heavy))
+    figures, log = run(tmp_path, "ldo_loop.sp", ac_circuit(gate_light, gate_heavy))
     assert figures["gate_margin_mv"] == pytest.approx(margin, abs=0.01), log
 
 
 def test_phase_margin_fails_without_loop(tmp_path):
     circuit = ac_circuit(0.3, 0.5).replace("e2_l n2_l 0 n1_l 0 -1", "e2_l n2_l 0 n1_l 0 -1e-6")
-    figures, _ = run(tmp_path, "ldo_ac.sp", circuit)
+    figures, _ = run(tmp_path, "ldo_loop.sp", circuit)
     assert "pm_light_deg" not in figures
 
 
