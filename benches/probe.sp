@@ -1,5 +1,5 @@
 * probe bench
-.param vprobe=0.625
+.param vprobe=0.528
 .param vkick=0.3
 
 vdda vdda 0 {vdd}
@@ -36,15 +36,17 @@ ac dec 40 1k 1g
 let stage = v(xprobe.n2) / v(xprobe.n1)
 let phase = cph(stage)
 let magnitude = mag(stage)
-meas ac f_small when phase=2.5133 cross=1
+meas ac f_small when phase=2.6928 cross=1
 meas ac gain_at_f_small find magnitude at=f_small
 set f_small = $&f_small
 let g1 = mag(v(xprobe.n1)/v(ph_b))
 let g2 = mag(v(xprobe.n2)/v(xprobe.n1))
 let g3 = mag(v(xprobe.n3)/v(xprobe.n2))
-let g5 = mag(v(ph_b)/v(ph_a))
-let stage_gain = min(vecmin(g1[0]), min(vecmin(g2[0]), min(vecmin(g3[0]), vecmin(g5[0]))))
-print stage_gain g1[0] g2[0] g3[0] g5[0]
+let g4 = mag(v(xprobe.n4)/v(xprobe.n3))
+let g5 = mag(v(xprobe.n5)/v(xprobe.n4))
+let g7 = mag(v(ph_b)/v(ph_a))
+let stage_gain = min(min(vecmin(g1[0]), min(vecmin(g2[0]), vecmin(g3[0]))), min(vecmin(g4[0]), min(vecmin(g5[0]), vecmin(g7[0]))))
+print stage_gain g1[0] g2[0] g3[0] g4[0] g5[0] g7[0]
 
 * capacitance at vprobe
 alter @iinject[acmag] = 0
