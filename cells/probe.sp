@@ -1,11 +1,11 @@
 * probe ring oscillator
 .subckt probe_stage in out vprobe vssa
-* Wide and short next to the pull-up, so it stays in weak inversion and gives the stage its gm.
+* W/L twenty times the pull-up's, so it stays in weak inversion at the trip point.
 xdown out in vssa vssa sg13_lv_nmos w=8u l=2u
 * Two diodes in series, so the pull-up's source conductance falls to about half of I/UT and the
 * stage gain stays above 1.3 with every device in weak inversion, where the current grows
-* exponentially with temperature. W = 1 um keeps the narrow-width Vth spread small, and L = 6 um
-* sets 1 MHz at 30 C for vprobe near 0.52 V.
+* exponentially with temperature. W = 1 um keeps the narrow-width Vth spread small, and L = 5 um
+* sets 1 MHz at 30 C for vprobe near 0.53 V.
 xup_high vprobe vprobe mid vssa sg13_lv_nmos w=1u l=5u
 xup_low mid mid out vssa sg13_lv_nmos w=1u l=5u
 
