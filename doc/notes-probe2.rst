@@ -57,8 +57,8 @@ f(-20 C), and 4.8 corresponds to 1.5 %/K. The first row is the previous single-d
 
 Single-diode rings were also pushed to the edge of their gain. With nine stages and vmid set so
 that the slow_cold gain at the lowest code is only 1.12, the ratio stayed between 1.3 and 2.2 for
-pull-ups of 0.15/10 to 4/50 um and pull-down lengths of 0.5 to 10 um, and those rings ran at 0.13
-to 0.36 MHz at 0.47 to 0.55 V. A single diode cannot reach the slope at any usable gain, because
+pull-ups of 0.15/10 to 4/50 um and pull-down lengths of 0.5 to 10 um, with vmid from 0.47 to
+0.55 V. A single diode cannot reach the slope at any usable gain, because
 the gain needs the pull-up near its zero-temperature-coefficient region.
 
 Within the two-diode rings the slope grows as vmid falls, so a shorter pull-up (faster ring at a
@@ -100,11 +100,10 @@ current at 25 C is 0.381 uA. The stage gain is 1.62 at -20 C and 1.64 at 85 C.
 
 The vprobe for 1.00 MHz at 30 C is 0.671 V at ss, 0.528 V at tt and 0.381 V at ff (from runs at
 0.66 V and 0.37 V and the local S). At slow_cold the highest code (0.588 V) gives 0.130 MHz at
--20 C, so the 100 kHz floor holds with the trim at its top. At fast_hot the ring stays below 3.6
-MHz at 85 C in the trim range.
+-20 C, so the 100 kHz floor holds with the trim at its top. At fast_hot the ring runs at 3.0 MHz
+(code 0) and 3.5 MHz (mid code) at 85 C, far below the 20 MHz ceiling.
 
-With 8 ring stages of 8/2 um pull-downs, the node capacitance is set by the pull-down gates and
-C_out falls to 0.10 pF.
+C_out is 0.10 pF, because vprobe sees only the seven upper diodes.
 
 The shifter bench still holds the previous ring's mid vprobe (0.625 V) and its five-stage phase
 for the small-signal frequency (2.5133 rad), so its transient is too short for the new ring and
@@ -125,8 +124,8 @@ Process spread still exceeds the trim span (open).
    The 1 MHz point moves by 290 mV from ss to ff, against a trim span of 121 mV. In weak inversion
    vprobe reaches the trip point through the ratio of the stage, so a threshold shift needs about
    (n + 1) times as much vprobe, and more for the stack. Widening the pull-ups from 0.25 to 1 um
-   cut the spread from 366 to 290 mV. Trimmed into its span, ss at 30 C runs near 0.6 MHz at the
-   top code and ff near 1.6 MHz at the bottom code. The trim range or the architecture has to
+   cut the spread from 366 to 290 mV. Estimated with the local S, ss at 30 C runs near 0.6 MHz
+   at the top code and ff near 1.6 MHz at the bottom code. The trim range or the architecture has to
    change.
 
 Ring too fast at the lowest code.
