@@ -36,21 +36,21 @@ frequencies are at tt and vmid. "clear" is the gain over the ring's own need (1.
 for 5, 7 and 9 stages). The vprobe for 1 MHz is at 30 C. Current is the average probe current at
 25 C, tt. Sizes are in um.
 
-=========  ==========  ======  =====  ====  =====  =====  =====  =====  =====  =====  =====  ===  =====
-pull-down  pull-up     stages  vmid   gain  clear  f -20  f 85   ratio  v ss   v tt   v ff   S    I uA
-=========  ==========  ======  =====  ====  =====  =====  =====  =====  =====  =====  =====  ===  =====
-2/2        0.25/50     5       0.618  1.87  1.51   0.806  1.228  1.52   0.735  0.618  0.499  3.5  0.416
-8/4        2 x 1/10    5       0.599  1.60  1.29   0.460  1.563  3.40   0.730  0.599  0.468  4.6  0.327
-2/2        2 x 0.25/10 5       0.530  1.51  1.22   0.336  2.094  6.23   0.712  0.530  0.344  5.5  0.053
-8/2        2 x 1/10    5       0.510  1.49  1.20   0.316  2.183  6.91   0.652  0.510  0.359  5.5  0.152
-2/2        2 x 0.25/8  7       0.579  1.53  1.38   0.373  1.896  5.08   0.761  0.579  0.395  5.4  0.140
-8/2        2 x 1/8     7       0.561  1.54  1.39   0.357  1.940  5.43   0.701  0.561  0.416  5.4  0.414
-8/2        2 x 1/6     7       0.532  1.51  1.36   0.307  2.117  6.90   0.674  0.532  0.386  6.2  0.365
-6/2        2 x 0.75/6  7       0.543  1.52  1.37   0.312  2.096  6.73   0.689  0.543  0.395  6.2  0.298
-8/2        2 x 1/5     7       0.518  1.49  1.34   0.283  2.232  7.90   0.661  0.518  0.370  6.5  0.343
-8/2        2 x 1/5     9       0.568  1.54  1.45   0.337  1.952  5.80   0.710  0.568  0.424  5.9  0.758
-2/2        3 x 0.25/5  5       0.726  2.06  1.67   0.256  2.473  9.65   0.998  0.726  0.451  4.8  0.048
-=========  ==========  ======  =====  ====  =====  =====  =====  =====  =====  =====  =====  ===  =====
+=========  ===========  ======  =====  ====  =====  =====  =====  =====  =====  =====  =====  ===  =====
+pull-down  pull-up      stages  vmid   gain  clear  f -20  f 85   ratio  v ss   v tt   v ff   S    I uA
+=========  ===========  ======  =====  ====  =====  =====  =====  =====  =====  =====  =====  ===  =====
+2/2        0.25/50      5       0.618  1.87  1.51   0.806  1.228  1.52   0.735  0.618  0.499  3.5  0.416
+8/4        2 x 1/10     5       0.599  1.60  1.29   0.460  1.563  3.40   0.730  0.599  0.468  4.6  0.327
+2/2        2 x 0.25/10  5       0.530  1.51  1.22   0.336  2.094  6.23   0.712  0.530  0.344  5.5  0.053
+8/2        2 x 1/10     5       0.510  1.49  1.20   0.316  2.183  6.91   0.652  0.510  0.359  5.5  0.152
+2/2        2 x 0.25/8   7       0.579  1.53  1.38   0.373  1.896  5.08   0.761  0.579  0.395  5.4  0.140
+8/2        2 x 1/8      7       0.561  1.54  1.39   0.357  1.940  5.43   0.701  0.561  0.416  5.4  0.414
+8/2        2 x 1/6      7       0.532  1.51  1.36   0.307  2.117  6.90   0.674  0.532  0.386  6.2  0.365
+6/2        2 x 0.75/6   7       0.543  1.52  1.37   0.312  2.096  6.73   0.689  0.543  0.395  6.2  0.298
+8/2        2 x 1/5      7       0.518  1.49  1.34   0.283  2.232  7.90   0.661  0.518  0.370  6.5  0.343
+8/2        2 x 1/5      9       0.568  1.54  1.45   0.337  1.952  5.80   0.710  0.568  0.424  5.9  0.758
+2/2        3 x 0.25/5   5       0.726  2.06  1.67   0.256  2.473  9.65   0.998  0.726  0.451  4.8  0.048
+=========  ===========  ======  =====  ====  =====  =====  =====  =====  =====  =====  =====  ===  =====
 
 Frequencies are in MHz and the 30 C frequency is 1.00 MHz in every row. The ratio is f(85 C) /
 f(-20 C), and 4.8 corresponds to 1.5 %/K. The first row is the previous single-diode ring.
