@@ -1,5 +1,5 @@
 * shifter bench
-.param vprobe=0.625
+.param vprobe=0.528
 .param vkick=0.3
 
 vdda vdda 0 {vdd}
@@ -45,7 +45,7 @@ set inverter_trip = $&inverter_trip
 alter @iinject[acmag] = 1e-9
 ac dec 40 1k 1g
 let phase = cph(v(xprobe.n2) / v(xprobe.n1))
-meas ac f_small when phase=2.5133 cross=1
+meas ac f_small when phase=2.6928 cross=1
 set f_small = $&f_small
 alter @iinject[acmag] = 0
 

@@ -16,8 +16,8 @@ F_REF = 10.0e6
 DMAX = 256
 
 # probe figures used for first guesses only (transient lengths, the trim prediction)
-ALPHA_PER_K = 0.004
-S_PER_V = 3.5
+ALPHA_PER_K = 0.019
+S_PER_V = 6.4
 
 # lowest pass-gate level that the OTA's nMOS mirror output holds (V)
 GATE_FLOOR_V = 0.12
