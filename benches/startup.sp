@@ -1,35 +1,30 @@
 startup: probe supply after a 10 us ramp of vdda and ibias
 
-* Code 16 with the heavy stand-in load (0.6 uA through an nMOS mirror and
-* 0.3 pF of cap_cmim), which asks for the largest gate swing.
+* Whole analog circuit at mid code 16, with the probe and shifter as the load.
 
+.include ../cells/cacrel_analog.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param vref_v = 0.40
 
 vdd vdda 0 pwl(0 0 10u {vdd})
 ibias vdda ibias pwl(0 0 10u 1u)
+ribias vdda ibias 1g
+cibias ibias 0 50f
 vref_src vref_s 0 {vref_v}
 rref vref_s vref 10k
-vtrim_hi trim_hi 0 1.2
-
-xbias vdda 0 ibias tail cmp gain bias
-xota vdda 0 fb vref gate tail ota
-xldo vdda 0 gate vprobe fb t0 t1 t2 t3 t4 ldo_pass
+vtrim_hi trim_hi vdda 0
 rt0 0 t0 1k
 rt1 0 t1 1k
 rt2 0 t2 1k
 rt3 0 t3 1k
 rt4 trim_hi t4 1k
-iload vlref lref 0.6u
-vlref vlref 0 1.2
-xml1 lref lref 0 0 sg13_lv_nmos w=1u l=2u ng=1
-xml2 vprobe lref 0 0 sg13_lv_nmos w=1u l=2u ng=1
-xcp vprobe 0 cap_cmim w=14.13u l=14.13u
-xmc 0 0 cmp vdda sg13_lv_pmos w=2u l=1u ng=1
-xmg gain gain 0 0 sg13_lv_nmos w=1u l=1u ng=1
+
+xdut vdda 0 ibias vref t0 t1 t2 t3 t4 probe_clk vprobe cacrel_analog
+xload clk_b probe_clk vdda 0 sg13g2_inv_1
 
 .control
 set num_threads=1
-save vprobe gate fb vdda
+save vprobe vdda
 tran 20n 150u 0 50n uic
 let final = v(vprobe)[length(v(vprobe)) - 1]
 let outside = abs(v(vprobe) - final) gt 0.01*final
