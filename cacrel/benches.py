@@ -173,7 +173,7 @@ def bench_master():
     corner = spice.corner()
     temperatures = sorted({*convert.TEMPERATURES, design.T_TRIM})
     found, frequencies = trimmed_sweep([(temp, corner["vdd"]) for temp in temperatures])
-    run = f"make master: bench master at {corner['name']} ({corner['process']}, {corner['vdd']:g} V), trim code {found.code}"
+    run = f"make master: bench master at {corner['name']} {corner['process']} {corner['vdd']:.2f} V trim code {found.code}"
     curve = master.fit_master_curve(temperatures, [frequencies[(temp, corner["vdd"])] for temp in temperatures], run)
     master.write_master_curve(curve, spice.ROOT / "rtl" / "master_curve.svh", spice.ROOT / "data" / "master_curve.json")
     for temp in temperatures:

@@ -1,5 +1,5 @@
-Probe ring with stacked pull-ups
-================================
+Probe
+=====
 
 The probe is a ring of seven ratioed nMOS stages on vprobe. Each stage has a pull-down of
 W/L = 8/2 um and a pull-up made of two diode-connected nMOS devices of 1/5 um in series, every
@@ -104,31 +104,3 @@ The vprobe for 1.00 MHz at 30 C is 0.671 V at ss, 0.528 V at tt and 0.381 V at f
 (code 0) and 3.5 MHz (mid code) at 85 C, far below the 20 MHz ceiling.
 
 C_out is 0.10 pF, because vprobe sees only the seven upper diodes.
-
-The shifter bench still holds the previous ring's mid vprobe (0.625 V) and its five-stage phase
-for the small-signal frequency (2.5133 rad), so its transient is too short for the new ring and
-its measures fail at fast_hot. A scratch copy with vprobe 0.528 V and the seven-stage phase
-pi - pi/7 = 2.6928 rad gave probe_clk at one edge per ring cycle, a swing margin of 480 mV at
-slow_cold and 538 mV at fast_hot, and a frequency change over vdda of -0.0035% and -0.0006%.
-
-Design failures
-===============
-
-Weak temperature slope of the single-diode ring.
-   The gain needs the single pull-up in moderate inversion, close to its zero-temperature-
-   coefficient point, so the ring moved by only 1.5 times from -20 to 85 C. Neither more stages,
-   lower vprobe nor other sizes brought it above 2.6. Two diodes in series as the pull-up give a
-   stage gain of about (n + 1) / n^2 in weak inversion, and the ratio rose to 7.6.
-
-Process spread still exceeds the trim span (open).
-   The 1 MHz point moves by 290 mV from ss to ff, against a trim span of 121 mV. In weak inversion
-   vprobe reaches the trip point through the ratio of the stage, so a threshold shift needs about
-   (n + 1) times as much vprobe, and more for the stack. Widening the pull-ups from 0.25 to 1 um
-   cut the spread from 366 to 290 mV. Estimated with the local S, ss at 30 C runs near 0.6 MHz
-   at the top code and ff near 1.6 MHz at the bottom code. The trim range or the architecture has to
-   change.
-
-Ring too fast at the lowest code.
-   A 2 x 2/10 um pull-up with a 16/2 um pull-down had a good slope, but reached 1 MHz only at
-   0.467 V, which put code 0 below 0.45 V. Shorter and narrower pull-ups at 7 stages keep vmid
-   above 0.51 V.

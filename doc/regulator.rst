@@ -1,12 +1,14 @@
-Regulator design notes
-======================
+Regulator
+=========
 
 The probe supply vprobe comes from a pMOS pass device whose gate is driven by a
 pMOS-input five-transistor OTA. The OTA compares a ladder tap (fb, on the diode
 side) with the bench reference vref (0.40 V through 10 kohm), and Cc from the
 gate to vdda sets the dominant pole. The bias block mirrors the 1 uA bench
 current into the OTA tail and the two shifter tails. All figures below are from
-schematic runs with estimated wire loads and a stand-in probe load.
+schematic runs with estimated wire loads and a stand-in probe load, made while
+the ladder was centred on 0.55 V. The whole-circuit figures with the real probe
+and the 0.528 V ladder are in the README.
 
 Sizes
 -----
@@ -39,12 +41,12 @@ Ladder
 
 ``scripts/ladder.py`` writes the whole of ``cells/ldo_pass.sp``. The taps are
 placed so that vprobe moves by exactly 3.90 mV a code, with code 0 lowest,
-from 0.4896 V to 0.6104 V (mid 0.55 V, span 120.9 mV). The regulated tap
+from 0.4676 V to 0.5884 V (mid 0.528 V, the probe's 1 MHz point at typical, span 120.9 mV). The regulated tap
 voltage is modelled as fb = vref + offset + slope (vprobe - vmid). The OTA's
 systematic offset (0.28 mV) and the finite-gain slope (-0.00196) are read from
 ``benches/ladder.sp`` at typical and passed back to the script::
 
-    python3 scripts/ladder.py --vref 0.40 --pass-w 0.22 --fb-slope -0.00196 --fb-offset-mv 0.28
+    python3 scripts/ladder.py --vmid 0.528 --vref 0.40 --pass-w 0.22 --fb-slope -0.00196 --fb-offset-mv 0.28
 
 For another probe supply, change ``--vmid`` (0.45 to 0.70 V). vref must stay at
 least 5% below the code-0 vprobe, so for a mid value under about 0.48 V it has to
@@ -148,60 +150,13 @@ The light and heavy codes are fixed at 12 and 19 until the trim search gives
 each corner's code. Mismatch has not been run, and the fast_hot step of
 3.929 mV leaves 1.8% to the 4.0 mV limit against a 0.7% sigma for each step.
 
-Design failures
----------------
-
-OTA gain of 32 dB with a 1/10 nMOS mirror. The lv nMOS in subthreshold has
-an Early voltage of about 3 V at that length. A 0.5/20 mirror and a wider pair
-(6/10, gm/Id up from 12 to about 20 /V) raised it to 40 to 41.5 dB, and a
-0.5/40 mirror to 42 to 44 dB.
-
-Loop gain of 22 to 25 dB at slow_cold, 85 C, heavy load with a 0.2/40 or
-0.3/40 mirror, which alone gave 44 to 47 dB. Narrow nMOS reach a longer Early
-voltage in moderate inversion, but their saturation voltage then exceeds the
-0.24 V gate level at that corner. The 0.5/40 mirror gives the smallest supply
-shift over all corners (3.0 mV against 3.1 to 5.9 mV).
-
-Tail current 32% high at fast_hot. The nMOS copies in the bias block worked
-at a drain voltage of 0.8 V against 0.2 V on the diode, with the same short
-Early voltage. Self-cascoded nMOS units bring all copies to the same drain
-voltage, and the tail is now 0.26 uA.
-
-Pass gate out of its window at slow_cold, 85 C, heavy load (0.133 V, loop gain
-13 dB). The 0.15/1 pass device with vref = 0.35 V was too weak at ss and hot,
-because above its zero-temperature-coefficient point it weakens with
-temperature. A 0.22/1 device with vref = 0.40 V gives 117 mV there and still
-67 mV at fast_hot, 85 C, where the gate is highest.
-
-Ladder span 0.4% high after the first finite-gain correction. The OTA's
-systematic offset (1.0 to 1.4 mV at typical with the earlier mirrors) scales
-every tap, which the slope term alone cannot see. The generator now takes the
-offset as well, and the typical span is 120.9 mV. The offset moves from -0.7 to
-1.2 mV over the corners, which gives the 120.5 to 121.2 mV spread in the table.
-
-Ladder retargeted to a 0.45 V mid value with vref = 0.40 V. The code-0 vprobe
-then falls below vref and the top resistor would be negative. The generator
-rejects a vref closer than 5% to the code-0 vprobe.
-
-Shifter cascodes in triode with a 0.15/12 pcas diode. The narrow diode is in
-strong inversion and its Vsg reached 0.92 V at fast_hot, so the mirror devices
-took 0.5 V and the cascodes kept 10 mV at slow_cold with the comparator tail
-0.28 V under vdda. The currents still held at 0.25, 0.5 and 0.25 uA, because
-the mirror devices stayed saturated. A 0.5/10 diode leaves the mirror devices
-0.2 V and gives the cascodes the rest.
-
-Ladder figures printed from a trim source that was not connected. ngspice
-ignores an alter of a missing source, so the figures came out with codes 16 to
-31 repeating 0 to 15. The testbench now prints its figures only when vprobe
-rises with the code, and a known-answer test covers the case.
-
 Measurement tests
 -----------------
 
-``scripts/test_bench_measures.py`` runs the unchanged control block of each
+``tests/test_bench_measures.py`` runs the unchanged control block of each
 testbench on a small circuit with a known answer: a settling waveform with and
 without overshoot, a two-pole loop with a computed phase margin, gate margins
 with the worse side swapped, and a synthetic ladder with one larger step at
 three codes. Each also checks that a missing node or source gives no figure.
-``scripts/test_ladder.py`` checks the grading with finite gain and offset, the
+``tests/test_ladder.py`` checks the grading with finite gain and offset, the
 segment area at 0.45, 0.55 and 0.70 V and the rejection of bad arguments.
