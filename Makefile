@@ -24,7 +24,7 @@ pending:
 	@cat signoff/pending
 
 # CI: build from source, unit tests, the whole sign-off, and the open items
-test: rtl
+test: rtl counter_tb
 	$(PYTHON) -m pytest -q tests
 	status=0; signoff run $(CONFIG) || status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status

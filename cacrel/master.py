@@ -3,6 +3,7 @@
 import json
 import math
 import re
+from pathlib import Path
 from dataclasses import dataclass
 
 import numpy as np
@@ -67,6 +68,8 @@ def _check_run(run):
 def write_master_curve(curve, svh_path, json_path):
     _check_run(curve.run)
     quantize(curve.ratios)
+    for path in (svh_path, json_path):
+        Path(path).parent.mkdir(parents=True, exist_ok=True)
 
     # Icarus takes no array parameter, so the table is one vector with L[k] at [16k +: 16]
     words = [f"16'h{value:04X}" for value in reversed(curve.values)]
