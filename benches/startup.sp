@@ -22,10 +22,13 @@ rt4 trim_hi t4 1k
 xdut vdda 0 ibias vref t0 t1 t2 t3 t4 probe_clk vprobe cacrel_analog
 xload clk_b probe_clk vdda 0 sg13g2_inv_1
 
+* A finer charge tolerance keeps ngspice from stalling on the bias diode once the ring runs.
+.options chgtol=1e-16 abstol=1e-14
+
 .control
 set num_threads=1
 save vprobe vdda
-tran 20n 150u 0 50n uic
+tran 20n 150u 0 50n
 let final = v(vprobe)[length(v(vprobe)) - 1]
 let outside = abs(v(vprobe) - final) gt 0.01*final
 let settle_us = 1e6*(vecmax(time*outside) - 10u)
