@@ -40,7 +40,7 @@ Design documents: doc/probe.rst, doc/regulator.rst, doc/design_review.rst and do
 
 ## Results
 
-Every figure below comes from schematic transistors with estimated wire loads (kit `cparasitic`), from the whole sign-off run `make test` of this tree (run "ci", see the last section), at the corners typical (tt, 1.20 V, 30 °C), slow_cold (ss, 1.08 V, −20 °C, worst-case passives) and fast_hot (ff, 1.32 V, 85 °C, best-case passives). Nothing is drawn or extracted yet, so no figure comes from a layout, and no real-number model exists yet. Unmet rows are listed in `signoff/pending` with their best figure.
+Every figure below comes from schematic transistors with estimated wire loads (kit `cparasitic`), from one clean-clone `.ci/run` (`make test`) of 2026-12-23, ending 22:12 UTC, on the tree of this commit less this README table, at the corners typical (tt, 1.20 V, 30 °C), slow_cold (ss, 1.08 V, −20 °C, worst-case passives) and fast_hot (ff, 1.32 V, 85 °C, best-case passives). Nothing is drawn or extracted yet, so no figure comes from a layout, and no real-number model exists yet. Unmet rows are listed in `signoff/pending` with their best figure.
 
 | Row | Limit | Value | Worst at | From | Status |
 |---|---|---|---|---|---|
@@ -78,7 +78,18 @@ The main misses have one cause each. The trim window cannot bring the ss and ff 
 
 ## CI
 
-`.ci/run` installs pytest and numpy from PyPI, checks that the tools and the kit are present, and runs `make test`. The sign-off run takes about 12 minutes of wall time on 8 cores. CPU time of each bench in that run (sum over its corners and samples, each run on one thread):
+`.ci/run` installs pytest and numpy from PyPI, checks that the tools and the kit are present, and runs `make test`. The recorded `.ci/run` took 17.5 minutes of wall time on 8 cores (98 CPU-minutes), most of it the sign-off run. CPU time of each bench in that run, summed over its corners and samples (each run is one ngspice thread; times from the run folders' file stamps, so a few seconds low each):
 
 | Bench | Runs | CPU time |
 |---|---|---|
+| trim | 33 (3 corners, 10 mismatch samples each, and nominal) | 40.8 min |
+| accuracy | 3 | 25.6 min |
+| top | 3 | 10.9 min |
+| startup | 3 | 10.3 min |
+| ldo_ac | 6 (3 corners at -20 and 85 C) | 7.4 min |
+| probe | 4 | 1.6 min |
+| current | 1 | 1.3 min |
+| shifter | 3 | 0.5 min |
+| ota | 3 | under 0.1 min |
+
+The benches master, ladder, ldo_loop and counter_cosim have no row and do not run in CI; they serve `make master` and block design with `signoff sim`.
