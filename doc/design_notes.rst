@@ -96,6 +96,12 @@ Timestep too small on ibias at -20 C
    transient stopped. The bench current now has a 1 GOhm output resistance and 50 fF of pin
    wiring, as a real reference does.
 
+Start-up transient stalled at typical
+   The whole-circuit start-up run stopped with a time step of 1e-19 s on the bias diode once the
+   ring was running, at typical only; a larger pin capacitance and dropping uic did not help. A
+   finer charge tolerance (chgtol 1e-16, abstol 1e-14) in the start-up deck lets it finish at
+   every corner, at about three times the run time at fast_hot.
+
 Trim search wandered at fast_hot
    The first trim prediction assumed S = 20 /V, while the probe's supply slope is 3 to 11 /V, so
    the predicted code was far off and the search ran out of rounds. The prediction now starts from
