@@ -40,21 +40,24 @@ def ring(name, temp, vdd, code, f_guess, cycles=MEASURE_CYCLES):
     raise spice.SimulationError(f"{name}: the probe gave {edges.size} edges in {stop / 2.5:.3g} s, need {cycles + 3}")
 
 
-def trim_search(prefix, vdd, vprobe_of_code):
-    """Trim at 30 C: predict from the DC vprobe of every code and the supply slope, then confirm."""
+def trim_at_30(vdd):
+    """Trim at 30 C: the DC vprobe of every code, a code predicted from it and the supply slope,
+    then confirmed with transients. Returns the 32 vprobe values and the search result."""
+    vprobe = whole.dc_vprobe("codes", design.T_TRIM, vdd)
+    vprobe = [vprobe[code] for code in range(32)]
+
     def frequency(code):
-        return ring(f"{prefix}_code{code}", design.T_TRIM, vdd, code, design.F_TARGET)["f"]
-    return trim.trim_search([vprobe_of_code[code] for code in range(32)], design.S_PER_V, frequency, design.F_TARGET)
+        return ring(f"trim_code{code}", design.T_TRIM, vdd, code, design.F_TARGET)["f"]
+    return vprobe, trim.trim_search(vprobe, design.S_PER_V, frequency, design.F_TARGET)
 
 
 def bench_trim():
     corner = spice.corner()
-    vprobe = whole.dc_vprobe("codes", design.T_TRIM, corner["vdd"])
-    steps = np.diff([vprobe[code] for code in range(32)])
+    vprobe, found = trim_at_30(corner["vdd"])
+    steps = np.diff(vprobe)
     say("step_max_mv", 1e3 * steps.max())
     say("step_min_mv", 1e3 * steps.min())
     say("span_mv", 1e3 * (vprobe[31] - vprobe[0]))
-    found = trim_search("trim", corner["vdd"], vprobe)
     say("trim_code", found.code)
     say("f_trim_mhz", found.frequency / 1e6)
     say("miss_steps", found.miss_steps)
@@ -62,8 +65,7 @@ def bench_trim():
 
 def bench_current():
     corner = spice.corner()
-    vprobe = whole.dc_vprobe("codes", design.T_TRIM, corner["vdd"])
-    found = trim_search("trim", corner["vdd"], vprobe)
+    _, found = trim_at_30(corner["vdd"])
     run = ring("current", corner["temp"], corner["vdd"], found.code, guess_frequency(corner["temp"]), cycles=10)
     say("trim_code", found.code)
     say("f_probe_mhz", run["f"] / 1e6)
@@ -72,8 +74,7 @@ def bench_current():
 
 def bench_top():
     corner = spice.corner()
-    vprobe = whole.dc_vprobe("codes", design.T_TRIM, corner["vdd"])
-    found = trim_search("trim", corner["vdd"], vprobe)
+    _, found = trim_at_30(corner["vdd"])
     say("trim_code", found.code)
     say("f_trim_mhz", found.frequency / 1e6)
 
@@ -110,8 +111,7 @@ PHASES = 8
 def trimmed_sweep(points):
     """Trim at 30 C on the corner's supply, then the probe frequency at each (temperature, supply)."""
     corner = spice.corner()
-    vprobe = whole.dc_vprobe("codes", design.T_TRIM, corner["vdd"])
-    found = trim_search("trim", corner["vdd"], vprobe)
+    _, found = trim_at_30(corner["vdd"])
     frequencies = {(design.T_TRIM, corner["vdd"]): found.frequency}
     for temp, vdd in points:
         if (temp, vdd) not in frequencies:
@@ -129,6 +129,25 @@ def coded_temperature(f_probe, calibration, curve, phase):
     return convert.code_temperature(result.code)
 
 
+def worst_error(frequencies, f_trim, curve, phases=PHASES):
+    """Largest coded-temperature error over {(temp, vdd): frequency}, with one calibration window at
+    f_trim, the worst of the phases of both windows. Returns (signed error, (temp, vdd))."""
+    if not frequencies:
+        raise measure.MeasurementError("no frequencies to judge")
+    worst = (0.0, None)
+    offsets = [Fraction(k, phases) for k in range(phases)]
+    for calibration_phase in offsets:
+        calibration = measure.counter_window(f_trim, calibration_phase, design.F_REF, design.DMAX)
+        if calibration.few_edges:
+            raise measure.MeasurementError("the 30 C window holds fewer than two probe edges")
+        for (temp, vdd), f_probe in frequencies.items():
+            for phase in offsets:
+                error = coded_temperature(f_probe, calibration, curve, phase) - temp
+                if worst[1] is None or abs(error) > abs(worst[0]):
+                    worst = (error, (temp, vdd))
+    return worst
+
+
 def bench_accuracy():
     corner = spice.corner()
     curve = master.read_master_curve(spice.ROOT / "data" / "master_curve.json")
@@ -137,18 +156,7 @@ def bench_accuracy():
     found, frequencies = trimmed_sweep(points)
     f_trim = frequencies[(design.T_TRIM, corner["vdd"])]
 
-    # one trim code and one (N30, D30) per die, used at every temperature and supply
-    worst = (0.0, None)
-    phases = [Fraction(k, PHASES) for k in range(PHASES)]
-    for calibration_phase in phases:
-        calibration = measure.counter_window(f_trim, calibration_phase, design.F_REF, design.DMAX)
-        if calibration.few_edges:
-            raise measure.MeasurementError("the 30 C window holds fewer than two probe edges")
-        for (temp, vdd), f_probe in frequencies.items():
-            for phase in phases:
-                error = coded_temperature(f_probe, calibration, curve, phase) - temp
-                if abs(error) > abs(worst[0]):
-                    worst = (error, (temp, vdd))
+    worst = worst_error(frequencies, f_trim, curve)
 
     # supply sensitivity from frequencies through the curve's local slope, no counting or rounding
     sensitivity = {temp: convert.supply_sensitivity(frequencies[(temp, SUPPLIES[0])], frequencies[(temp, SUPPLIES[-1])],
@@ -159,8 +167,8 @@ def bench_accuracy():
     for temp in convert.TEMPERATURES:
         ratio = frequencies[(temp, corner["vdd"])] / f_trim
         say(f"exact_error_{temp:+.0f}C".replace("+", "p").replace("-", "m"), convert.exact_temperature(ratio, curve.ratios) - temp)
-    say("error_worst_at_c", worst[1][0] if worst[1] else 0.0)
-    say("error_worst_at_v", worst[1][1] if worst[1] else corner["vdd"])
+    say("error_worst_at_c", worst[1][0])
+    say("error_worst_at_v", worst[1][1])
     say("error_signed_c", worst[0])
     say("error_abs_max_c", abs(worst[0]))
     for temp, value in sensitivity.items():
@@ -185,8 +193,7 @@ def bench_master():
 def bench_ldo_ac():
     """Loop gain at the light (trimmed code - 3) and heavy (trimmed code + 3) probe loads."""
     corner = spice.corner()
-    vprobe = whole.dc_vprobe("codes", design.T_TRIM, corner["vdd"])
-    found = trim_search("trim", corner["vdd"], vprobe)
+    _, found = trim_at_30(corner["vdd"])
     light = whole.loop_gain("light", corner["temp"], corner["vdd"], max(found.code - design.LOAD_CODES, 0))
     heavy = whole.loop_gain("heavy", corner["temp"], corner["vdd"], min(found.code + design.LOAD_CODES, 31))
     say("trim_code", found.code)
