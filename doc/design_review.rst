@@ -72,7 +72,7 @@ Findings on the plan
      - A bisecting trim search and long benches take CI past 40 minutes.
      - serious
      - Predicted trim code confirmed by short transients, transients from the operating point.
-     - The whole sign-off run takes 17.5 minutes of wall time on 8 cores (README).
+     - The whole sign-off run takes 17.6 minutes of wall time on 8 cores (README).
    * - 9
      - Logic edge cases: division by zero after reset, empty calibration window, equal entries.
      - serious
@@ -123,7 +123,7 @@ Cases from the second review
      - serious
      - Held. The probe needs 0.671 V at ss, 0.528 V at tt and 0.381 V at ff for 1 MHz at 30 C.
        A static range select is planned and not built.
-     - Open. Row trim_target: 21 steps at slow_cold and 23.8 at fast_hot (0.46 at typical with
+     - Open. Row trim_target: 22.0 steps at slow_cold and 23.8 at fast_hot (0.46 at typical with
        mismatch). Row error follows: 13.6 C and 14.4 C.
    * - R2
      - Supply sensitivity taken from 8-bit codes can pass above 2 C/V.

@@ -40,7 +40,7 @@ Design documents: doc/probe.rst, doc/regulator.rst, doc/design_review.rst and do
 
 ## Results
 
-Every figure below comes from schematic transistors with estimated wire loads (kit `cparasitic`), from one clean-clone `.ci/run` (`make test`) of 2026-12-23, ending 22:12 UTC, on the tree of this commit less this README table, at the corners typical (tt, 1.20 V, 30 °C), slow_cold (ss, 1.08 V, −20 °C, worst-case passives) and fast_hot (ff, 1.32 V, 85 °C, best-case passives). Nothing is drawn or extracted yet, so no figure comes from a layout, and no real-number model exists yet. Unmet rows are listed in `signoff/pending` with their best figure.
+Every figure below comes from schematic transistors with estimated wire loads (kit `cparasitic`), from one clean-clone `.ci/run` (`make test`) of commit 06e1211 on 2026-12-23, ending 22:33 UTC; later commits change only documents and the wording of `signoff/pending`, at the corners typical (tt, 1.20 V, 30 °C), slow_cold (ss, 1.08 V, −20 °C, worst-case passives) and fast_hot (ff, 1.32 V, 85 °C, best-case passives). Nothing is drawn or extracted yet, so no figure comes from a layout, and no real-number model exists yet. Unmet rows are listed in `signoff/pending` with their best figure.
 
 | Row | Limit | Value | Worst at | From | Status |
 |---|---|---|---|---|---|
@@ -74,20 +74,20 @@ Project rows from the design review (doc/design_review.rst):
 
 Other block figures printed by the same run: probe supply slope S = 6.39 /V (typical), 10.9 /V (slow_cold), 2.60 /V (fast_hot); probe at its mid-code vprobe of 0.528 V runs 1.000 MHz (typical), 0.068 MHz (slow_cold) and 3.55 MHz (fast_hot); the shifter moves the ring by −0.0035 % at most from 1.08 to 1.32 V.
 
-The main misses have one cause each. The trim window cannot bring the ss and ff probes to 1 MHz at 30 °C (the 1 MHz point spreads 290 mV from ss to ff against a 121 mV span), so their temperature slopes differ from the master curve, which gives the error at those corners; a static range select is planned. The five-transistor OTA reaches 41 to 44 dB, so vprobe follows the supply by 2 to 3 mV.
+The main misses have one cause each. The trim window cannot bring the ss and ff probes to 1 MHz at 30 °C (the 1 MHz point spreads 290 mV from ss to ff against a 121 mV span), so their temperature slopes differ from the master curve, which gives the error at those corners. A static range select is planned; it needs the regulator reworked with it, because the ff point (0.381 V) lies under vref (0.40 V). The five-transistor OTA reaches 41 to 44 dB, so vprobe follows the supply by 2 to 3 mV.
 
 ## CI
 
-`.ci/run` installs pytest and numpy from PyPI, checks that the tools and the kit are present, and runs `make test`. The recorded `.ci/run` took 17.5 minutes of wall time on 8 cores (98 CPU-minutes), most of it the sign-off run. CPU time of each bench in that run, summed over its corners and samples (each run is one ngspice thread; times from the run folders' file stamps, so a few seconds low each):
+`.ci/run` installs pytest and numpy from PyPI, checks that the tools and the kit are present, and runs `make test`. The recorded `.ci/run` took 17.6 minutes of wall time on 8 cores (93 CPU-minutes), most of it the sign-off run. CPU time of each bench in that run, summed over its corners and samples (each run is one ngspice thread; times from the run folders' file stamps, so a few seconds low each):
 
 | Bench | Runs | CPU time |
 |---|---|---|
-| trim | 33 (3 corners, 10 mismatch samples each, and nominal) | 40.8 min |
-| accuracy | 3 | 25.6 min |
-| top | 3 | 10.9 min |
-| startup | 3 | 10.3 min |
-| ldo_ac | 6 (3 corners at -20 and 85 C) | 7.4 min |
-| probe | 4 | 1.6 min |
+| trim | 33 (3 corners, 10 mismatch samples each, and nominal) | 38.5 min |
+| accuracy | 3 | 22.5 min |
+| top | 3 | 9.1 min |
+| startup | 3 | 11.4 min |
+| ldo_ac | 6 (3 corners at -20 and 85 C) | 7.8 min |
+| probe | 4 | 2.0 min |
 | current | 1 | 1.3 min |
 | shifter | 3 | 0.5 min |
 | ota | 3 | under 0.1 min |
