@@ -27,15 +27,13 @@ def ring(name, temp, vdd, code, f_guess, cycles=MEASURE_CYCLES):
     with the supply current averaged over the same cycles."""
     stop = (GROW_CYCLES + cycles) / f_guess
     for attempt in range(ATTEMPTS):
-        path, dc = whole.transient(f"{name}_{attempt}", temp, vdd, code, stop, GROW_CYCLES + cycles)
-        data = measure.read_wrdata(path, ["probe_clk", "vprobe", "i(vdda)"])
+        path = whole.transient(f"{name}_{attempt}", temp, vdd, code, stop, GROW_CYCLES + cycles)
+        data = measure.read_wrdata(path, ["probe_clk", "i(vdda)"])
         edges = measure.crossings(data["time"], data["probe_clk"], vdd / 2, "rising")
         if edges.size >= cycles + 3:
             last = edges[-(cycles + 1):]
             return {"f": cycles / (last[-1] - last[0]),
-                    "supply_a": -measure.cycle_average(data["time"], data["i(vdda)"], last),
-                    "vprobe": measure.cycle_average(data["time"], data["vprobe"], last),
-                    "vprobe_dc": dc["vprobe_dc"], "edges": edges.size, "stop": stop}
+                    "supply_a": -measure.cycle_average(data["time"], data["i(vdda)"], last)}
         stop *= 2.5
     raise spice.SimulationError(f"{name}: the probe gave {edges.size} edges in {stop / 2.5:.3g} s, need {cycles + 3}")
 
@@ -83,7 +81,7 @@ def bench_top():
     for attempt in range(ATTEMPTS):
         stop = t_start + window + 1e-6
         counts, path = whole.counted(f"top_{attempt}", corner["temp"], corner["vdd"], found.code, t_start, stop)
-        data = measure.read_wrdata(path, ["probe_clk", "vprobe"])
+        data = measure.read_wrdata(path, ["probe_clk"])
         edges = measure.crossings(data["time"], data["probe_clk"], corner["vdd"] / 2, "rising")
         if np.count_nonzero(edges < t_start) >= 3:
             break

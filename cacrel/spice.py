@@ -33,20 +33,17 @@ def corner():
     """The corner that signoff asked for: process, supply and temperature."""
     try:
         return {"name": os.environ["SIGNOFF_CORNER"], "process": os.environ["SIGNOFF_PROCESS"],
-                "vdd": float(os.environ["SIGNOFF_VDD"]), "temp": float(os.environ["SIGNOFF_TEMP"]),
-                "seed": os.environ.get("SIGNOFF_SEED", "")}
+                "vdd": float(os.environ["SIGNOFF_VDD"]), "temp": float(os.environ["SIGNOFF_TEMP"])}
     except KeyError as missing:
         raise SimulationError(f"{missing} is not set: run this bench through signoff") from None
 
 
-def circuit_lines(extra_cells=()):
+def circuit_lines():
     """Models, leaf blocks and the analog top, identical in every deck of a run, so that a
     mismatch sample draws the same devices in each of them."""
-    lines = [f'.include "{environment_file("SIGNOFF_HEADER")}"',
-             f'.include "{environment_file("SIGNOFF_NETLIST")}"',
-             f'.include "{ROOT / "cells" / "cacrel_analog.sp"}"']
-    lines += [f'.include "{ROOT / path}"' for path in extra_cells]
-    return lines
+    return [f'.include "{environment_file("SIGNOFF_HEADER")}"',
+            f'.include "{environment_file("SIGNOFF_NETLIST")}"',
+            f'.include "{ROOT / "cells" / "cacrel_analog.sp"}"']
 
 
 def run(name, body):

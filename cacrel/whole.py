@@ -1,7 +1,5 @@
 """Decks of the whole analog circuit for the command benches: DC trim codes and probe transients."""
 
-import math
-
 from . import design, spice
 
 STDCELL = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -13,14 +11,13 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(5)]
 
 
-def stimulus(vdd, code, vref=None):
+def stimulus(vdd, code):
     """Supply, bench current, reference and trim pins, each through a real source impedance,
     and the counter's input buffer as the load of probe_clk."""
-    vref = design.VREF if vref is None else vref
     lines = [f"vdda vdda 0 {vdd}",
              # bench current with its source's output resistance and the pin's wiring
              "ibias vdda ibias 1u", "ribias vdda ibias 1g", "cibias ibias 0 50f",
-             f"vrefsrc vref_src 0 {vref}",
+             f"vrefsrc vref_src 0 {design.VREF}",
              "rref vref_src vref 10k"]
     for bit, level in enumerate(code_bits(code)):
         lines += [f"vtrim{bit} trim{bit}_src 0 {level * vdd}", f"rtrim{bit} trim{bit}_src trim{bit} 1k"]
@@ -51,23 +48,25 @@ def dc_vprobe(name, temp, vdd, codes=range(32)):
         raise spice.SimulationError(f"{name}: no DC vprobe for {missing}") from None
 
 
-def dc_node(name, temp, vdd, code, node):
-    text = spice.run(name, body(temp, vdd, code, ["op", f'echo "node_dc = $&v({node})"', f'echo "vprobe_dc = $&v(vprobe)"']))
+def kick(name, temp, vdd, code):
+    """The .ic line that starts the ring from its DC point, found in its own run, with the kick
+    added on one ring node."""
+    node = design.KICK_NODE
+    text = spice.run(name, body(temp, vdd, code, ["op", f'echo "node_dc = $&v({node})"']))
     found = spice.measures(text)
     if "node_dc" not in found:
         raise spice.SimulationError(f"{name}: the operating point gave no {node}")
-    return found
+    return f".ic v({node})={found['node_dc'] + design.KICK_V:.6f}"
 
 
-def transient(name, temp, vdd, code, stop, cycles_hint, kick=design.KICK_V, nodes=("probe_clk", "vprobe", "i(vdda)")):
+def transient(name, temp, vdd, code, stop, cycles_hint, nodes=("probe_clk", "i(vdda)")):
     """Start the ring from its DC point with a kick on one ring node, run to stop, and write
-    the waveforms of nodes to name.txt. Returns the file and the DC point."""
-    dc = dc_node(name + "_op", temp, vdd, code, design.KICK_NODE)
+    the waveforms of nodes to name.txt, whose path is returned."""
+    start = kick(name + "_op", temp, vdd, code)
     step = stop / max(2000, 200 * cycles_hint)
-    extra = [f".ic v({design.KICK_NODE})={dc['node_dc'] + kick:.6f}"]
     control = [f"tran {step:.4g} {stop:.4g}", f"wrdata {name}.txt {' '.join(nodes)}"]
-    spice.run(name, body(temp, vdd, code, control, extra))
-    return spice.work_folder() / f"{name}.txt", dc
+    spice.run(name, body(temp, vdd, code, control, [start]))
+    return spice.work_folder() / f"{name}.txt"
 
 
 COUNTER_BITS = {"n": 13, "d": 12}
@@ -99,13 +98,13 @@ def counter_lines(vdd, t_start, dmax=design.DMAX):
     return lines
 
 
-def counted(name, temp, vdd, code, t_start, stop, kick=design.KICK_V):
+def counted(name, temp, vdd, code, t_start, stop):
     """Run the whole circuit with the counter and return N, D, few and the probe_clk waveform file."""
-    dc = dc_node(name + "_op", temp, vdd, code, design.KICK_NODE)
+    start = kick(name + "_op", temp, vdd, code)
     step = 2e-9
     words = {word: " + ".join(f"{2 ** bit}*v({word}{bit})" for bit in range(width)) for word, width in COUNTER_BITS.items()}
     t_read = stop - 0.5e-6
-    control = ["save probe_clk vprobe done few " + " ".join(f"{word}{bit}" for word, width in COUNTER_BITS.items() for bit in range(width)),
+    control = ["save probe_clk done few " + " ".join(f"{word}{bit}" for word, width in COUNTER_BITS.items() for bit in range(width)),
                f"tran {step:.3g} {stop:.6g}",
                f"let n_word = ({words['n']}) / {vdd}",
                f"let d_word = ({words['d']}) / {vdd}",
@@ -114,9 +113,8 @@ def counted(name, temp, vdd, code, t_start, stop, kick=design.KICK_V):
                f"meas tran d_count find d_word at={t_read:.6g}",
                f"meas tran few_edges find few_word at={t_read:.6g}",
                f"meas tran t_done when v(done)={vdd / 2} rise=1",
-               f"wrdata {name}.txt probe_clk vprobe"]
-    extra = [f".ic v({design.KICK_NODE})={dc['node_dc'] + kick:.6f}", *counter_lines(vdd, t_start)]
-    found = spice.measures(spice.run(name, body(temp, vdd, code, control, extra)))
+               f"wrdata {name}.txt probe_clk"]
+    found = spice.measures(spice.run(name, body(temp, vdd, code, control, [start, *counter_lines(vdd, t_start)])))
     missing = [key for key in ("n_count", "d_count", "few_edges", "t_done") if key not in found]
     if missing:
         raise spice.SimulationError(f"{name}: the counter gave no {', '.join(missing)}")
