@@ -74,6 +74,17 @@ def um(value):
     return f"{value * 1e6:.3f}u"
 
 
+def end_bar(name, start, end, resistance):
+    """An untapped end of the ladder, in equal series pieces of END_WIDTH."""
+    lines, node = [], start
+    pieces = split(resistance, END_WIDTH, END_PIECE_MAX)
+    for index, length in enumerate(pieces):
+        after = end if index == len(pieces) - 1 else f"{name}{index}"
+        lines.append(f"XR{name}{index} {node} {after} vssa rhigh w={um(END_WIDTH)} l={um(length)} b=0")
+        node = after
+    return lines
+
+
 def netlist(args):
     below = grade(args.vmid, args.vref, args.step, args.rtotal, args.fb_slope,
                   args.fb_offset_mv * 1e-3)
@@ -107,12 +118,7 @@ def netlist(args):
     emit("")
 
     emit("* ladder top")
-    node = "vprobe"
-    pieces = split(top, END_WIDTH, END_PIECE_MAX)
-    for index, length in enumerate(pieces):
-        nxt = "tap0" if index == len(pieces) - 1 else f"top{index}"
-        emit(f"XRtop{index} {node} {nxt} vssa rhigh w={um(END_WIDTH)} l={um(length)} b=0")
-        node = nxt
+    lines += end_bar("top", "vprobe", "tap0", top)
     emit("")
 
     emit("* tapped segments, code k selects tapk")
@@ -126,12 +132,7 @@ def netlist(args):
     emit("")
 
     emit("* ladder bottom")
-    node = f"tap{CODES - 1}"
-    pieces = split(bottom, END_WIDTH, END_PIECE_MAX)
-    for index, length in enumerate(pieces):
-        nxt = "vssa" if index == len(pieces) - 1 else f"bot{index}"
-        emit(f"XRbot{index} {node} {nxt} vssa rhigh w={um(END_WIDTH)} l={um(length)} b=0")
-        node = nxt
+    lines += end_bar("bot", f"tap{CODES - 1}", "vssa", bottom)
     emit("")
 
     emit("* trim inverters")
