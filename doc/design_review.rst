@@ -72,7 +72,7 @@ Findings on the plan
      - A bisecting trim search and long benches take CI past 40 minutes.
      - serious
      - Predicted trim code confirmed by short transients, transients from the operating point.
-     - The whole sign-off run takes 17.6 minutes of wall time on 8 cores (README).
+     - The whole sign-off run takes about 15 to 18 minutes of wall time on 8 cores (README).
    * - 9
      - Logic edge cases: division by zero after reset, empty calibration window, equal entries.
      - serious

@@ -40,7 +40,7 @@ Design documents: doc/probe.rst, doc/regulator.rst, doc/design_review.rst and do
 
 ## Results
 
-Every figure below comes from schematic transistors with estimated wire loads (kit `cparasitic`), from one clean-clone `.ci/run` (`make test`) of commit 06e1211 on 2026-12-23, ending 22:33 UTC; later commits change only documents and the wording of `signoff/pending`, at the corners typical (tt, 1.20 V, 30 °C), slow_cold (ss, 1.08 V, −20 °C, worst-case passives) and fast_hot (ff, 1.32 V, 85 °C, best-case passives). Nothing is drawn or extracted yet, so no figure comes from a layout, and no real-number model exists yet. Unmet rows are listed in `signoff/pending` with their best figure.
+Every figure below comes from schematic transistors with estimated wire loads (kit `cparasitic`), from one clean-clone `.ci/run` (`make test`) of commit 1bf4b32 on 2026-12-23, ending 23:15 UTC; the commit after it changes only this README, at the corners typical (tt, 1.20 V, 30 °C), slow_cold (ss, 1.08 V, −20 °C, worst-case passives) and fast_hot (ff, 1.32 V, 85 °C, best-case passives). Nothing is drawn or extracted yet, so no figure comes from a layout, and no real-number model exists yet. Unmet rows are listed in `signoff/pending` with their best figure.
 
 | Row | Limit | Value | Worst at | From | Status |
 |---|---|---|---|---|---|
@@ -78,18 +78,18 @@ The main misses have one cause each. The trim window cannot bring the ss and ff 
 
 ## CI
 
-`.ci/run` installs pytest and numpy from PyPI, checks that the tools and the kit are present, and runs `make test`. The recorded `.ci/run` took 17.6 minutes of wall time on 8 cores (93 CPU-minutes), most of it the sign-off run. CPU time of each bench in that run, summed over its corners and samples (each run is one ngspice thread; times from the run folders' file stamps, so a few seconds low each):
+`.ci/run` installs pytest and numpy from PyPI, checks that the tools and the kit are present, and runs `make test`. The recorded `.ci/run` took 15.4 minutes of wall time on 8 cores (82 CPU-minutes), most of it the sign-off run. CPU time of each bench in that run, summed over its corners and samples (each run is one ngspice thread; times from the run folders' file stamps, so a few seconds low each):
 
 | Bench | Runs | CPU time |
 |---|---|---|
-| trim | 33 (3 corners, 10 mismatch samples each, and nominal) | 38.5 min |
-| accuracy | 3 | 22.5 min |
-| top | 3 | 9.1 min |
-| startup | 3 | 11.4 min |
-| ldo_ac | 6 (3 corners at -20 and 85 C) | 7.8 min |
-| probe | 4 | 2.0 min |
-| current | 1 | 1.3 min |
-| shifter | 3 | 0.5 min |
+| trim | 33 (3 corners, 10 mismatch samples each, and nominal) | 34.1 min |
+| accuracy | 3 | 20.5 min |
+| top | 3 | 8.1 min |
+| startup | 3 | 9.6 min |
+| ldo_ac | 6 (3 corners at -20 and 85 C) | 6.7 min |
+| probe | 4 | 1.6 min |
+| current | 1 | 1.2 min |
+| shifter | 3 | 0.4 min |
 | ota | 3 | under 0.1 min |
 
 The benches master, ladder, ldo_loop and counter_cosim have no row and do not run in CI; they serve `make master` and block design with `signoff sim`.
