@@ -6,6 +6,12 @@ VREF = 0.40
 # ring node that takes the start kick, and its size (V)
 KICK_NODE = "xdut.xprobe.n1"
 KICK_V = 0.01
+# step of the kick source that couples into ph_a through 1 fF in the probe benches
+KICK_SOURCE_V = 0.3
+
+# stages of the probe ring, and first guesses of its 30 C trim point by process
+PROBE_STAGES = 7
+VPROBE_START = {"tt": 0.53, "ss": 0.67, "ff": 0.38}
 
 # trim target at 30 C
 F_TARGET = 1.0e6

@@ -47,8 +47,12 @@ def circuit_lines():
 
 
 def run(name, body):
-    """Run one deck and return its log. Any ngspice error raises SimulationError."""
-    folder = work_folder()
+    """Run one deck in the work folder and return its log. Any ngspice error raises SimulationError."""
+    return run_in(work_folder(), name, body)
+
+
+def run_in(folder, name, body):
+    """Run one deck in folder and return its log."""
     deck = folder / f"{name}.sp"
     deck.write_text(f"* {name}\n{body}\n.end\n")
     log = folder / f"{name}.log"
@@ -70,3 +74,12 @@ def measures(text):
         except ValueError:
             continue
     return found
+
+
+def write_spiceinit(folder):
+    """A .spiceinit with the kit's compiled models, for runs outside signoff."""
+    folder.mkdir(parents=True, exist_ok=True)
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
