@@ -72,6 +72,19 @@ def transient(name, temp, vdd, code, stop, cycles_hint, nodes=("probe_clk", "i(v
 COUNTER_BITS = {"n": 13, "d": 12}
 
 
+def counter_image():
+    """The counter's Icarus image, linked into the run folder under a lower-case name, because
+    ngspice lowers the case of the whole sim_args path. Returns the name to give d_cosim."""
+    image = spice.ROOT / "build" / "counter.vvp"
+    if not image.is_file():
+        raise spice.SimulationError(f"{image} is missing: build it with make rtl")
+    link = spice.work_folder() / "counter.vvp"
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(image)
+    return link.name
+
+
 def counter_lines(vdd, t_start, dmax=design.DMAX):
     """The counter in d_cosim (Icarus) on probe_clk, with a 10 MHz reference through 1 kOhm
     and 1 ns edges, reset released early and one start pulse at t_start."""
@@ -92,7 +105,7 @@ def counter_lines(vdd, t_start, dmax=design.DMAX):
              ".model inverter d_inverter rise_delay=10p fall_delay=10p",
              "acounter [d_rst_n d_ref_clk d_probe_clk d_start " + " ".join("d_high" if bit else "d_low" for bit in dmax_bits) + "]",
              "+ [" + " ".join(f"d{name}" for name in outputs) + " d_done d_few] counter_model",
-             '.model counter_model d_cosim simulation="ivlng" sim_args=["' + str(spice.ROOT / "build" / "counter.vvp") + '"] delay=10p',
+             f'.model counter_model d_cosim simulation="ivlng" sim_args=["{counter_image()}"] delay=10p',
              "aout [" + " ".join(f"d{name}" for name in outputs) + " d_done d_few] [" + " ".join(outputs) + " done few] bridge_out",
              f".model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=1n t_fall=1n"]
     return lines
