@@ -127,17 +127,25 @@ def coded_temperature(f_probe, calibration, curve, phase):
     return convert.code_temperature(result.code)
 
 
+def calibration_windows(f_trim, offset, phases=PHASES):
+    """The eight calibration windows at f_trim, their first edges spread evenly over a probe
+    period from offset, as free-running start pulses give."""
+    return [measure.counter_window(f_trim, (offset + Fraction(k, convert.CALIBRATION_WINDOWS)) % 1,
+                                   design.F_REF, design.DMAX) for k in range(convert.CALIBRATION_WINDOWS)]
+
+
 def worst_error(frequencies, f_trim, curve, phases=PHASES):
-    """Largest coded-temperature error over {(temp, vdd): frequency}, with one calibration window at
-    f_trim, the worst of the phases of both windows. Returns (signed error, (temp, vdd))."""
+    """Largest coded-temperature error over {(temp, vdd): frequency}, with the calibration summed
+    over eight windows at f_trim, the worst of the phases of the reading window and of the
+    calibration's offsets. Returns (signed error, (temp, vdd))."""
     if not frequencies:
         raise measure.MeasurementError("no frequencies to judge")
     worst = (0.0, None)
     offsets = [Fraction(k, phases) for k in range(phases)]
-    for calibration_phase in offsets:
-        calibration = measure.counter_window(f_trim, calibration_phase, design.F_REF, design.DMAX)
-        if calibration.few_edges:
-            raise measure.MeasurementError("the 30 C window holds fewer than two probe edges")
+    for offset in offsets:
+        calibration = convert.sum_calibration(calibration_windows(f_trim, offset / convert.CALIBRATION_WINDOWS))
+        if calibration is None:
+            raise measure.MeasurementError("the 30 C windows give no calibration")
         for (temp, vdd), f_probe in frequencies.items():
             for phase in offsets:
                 error = coded_temperature(f_probe, calibration, curve, phase) - temp

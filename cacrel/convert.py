@@ -94,6 +94,33 @@ def convert(n_count, d_count, n30, d30, curve, few_edges=False):
     return Conversion(code_from_ratio(ratio, curve), True, False, ratio)
 
 
+CALIBRATION_WINDOWS = 8
+
+
+@dataclass(frozen=True)
+class Calibration:
+    n_count: int
+    d_count: int
+
+
+def sum_calibration(windows, count=CALIBRATION_WINDOWS):
+    """N30 and D30 as the calibration logic stores them: the sums of the first count valid windows
+    in order. A window with fewer than two edges is skipped; with fewer than count valid windows,
+    or sums that overflow the 13-bit N30 or 12-bit D30 register, nothing is stored (None)."""
+    n_sum = d_sum = taken = 0
+    for window in windows:
+        if window.few_edges or window.d_count == 0:
+            continue
+        n_sum += window.n_count
+        d_sum += window.d_count
+        taken += 1
+        if taken == count:
+            break
+    if taken < count or n_sum >= 1 << 13 or d_sum >= 1 << 12:
+        return None
+    return Calibration(n_sum, d_sum)
+
+
 def code_temperature(code):
     """Temperature in C at the centre of a code."""
     return T_FIRST + code * T_STEP / 16

@@ -4,9 +4,10 @@ from fractions import Fraction
 import pytest
 
 from cacrel.convert import (
-    code_from_ratio, code_temperature, convert, exact_slope, exact_temperature,
+    Calibration, sum_calibration, code_from_ratio, code_temperature, convert, exact_slope, exact_temperature,
     find_segment, ratio_q412, supply_sensitivity,
 )
+from cacrel.measure import CounterResult, counter_window
 
 # A test curve with unequal segments: 1024 (k + 1) + 32 k^2
 CURVE = [1024 * (k + 1) + 32 * k * k for k in range(16)]
@@ -135,3 +136,53 @@ def test_exact_slope_and_supply_sensitivity():
         supply_sensitivity(low, high, 1.2, 1.2, f_trim, RATIOS)
     with pytest.raises(ValueError):
         exact_temperature(1.0, RATIOS[::-1])
+
+
+# Summed calibration
+
+
+def windows(*pairs):
+    return [CounterResult(n, d, False) if n is not None else CounterResult(0, 0, True) for n, d in pairs]
+
+
+def test_eight_windows_are_summed():
+    assert sum_calibration(windows(*[(25, 250)] * 8)) == Calibration(200, 2000)
+    unequal = windows(*[(20 + k, 200 + k) for k in range(8)])
+    assert sum_calibration(unequal) == Calibration(188, 1628)
+
+
+def test_window_that_is_not_valid_is_skipped():
+    # the third window had fewer than two edges; the ninth takes its place
+    pairs = [(20 + k, 200 + k) for k in range(9)]
+    pairs[2] = (None, None)
+    taken = [pair for pair in pairs if pair[0] is not None]
+    assert sum_calibration(windows(*pairs)) == Calibration(sum(n for n, _ in taken), sum(d for _, d in taken))
+
+
+def test_windows_after_the_eighth_valid_one_are_ignored():
+    pairs = [(25, 250)] * 8 + [(99, 99)]
+    assert sum_calibration(windows(*pairs)) == Calibration(200, 2000)
+
+
+def test_fewer_than_eight_valid_windows_store_nothing():
+    pairs = [(25, 250)] * 7 + [(None, None)]
+    assert sum_calibration(windows(*pairs)) is None
+    assert sum_calibration([]) is None
+
+
+def test_zero_duration_window_is_not_valid():
+    assert sum_calibration([CounterResult(3, 0, False)] + windows(*[(25, 250)] * 7)) is None
+
+
+def test_sums_that_overflow_the_registers_store_nothing():
+    assert sum_calibration(windows(*[(1024, 250)] * 8)) is None
+    assert sum_calibration(windows(*[(25, 512)] * 8)) is None
+    assert sum_calibration(windows(*[(1023, 511)] * 8)) == Calibration(8184, 4088)
+
+
+def test_summed_calibration_counts_closer_than_one_window():
+    f_trim = 1.0123e6
+    single = max(abs(counter_window(f_trim, Fraction(k, 8)).frequency(10e6) / f_trim - 1) for k in range(8))
+    spread = [counter_window(f_trim, Fraction(k, 8)) for k in range(8)]
+    summed = sum_calibration(spread)
+    assert abs(summed.n_count * 10e6 / summed.d_count / f_trim - 1) < single / 4
