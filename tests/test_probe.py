@@ -1,0 +1,136 @@
+import math
+
+import numpy as np
+import pytest
+
+from cacrel import convert, design, master, measure, probe
+
+
+def wave(frequency, cycles=24, points=200, growth=0.0, chirp=0.0, decay=0.0, rise_share=0.5):
+    """A ring-like waveform around 0.1 V: a skewed triangle whose amplitude grows or decays
+    exponentially and whose frequency may drift by chirp per cycle."""
+    times, values = [], []
+    t = 0.0
+    for k in range(cycles):
+        period = 1 / (frequency * (1 + chirp) ** k)
+        amplitude = 0.075 * min(1.0, math.exp(growth * (k - cycles / 2))) * math.exp(-decay * k)
+        for j in range(points):
+            phase = j / points
+            level = phase / rise_share if phase < rise_share else (1 - phase) / (1 - rise_share)
+            times.append(t + phase * period)
+            values.append(0.1 + amplitude * (2 * level - 1))
+        t += period
+    return np.array(times), np.array(values)
+
+
+@pytest.mark.parametrize("frequency", [1e6, 2e6, 0.137e6])
+@pytest.mark.parametrize("rise_share", [0.2, 0.5, 0.8])
+def test_settled_ring_gives_its_frequency(frequency, rise_share):
+    ring = probe.ring_frequency(*wave(frequency, rise_share=rise_share))
+    assert ring.frequency == pytest.approx(frequency, rel=1e-4)
+    assert ring.swing == pytest.approx(0.15, rel=1e-3)
+    assert not ring.stopped
+
+
+def test_growing_ring_is_measured_once_full():
+    ring = probe.ring_frequency(*wave(1e6, growth=0.5))
+    assert ring.frequency == pytest.approx(1e6, rel=1e-4)
+
+
+def test_drifting_ring_is_not_settled():
+    ring = probe.ring_frequency(*wave(1e6, chirp=0.01))
+    assert ring.frequency is None and not ring.stopped
+
+
+def test_dying_ring_is_stopped():
+    ring = probe.ring_frequency(*wave(1e6, decay=0.4))
+    assert ring.stopped and ring.frequency is None
+
+
+def test_supply_current_is_averaged_over_the_measured_cycles():
+    times, values = wave(1e6)
+    supply = -1e-6 * (1 + 0.5 * np.sin(2 * np.pi * 1e6 * times))
+    ring = probe.ring_frequency(times, values, supply=supply)
+    assert ring.current == pytest.approx(1e-6, rel=1e-3)
+
+
+def test_garbled_waveform_fails():
+    times, values = wave(1e6)
+    values[100] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        probe.ring_frequency(times, values)
+    with pytest.raises(measure.MeasurementError):
+        probe.ring_frequency(times[:-1], values[1:-1])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_error_is_picked_in_either_order(order):
+    errors = dict(list({-20.0: 0.4, 50.0: -0.7, 85.0: 0.65}.items())[::order])
+    assert probe.worst(errors) == (50.0, -0.7)
+
+
+def test_no_errors_fail():
+    with pytest.raises(measure.MeasurementError):
+        probe.worst({})
+
+
+# A probe whose ln f = ln f0 + alpha (T - 30) + S(T) (v - v0), with S growing with temperature
+ALPHA = 0.02
+V0 = 0.5
+
+
+def supply_slope(temp):
+    return 6.0 + 0.04 * (temp - 30)
+
+
+def model_frequency(temp, vprobe):
+    return 1e6 * math.exp(ALPHA * (temp - 30) + supply_slope(temp) * (vprobe - V0))
+
+
+@pytest.fixture(scope="module")
+def ratios():
+    temps = [design.T_TRIM, *convert.TEMPERATURES]
+    return master.fit_ratios(temps, [model_frequency(t, V0) for t in temps])
+
+
+def test_slope_change_matches_the_model(ratios):
+    points = probe.slope_points(V0, 1e6)
+    found = {key: model_frequency(point.temp, point.vprobe) for key, point in points.items()}
+    # ln r moves by (S(85) - S(30)) dv = 2.2 dv about r85, read on the curve's last segment (78 to 85 C)
+    shift = math.exp(2.2 * probe.DELTA_V)
+    expected = 7 * (shift - 1 / shift) / (1 - math.exp(-7 * ALPHA)) / (2e3 * probe.DELTA_V)
+    assert probe.slope_change(found, ratios) == pytest.approx(expected, rel=0.01)
+    swapped = {(temp, -sign): value for (temp, sign), value in found.items()}
+    assert probe.slope_change(swapped, ratios) == pytest.approx(-expected, rel=0.01)
+
+
+def test_trimmed_errors_of_the_curve_itself_are_small(ratios):
+    frequencies = {t: model_frequency(t, V0) for t in convert.TEMPERATURES}
+    errors = probe.trimmed_errors(frequencies, model_frequency(30, V0), ratios)
+    assert max(abs(e) for e in errors.values()) < 0.02
+    hot = probe.trimmed_errors({85.0: model_frequency(85, V0) * 1.02}, model_frequency(30, V0), ratios)
+    # 2% high at 85 C, read on the last segment of a 2 %/K curve
+    assert hot[85.0] == pytest.approx(7 * 0.02 / (1 - math.exp(-7 * ALPHA)), abs=0.01)
+
+
+class FakeRunner:
+    def __init__(self, sign=1):
+        self.sign = sign
+        self.calls = 0
+
+    def frequencies(self, points):
+        self.calls += 1
+        return {p: model_frequency(p.temp, V0 + self.sign * (p.vprobe - V0)) for p in points}
+
+
+def test_trim_search_reaches_the_target():
+    runner = FakeRunner()
+    v_trim, slope = probe.search_trim(runner, 0.45, f_target=1.3e6)
+    assert v_trim == pytest.approx(V0 + math.log(1.3) / supply_slope(30), abs=2e-5)
+    assert slope == pytest.approx(supply_slope(30), rel=1e-3)
+    assert runner.calls <= 4
+
+
+def test_trim_search_fails_on_a_ring_that_slows_with_supply():
+    with pytest.raises(measure.MeasurementError):
+        probe.search_trim(FakeRunner(sign=-1), 0.45)
