@@ -4,8 +4,9 @@
 """
 
 import math
-from fractions import Fraction
+import re
 import sys
+from fractions import Fraction
 
 import numpy as np
 
@@ -22,57 +23,113 @@ def guess_frequency(temp):
     return design.F_TARGET * math.exp(design.ALPHA_PER_K * (temp - design.T_TRIM))
 
 
-def ring(name, temp, vdd, code, f_guess, cycles=MEASURE_CYCLES):
+def ring(name, temp, vdd, setting, f_guess, cycles=MEASURE_CYCLES):
     """Probe frequency over the last whole cycles of a transient started at the DC point,
     with the supply current averaged over the same cycles."""
     stop = (GROW_CYCLES + cycles) / f_guess
     for attempt in range(ATTEMPTS):
-        path = whole.transient(f"{name}_{attempt}", temp, vdd, code, stop, GROW_CYCLES + cycles)
-        data = measure.read_wrdata(path, ["probe_clk", "i(vdda)"])
+        path = whole.transient(f"{name}_{attempt}", temp, vdd, setting, stop, GROW_CYCLES + cycles,
+                               nodes=("probe_clk", "i(vdda)", "vprobe"))
+        data = measure.read_wrdata(path, ["probe_clk", "i(vdda)", "vprobe"])
         edges = measure.crossings(data["time"], data["probe_clk"], vdd / 2, "rising")
         if edges.size >= cycles + 3:
             last = edges[-(cycles + 1):]
+            inside = (data["time"] >= last[0]) & (data["time"] <= last[-1])
             return {"f": cycles / (last[-1] - last[0]),
-                    "supply_a": -measure.cycle_average(data["time"], data["i(vdda)"], last)}
+                    "supply_a": -measure.cycle_average(data["time"], data["i(vdda)"], last),
+                    "ripple_v": float(np.ptp(data["vprobe"][inside]))}
         stop *= 2.5
     raise spice.SimulationError(f"{name}: the probe gave {edges.size} edges in {stop / 2.5:.3g} s, need {cycles + 3}")
 
 
-def trim_at_30(vdd):
-    """Trim at 30 C: the DC vprobe of every code, a code predicted from it and the supply slope,
-    then confirmed with transients. Returns the 32 vprobe values and the search result."""
-    vprobe = whole.dc_vprobe("codes", design.T_TRIM, vdd)
-    vprobe = [vprobe[code] for code in range(32)]
+# taps whose DC vprobe is simulated when the steps themselves are not needed; the others are
+# interpolated, which is good to a fraction of a millivolt on the graded ladder
+SPARSE_TAPS = (*range(0, trim.TAPS - 1, 8), trim.TAPS - 1)
 
-    def frequency(code):
-        return ring(f"trim_code{code}", design.T_TRIM, vdd, code, design.F_TARGET)["f"]
-    return vprobe, trim.trim_search(vprobe, design.S_PER_V, frequency, design.F_TARGET)
+
+def trim_at_30(vdd, every_setting=False):
+    """Trim at 30 C: the DC vprobe of every range and code (or of SPARSE_TAPS, interpolated), a
+    tap predicted from it and the supply slope, then confirmed with transients. Returns the DC
+    vprobe by setting and the search result."""
+    if every_setting:
+        by_setting = whole.dc_vprobe("settings", design.T_TRIM, vdd)
+    else:
+        sparse = whole.dc_vprobe("taps", design.T_TRIM, vdd, [trim.setting_of(t) for t in SPARSE_TAPS])
+        known = [sparse[trim.setting_of(t)] for t in SPARSE_TAPS]
+        by_setting = {setting: float(np.interp(trim.tap_of(*setting), SPARSE_TAPS, known))
+                      for setting in trim.all_settings()}
+        by_setting.update(sparse)
+    levels = trim.tap_levels(by_setting)
+    start = design.VPROBE_START[spice.corner()["process"]]
+    anchor = min(range(trim.TAPS), key=lambda t: abs(levels[t] - start))
+
+    def frequency(tap):
+        return ring(f"trim_tap{tap}", design.T_TRIM, vdd, trim.setting_of(tap), design.F_TARGET)["f"]
+    return by_setting, trim.trim_search(levels, design.S_PER_V, frequency, design.F_TARGET, anchor=anchor)
+
+
+def ladder_figures(by_setting):
+    """Largest and smallest step inside any range, and the smallest span of a range, in volts."""
+    steps = [by_setting[(r, c + 1)] - by_setting[(r, c)] for r in range(trim.RANGES) for c in range(trim.CODES - 1)]
+    spans = [by_setting[(r, trim.CODES - 1)] - by_setting[(r, 0)] for r in range(trim.RANGES)]
+    return max(steps), min(steps), min(spans)
+
+
+def segment_sigma(netlist_text, tap):
+    """Relative mismatch sigma of the ladder segment above a tap, from its drawn size and the
+    kit's rhigh mismatch (5 % over the square root of the area in um^2)."""
+    match = re.search(rf"(?im)^\s*xrseg{tap}\s+\S+\s+\S+\s+\S+\s+rhigh\s+w=([0-9.]+)u\s+l=([0-9.]+)u", netlist_text)
+    if not match:
+        raise spice.SimulationError(f"no ladder segment above tap {tap} in the netlist")
+    width, length = float(match.group(1)) - 0.04, float(match.group(2))
+    return design.RHIGH_MISMATCH / math.sqrt(width * length)
+
+
+def step_margin_sigma(by_setting, netlist_text, limit=design.TRIM_STEP_LIMIT):
+    """Smallest distance of any tap step to the step limit, in sigmas of that step's segment."""
+    margins = []
+    for tap in range(trim.TAPS - 1):
+        step = by_setting[trim.setting_of(tap + 1)] - by_setting[trim.setting_of(tap)]
+        margins.append((limit - step) / (step * segment_sigma(netlist_text, tap)))
+    return min(margins)
 
 
 def bench_trim():
     corner = spice.corner()
-    vprobe, found = trim_at_30(corner["vdd"])
-    steps = np.diff(vprobe)
-    say("step_max_mv", 1e3 * steps.max())
-    say("step_min_mv", 1e3 * steps.min())
-    say("span_mv", 1e3 * (vprobe[31] - vprobe[0]))
+    by_setting, found = trim_at_30(corner["vdd"], every_setting=True)
+    levels = trim.tap_levels(by_setting)
+    step_max, step_min, span = ladder_figures(by_setting)
+    v_target = trim.target_vprobe(levels, found, design.F_TARGET)
+    netlist = spice.environment_file("SIGNOFF_NETLIST").read_text()
+    say("step_max_mv", 1e3 * step_max)
+    say("step_min_mv", 1e3 * step_min)
+    say("span_mv", 1e3 * span)
+    say("step_margin_sigma", step_margin_sigma(by_setting, netlist))
+    say("trim_range", found.range)
     say("trim_code", found.code)
     say("f_trim_mhz", found.frequency / 1e6)
     say("miss_steps", found.miss_steps)
+    say("v_target_v", v_target)
+    say("margin_low_mv", 1e3 * (v_target - design.TRIM_SIGMAS * design.TRIM_SIGMA_V - levels[0]))
+    say("margin_high_mv", 1e3 * (levels[-1] - v_target - design.TRIM_SIGMAS * design.TRIM_SIGMA_V))
 
 
 def bench_current():
     corner = spice.corner()
     _, found = trim_at_30(corner["vdd"])
-    run = ring("current", corner["temp"], corner["vdd"], found.code, guess_frequency(corner["temp"]), cycles=10)
+    run = ring("current", corner["temp"], corner["vdd"], trim.setting_of(found.tap), guess_frequency(corner["temp"]),
+               cycles=10)
+    say("trim_range", found.range)
     say("trim_code", found.code)
     say("f_probe_mhz", run["f"] / 1e6)
+    say("ripple_mv", run["ripple_v"] * 1e3)
     say("iq_ua", run["supply_a"] * 1e6)
 
 
 def bench_top():
     corner = spice.corner()
     _, found = trim_at_30(corner["vdd"])
+    say("trim_range", found.range)
     say("trim_code", found.code)
     say("f_trim_mhz", found.frequency / 1e6)
 
@@ -80,7 +137,8 @@ def bench_top():
     t_start = GROW_CYCLES / guess_frequency(corner["temp"])
     for attempt in range(ATTEMPTS):
         stop = t_start + window + 1e-6
-        counts, path = whole.counted(f"top_{attempt}", corner["temp"], corner["vdd"], found.code, t_start, stop)
+        counts, path = whole.counted(f"top_{attempt}", corner["temp"], corner["vdd"], trim.setting_of(found.tap),
+                                     t_start, stop)
         data = measure.read_wrdata(path, ["probe_clk"])
         edges = measure.crossings(data["time"], data["probe_clk"], corner["vdd"] / 2, "rising")
         if np.count_nonzero(edges < t_start) >= 3:
@@ -106,16 +164,22 @@ SUPPLY_TEMPERATURES = (-20.0, 30.0, 85.0)
 PHASES = 8
 
 
+def sweep(setting, points, known=None):
+    """Probe frequency at each (temperature, supply) with the pins at one setting."""
+    frequencies = dict(known or {})
+    for temp, vdd in points:
+        if (temp, vdd) not in frequencies:
+            name = f"ring_r{setting[0]}c{setting[1]}_{temp:+.0f}C_{vdd * 1000:.0f}mV"
+            frequencies[(temp, vdd)] = ring(name, temp, vdd, setting, guess_frequency(temp))["f"]
+    return frequencies
+
+
 def trimmed_sweep(points):
     """Trim at 30 C on the corner's supply, then the probe frequency at each (temperature, supply)."""
     corner = spice.corner()
     _, found = trim_at_30(corner["vdd"])
-    frequencies = {(design.T_TRIM, corner["vdd"]): found.frequency}
-    for temp, vdd in points:
-        if (temp, vdd) not in frequencies:
-            name = f"ring_{temp:+.0f}C_{vdd * 1000:.0f}mV"
-            frequencies[(temp, vdd)] = ring(name, temp, vdd, found.code, guess_frequency(temp))["f"]
-    return found, frequencies
+    known = {(design.T_TRIM, corner["vdd"]): found.frequency}
+    return found, sweep(trim.setting_of(found.tap), points, known)
 
 
 def coded_temperature(f_probe, calibration, curve, phase):
@@ -169,6 +233,7 @@ def bench_accuracy():
                                                     SUPPLIES[0], SUPPLIES[-1], f_trim, curve.ratios)
                    for temp in SUPPLY_TEMPERATURES}
 
+    say("trim_range", found.range)
     say("trim_code", found.code)
     for temp in convert.TEMPERATURES:
         ratio = frequencies[(temp, corner["vdd"])] / f_trim
@@ -183,32 +248,121 @@ def bench_accuracy():
 
 
 def bench_master():
-    """Fit the master curve at typical and write rtl/master_curve.svh and data/master_curve.json."""
+    """Fit the master curve at typical and write rtl/master_curve.svh and data/master_curve.json.
+
+    The two taps on either side of the target are swept, and ln f at each temperature is
+    interpolated between them to the point where the 30 C frequency is exactly the target, so
+    the curve carries no trim quantization of its own."""
     corner = spice.corner()
+    vdd = corner["vdd"]
+    by_setting, found = trim_at_30(vdd, every_setting=True)
+    levels = trim.tap_levels(by_setting)
+    measured = found.measured
+    below = max((t for t in measured if measured[t] <= design.F_TARGET), default=None)
+    above = min((t for t in measured if measured[t] > design.F_TARGET), default=None)
+    if below is None or above is None or above != below + 1:
+        raise measure.MeasurementError("the trim search did not measure two adjacent taps around the target")
     temperatures = sorted({*convert.TEMPERATURES, design.T_TRIM})
-    found, frequencies = trimmed_sweep([(temp, corner["vdd"]) for temp in temperatures])
-    run = f"make master: bench master at {corner['name']} {corner['process']} {corner['vdd']:.2f} V trim code {found.code}"
-    curve = master.fit_master_curve(temperatures, [frequencies[(temp, corner["vdd"])] for temp in temperatures], run)
+    points = [(temp, vdd) for temp in temperatures]
+    low = sweep(trim.setting_of(below), points, {(design.T_TRIM, vdd): measured[below]})
+    high = sweep(trim.setting_of(above), points, {(design.T_TRIM, vdd): measured[above]})
+    weight = math.log(measured[above] / design.F_TARGET) / math.log(measured[above] / measured[below])
+    frequencies = [math.exp(weight * math.log(low[(t, vdd)]) + (1 - weight) * math.log(high[(t, vdd)]))
+                   for t in temperatures]
+    vprobe = weight * levels[below] + (1 - weight) * levels[above]
+    run = (f"make master: bench master at {corner['name']} {corner['process']} {vdd:.2f} V, taps {below} and {above} "
+           f"interpolated to the target")
+    curve = master.fit_master_curve(temperatures, frequencies, run, vprobe)
     master.write_master_curve(curve, spice.ROOT / "rtl" / "master_curve.svh", spice.ROOT / "data" / "master_curve.json")
-    for temp in temperatures:
-        say(f"f_{temp:+.0f}C_mhz".replace("+", "p").replace("-", "m"), frequencies[(temp, corner["vdd"])] / 1e6)
+    say("vprobe_trim_v", vprobe)
+    for temp, frequency in zip(temperatures, frequencies):
+        say(f"f_{temp:+.0f}C_mhz".replace("+", "p").replace("-", "m"), frequency / 1e6)
     for k, ratio in enumerate(curve.ratios):
         say(f"l{k}", ratio)
 
 
 def bench_ldo_ac():
-    """Loop gain at the light (trimmed code - 3) and heavy (trimmed code + 3) probe loads."""
+    """Loop gain at the light (trimmed code - 3) and heavy (trimmed code + 3) probe loads, inside
+    the trimmed range, at the row's temperature."""
     corner = spice.corner()
     _, found = trim_at_30(corner["vdd"])
-    light = whole.loop_gain("light", corner["temp"], corner["vdd"], max(found.code - design.LOAD_CODES, 0))
-    heavy = whole.loop_gain("heavy", corner["temp"], corner["vdd"], min(found.code + design.LOAD_CODES, 31))
+    light = whole.loop_gain("light", corner["temp"], corner["vdd"], (found.range, max(found.code - design.LOAD_CODES, 0)))
+    heavy = whole.loop_gain("heavy", corner["temp"], corner["vdd"],
+                            (found.range, min(found.code + design.LOAD_CODES, trim.CODES - 1)))
+    say("trim_range", found.range)
     say("trim_code", found.code)
     for name, run in (("light", light), ("heavy", heavy)):
         say(f"pm_{name}_deg", run["pm_deg"])
         say(f"ugf_{name}_khz", run["ugf_hz"] / 1e3)
         say(f"dc_gain_{name}_db", run["dc_gain_db"])
         say(f"gate_{name}_v", run["gate_v"])
+    say("pm_min_deg", min(light["pm_deg"], heavy["pm_deg"]))
+    say("cout_pf", 1e12 * max(light["cout_f"], heavy["cout_f"]))
     say("gate_margin_mv", 1e3 * min(light["gate_margin_v"], heavy["gate_margin_v"]))
+
+
+def supply_slope(levels, found):
+    """S = d ln f / d vprobe from the measured taps on either side of the trimmed one."""
+    measured = found.measured
+    pair = [t for t in (found.tap - 1, found.tap + 1) if t in measured]
+    if not pair:
+        raise measure.MeasurementError("no measured neighbour of the trimmed tap")
+    low, high = min(pair[0], found.tap), max(pair[-1], found.tap)
+    return math.log(measured[high] / measured[low]) / (levels[high] - levels[low])
+
+
+def bench_ota():
+    """OTA gain and feedback factor at the trimmed setting, with the estimate S / (alpha A beta) of
+    the regulator's share of the supply sensitivity at -20 and 85 C."""
+    corner = spice.corner()
+    curve = master.read_master_curve(spice.ROOT / "data" / "master_curve.json")
+    by_setting, found = trim_at_30(corner["vdd"])
+    slope = supply_slope(trim.tap_levels(by_setting), found)
+    run = whole.loop_gain("ota", corner["temp"], corner["vdd"], trim.setting_of(found.tap))
+    gain = 10 ** (run["ota_gain_db"] / 20)
+    ratios = curve.ratios
+    say("ota_gain_db", run["ota_gain_db"])
+    say("beta", run["beta_value"])
+    say("s_per_v", slope)
+    for name, k in (("m20", 0), ("p85", convert.ENTRIES - 2)):
+        alpha = math.log(ratios[k + 1] / ratios[k]) / convert.T_STEP
+        say(f"sens_est_{name}_c_per_v", slope / (alpha * gain * run["beta_value"]))
+
+
+def bench_ladder():
+    """The regulated fb against vprobe over every tap at 30 C, as the ladder generator takes it:
+    fb = vref + offset + slope (vprobe - middle)."""
+    corner = spice.corner()
+    settings = [trim.setting_of(t) for t in range(trim.TAPS)]
+    values = whole.dc_points("ladder", design.T_TRIM, corner["vdd"], settings, ["vprobe", "fb", "vref", "gate"])
+    vprobe = np.array([values[s]["vprobe"] for s in settings])
+    fb = np.array([values[s]["fb"] for s in settings])
+    middle = (vprobe[0] + vprobe[-1]) / 2
+    slope, offset = np.polyfit(vprobe - middle, fb, 1)
+    say("fb_slope", slope)
+    say("fb_offset_mv", 1e3 * (offset - np.mean([values[s]["vref"] for s in settings])))
+    say("vprobe_low_v", vprobe[0])
+    say("vprobe_high_v", vprobe[-1])
+    say("gate_low_v", values[settings[0]]["gate"])
+    say("gate_high_v", values[settings[-1]]["gate"])
+
+
+def bench_startup():
+    """Settling of vprobe after a 10 us ramp, at the corner's trimmed range and code and at the
+    lowest and highest tap."""
+    corner = spice.corner()
+    _, found = trim_at_30(corner["vdd"])
+    settings = {"trim": trim.setting_of(found.tap), "low": trim.setting_of(0), "high": trim.setting_of(trim.TAPS - 1)}
+    settle = {}
+    for name, setting in settings.items():
+        path = whole.startup(f"startup_{name}", corner["temp"], corner["vdd"], setting, design.RAMP_S, design.STARTUP_STOP_S)
+        data = measure.read_wrdata(path, ["vprobe"])
+        settle[name] = measure.settle_time(data["time"], data["vprobe"], design.RAMP_S)
+        say(f"vprobe_{name}_v", data["vprobe"][-1])
+        say(f"settle_{name}_us", 1e6 * settle[name])
+    say("trim_range", found.range)
+    say("trim_code", found.code)
+    say("settle_us", 1e6 * max(settle.values()))
 
 
 def say(name, value):
@@ -217,7 +371,8 @@ def say(name, value):
 
 def main(argv):
     benches = {"trim": bench_trim, "top": bench_top, "accuracy": bench_accuracy, "current": bench_current,
-               "master": bench_master, "ldo_ac": bench_ldo_ac}
+               "master": bench_master, "ldo_ac": bench_ldo_ac, "startup": bench_startup,
+               "ota": bench_ota, "ladder": bench_ladder}
     if len(argv) != 2 or argv[1] not in benches:
         print(f"usage: python3 -m cacrel.benches {'|'.join(benches)}", file=sys.stderr)
         return 2

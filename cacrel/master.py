@@ -17,6 +17,8 @@ T_TRIM = 30.0
 class MasterCurve:
     run: str
     values: tuple
+    # probe supply of the typical die trimmed exactly to the target, for normalization alone
+    vprobe_trim_v: float
 
     @property
     def ratios(self):
@@ -56,8 +58,14 @@ def quantize(ratios):
     return values
 
 
-def fit_master_curve(temperatures, frequencies, run, degree=3):
-    return MasterCurve(run, quantize(fit_ratios(temperatures, frequencies, degree)))
+def fit_master_curve(temperatures, frequencies, run, vprobe_trim_v, degree=3):
+    _check_vprobe(vprobe_trim_v)
+    return MasterCurve(run, quantize(fit_ratios(temperatures, frequencies, degree)), float(vprobe_trim_v))
+
+
+def _check_vprobe(vprobe):
+    if isinstance(vprobe, bool) or not isinstance(vprobe, (int, float)) or not 0.2 <= vprobe <= 1.0:
+        raise ValueError(f"trimmed vprobe {vprobe!r} must be a number from 0.2 to 1.0 V")
 
 
 def _check_run(run):
@@ -67,6 +75,7 @@ def _check_run(run):
 
 def write_master_curve(curve, svh_path, json_path):
     _check_run(curve.run)
+    _check_vprobe(curve.vprobe_trim_v)
     quantize(curve.ratios)
     for path in (svh_path, json_path):
         Path(path).parent.mkdir(parents=True, exist_ok=True)
@@ -85,6 +94,7 @@ def write_master_curve(curve, svh_path, json_path):
     record = {
         "generator": "cacrel/master.py (make master)",
         "run": curve.run,
+        "vprobe_trim_v": round(curve.vprobe_trim_v, 6),
         "format": "Q4.12",
         "temperatures_c": list(TEMPERATURES),
         "values": list(curve.values),
@@ -100,7 +110,7 @@ def read_master_curve(json_path):
             record = json.load(handle)
         except json.JSONDecodeError as fault:
             raise ValueError(f"{json_path}: not JSON ({fault})") from None
-    if not isinstance(record, dict) or set(record) != {"generator", "run", "format", "temperatures_c", "values"}:
+    if not isinstance(record, dict) or set(record) != {"generator", "run", "vprobe_trim_v", "format", "temperatures_c", "values"}:
         raise ValueError(f"{json_path}: not a master curve record")
     if record["format"] != "Q4.12" or record["temperatures_c"] != list(TEMPERATURES):
         raise ValueError(f"{json_path}: unexpected format or temperatures")
@@ -108,7 +118,8 @@ def read_master_curve(json_path):
     if not (isinstance(values, list) and all(isinstance(v, int) and not isinstance(v, bool) for v in values)):
         raise ValueError(f"{json_path}: values must be integers")
     _check_run(record["run"])
-    curve = MasterCurve(record["run"], tuple(values))
+    _check_vprobe(record["vprobe_trim_v"])
+    curve = MasterCurve(record["run"], tuple(values), float(record["vprobe_trim_v"]))
     quantize(curve.ratios)
     return curve
 
@@ -138,11 +149,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Fit the master curve from typical (T, f) points.")
     parser.add_argument("points", help="CSV with the header temperature_c,frequency_hz")
     parser.add_argument("--run", required=True, help="name of the run that made the points")
+    parser.add_argument("--vprobe", type=float, required=True, help="trimmed vprobe of the run, V")
     parser.add_argument("--svh", default="rtl/master_curve.svh")
     parser.add_argument("--json", default="data/master_curve.json")
     arguments = parser.parse_args(argv)
 
-    curve = fit_master_curve(*read_points(arguments.points), arguments.run)
+    curve = fit_master_curve(*read_points(arguments.points), arguments.run, arguments.vprobe)
     write_master_curve(curve, arguments.svh, arguments.json)
     for k, ratio in enumerate(curve.ratios):
         print(f"L{k} = {ratio:.6f}")

@@ -69,6 +69,27 @@ def cycle_average(times, values, edge_times):
     return area / (stop - start)
 
 
+def settle_time(times, values, start, band=0.01):
+    """Time after start at which values last leave the band of +-band around their final value.
+    Returns 0 when they never leave it after start."""
+    times, values = _waveform(times, values)
+    if not times[0] <= start < times[-1]:
+        raise MeasurementError("the start lies outside the waveform")
+    final = values[-1]
+    if final == 0:
+        raise MeasurementError("a final value of zero has no relative band")
+    outside = np.nonzero(np.abs(values - final) > band * abs(final))[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= times.size:
+        raise MeasurementError("the waveform is still outside the band at its end")
+    # linear crossing of the band's edge between the last sample outside and the next one
+    edge = final + np.sign(values[last] - final) * band * abs(final)
+    t0, t1, v0, v1 = times[last], times[last + 1], values[last], values[last + 1]
+    return max(0.0, t0 + (edge - v0) * (t1 - t0) / (v1 - v0) - start)
+
+
 def read_wrdata(path, names=None):
     """Read an ngspice wrdata file into a dict of arrays, with the scale under 'time'.
 

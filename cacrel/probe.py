@@ -9,7 +9,6 @@ import argparse
 import concurrent.futures
 import math
 import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -25,6 +24,9 @@ ATTEMPTS = 3
 # a settled ring: the last periods agree to this fraction; a stopped one swings less than STOPPED_V
 PERIOD_SETTLED = 2e-3
 STOPPED_V = 2e-3
+
+# the kick source rises over 1 ns; its step on ph_a is read here
+KICK_READ_S = 1.5e-9
 
 # trim search on ln f, with the local supply slope from a pair of points DELTA_V apart
 DELTA_V = 2e-3
@@ -46,6 +48,7 @@ class Point:
     temp: float
     vprobe: float
     f_guess: float
+    vdd: float = None
 
 
 @dataclass(frozen=True)
@@ -56,6 +59,7 @@ class Ring:
     swing: float
     stopped: bool
     current: float = None
+    kick: float = None
 
 
 def ring_frequency(times, values, cycles=MEASURE_CYCLES, supply=None):
@@ -85,7 +89,12 @@ def ring_frequency(times, values, cycles=MEASURE_CYCLES, supply=None):
         return Ring(None, swing, False)
     ends = edges[-(cycles + 1):]
     current = None if supply is None else -measure.cycle_average(times, supply, ends)
-    return Ring(cycles / (ends[-1] - ends[0]), swing, False, current)
+    return Ring(cycles / (ends[-1] - ends[0]), swing, False, current, kick_size(times, values))
+
+
+def kick_size(times, values):
+    """Step of the ring node from its DC value (the first sample) once the kick source has risen."""
+    return float(abs(np.interp(KICK_READ_S, times, values) - values[0]))
 
 
 def deck_lines(vdd, cells_lines):
@@ -126,40 +135,44 @@ class Runner:
     def here(self):
         return self.folder if self.folder is not None else spice.work_folder()
 
-    def rings(self, points):
+    def rings(self, points, keep=()):
         """Ring at each point, in one run; points that have not settled are run again longer.
-        A point that has neither settled nor stopped after ATTEMPTS runs raises RingStopped."""
-        results = {}
+        A point that has neither settled nor stopped after ATTEMPTS runs raises RingStopped.
+        With keep, the waveforms of those nodes are returned too, as {point: data}."""
+        results, waves = {}, {}
         pending = list(points)
         stretch = 1.0
+        nodes = ["v(ph_a)", "i(vprobe)", *keep]
         for _ in range(ATTEMPTS):
             if not pending:
                 break
-            control = ["save v(ph_a) i(vprobe)"]
+            control = [f"save {' '.join(nodes)}"]
             files = []
             for index, point in enumerate(pending):
                 stop = stretch * (GROW_CYCLES + MEASURE_CYCLES) / point.f_guess
                 step = 1 / (point.f_guess * 200 * stretch)
                 files.append(f"{self.label}_{self.count + 1}_{index}.txt")
-                control += [f"option temp={point.temp:g}", f"alter vprobe dc={point.vprobe:.6f}",
-                            f"tran {step:.4g} {stop:.4g}", f"wrdata {files[-1]} v(ph_a) i(vprobe)", "destroy all"]
+                supply = [f"alter vdda dc={point.vdd:g}"] if point.vdd else [f"alter vdda dc={self.vdd:g}"]
+                control += [f"option temp={point.temp:g}", f"alter vprobe dc={point.vprobe:.6f}", *supply,
+                            f"tran {step:.4g} {stop:.4g}", f"wrdata {files[-1]} {' '.join(nodes)}", "destroy all"]
             body = "\n".join([*deck_lines(self.vdd, self.cells_lines), ".control", "set num_threads=1",
                               *control, ".endc"])
             self.run(body)
             still = []
             for point, name in zip(pending, files):
-                data = measure.read_wrdata(self.here() / name, ["ph_a", "i(vprobe)"])
+                data = measure.read_wrdata(self.here() / name, ["ph_a", "i(vprobe)", *keep])
                 ring = ring_frequency(data["time"], data["ph_a"], supply=data["i(vprobe)"])
                 if ring.frequency is None and not ring.stopped:
                     still.append(point)
                 else:
                     results[point] = ring
+                    waves[point] = data
             pending = still
             stretch *= 3
         if pending:
             where = ", ".join(f"{p.temp:g} C {1e3 * p.vprobe:.1f} mV" for p in pending)
             raise RingStopped(f"the ring did not settle at {where}")
-        return results
+        return (results, waves) if keep else results
 
     def frequencies(self, points):
         """Settled frequency at each point; a ring that stopped raises RingStopped."""
@@ -169,6 +182,19 @@ class Runner:
             where = ", ".join(f"{p.temp:g} C {1e3 * p.vprobe:.1f} mV" for p in stopped)
             raise RingStopped(f"the ring stopped at {where}")
         return {p: ring.frequency for p, ring in rings.items()}
+
+    def inverter_trip(self, temp):
+        """Trip point of a copy of the shifter's first 1.2 V inverter, from a DC sweep."""
+        body = "\n".join([*deck_lines(self.vdd, self.cells_lines), "vinverter inverter_in 0 0",
+                          "xinverter inverter_in inverter_out vdda 0 shifter_inverter",
+                          ".control", "set num_threads=1", f"option temp={temp:g}", f"dc vinverter 0 {self.vdd:g} 1m",
+                          "let difference = v(inverter_out) - v(inverter_in)",
+                          "meas dc inverter_trip when difference=0", ".endc"])
+        _, log = self.run(body)
+        found = spice.measures(log)
+        if "inverter_trip" not in found:
+            raise spice.SimulationError("the inverter sweep gave no trip point")
+        return found["inverter_trip"]
 
     def stage_gain(self, temp, vprobe):
         """Small-signal gain of the stage from ph_a to ph_b at the ring's DC point."""
@@ -319,30 +345,58 @@ def judged(result, ratios):
 # signoff command benches
 
 def cells_lines():
-    """Models and cells from signoff, and the project's own schematics of the probe's load
-    blocks where signoff's netlist does not hold them."""
-    netlist = spice.environment_file("SIGNOFF_NETLIST")
-    held = set(re.findall(r"(?im)^\s*\.subckt\s+(\S+)", netlist.read_text()))
-    lines = [f'.include "{spice.environment_file("SIGNOFF_HEADER")}"', f'.include "{netlist}"']
-    for cell in OWN_CELLS:
-        if cell.lower() not in {name.lower() for name in held}:
-            lines.append(f'.include "{spice.ROOT / "cells" / (cell + ".sp")}"')
-    return lines
+    return spice.circuit_lines(top=False)
 
 
 def bench_slope():
     corner = spice.corner()
     curve = master.read_master_curve(spice.ROOT / "data" / "master_curve.json")
     runner = Runner(corner["vdd"], cells_lines())
-    result = characterize(runner, design.VPROBE_START[corner["process"]], v_typical=curve_vprobe(curve),
+    result = characterize(runner, design.VPROBE_START[corner["process"]], v_typical=curve.vprobe_trim_v,
                           stages=design.PROBE_STAGES)
     for name, value in judged(result, curve.ratios).items():
         say(name, value)
 
 
-def curve_vprobe(curve):
-    match = re.search(r"vprobe ([0-9.]+) V", curve.run)
-    return float(match.group(1)) if match else None
+def measured_window(times, values, cycles=MEASURE_CYCLES):
+    """First and last of the rising mid-level crossings that ring_frequency measures over."""
+    late = times >= times[0] + (times[-1] - times[0]) / 2
+    edges = measure.crossings(times, values, (values[late].max() + values[late].min()) / 2, "rising")
+    if edges.size < cycles + 1:
+        raise measure.MeasurementError(f"{edges.size} ring edges, need {cycles + 1}")
+    return edges[-(cycles + 1)], edges[-1]
+
+
+def shifter_figures(data, trip, vdd, cycles=MEASURE_CYCLES):
+    """Swing of the gain stage past the inverter's trip point, and probe_clk edges per ring cycle,
+    over the measured ring cycles."""
+    start, stop = measured_window(data["time"], data["ph_a"], cycles)
+    inside = (data["time"] >= start) & (data["time"] <= stop)
+    high, low = data["gain_tail"][inside].max(), data["gain_tail"][inside].min()
+    clock = measure.crossings(data["time"], data["probe_clk"], vdd / 2, "rising")
+    clock = clock[(clock >= start) & (clock < stop)]
+    return {"margin_high_mv": 1e3 * (high - trip), "margin_low_mv": 1e3 * (trip - low),
+            "swing_margin_mv": 1e3 * min(high - trip, trip - low), "clk_per_ring": clock.size / cycles}
+
+
+def bench_shifter():
+    """The shifter on the probe trimmed at 30 C, at the corner's temperature: the gain stage's swing
+    past the first inverter's trip point, and the ring's frequency change from 1.08 to 1.32 V."""
+    corner = spice.corner()
+    runner = Runner(corner["vdd"], cells_lines())
+    v_trim, _ = search_trim(runner, design.VPROBE_START[corner["process"]])
+    f_guess = guess(design.F_TARGET, corner["temp"])
+    here = Point(corner["temp"], v_trim, f_guess)
+    rings, waves = runner.rings([here], keep=("v(gain_tail)", "v(probe_clk)"))
+    if rings[here].stopped:
+        raise RingStopped("the ring stopped at the corner's temperature")
+    trip = runner.inverter_trip(corner["temp"])
+    for name, value in shifter_figures(waves[here], trip, corner["vdd"]).items():
+        say(name, value)
+    say("inverter_trip_mv", 1e3 * trip)
+    ends = [Point(corner["temp"], v_trim, f_guess, vdd) for vdd in (1.08, 1.32)]
+    found = runner.frequencies(ends)
+    say("f_vdda_pct", 100 * (found[ends[1]] / found[ends[0]] - 1))
 
 
 def bench_range():
@@ -354,10 +408,15 @@ def bench_range():
     hot = convert.TEMPERATURES[-1]
     temps = sorted({design.T_TRIM, hot, corner["temp"]})
     points = {temp: Point(temp, v_trim, guess(design.F_TARGET, temp)) for temp in temps}
-    found = runner.frequencies(list(points.values()))
+    rings = runner.rings(list(points.values()))
+    if stopped_at({temp: rings[p] for temp, p in points.items()}):
+        raise RingStopped(f"the ring stopped at {stopped_at({t: rings[p] for t, p in points.items()})} C")
+    here = rings[points[corner["temp"]]]
     say("v_trim_v", v_trim)
-    say("f_khz", found[points[corner["temp"]]] / 1e3)
-    say("ratio_85_30", found[points[hot]] / found[points[design.T_TRIM]])
+    say("f_khz", here.frequency / 1e3)
+    say("ratio_85_30", rings[points[hot]].frequency / rings[points[design.T_TRIM]].frequency)
+    say("kick_mv", 1e3 * here.kick)
+    say("growth", here.swing / here.kick)
 
 
 def say(name, value):
@@ -437,6 +496,7 @@ def main(argv):
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("slope")
     commands.add_parser("range")
+    commands.add_parser("shifter")
     study_parser = commands.add_parser("study")
     study_parser.add_argument("--cells", required=True, help="folder with probe.sp (and shifter.sp, bias.sp)")
     study_parser.add_argument("--work", default="build/study", help="run folder")
@@ -451,6 +511,8 @@ def main(argv):
             bench_slope()
         elif arguments.command == "range":
             bench_range()
+        elif arguments.command == "shifter":
+            bench_shifter()
         else:
             return study(arguments)
     except (spice.SimulationError, measure.MeasurementError) as fault:

@@ -38,12 +38,20 @@ def corner():
         raise SimulationError(f"{missing} is not set: run this bench through signoff") from None
 
 
-def circuit_lines():
+OWN_CELLS = ("bias", "ota", "ldo_pass", "probe", "shifter")
+
+
+def circuit_lines(top=True):
     """Models, leaf blocks and the analog top, identical in every deck of a run, so that a
-    mismatch sample draws the same devices in each of them."""
-    return [f'.include "{environment_file("SIGNOFF_HEADER")}"',
-            f'.include "{environment_file("SIGNOFF_NETLIST")}"',
-            f'.include "{ROOT / "cells" / "cacrel_analog.sp"}"']
+    mismatch sample draws the same devices in each of them. Leaf blocks that signoff's netlist
+    does not hold (in a configuration of one drawn block) come from their schematics."""
+    netlist = environment_file("SIGNOFF_NETLIST")
+    held = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", netlist.read_text())}
+    lines = [f'.include "{environment_file("SIGNOFF_HEADER")}"', f'.include "{netlist}"']
+    lines += [f'.include "{ROOT / "cells" / (cell + ".sp")}"' for cell in OWN_CELLS if cell not in held]
+    if top:
+        lines.append(f'.include "{ROOT / "cells" / "cacrel_analog.sp"}"')
+    return lines
 
 
 def run(name, body):

@@ -1,71 +1,96 @@
 """Decks of the whole analog circuit for the command benches: DC trim codes and probe transients."""
 
-from . import design, spice
+from . import design, spice, trim
 
 STDCELL = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
-def code_bits(code):
-    if not 0 <= code < 32:
-        raise ValueError(f"trim code {code} is outside 0 to 31")
-    return [(code >> bit) & 1 for bit in range(5)]
+def setting_levels(setting):
+    """Pin levels (0 or 1) of a (range, code) setting, trim0 to trim4 and range0 to range1."""
+    range_code, code = setting
+    trim.tap_of(range_code, code)
+    levels = {f"trim{bit}": (code >> bit) & 1 for bit in range(5)}
+    levels.update({f"range{bit}": (range_code >> bit) & 1 for bit in range(2)})
+    return levels
 
 
-def stimulus(vdd, code):
-    """Supply, bench current, reference and trim pins, each through a real source impedance,
-    and the counter's input buffer as the load of probe_clk."""
-    lines = [f"vdda vdda 0 {vdd}",
+PINS = [f"trim{bit}" for bit in range(5)] + [f"range{bit}" for bit in range(2)]
+
+
+def stimulus(vdd, setting, ramp=None):
+    """Supply, bench current, reference and static pins, each through a real source impedance,
+    and the counter's input buffer as the load of probe_clk. With a ramp time the supply, the
+    bench current and the pins rise from zero together."""
+    def level(value, unit=""):
+        return f"pwl(0 0 {ramp:.4g} {value}{unit})" if ramp else f"{value}{unit}"
+    lines = [f"vdda vdda 0 {level(vdd)}",
              # bench current with its source's output resistance and the pin's wiring
-             "ibias vdda ibias 1u", "ribias vdda ibias 1g", "cibias ibias 0 50f",
+             f"ibias vdda ibias {level(1, 'u')}", "ribias vdda ibias 1g", "cibias ibias 0 50f",
              f"vrefsrc vref_src 0 {design.VREF}",
              "rref vref_src vref 10k"]
-    for bit, level in enumerate(code_bits(code)):
-        lines += [f"vtrim{bit} trim{bit}_src 0 {level * vdd}", f"rtrim{bit} trim{bit}_src trim{bit} 1k"]
-    lines += ["xdut vdda 0 ibias vref trim0 trim1 trim2 trim3 trim4 probe_clk vprobe cacrel_analog",
+    for pin, bit in setting_levels(setting).items():
+        lines += [f"v{pin} {pin}_src 0 {level(bit * vdd)}", f"r{pin} {pin}_src {pin} 1k"]
+    lines += [f"xdut vdda 0 ibias vref {' '.join(PINS)} probe_clk vprobe cacrel_analog",
               "xload clk_b probe_clk vdda 0 sg13g2_inv_1"]
     return lines
 
 
-def body(temp, vdd, code, control, extra=()):
+def body(temp, vdd, setting, control, extra=()):
     return "\n".join([*spice.circuit_lines(), f'.include "{STDCELL}"', f".temp {temp}",
-                      *stimulus(vdd, code), *extra, ".control", "set num_threads=1", *control, ".endc"])
+                      *stimulus(vdd, setting), *extra, ".control", "set num_threads=1", *control, ".endc"])
 
 
-def dc_vprobe(name, temp, vdd, codes=range(32)):
-    """vprobe of each trim code with the ring held at its DC point, in one run."""
+def dc_points(name, temp, vdd, settings, nodes):
+    """Voltages of nodes at each (range, code) setting with the ring held at its DC point, in one
+    run, as {setting: {node: volts}}."""
     control = []
-    for code in codes:
-        control += [f"alterparam trimcode={code}", "reset", "op", f'echo "vprobe_code{code} = $&v(vprobe)"']
-    lines = [*spice.circuit_lines(), f'.include "{STDCELL}"', f".temp {temp}", ".param trimcode=0",
-             *[line for line in stimulus(vdd, 0) if not line.startswith("vtrim")],
-             *[f"vtrim{bit} trim{bit}_src 0 {{{vdd}*floor(trimcode/{2 ** bit})-{2 * vdd}*floor(trimcode/{2 ** (bit + 1)})}}"
-               for bit in range(5)],
-             ".control", "set num_threads=1", *control, ".endc"]
-    found = spice.measures(spice.run(name, "\n".join(lines)))
+    for setting in settings:
+        control += [f"alter v{pin} dc={level * vdd}" for pin, level in setting_levels(setting).items()]
+        control.append("op")
+        control += [f'echo "{node}_r{setting[0]}c{setting[1]} = $&v({node})"' for node in nodes]
+    found = spice.measures(spice.run(name, body(temp, vdd, settings[0], control)))
     try:
-        return {code: found[f"vprobe_code{code}"] for code in codes}
+        return {(r, c): {node: found[f"{node}_r{r}c{c}"] for node in nodes} for r, c in settings}
     except KeyError as missing:
-        raise spice.SimulationError(f"{name}: no DC vprobe for {missing}") from None
+        raise spice.SimulationError(f"{name}: no DC value for {missing}") from None
 
 
-def kick(name, temp, vdd, code):
+def dc_vprobe(name, temp, vdd, settings=None):
+    """vprobe of each (range, code) setting with the ring held at its DC point, in one run."""
+    settings = trim.all_settings() if settings is None else list(settings)
+    return {setting: values["vprobe"] for setting, values in dc_points(name, temp, vdd, settings, ["vprobe"]).items()}
+
+
+def kick(name, temp, vdd, setting):
     """The .ic line that starts the ring from its DC point, found in its own run, with the kick
     added on one ring node."""
     node = design.KICK_NODE
-    text = spice.run(name, body(temp, vdd, code, ["op", f'echo "node_dc = $&v({node})"']))
+    text = spice.run(name, body(temp, vdd, setting, ["op", f'echo "node_dc = $&v({node})"']))
     found = spice.measures(text)
     if "node_dc" not in found:
         raise spice.SimulationError(f"{name}: the operating point gave no {node}")
     return f".ic v({node})={found['node_dc'] + design.KICK_V:.6f}"
 
 
-def transient(name, temp, vdd, code, stop, cycles_hint, nodes=("probe_clk", "i(vdda)")):
+def transient(name, temp, vdd, setting, stop, cycles_hint, nodes=("probe_clk", "i(vdda)")):
     """Start the ring from its DC point with a kick on one ring node, run to stop, and write
     the waveforms of nodes to name.txt, whose path is returned."""
-    start = kick(name + "_op", temp, vdd, code)
+    start = kick(name + "_op", temp, vdd, setting)
     step = stop / max(2000, 200 * cycles_hint)
     control = [f"tran {step:.4g} {stop:.4g}", f"wrdata {name}.txt {' '.join(nodes)}"]
-    spice.run(name, body(temp, vdd, code, control, [start]))
+    spice.run(name, body(temp, vdd, setting, control, [start]))
+    return spice.work_folder() / f"{name}.txt"
+
+
+def startup(name, temp, vdd, setting, ramp, stop):
+    """vprobe after a ramp of the supply, the bench current and the pins from zero, written to
+    name.txt, whose path is returned."""
+    control = ["save vprobe", f"tran 20n {stop:.4g} 0 50n", f"wrdata {name}.txt vprobe"]
+    lines = [*spice.circuit_lines(), f'.include "{STDCELL}"', f".temp {temp}", *stimulus(vdd, setting, ramp=ramp),
+             # a finer charge tolerance keeps ngspice from stalling on the bias diode once the ring runs
+             ".options chgtol=1e-16 abstol=1e-14",
+             ".control", "set num_threads=1", *control, ".endc"]
+    spice.run(name, "\n".join(lines))
     return spice.work_folder() / f"{name}.txt"
 
 
@@ -111,9 +136,9 @@ def counter_lines(vdd, t_start, dmax=design.DMAX):
     return lines
 
 
-def counted(name, temp, vdd, code, t_start, stop):
+def counted(name, temp, vdd, setting, t_start, stop):
     """Run the whole circuit with the counter and return N, D, few and the probe_clk waveform file."""
-    start = kick(name + "_op", temp, vdd, code)
+    start = kick(name + "_op", temp, vdd, setting)
     step = 2e-9
     words = {word: " + ".join(f"{2 ** bit}*v({word}{bit})" for bit in range(width)) for word, width in COUNTER_BITS.items()}
     t_read = stop - 0.5e-6
@@ -127,42 +152,76 @@ def counted(name, temp, vdd, code, t_start, stop):
                f"meas tran few_edges find few_word at={t_read:.6g}",
                f"meas tran t_done when v(done)={vdd / 2} rise=1",
                f"wrdata {name}.txt probe_clk"]
-    found = spice.measures(spice.run(name, body(temp, vdd, code, control, [start, *counter_lines(vdd, t_start)])))
+    found = spice.measures(spice.run(name, body(temp, vdd, setting, control, [start, *counter_lines(vdd, t_start)])))
     missing = [key for key in ("n_count", "d_count", "few_edges", "t_done") if key not in found]
     if missing:
         raise spice.SimulationError(f"{name}: the counter gave no {', '.join(missing)}")
     return found, spice.work_folder() / f"{name}.txt"
 
 
-def loop_gain(name, temp, vdd, code):
-    """Regulator loop gain with the probe and shifter attached, broken at fb by a bench inductor
-    with the test signal through a bench capacitor, so the operating point is kept. The deck wires
-    the leaf blocks as cacrel_analog does, since the break sits inside it."""
-    lines = [*spice.circuit_lines(), f'.include "{STDCELL}"', f".temp {temp}",
-             *[line for line in stimulus(vdd, code) if not line.startswith("xdut")],
-             "xbias vdda 0 ibias ota_tail cmp_tail gain_tail bias",
-             "xota vdda 0 fb_open vref gate ota_tail ota",
-             "xpass vdda 0 gate vprobe fb trim0 trim1 trim2 trim3 trim4 ldo_pass",
-             "xprobe vprobe 0 ph_a ph_b probe",
-             "xshift vdda 0 ph_a ph_b cmp_tail gain_tail probe_clk shifter",
-             "xw_gate gate 0 cparasitic c=4f", "xw_fb fb 0 cparasitic c=3f", "xw_vprobe vprobe 0 cparasitic c=15f",
-             "xw_pha ph_a 0 cparasitic c=2f", "xw_phb ph_b 0 cparasitic c=2f", "xw_tail ota_tail 0 cparasitic c=2f",
-             "xw_clk probe_clk 0 cparasitic c=3f",
-             "lbreak fb fb_open 1e6", "cinject inject fb_open 1", "vinject inject 0 dc 0 ac 1",
-             "btemp ut 0 v=8.617e-5*(temper+273.15)",
-             ".control", "set num_threads=1", "op",
-             "let ceiling = v(ota_tail) - 4*v(ut)",
-             'echo "gate_v = $&v(gate)"', 'echo "ceiling_v = $&ceiling"', 'echo "vprobe_v = $&v(vprobe)"',
-             "ac dec 40 1 1e9",
-             "let loop = -v(fb)/v(fb_open)", "let loop_db = db(loop)", "let loop_phase = 180/pi*cph(loop)",
-             "meas ac dc_gain_db find loop_db at=1",
-             "meas ac ugf_hz when loop_db=0 fall=1",
-             "meas ac phase_deg find loop_phase when loop_db=0 fall=1",
-             ".endc"]
-    found = spice.measures(spice.run(name, "\n".join(lines)))
-    missing = [key for key in ("gate_v", "ceiling_v", "dc_gain_db", "ugf_hz", "phase_deg") if key not in found]
+def top_lines(open_fb):
+    """The body of cells/cacrel_analog.sp as top-level lines, vssa on ground, with the OTA's
+    input taken from fb_open instead of fb when open_fb is set."""
+    text = (spice.ROOT / "cells" / "cacrel_analog.sp").read_text()
+    body = text[text.lower().index(".subckt"):text.lower().index(".ends")].splitlines()[1:]
+    lines = []
+    for line in body:
+        tokens = ["0" if token == "vssa" else token for token in line.split()]
+        if not tokens or tokens[0].startswith("*"):
+            continue
+        if open_fb and tokens[0].lower() == "xota":
+            if tokens[3] != "fb":
+                raise spice.SimulationError("the OTA's non-inverting input in cacrel_analog is not fb")
+            tokens[3] = "fb_open"
+        lines.append(" ".join(tokens))
+    return lines
+
+
+# bench elements of the loop break and the output-capacitance probe
+LOOP_BENCH = ["rbreak fb fb_open 1g", "cinject inject fb_open 1", "vinject inject 0 dc 0 ac 1",
+              "iout 0 vprobe dc 0 ac 0"]
+
+# Loop gain of a loop broken at fb (fb_open drives the OTA), the OTA's own gain to gate, the
+# feedback factor fb/vprobe, the gate level against the OTA's output ceiling (tail less 4 UT) and
+# the capacitance at vprobe
+LOOP_CONTROL = ["op",
+                "let ceiling = v(ota_tail) - 4*v(ut)",
+                "let beta = v(fb)/v(vprobe)",
+                'echo "gate_v = $&v(gate)"', 'echo "ceiling_v = $&ceiling"', 'echo "vprobe_v = $&v(vprobe)"',
+                'echo "beta_value = $&beta"',
+                "ac dec 40 1 1e9",
+                "let loop = -v(fb)/v(fb_open)", "let loop_db = db(loop)", "let loop_phase = 180/pi*cph(loop)",
+                "let ota_db = db(v(gate)/v(fb_open))",
+                "meas ac dc_gain_db find loop_db at=1",
+                "meas ac ota_gain_db find ota_db at=1",
+                "meas ac ugf_hz when loop_db=0 fall=1",
+                "meas ac phase_deg find loop_phase when loop_db=0 fall=1",
+                # capacitance at vprobe from its admittance at 10 MHz, far above the loop's bandwidth
+                "alter @vinject[acmag] = 0", "alter @iout[acmag] = 1", "ac lin 1 10meg 10meg",
+                "let admittance = 1/v(vprobe)", "let cap_out = imag(admittance)/(2*pi*1e7)",
+                'echo "cout_f = $&cap_out"']
+
+
+def loop_gain(name, temp, vdd, setting):
+    """Regulator loop gain with the probe and shifter attached, broken at fb by a 1 Gohm bench
+    resistor with the test signal through a bench capacitor, so the operating point is kept. An
+    inductor would do the same at DC, but its branch equation ruins the matrix's conditioning
+    above a few tens of kHz."""
+    lines = [*spice.circuit_lines(top=False), f'.include "{STDCELL}"', f".temp {temp}",
+             *[line for line in stimulus(vdd, setting) if not line.startswith("xdut")],
+             *top_lines(open_fb=True),
+             *LOOP_BENCH, "btemp ut 0 v=8.617e-5*(temper+273.15)",
+             ".control", "set num_threads=1", *LOOP_CONTROL, ".endc"]
+    return loop_figures(spice.measures(spice.run(name, "\n".join(lines))), name)
+
+
+def loop_figures(found, name="loop"):
+    """Phase margin and gate-window margin from the measures of LOOP_CONTROL."""
+    missing = [key for key in ("gate_v", "ceiling_v", "beta_value", "dc_gain_db", "ota_gain_db", "ugf_hz", "phase_deg",
+                               "cout_f") if key not in found]
     if missing:
         raise spice.SimulationError(f"{name}: no {', '.join(missing)}")
+    found = dict(found)
     found["pm_deg"] = 180 + found["phase_deg"]
     found["gate_margin_v"] = min(found["gate_v"] - design.GATE_FLOOR_V, found["ceiling_v"] - found["gate_v"])
     return found

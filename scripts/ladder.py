@@ -1,17 +1,22 @@
 #!/usr/bin/env python3
-"""Write cells/ldo_pass.sp: pass device, Cc, graded rhigh ladder and tap mux.
+"""Write cells/ldo_pass.sp: pass device, Cc, load capacitor, graded rhigh ladder and tap mux.
 
-The ladder is graded so that every code step moves vprobe by the same amount.
-The regulated tap voltage is fb = vref + fb_offset + fb_slope * (vprobe - vmid).
-fb_offset is the OTA's systematic offset and fb_slope (dfb/dvprobe) the loop's
-finite-gain error, both printed by the ladder testbench, so the grading takes
-them into account.
+The ladder has RANGES overlapping windows of CODES taps, each window SHIFT taps
+above the one before, so range r and code c select tap SHIFT * r + c. Every tap
+step moves vprobe by the same amount. The regulated tap voltage is
+fb = vref + fb_offset + fb_slope * (vprobe - vmid), where vmid is the middle of
+the whole ladder. fb_offset is the OTA's systematic offset and fb_slope
+(dfb/dvprobe) the loop's finite-gain error, both printed by the ladder testbench,
+so the grading takes them into account.
 """
 
 import argparse
 import sys
 
 CODES = 32
+RANGES = 4
+SHIFT = 24
+TAPS = SHIFT * (RANGES - 1) + CODES
 
 # rhigh as the kit models it: the width shrinks by 0.04 um twice (subcircuit
 # and model), and each head adds 80 ohm*um / w.
@@ -19,8 +24,8 @@ RHIGH_SHEET = 1360.0
 RHIGH_DELTA_W = 0.08e-6
 RHIGH_HEAD = 80e-6
 
-TAP_WIDTH_MIN = 7.5e-6
-MIN_TAP_AREA = 50e-12
+TAP_WIDTH_MIN = 5.0e-6
+MIN_TAP_AREA = 100e-12
 END_WIDTH = 1.0e-6
 END_PIECE_MAX = 50e-6
 
@@ -40,18 +45,27 @@ def rhigh_resistance(length, width):
     return RHIGH_SHEET * length / (width - RHIGH_DELTA_W) + 2 * RHIGH_HEAD / width
 
 
-def targets(vmid, step):
-    """vprobe of each code, code 0 lowest."""
-    return [vmid + (code - (CODES - 1) / 2) * step for code in range(CODES)]
+def targets(vlow, step):
+    """vprobe of each tap, tap 0 lowest."""
+    return [vlow + tap * step for tap in range(TAPS)]
 
 
-def grade(vmid, vref, step, rtotal, fb_slope, fb_offset=0.0):
-    """Resistance below each tap, code 0 first."""
+def middle(vlow, step):
+    return vlow + (TAPS - 1) / 2 * step
+
+
+def grade(vlow, vref, step, rtotal, fb_slope, fb_offset=0.0):
+    """Resistance below each tap, tap 0 first."""
+    vmid = middle(vlow, step)
     below = []
-    for vprobe in targets(vmid, step):
+    for vprobe in targets(vlow, step):
         fb = vref + fb_offset + fb_slope * (vprobe - vmid)
         below.append(rtotal * fb / vprobe)
     return below
+
+
+def tap(range_code, code):
+    return SHIFT * range_code + code
 
 
 def split(resistance, width, piece_max):
@@ -62,11 +76,11 @@ def split(resistance, width, piece_max):
     return [rhigh_length(resistance / pieces, width)] * pieces
 
 
-def tap_width(segments):
-    """Common bar width that gives the smallest segment its minimum area."""
+def segment_width(resistance):
+    """Bar width, on a 0.5 um grid, that gives a segment its minimum area."""
     width = TAP_WIDTH_MIN
-    while rhigh_length(min(segments), width) * width < 1.02 * MIN_TAP_AREA:
-        width += 0.1e-6
+    while rhigh_length(resistance, width) * width < 1.02 * MIN_TAP_AREA:
+        width += 0.5e-6
     return width
 
 
@@ -85,85 +99,101 @@ def end_bar(name, start, end, resistance):
     return lines
 
 
+def inverters(name, bits, emit):
+    """An inverter and a buffer for each static pin, so both polarities drive the switches."""
+    for bit in range(bits):
+        emit(f"XMin_{name}{bit} {name}{bit}_n {name}{bit} vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1")
+        emit(f"XMip_{name}{bit} {name}{bit}_n {name}{bit} vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1")
+        emit(f"XMbn_{name}{bit} {name}{bit}_p {name}{bit}_n vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1")
+        emit(f"XMbp_{name}{bit} {name}{bit}_p {name}{bit}_n vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1")
+
+
+def tree(name, inputs, select, output, emit, switch):
+    """A binary tree of nMOS switches from inputs to output, select bit 0 nearest the inputs."""
+    for bit, pin in enumerate(select):
+        outputs = []
+        for pair in range(len(inputs) // 2):
+            out = output if len(inputs) == 2 else f"{name}{bit}_{pair}"
+            emit(f"XMs_{name}{bit}_{2 * pair} {inputs[2 * pair]} {pin}_n {out} vssa {switch}")
+            emit(f"XMs_{name}{bit}_{2 * pair + 1} {inputs[2 * pair + 1]} {pin}_p {out} vssa {switch}")
+            outputs.append(out)
+        inputs = outputs
+
+
 def netlist(args):
-    below = grade(args.vmid, args.vref, args.step, args.rtotal, args.fb_slope,
-                  args.fb_offset_mv * 1e-3)
+    below = grade(args.vlow, args.vref, args.step, args.rtotal, args.fb_slope, args.fb_offset_mv * 1e-3)
     if not all(upper > lower for upper, lower in zip(below[:-1], below[1:])):
         raise ValueError("taps are not monotonic")
-    segments = [below[code] - below[code + 1] for code in range(CODES - 1)]
-    width = tap_width(segments)
+    segments = [below[t] - below[t + 1] for t in range(TAPS - 1)]
     top = args.rtotal - below[0]
     bottom = below[-1]
+    switch = f"sg13_lv_nmos w={args.switch_w:.2f}u l={args.switch_l:.2f}u ng=1"
 
     lines = []
     emit = lines.append
     command = " ".join(["scripts/ladder.py"] + sys.argv[1:])
-    emit("* ldo_pass: pass device, Cc, graded ladder and tap mux")
+    emit("* ldo_pass: pass device, Cc, load capacitor, graded ladder and tap mux")
     emit(f"* Generated by {command}; edit the script, not this file.")
-    emit(f"* vmid {args.vmid:.4f} V, vref {args.vref:.4f} V, step {args.step * 1e3:.3f} mV, "
-         f"ladder {args.rtotal / 1e3:.1f} kohm")
+    emit(f"* taps {args.vlow:.4f} to {targets(args.vlow, args.step)[-1]:.4f} V, vref {args.vref:.4f} V, "
+         f"step {args.step * 1e3:.3f} mV, ladder {args.rtotal / 1e3:.1f} kohm")
+    emit(f"* {RANGES} ranges of {CODES} codes, range r code c at tap {SHIFT}r + c")
     emit(f"* fb_offset {args.fb_offset_mv:.2f} mV, fb_slope {args.fb_slope:.3e}")
     emit("")
-    emit(".subckt ldo_pass vdda vssa gate vprobe fb trim0 trim1 trim2 trim3 trim4")
+    emit(".subckt ldo_pass vdda vssa gate vprobe fb trim0 trim1 trim2 trim3 trim4 range0 range1")
     emit("")
     emit("* pass device")
-    emit("* Short of strong inversion and close to its zero-temperature-coefficient Vsg")
-    emit("* at 1 to 2.6 uA, so the gate stays inside the OTA's output window at every")
-    emit("* corner and temperature.")
     emit(f"XMpass vprobe gate vdda vdda sg13_lv_pmos w={args.pass_w:.2f}u l={args.pass_l:.2f}u ng=1")
     emit("")
     side = (args.cc_pf * 1e-12 / MIM_DENSITY) ** 0.5
     emit(f"* Cc {args.cc_pf:.2f} pF, dominant pole")
     emit(f"XCc gate vdda cap_cmim w={um(side)} l={um(side)}")
+    side = (args.cl_pf * 1e-12 / MIM_DENSITY) ** 0.5
+    emit(f"* load capacitor {args.cl_pf:.2f} pF, filters the ring's current pulses")
+    emit(f"XCl vprobe vssa cap_cmim w={um(side)} l={um(side)}")
     emit("")
 
     emit("* ladder top")
     lines += end_bar("top", "vprobe", "tap0", top)
     emit("")
 
-    emit("* tapped segments, code k selects tapk")
-    for code, resistance in enumerate(segments):
+    emit("* tapped segments")
+    for index, resistance in enumerate(segments):
+        width = segment_width(resistance)
         length = rhigh_length(resistance, width)
         if length * width < MIN_TAP_AREA:
-            raise ValueError(f"segment {code} has {length * width * 1e12:.1f} um^2, "
+            raise ValueError(f"segment {index} has {length * width * 1e12:.1f} um^2, "
                              f"below {MIN_TAP_AREA * 1e12:.0f} um^2")
-        emit(f"XRseg{code} tap{code} tap{code + 1} vssa rhigh w={um(width)} l={um(length)} b=0"
+        emit(f"XRseg{index} tap{index} tap{index + 1} vssa rhigh w={um(width)} l={um(length)} b=0"
              f"  $ {resistance:.1f} ohm")
     emit("")
 
     emit("* ladder bottom")
-    lines += end_bar("bot", f"tap{CODES - 1}", "vssa", bottom)
+    lines += end_bar("bot", f"tap{TAPS - 1}", "vssa", bottom)
     emit("")
 
-    emit("* trim inverters")
-    for bit in range(5):
-        emit(f"XMin{bit} trim{bit}_n trim{bit} vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1")
-        emit(f"XMip{bit} trim{bit}_n trim{bit} vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1")
-        emit(f"XMbn{bit} trim{bit}_p trim{bit}_n vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1")
-        emit(f"XMbp{bit} trim{bit}_p trim{bit}_n vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1")
+    emit("* pin inverters")
+    inverters("range", 2, emit)
+    inverters("trim", 5, emit)
     emit("")
 
-    emit("* binary-tree tap mux, trim0 at the taps")
-    inputs = [f"tap{code}" for code in range(CODES)]
-    for bit in range(5):
-        outputs = []
-        for pair in range(len(inputs) // 2):
-            out = "fb" if len(inputs) == 2 else f"mux{bit}_{pair}"
-            emit(f"XMs{bit}_{2 * pair} {inputs[2 * pair]} trim{bit}_n {out} vssa "
-                 f"sg13_lv_nmos w=0.3u l=0.5u ng=1")
-            emit(f"XMs{bit}_{2 * pair + 1} {inputs[2 * pair + 1]} trim{bit}_p {out} vssa "
-                 f"sg13_lv_nmos w=0.3u l=0.5u ng=1")
-            outputs.append(out)
-        inputs = outputs
+    emit("* range switches: lane c takes tap 24r + c")
+    for code in range(CODES):
+        tree(f"r{code}_", [f"tap{tap(r, code)}" for r in range(RANGES)], ["range0", "range1"], f"lane{code}",
+             emit, switch)
+    emit("")
+
+    emit("* code tree, trim0 at the lanes")
+    tree("c", [f"lane{code}" for code in range(CODES)], [f"trim{bit}" for bit in range(5)], "fb", emit, switch)
     emit("")
 
     emit("* wire loads")
     emit("XCw0 gate vssa cparasitic c=5f")
     emit("XCw1 vprobe vssa cparasitic c=10f")
     emit("XCw2 fb vssa cparasitic c=3f")
-    for bit in range(5):
-        emit(f"XCwn{bit} trim{bit}_n vssa cparasitic c=2f")
-        emit(f"XCwp{bit} trim{bit}_p vssa cparasitic c=2f")
+    for pin, bits in (("range", 2), ("trim", 5)):
+        for bit in range(bits):
+            emit(f"XCwn_{pin}{bit} {pin}{bit}_n vssa cparasitic c=4f")
+            emit(f"XCwp_{pin}{bit} {pin}{bit}_p vssa cparasitic c=4f")
     emit("")
     emit(".ends ldo_pass")
     return "\n".join(lines) + "\n"
@@ -171,8 +201,8 @@ def netlist(args):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--vmid", type=float, default=0.55, help="mid-code vprobe, V")
-    parser.add_argument("--vref", type=float, default=0.35, help="reference voltage, V")
+    parser.add_argument("--vlow", type=float, default=0.47, help="vprobe of tap 0 (range 0, code 0), V")
+    parser.add_argument("--vref", type=float, default=0.44, help="reference voltage, V")
     parser.add_argument("--step", type=float, default=3.90e-3, help="vprobe step, V")
     parser.add_argument("--rtotal", type=float, default=400e3, help="ladder total, ohm")
     parser.add_argument("--fb-slope", type=float, default=0.0,
@@ -180,17 +210,21 @@ def main():
     parser.add_argument("--fb-offset-mv", type=float, default=0.0,
                         help="OTA systematic offset at fb, mV, from benches/ladder.sp")
     parser.add_argument("--cc-pf", type=float, default=6.0, help="Cc, pF")
-    parser.add_argument("--pass-w", type=float, default=0.15, help="pass device width, um")
+    parser.add_argument("--cl-pf", type=float, default=0.2, help="load capacitor at vprobe, pF")
+    parser.add_argument("--pass-w", type=float, default=0.22, help="pass device width, um")
     parser.add_argument("--pass-l", type=float, default=1.0, help="pass device length, um")
+    parser.add_argument("--switch-w", type=float, default=0.3, help="mux switch width, um")
+    parser.add_argument("--switch-l", type=float, default=0.5, help="mux switch length, um")
     parser.add_argument("--output", default="cells/ldo_pass.sp")
     args = parser.parse_args()
-    if not 0.45 <= args.vmid <= 0.70:
-        parser.error("vmid must lie from 0.45 to 0.70 V")
-    if not 0.30 <= args.vref <= 0.40:
-        parser.error("vref must lie from 0.30 to 0.40 V")
-    lowest = targets(args.vmid, args.step)[0]
-    if args.vref >= 0.95 * lowest:
-        parser.error(f"vref must lie at least 5% below the code-0 vprobe ({lowest:.4f} V)")
+    if not 0.30 <= args.vlow <= 0.70:
+        parser.error("vlow must lie from 0.30 to 0.70 V")
+    if not 0.30 <= args.vref <= 0.50:
+        parser.error("vref must lie from 0.30 to 0.50 V")
+    if args.vref >= 0.95 * args.vlow:
+        parser.error(f"vref must lie at least 5% below the tap-0 vprobe ({args.vlow:.4f} V)")
+    if not 0 < args.cl_pf <= 0.5:
+        parser.error("the load capacitor must lie from 0 to 0.5 pF")
     text = netlist(args)
     with open(args.output, "w") as handle:
         handle.write(text)

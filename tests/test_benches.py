@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from cacrel import benches, convert, master, measure
+from cacrel import benches, convert, master, measure, spice, trim
 
 SLOPE = 0.02  # ln f per K of the test curve
 
@@ -14,7 +14,7 @@ def frequency(temp, shift=0.0):
 @pytest.fixture(scope="module")
 def curve():
     temperatures = list(range(-20, 86, 5))
-    return master.fit_master_curve(temperatures, [frequency(t) for t in temperatures], "test curve")
+    return master.fit_master_curve(temperatures, [frequency(t) for t in temperatures], "test curve", 0.55)
 
 
 def test_on_curve_errors_stay_within_counting(curve):
@@ -55,3 +55,45 @@ def test_code_temperature_of_exact_points(curve):
     calibration = measure.counter_window(frequency(30), 0, 10e6, 256)
     assert benches.coded_temperature(frequency(30), calibration, curve, 0) == pytest.approx(30, abs=0.5)
     assert convert.code_temperature(0) == -20
+
+
+# Ladder figures of the trim bench
+
+
+def ladder(step=3.9e-3, bump=None):
+    """DC vprobe of every setting on an ideal ladder, with one tap raised by bump (tap, volts)."""
+    levels = [0.45 + step * t for t in range(trim.TAPS)]
+    if bump:
+        levels[bump[0]] += bump[1]
+    return {(r, c): levels[trim.tap_of(r, c)] for r, c in trim.all_settings()}
+
+
+@pytest.mark.parametrize("tap", [1, 40, 103])
+def test_ladder_figures_find_the_large_step(tap):
+    step_max, step_min, span = benches.ladder_figures(ladder(bump=(tap, 0.5e-3)))
+    assert step_max == pytest.approx(4.4e-3)
+    assert step_min == pytest.approx(3.4e-3 if tap < 103 else 3.9e-3)
+    # no bumped tap ends every range, so the smallest span stays 31 steps
+    assert span == pytest.approx(31 * 3.9e-3)
+
+
+def test_smallest_span_is_taken():
+    by_setting = ladder()
+    by_setting[(2, 31)] -= 2e-3
+    assert benches.ladder_figures(by_setting)[2] == pytest.approx(31 * 3.9e-3 - 2e-3)
+
+
+NETLIST = "\n".join(f"XRseg{t} tap{t} tap{t + 1} vssa rhigh w=10.040u l=10.000u b=0" for t in range(trim.TAPS - 1))
+
+
+def test_step_margin_in_sigma():
+    # each segment has 100 um^2, so sigma is 0.5%; a 3.9 mV step lies 0.1 / 0.0195 = 5.13 sigma under 4 mV
+    assert benches.step_margin_sigma(ladder(), NETLIST) == pytest.approx(0.1 / (3.9 * 0.005), rel=1e-6)
+    # a 3.95 mV step above tap 60 is the worst
+    worst = benches.step_margin_sigma(ladder(bump=(61, 0.05e-3)), NETLIST)
+    assert worst == pytest.approx(0.05 / (3.95 * 0.005), rel=1e-6)
+
+
+def test_step_margin_needs_every_segment():
+    with pytest.raises(spice.SimulationError):
+        benches.step_margin_sigma(ladder(), NETLIST.replace("XRseg50 ", "XRother50 "))

@@ -21,7 +21,7 @@ def test_exponential_is_recovered():
 
 def test_quadratic_log_is_recovered_and_quantized():
     frequencies = 3e5 * np.exp(0.04 * (POINTS - 30) - 1e-4 * (POINTS - 30) ** 2)
-    curve = fit_master_curve(POINTS, frequencies, "typical")
+    curve = fit_master_curve(POINTS, frequencies, "typical", 0.55)
     expected = [round(4096 * math.exp(0.04 * (t - 30) - 1e-4 * (t - 30) ** 2)) for t in TEMPERATURES]
     assert list(curve.values) == expected
 
@@ -38,13 +38,13 @@ def test_fit_needs_the_whole_range():
 
 def test_falling_or_oversized_curve_fails():
     with pytest.raises(ValueError):
-        fit_master_curve(POINTS, np.exp(-0.03 * POINTS), "typical")
+        fit_master_curve(POINTS, np.exp(-0.03 * POINTS), "typical", 0.55)
     with pytest.raises(ValueError):
-        fit_master_curve(POINTS, np.exp(0.06 * (POINTS - 30)), "typical")
+        fit_master_curve(POINTS, np.exp(0.06 * (POINTS - 30)), "typical", 0.55)
 
 
 def test_files_round_trip(tmp_path):
-    curve = fit_master_curve(POINTS, 1e6 * np.exp(0.03 * (POINTS - 30)), "tt-30C-run-7")
+    curve = fit_master_curve(POINTS, 1e6 * np.exp(0.03 * (POINTS - 30)), "tt-30C-run-7", 0.55)
     svh, data = tmp_path / "master_curve.svh", tmp_path / "master_curve.json"
     write_master_curve(curve, svh, data)
     assert read_master_curve(data) == curve
@@ -56,7 +56,7 @@ def test_files_round_trip(tmp_path):
 
 
 def test_svh_compiles_with_entries_in_place(tmp_path):
-    curve = fit_master_curve(POINTS, 1e6 * np.exp(0.03 * (POINTS - 30)), "typical")
+    curve = fit_master_curve(POINTS, 1e6 * np.exp(0.03 * (POINTS - 30)), "typical", 0.55)
     write_master_curve(curve, tmp_path / "master_curve.svh", tmp_path / "master_curve.json")
     bench = tmp_path / "table_tb.sv"
     bench.write_text(
@@ -73,7 +73,7 @@ def test_svh_compiles_with_entries_in_place(tmp_path):
 
 
 def test_bad_records_fail(tmp_path):
-    good = fit_master_curve(POINTS, 1e6 * np.exp(0.03 * (POINTS - 30)), "typical")
+    good = fit_master_curve(POINTS, 1e6 * np.exp(0.03 * (POINTS - 30)), "typical", 0.55)
     path = tmp_path / "curve.json"
     write_master_curve(good, tmp_path / "curve.svh", path)
     record = json.loads(path.read_text())
@@ -84,12 +84,13 @@ def test_bad_records_fail(tmp_path):
     with pytest.raises(ValueError):
         read_master_curve(path)
     for change in ({"values": record["values"][::-1]}, {"values": record["values"][:15]},
-                   {"values": [str(v) for v in record["values"]]}, {"format": "Q8.8"}, {"run": "a\nb"}):
+                   {"values": [str(v) for v in record["values"]]}, {"format": "Q8.8"}, {"run": "a\nb"},
+                   {"vprobe_trim_v": "0.5"}, {"vprobe_trim_v": 5.0}):
         path.write_text(json.dumps({**record, **change}))
         with pytest.raises(ValueError):
             read_master_curve(path)
     with pytest.raises(ValueError):
-        write_master_curve(MasterCurve("two\nlines", good.values), tmp_path / "x.svh", tmp_path / "x.json")
+        write_master_curve(MasterCurve("two\nlines", good.values, 0.55), tmp_path / "x.svh", tmp_path / "x.json")
 
 
 def test_command_line(tmp_path):
@@ -97,10 +98,10 @@ def test_command_line(tmp_path):
 
     points = tmp_path / "points.csv"
     points.write_text("temperature_c,frequency_hz\n" + "".join(f"{t},{1e6 * math.exp(0.03 * (t - 30))}\n" for t in POINTS))
-    main([str(points), "--run", "typical-sweep", "--svh", str(tmp_path / "c.svh"), "--json", str(tmp_path / "c.json")])
+    main([str(points), "--run", "typical-sweep", "--vprobe", "0.5", "--svh", str(tmp_path / "c.svh"), "--json", str(tmp_path / "c.json")])
     curve = read_master_curve(tmp_path / "c.json")
     assert curve.run == "typical-sweep" and curve.values[7] < 4096 < curve.values[8]
 
     points.write_text("temperature_c,frequency_hz\n-20,1e5,7\n")
     with pytest.raises(ValueError):
-        main([str(points), "--run", "x", "--svh", str(tmp_path / "d.svh"), "--json", str(tmp_path / "d.json")])
+        main([str(points), "--run", "x", "--vprobe", "0.5", "--svh", str(tmp_path / "d.svh"), "--json", str(tmp_path / "d.json")])

@@ -7,7 +7,7 @@ import pytest
 
 from cacrel.measure import (
     CounterResult, MeasurementError, counter_window, counting_error, crossings,
-    cycle_average, frequency, pick_worst, read_wrdata, worst_counter_window,
+    cycle_average, frequency, pick_worst, read_wrdata, settle_time, worst_counter_window,
 )
 
 CASES = Path(__file__).parent / "cases"
@@ -188,3 +188,41 @@ def test_wrdata_single_vector(tmp_path):
     path.write_text(" time v(a)\n 0.0 1.0\n 1.0e-9 2.0\n 2.0e-9 3.0\n")
     data = read_wrdata(path)
     assert list(data["v(a)"]) == [1.0, 2.0, 3.0]
+
+
+# Settling
+
+def test_settle_after_overshoot():
+    # final 0.55 V, band 0.5445 to 0.5555 V, last exit at 30 + 2 * 0.5 / 6 us
+    times = np.array([0, 10, 25, 30, 32, 150]) * 1e-6
+    values = np.array([0, 0.3, 0.56, 0.556, 0.55, 0.55])
+    assert settle_time(times, values, 10e-6) == pytest.approx(20.1667e-6, abs=1e-10)
+
+
+def test_settle_on_slow_rise():
+    # enters the band at 10 us + 30 us * 0.1445 / 0.15 = 38.9 us and stays
+    times = np.array([0, 10, 40, 150]) * 1e-6
+    values = np.array([0, 0.4, 0.55, 0.55])
+    assert settle_time(times, values, 10e-6) == pytest.approx(28.9e-6, abs=1e-10)
+
+
+def test_settle_from_above_and_below_agree():
+    times = np.array([0, 10, 20, 100]) * 1e-6
+    rising = settle_time(times, np.array([0, 0.3, 0.5, 0.5]), 10e-6)
+    falling = settle_time(times, np.array([1.0, 0.7, 0.5, 0.5]), 10e-6)
+    assert rising == pytest.approx(falling) == pytest.approx(9.75e-6)
+
+
+def test_settled_before_start_gives_zero():
+    times = np.array([0, 5, 10, 100]) * 1e-6
+    assert settle_time(times, np.array([0, 0.5, 0.5, 0.5]), 10e-6) == 0.0
+
+
+def test_settle_fails_on_bad_input():
+    times = np.array([0, 10, 20]) * 1e-6
+    with pytest.raises(MeasurementError):
+        settle_time(times, np.array([0, 0.5, 0.0]), 5e-6)
+    with pytest.raises(MeasurementError):
+        settle_time(times, np.array([0, 0.5, 0.5]), 30e-6)
+    with pytest.raises(MeasurementError):
+        settle_time(times, np.array([0, np.nan, 0.5]), 5e-6)

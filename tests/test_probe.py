@@ -134,3 +134,38 @@ def test_trim_search_reaches_the_target():
 def test_trim_search_fails_on_a_ring_that_slows_with_supply():
     with pytest.raises(measure.MeasurementError):
         probe.search_trim(FakeRunner(sign=-1), 0.45)
+
+
+def shifter_data(gain_high, gain_low, clock_ratio=1):
+    times, ring = wave(1e6)
+    phase = (times * 1e6) % 1
+    gain = np.where(phase < 0.5, gain_high, gain_low)
+    clock = np.where((times * 1e6 * clock_ratio) % 1 < 0.5, 1.2, 0.0)
+    return {"time": times, "ph_a": ring, "gain_tail": gain, "probe_clk": clock}
+
+
+@pytest.mark.parametrize("high, low, trip, margin", [(1.1, 0.1, 0.5, 400.0), (1.0, 0.2, 0.7, 300.0)])
+def test_shifter_margin_takes_the_nearer_rail(high, low, trip, margin):
+    figures = probe.shifter_figures(shifter_data(high, low), trip, 1.2)
+    assert figures["swing_margin_mv"] == pytest.approx(margin)
+    assert figures["margin_high_mv"] == pytest.approx(1e3 * (high - trip))
+    assert figures["margin_low_mv"] == pytest.approx(1e3 * (trip - low))
+
+
+@pytest.mark.parametrize("ratio", [1, 2])
+def test_shifter_counts_clock_edges_per_ring_cycle(ratio):
+    assert probe.shifter_figures(shifter_data(1.1, 0.1, ratio), 0.5, 1.2)["clk_per_ring"] == pytest.approx(ratio)
+
+
+def test_shifter_on_a_short_run_fails():
+    data = shifter_data(1.1, 0.1)
+    short = {key: value[:800] for key, value in data.items()}
+    with pytest.raises(measure.MeasurementError):
+        probe.shifter_figures(short, 0.5, 1.2)
+
+
+def test_kick_is_read_after_the_source_rises():
+    times = np.array([0, 0.5e-9, 1e-9, 2e-9, 1e-6])
+    values = np.array([0.09, 0.092, 0.096, 0.096, 0.1])
+    assert probe.kick_size(times, values) == pytest.approx(0.006)
+    assert probe.kick_size(times, 0.2 - values) == pytest.approx(0.006)
