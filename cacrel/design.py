@@ -7,7 +7,7 @@ VREF = 0.39
 KICK_NODE = "xdut.xprobe.n1"
 KICK_V = 0.01
 # step of the kick source that couples into ph_a through 1 fF in the probe benches
-KICK_SOURCE_V = 0.3
+KICK_SOURCE_V = 0.1
 
 # stages of the probe ring, and first guesses of its 30 C trim point by process
 PROBE_STAGES = 7

@@ -115,6 +115,11 @@ def deck_lines(vdd, cells_lines):
             "xkick kick ph_a cparasitic c=1f"]
 
 
+def node_name(vector):
+    """The node of a voltage vector such as v(gain_tail); other vectors keep their name."""
+    return vector[2:-1] if vector.startswith("v(") and vector.endswith(")") else vector
+
+
 class Runner:
     """Runs probe decks in one folder with one set of cells and models."""
 
@@ -160,7 +165,7 @@ class Runner:
             self.run(body)
             still = []
             for point, name in zip(pending, files):
-                data = measure.read_wrdata(self.here() / name, ["ph_a", "i(vprobe)", *keep])
+                data = measure.read_wrdata(self.here() / name, ["ph_a", "i(vprobe)", *map(node_name, keep)])
                 ring = ring_frequency(data["time"], data["ph_a"], supply=data["i(vprobe)"])
                 if ring.frequency is None and not ring.stopped:
                     still.append(point)
