@@ -10,7 +10,7 @@ from fractions import Fraction
 
 import numpy as np
 
-from . import convert, design, master, measure, spice, trim, whole
+from . import convert, design, master, measure, probe, spice, trim, whole
 
 # ring start-up allowance and measured cycles of a probe transient
 GROW_CYCLES = 12
@@ -281,14 +281,26 @@ def bench_master():
         say(f"l{k}", ratio)
 
 
+def running_loop(name, temp, vdd, setting):
+    """Loop gain at a setting with the regulator at the running ring's load: the DC-point run gives
+    vprobe, the probe alone there gives the ring's extra running current, and the loop is run
+    again with it drawn from vprobe."""
+    first = whole.loop_gain(f"{name}_dc", temp, vdd, setting)
+    runner = probe.Runner(vdd, spice.circuit_lines(top=False), label=f"{name}_ring")
+    excess = probe.ring_excess(runner, temp, first["vprobe_v"], guess_frequency(temp))
+    run = whole.loop_gain(name, temp, vdd, setting, excess)
+    run["ring_excess_a"] = excess
+    return run
+
+
 def bench_ldo_ac():
     """Loop gain at the light (trimmed code - 3) and heavy (trimmed code + 3) probe loads, inside
     the trimmed range, at the row's temperature."""
     corner = spice.corner()
     _, found = trim_at_30(corner["vdd"])
-    light = whole.loop_gain("light", corner["temp"], corner["vdd"], (found.range, max(found.code - design.LOAD_CODES, 0)))
-    heavy = whole.loop_gain("heavy", corner["temp"], corner["vdd"],
-                            (found.range, min(found.code + design.LOAD_CODES, trim.CODES - 1)))
+    loads = {"light": (found.range, max(found.code - design.LOAD_CODES, 0)),
+             "heavy": (found.range, min(found.code + design.LOAD_CODES, trim.CODES - 1))}
+    light, heavy = (running_loop(name, corner["temp"], corner["vdd"], setting) for name, setting in loads.items())
     say("trim_range", found.range)
     say("trim_code", found.code)
     for name, run in (("light", light), ("heavy", heavy)):
@@ -296,6 +308,7 @@ def bench_ldo_ac():
         say(f"ugf_{name}_khz", run["ugf_hz"] / 1e3)
         say(f"dc_gain_{name}_db", run["dc_gain_db"])
         say(f"gate_{name}_v", run["gate_v"])
+        say(f"ring_excess_{name}_ua", 1e6 * run["ring_excess_a"])
     say("pm_min_deg", min(light["pm_deg"], heavy["pm_deg"]))
     say("cout_pf", 1e12 * max(light["cout_f"], heavy["cout_f"]))
     say("gate_margin_mv", 1e3 * min(light["gate_margin_v"], heavy["gate_margin_v"]))

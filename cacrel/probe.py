@@ -201,6 +201,17 @@ class Runner:
             raise spice.SimulationError("the inverter sweep gave no trip point")
         return found["inverter_trip"]
 
+    def dc_current(self, temp, vprobe):
+        """Current into the probe at vprobe with the ring held at its DC point."""
+        body = "\n".join([*deck_lines(self.vdd, self.cells_lines), ".control", "set num_threads=1",
+                          f"option temp={temp:g}", f"alter vprobe dc={vprobe:.6f}", "op",
+                          "let supply = -i(vprobe)", 'echo "dc_current_value = $&supply"', ".endc"])
+        _, log = self.run(body)
+        found = spice.measures(log)
+        if "dc_current_value" not in found:
+            raise spice.SimulationError("the operating point gave no probe current")
+        return found["dc_current_value"]
+
     def stage_gain(self, temp, vprobe):
         """Small-signal gain of the stage from ph_a to ph_b at the ring's DC point."""
         body = "\n".join([*deck_lines(self.vdd, self.cells_lines), "iinject 0 ph_a dc 0 ac 1n",
@@ -382,6 +393,15 @@ def shifter_figures(data, trip, vdd, cycles=MEASURE_CYCLES):
     clock = clock[(clock >= start) & (clock < stop)]
     return {"margin_high_mv": 1e3 * (high - trip), "margin_low_mv": 1e3 * (trip - low),
             "swing_margin_mv": 1e3 * min(high - trip, trip - low), "clk_per_ring": clock.size / cycles}
+
+
+def ring_excess(runner, temp, vprobe, f_guess):
+    """The running ring's average current at vprobe less its DC-point current."""
+    point = Point(temp, vprobe, f_guess)
+    ring = runner.rings([point])[point]
+    if ring.stopped:
+        raise RingStopped(f"the ring stopped at {temp:g} C, {1e3 * vprobe:.1f} mV")
+    return ring.current - runner.dc_current(temp, vprobe)
 
 
 def bench_shifter():

@@ -196,20 +196,26 @@ LOOP_CONTROL = ["op",
                 "meas ac ota_gain_db find ota_db at=1",
                 "meas ac ugf_hz when loop_db=0 fall=1",
                 "meas ac phase_deg find loop_phase when loop_db=0 fall=1",
-                # capacitance at vprobe from its admittance at 10 MHz, far above the loop's bandwidth
-                "alter @vinject[acmag] = 0", "alter @iout[acmag] = 1", "ac lin 1 10meg 10meg",
-                "let admittance = 1/v(vprobe)", "let cap_out = imag(admittance)/(2*pi*1e7)",
+                # capacitance at vprobe from its admittance at the crossover, loop open, where
+                # it sets the output pole; the ladder's spread capacitance counts only in part
+                "set crossover = $&ugf_hz",
+                "alter @vinject[acmag] = 0", "alter @iout[acmag] = 1", "ac lin 1 $crossover $crossover",
+                "let admittance = 1/v(vprobe)", "let cap_out = imag(admittance)/(2*pi*$crossover)",
                 'echo "cout_f = $&cap_out"']
 
 
-def loop_gain(name, temp, vdd, setting):
+def loop_gain(name, temp, vdd, setting, ring_excess=0.0):
     """Regulator loop gain with the probe and shifter attached, broken at fb by a 1 Gohm bench
     resistor with the test signal through a bench capacitor, so the operating point is kept. An
     inductor would do the same at DC, but its branch equation ruins the matrix's conditioning
-    above a few tens of kHz."""
+    above a few tens of kHz.
+
+    A ring held at its DC point draws less than it does running, so ring_excess (A), the running
+    ring's average current less its DC-point current, is drawn from vprobe by a bench sink, and
+    the pass device and the gate sit where they do with the ring running."""
     lines = [*spice.circuit_lines(top=False), f'.include "{STDCELL}"', f".temp {temp}",
              *[line for line in stimulus(vdd, setting) if not line.startswith("xdut")],
-             *top_lines(open_fb=True),
+             *top_lines(open_fb=True), f"iring vprobe 0 dc {ring_excess:.6g}",
              *LOOP_BENCH, "btemp ut 0 v=8.617e-5*(temper+273.15)",
              ".control", "set num_threads=1", *LOOP_CONTROL, ".endc"]
     return loop_figures(spice.measures(spice.run(name, "\n".join(lines))), name)

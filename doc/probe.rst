@@ -1,106 +1,114 @@
 Probe
 =====
 
-The probe is a ring of seven ratioed nMOS stages on vprobe. Each stage has a pull-down of
-W/L = 8/2 um and a pull-up made of two diode-connected nMOS devices of 1/5 um in series, every
-body on vssa. ph_a and ph_b are the outputs of stages 6 and 7, and the ring node n1 (output of
-stage 1) takes the start kick in the whole-circuit benches. The mid-code vprobe is 0.528 V.
+The probe is a ring of seven ratioed nMOS stages on vprobe. Each stage is a 1.5/2 um pull-down
+under three diode-connected 2/2 um nMOS in series, every body on vssa. ph_a and ph_b are the
+outputs of stages 6 and 7, and ring node n1 (output of stage 1) takes the start kick in the
+whole-circuit benches. The sensor trims vprobe at 30 C until the ring runs at 1.1 MHz.
 
-Why two diodes
---------------
+What the probe has to do
+------------------------
 
-With one diode pull-up, the pull-up's source conductance is I/UT in weak inversion, while the
-pull-down gives at most I/(n UT). The stage gain is then 1/n, below what any ring needs, so the
-first cut put the pull-up into moderate inversion at the trip point. That works for the gain, but
-at vprobe 0.625 V the pull-up sits close to its zero-temperature-coefficient point (about 0.45 V
-of gate-source voltage for a 0.25/50 um device), and the ring only moved from 0.81 to 1.22 MHz
-between -20 and 85 C.
+The sensor reads every die against one master curve fitted at typical, so after the 30 C trim a
+slow and a fast die must follow the typical die's temperature slope. Cochet et al. (A 225 um2
+Probe Single-Point Calibration Digital Temperature Sensor Using Body-Bias Adjustment in 28 nm
+FD-SOI CMOS, Section II) set the slope with the body bias. SG13G2 is bulk, so we move vprobe
+alone, and the probe is designed so that trimming its frequency also trims its slope. The
+budgets, from the design review, are a trimmed error of at most 0.8 C against the typical
+curve from -20 to 85 C, a change of at most 0.15 C in the 85 C reading per mV of trim offset
+(half a trim step then costs 0.3 C), and a stage gain of at least 1.3 times the ring's own need
+(1/cos(pi/N), 1.11 for seven stages) at 85 C one step under the trim point, where a fast die's
+ring has the least gain.
 
-Two diodes in series share the voltage from vprobe to the output. In weak inversion the stack's
-conductance seen from the output is I n / ((n + 1) UT), so the stage gain becomes
-(n + 1) / n^2, about 1.36 for n = 1.3, with every device in weak inversion. The ring then keeps a
-loop gain above one while the currents grow exponentially with temperature. Three diodes give
-even more gain and slope, but need a higher supply (see the table).
+Why three diodes
+----------------
 
-Seven stages need a stage gain of 1/cos(pi/7) = 1.11, and the chosen ring has 1.50 at slow_cold,
--20 C, at the lowest code, so it also meets the 1.5 that the design review asks of a five-stage
-ring.
+With every device in weak inversion a single diode pull-up gives a stage gain of only 1/n. Two
+diodes in series give (n + 1)/n^2, about 1.36, and three give (n^2 + n + 1)/n^3, about 1.8.
+Two-diode rings therefore need their pull-ups near moderate inversion at a fast die's trim point
+to keep enough gain, and there the slope no longer follows the trim. Three diodes keep the stack
+deep in weak inversion with gain to spare, at the cost of a wider trim window: every device of
+the stack carries the full process shift of its threshold, so the trimmed vprobe spreads about
+0.41 V from ss to ff.
 
-Trade-off
----------
+The candidates were judged with ``python3 -m cacrel.probe study``, which searches an ideal
+vprobe for the target at 30 C at typical, ss and ff, runs the ring loaded by the shifter at the
+master curve's temperatures and reads ss and ff against a curve fitted to the candidate's own
+typical run. Sizes are W/L in um, errors are the worst over -20 to 85 C (all at 85 C unless
+marked), the slope figure is the worst over the three corners, gain is the ratio to the ring's
+need at ff, 85 C, and I30 is the ring current at 30 C, typical.
 
-The candidates below were swept in plain ngspice decks without the shifter load, with the ring
-started from an initial condition. The gain is the slope of the DC transfer of one stage loaded by
-the next, at ss, -20 C, 60 mV below the vprobe that gives 1.00 MHz at tt, 30 C (vmid). The
-frequencies are at tt and vmid. "clear" is the gain over the ring's own need (1.24, 1.11 and 1.06
-for 5, 7 and 9 stages). The vprobe for 1 MHz is at 30 C. Current is the average probe current at
-25 C, tt. Sizes are in um.
+Three diodes (and two at equal terms):
 
-=========  ===========  ======  =====  ====  =====  =====  =====  =====  =====  =====  =====  ===  =====
-pull-down  pull-up      stages  vmid   gain  clear  f -20  f 85   ratio  v ss   v tt   v ff   S    I uA
-=========  ===========  ======  =====  ====  =====  =====  =====  =====  =====  =====  =====  ===  =====
-2/2        0.25/50      5       0.618  1.87  1.51   0.806  1.228  1.52   0.735  0.618  0.499  3.5  0.416
-8/4        2 x 1/10     5       0.599  1.60  1.29   0.460  1.563  3.40   0.730  0.599  0.468  4.6  0.327
-2/2        2 x 0.25/10  5       0.530  1.51  1.22   0.336  2.094  6.23   0.712  0.530  0.344  5.5  0.053
-8/2        2 x 1/10     5       0.510  1.49  1.20   0.316  2.183  6.91   0.652  0.510  0.359  5.5  0.152
-2/2        2 x 0.25/8   7       0.579  1.53  1.38   0.373  1.896  5.08   0.761  0.579  0.395  5.4  0.140
-8/2        2 x 1/8      7       0.561  1.54  1.39   0.357  1.940  5.43   0.701  0.561  0.416  5.4  0.414
-8/2        2 x 1/6      7       0.532  1.51  1.36   0.307  2.117  6.90   0.674  0.532  0.386  6.2  0.365
-6/2        2 x 0.75/6   7       0.543  1.52  1.37   0.312  2.096  6.73   0.689  0.543  0.395  6.2  0.298
-8/2        2 x 1/5      7       0.518  1.49  1.34   0.283  2.232  7.90   0.661  0.518  0.370  6.5  0.343
-8/2        2 x 1/5      9       0.568  1.54  1.45   0.337  1.952  5.80   0.710  0.568  0.424  5.9  0.758
-2/2        3 x 0.25/5   5       0.726  2.06  1.67   0.256  2.473  9.65   0.998  0.726  0.451  4.8  0.048
-=========  ===========  ======  =====  ====  =====  =====  =====  =====  =====  =====  =====  ===  =====
+=====  ======  ==  ==========  =======  =====  =====  =====  ======  ======  =====  ====  =====
+name   diodes  N   pull-down   MHz      v tt   v ss   v ff   err ss  err ff  slope  gain  I30
+=====  ======  ==  ==========  =======  =====  =====  =====  ======  ======  =====  ====  =====
+b01    3 x 2/2 7   8/2         1.0      0.670  0.874  0.467  -1.30   +3.98   0.223  1.11  0.46
+b02    3 x 2/2 7   2/2         1.1      0.640  0.844  0.440  -0.59   +0.43   0.152  1.54  0.28
+b03    3 x 5/4 7   3/4         1.0      0.656  0.826  0.492  +0.07   -0.66   0.238  1.63  0.79
+b04    3 x 3/3 9   1/1         1.2      0.647  0.851  0.449  -1.89   +1.88   0.149  1.72  0.57
+b05    3 x 2/2 7   1.5/2       1.1      0.633  0.839  0.431  -0.54   +0.35   0.149  1.55  0.26
+b06    3 x 2/2 9   1.5/2       0.92     0.651  0.857  0.451  -0.57   +0.56   0.156  1.65  0.41
+b07    3 x 1.5/2 5 1.5/2       1.25     0.619  0.832  0.411  -0.80   +0.60   0.134  1.33  0.11
+b08    3 x 2/3 5   1.5/2.5     1.25     0.629  0.826  0.436  -0.88   -0.52   0.169  1.40  0.14
+b09    3 x 3/2 9   2.25/2      1.15     0.656  0.853  0.464  -0.43   +0.39   0.171  1.67  0.73
+t01    2 x 2/2 7   2/2         1.1      0.420  0.564  0.278  -0.49   +1.96   0.220  1.09  0.20
+t02    2 x 2/2 7   1.5/2       1.1      0.416  0.561  0.273  -0.46   +1.87   0.212  1.10  0.18
+=====  ======  ==  ==========  =======  =====  =====  =====  ======  ======  =====  ====  =====
 
-Frequencies are in MHz and the 30 C frequency is 1.00 MHz in every row. The ratio is f(85 C) /
-f(-20 C), and 4.8 corresponds to 1.5 %/K. The first row is the previous single-diode ring.
+b08's worst ff error falls at -13 C. Over the three-diode rows the slope figure follows the
+supply slope S closely (its product with S^2 stays near 5), because alpha at 85 C falls to
+about 0.56 of its 30 C value as the hot stack nears moderate inversion. Keeping it at 0.15 C/mV
+needs S of at least about 5.85 /V, which holds the typical trim point at or under about 0.64 V;
+with the 0.41 V spread that puts the fast die at 0.43 to 0.44 V. Longer devices narrow the
+spread (b03) but lower S, and a short or narrow pull-down (b04) lets the slow die read low and
+the fast die high at 85 C.
 
-Single-diode rings were also pushed to the edge of their gain. With nine stages and vmid set so
-that the slow_cold gain at the lowest code is only 1.12, the ratio stayed between 1.3 and 2.2 for
-pull-ups of 0.15/10 to 4/50 um and pull-down lengths of 0.5 to 10 um, with vmid from 0.47 to
-0.55 V. A single diode cannot reach the slope at any usable gain, because
-the gain needs the pull-up near its zero-temperature-coefficient region.
+Two diodes with the target, the pull-up geometry and the stage count as the variables, 24
+candidates in all; the best of each kind:
 
-Within the two-diode rings the slope grows as vmid falls, so a shorter pull-up (faster ring at a
-lower vprobe) helps. The limit is the lowest code, which must stay at 0.45 V or above. A 2 x 2/10
-um pull-up with a 16/2 um pull-down ran at 1 MHz with vmid 0.467 V, which puts code 0 at 0.407 V,
-so it was dropped. Nine stages cost current without gaining slope, and the three-diode ring needs
-1.0 V at ss.
+=====  ==  ==========  ====================  ====  =====  =====  =====  ======  ======  =====  ====  =====
+name   N   pull-down   pull-ups              MHz   v tt   v ss   v ff   err ss  err ff  slope  gain  I30
+=====  ==  ==========  ====================  ====  =====  =====  =====  ======  ======  =====  ====  =====
+a01    13  8/2         2 x 4/2               1.25  0.496  0.630  0.365  -1.03   +2.31   0.317  1.30  3.85
+a02    13  8/2         2 x 4/2               0.80  0.436  0.572  0.299  -1.23   +4.34   0.299  1.12  2.00
+a05    13  8/2         2 x 2/2               1.25  0.563  0.702  0.427  -1.71   +2.59   0.345  1.37  3.49
+a10    13  8/2         2 x 1/0.5             1.25  0.623  0.784  0.466  -0.24   +1.42   0.298  1.27  3.27
+a16    13  4/2         2 x 0.6/0.5, 2 fingers 1.25 0.628  0.821  0.440  -0.30   +0.92   0.286  1.37  2.07
+a21    11  4/2         2 x 0.5/0.4, 2 fingers 1.25 0.627  0.832  0.428  -0.11   +0.66   0.265  1.31  1.25
+=====  ==  ==========  ====================  ====  =====  =====  =====  ======  ======  =====  ====  =====
+
+The slope figure stayed between 0.26 and 0.35 C/mV over every two-diode candidate: from 30 to
+85 C, S falls from about 7.7 to 4.6 /V while alpha falls from about 2.3 to 1.3 %/K, because
+the two-diode ring leaves weak inversion when hot. Their errors come down only with short
+pull-up channels, few stages and a wide pull-down, each of which costs gain at ff, 85 C, and
+none of them draws less than 1.25 uA.
 
 Chosen design
 -------------
 
-We chose seven stages with a 8/2 um pull-down and a 2 x 1/5 um pull-up. It has the strongest
-slope of the rows whose lowest code stays inside 0.45 to 0.75 V, clears its own gain need by 34%
-at slow_cold, and draws 0.38 uA at 25 C. Figures below come from
-``signoff sim signoff/cacrel.toml probe`` with the shifter as the load. The corner's own
-temperature applies unless a temperature is given.
+We chose b05: seven stages, a 1.5/2 um pull-down and three 2/2 um diodes, trimmed to 1.1 MHz.
+It is the only candidate that meets the trimmed error, the slope and the gain budgets together,
+it draws 0.26 uA at 30 C, and its slow die stays under the 0.85 V that the pass device's
+headroom allows at a 1.08 V supply. Its fast die trims to 0.431 V, under the 0.45 V that the
+regulator's window would have liked, so the regulator keeps its gate window with a lower vref
+(see doc/regulator.rst). None of the candidates reaches 0.45 V at the fast die with the slope
+at or under 0.15 C/mV (b06, b09).
 
-===============================  =========  =========  =========  =========  =========
-figure                           typical    slow_cold  slow_cold  fast_hot   fast_hot
-===============================  =========  =========  =========  =========  =========
-vprobe                           0.528 V    0.528 V    0.468 V    0.528 V    0.468 V
-trip                             89.8 mV    102.3 mV   84.7 mV    64.4 mV    53.6 mV
-stage gain                       1.71       1.55       1.50       1.64       1.36
-f                                1.0005     0.0680     0.0354     3.549      3.041
-S = d ln f / d vprobe (1/V)      6.39       10.9       10.8       2.60       2.45
-C_out                            0.100 pF   0.100 pF   0.101 pF   0.104 pF   0.103 pF
-probe current                    0.417 uA   0.030 uA   0.013 uA   1.83 uA    1.29 uA
-kick                             5.6 mV     7.5 mV     7.5 mV     3.2 mV     3.4 mV
-early, late amplitude (pp)       24, 154    22, 150    20, 130    13, 125    7, 85
-===============================  =========  =========  =========  =========  =========
+Figures of the chosen probe from the study (ideal vprobe, the shifter as the load):
 
-Frequencies are in MHz and amplitudes in mV. Every run starts at the DC point and the oscillation
-grows from the kick to its full swing.
+==============================  =========  =========  =========
+figure                          typical    slow_cold  fast_hot
+==============================  =========  =========  =========
+trimmed vprobe at 30 C          0.633 V    0.839 V    0.431 V
+S = d ln f / d vprobe           5.87 /V    6.08 /V    5.61 /V
+f at -20 C                      217 kHz    219 kHz    214 kHz
+f at 85 C                       3.34 MHz   3.31 MHz   3.36 MHz
+worst trimmed error             0.01 C     -0.54 C    +0.35 C
+85 C reading per mV of trim     0.144 C    0.149 C    0.139 C
+gain over need, 85 C            1.65       1.80       1.55
+probe current at 30 C           0.26 uA    0.36 uA    0.17 uA
+==============================  =========  =========  =========
 
-At typical and vprobe 0.528 V, the ring runs at 0.291 MHz at -20 C, 0.908 MHz at 25 C,
-1.000 MHz at 30 C and 2.195 MHz at 85 C. That is a ratio of 7.55, or 1.9 %/K on average
-(2.5 %/K below 30 C and 1.4 %/K above, as the stack nears moderate inversion when hot). The probe
-current at 25 C is 0.381 uA. The stage gain is 1.62 at -20 C and 1.64 at 85 C.
-
-The vprobe for 1.00 MHz at 30 C is 0.671 V at ss, 0.528 V at tt and 0.381 V at ff (from runs at
-0.66 V and 0.37 V and the local S). At slow_cold the highest code (0.588 V) gives 0.130 MHz at
--20 C, so the 100 kHz floor holds with the trim at its top. At fast_hot the ring runs at 3.0 MHz
-(code 0) and 3.5 MHz (mid code) at 85 C, far below the 20 MHz ceiling.
-
-C_out is 0.10 pF, because vprobe sees only the seven upper diodes.
+Twelve mismatch samples at typical spread the trimmed vprobe by 1.55 mV (one sigma), from
+0.6310 to 0.6353 V (``signoff sim`` of the probe_range bench with samples).
