@@ -109,6 +109,7 @@ def bench_trim():
     say("trim_code", found.code)
     say("f_trim_mhz", found.frequency / 1e6)
     say("miss_steps", found.miss_steps)
+    say("trim_transients", len(found.measured))
     say("v_target_v", v_target)
     say("margin_low_mv", 1e3 * (v_target - design.TRIM_SIGMAS * design.TRIM_SIGMA_V - levels[0]))
     say("margin_high_mv", 1e3 * (levels[-1] - v_target - design.TRIM_SIGMAS * design.TRIM_SIGMA_V))

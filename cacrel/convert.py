@@ -105,8 +105,10 @@ class Calibration:
 
 def sum_calibration(windows, count=CALIBRATION_WINDOWS):
     """N30 and D30 as the calibration logic stores them: the sums of the first count valid windows
-    in order. A window with fewer than two edges is skipped; with fewer than count valid windows,
-    or sums that overflow the 13-bit N30 or 12-bit D30 register, nothing is stored (None)."""
+    in order. The windows are those that end while calibrate is high, counted afresh from its
+    rising edge. A window with fewer than two edges is skipped; with fewer than count valid
+    windows, or sums that overflow the 13-bit N30 or 12-bit D30 register (dmax above 511), nothing
+    is stored (None)."""
     n_sum = d_sum = taken = 0
     for window in windows:
         if window.few_edges or window.d_count == 0:

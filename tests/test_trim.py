@@ -119,3 +119,13 @@ def test_target_vprobe_between_the_measured_taps(position):
     measure, _ = probe(1e6 * math.exp(-S * position * STEP))
     result = trim_search(VPROBE, S, measure, 1e6)
     assert target_vprobe(VPROBE, result, 1e6) == pytest.approx(VPROBE[0] + position * STEP, abs=1e-9)
+
+
+def test_search_from_far_away_with_a_slope_five_percent_off():
+    # the anchor sits 200 mV (51 taps) under the target and the predicting slope is 5% low
+    true_slope = 1.05 * S
+    f_at_zero = 1e6 * math.exp(-true_slope * 80.4 * STEP)
+    measure, log = probe(f_at_zero, slope=true_slope)
+    result = trim_search(VPROBE, S, measure, 1e6, anchor=29)
+    assert result.tap == 80
+    assert len(log) <= 6
