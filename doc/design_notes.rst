@@ -27,12 +27,26 @@ Ring too fast at the lowest code
    A 2 x 2/10 um pull-up with a 16/2 um pull-down reached 1 MHz only at 0.467 V, which put code 0
    below the 0.45 V floor. Shorter, narrower pull-ups on seven stages keep the mid code at 0.528 V.
 
-Process spread exceeds the trim span (open)
-   The vprobe for 1.00 MHz at 30 C is 0.671 V at ss, 0.528 V at tt and 0.381 V at ff, a spread of
+Process spread exceeds the trim span
+   The vprobe for 1.00 MHz at 30 C was 0.671 V at ss, 0.528 V at tt and 0.381 V at ff, a spread of
    290 mV against the 121 mV span. In weak inversion a threshold shift of the pull-down needs
-   about (n+1) times as much vprobe, and the stacked pull-up adds its own shift. Widening the
-   pull-ups from 0.25 to 1 um cut the spread from 366 to 290 mV. A static range select that shifts
-   the 32-step window in overlapping ranges is the planned fix; it is not built yet.
+   about (n+1) times as much vprobe, and the stacked pull-up adds its own shift. The fix is the
+   static range select: four overlapping ranges of 32 codes on one graded ladder.
+
+Supply trim over-compensated the two-diode ring's slope
+   Trimmed on an ideal supply to 1 MHz at 30 C, the seven-stage two-diode ring read +2.2 C at
+   -20 C and -4.2 C at 85 C at ss, and at ff it stopped above 64 C. The fast die trims lower,
+   sits deeper in weak inversion and gets steeper, the slow die the reverse. Two diodes need
+   their pull-ups near moderate inversion for gain at the fast die's trim point, where the slope
+   stops following the trim. 48 two-diode candidates (doc/probe.rst) kept the 85 C reading's
+   change per mV of trim at 0.26 to 0.40 C/mV. Three 2/2 um diodes in series stay deep in weak
+   inversion with a stage gain near 1.8; trimmed to 1.1 MHz they read within -0.54 and +0.35 C of
+   the typical curve with 0.14 to 0.15 C/mV.
+
+Ring kick over 10 mV on the three-diode ring
+   The 0.3 V kick step through 1 fF moved ph_a by 16.5 mV at typical, since the new ring's nodes
+   carry less capacitance, and 0.15 V still gave 9.8 mV at slow_cold. The probe benches now step
+   the kick source by 0.1 V, and the probe_kick row holds the kick at every corner.
 
 Shifter
 -------
@@ -106,6 +120,30 @@ Trim search wandered at fast_hot
    The first trim prediction assumed S = 20 /V, while the probe's supply slope is 3 to 11 /V, so
    the predicted code was far off and the search ran out of rounds. The prediction now starts from
    the probe bench's measured S at typical.
+
+Loop-gain break lost accuracy above about 40 kHz
+   A linear two-pole loop with the bench's break (1e6 H from fb to fb_open, 1 F injection)
+   read its crossover at 40 kHz with a phase of -180 deg, where 78.6 kHz and -128 deg are right:
+   the inductor's branch equation, with a coefficient of 1e11 at those frequencies, spoils the
+   matrix. A 1 Gohm resistor in its place keeps the DC point and gives the right answer; the
+   test in tests/test_loop.py holds it.
+
+Loop gain taken at the ring's DC point
+   The loop-gain run linearizes the circuit with the ring held at its DC point, where it draws
+   about half of its running average (0.12 against 0.25 uA at typical, 30 C), so the pass gate
+   and the loop gain were read at the wrong load. The bench now runs the probe alone at the
+   regulated vprobe, takes the running ring's average current less its DC-point current, and
+   draws that difference from vprobe with a bench sink in the loop-gain run.
+
+DC sweep of every trim setting took minutes
+   Stepping the trim pins with alterparam and reset re-read the circuit at each of the 128
+   settings and took 140 s at typical. Altering the pins' sources directly takes 53 s, and
+   benches that need no steps simulate 14 taps and interpolate the rest.
+
+Counter image not found from a folder with capitals
+   ngspice lowers the case of a d_cosim sim_args path, so every whole-circuit counter bench
+   failed in a clone at a path with capitals. The benches now link the image into each run
+   folder as counter.vvp and name it relatively.
 
 Logic and measurement
 ---------------------

@@ -84,6 +84,27 @@ the two-diode ring leaves weak inversion when hot. Their errors come down only w
 pull-up channels, few stages and a wide pull-down, each of which costs gain at ff, 85 C, and
 none of them draws less than 1.25 uA.
 
+Two diodes with the pull-down as the variable (its width and length, its strength against the
+pull-up and the load on each ring node), 24 candidates at 1.25 MHz; the best of each kind:
+
+====  ==  ==========  ========  =====  =====  =====  ============  ============  =====  ====  =====
+row   N   pull-down   pull-ups  v tt   v ss   v ff   err ss        err ff        slope  gain  I30
+====  ==  ==========  ========  =====  =====  =====  ============  ============  =====  ====  =====
+1     13  8/2         2 x 4/2   0.496  0.630  0.365  -1.03         +2.31         0.317  1.30  3.85
+4     13  2/0.5       2 x 4/2   0.441  0.592  0.294  -1.32         +2.62         0.166  1.27  1.54
+20    11  8/3         2 x 4/2   0.513  0.642  0.390  +0.21         +0.22         0.368  1.31  3.43
+23    13  8/3.5       2 x 4/2   0.574  0.699  0.454  -0.48 (-20)   +0.29 (71)    0.384  1.39  7.25
+24    9   8/3         2 x 4/2   0.476  0.606  0.351  +0.48         +0.28         0.353  1.21  1.78
+====  ==  ==========  ========  =====  =====  =====  ============  ============  =====  ====  =====
+
+Here the pull-down's own threshold shift sets the ring's trip level and swing, and the trim,
+which moves vprobe, cannot cancel it. Pull-downs 3 to 3.5 um long shift least across process
+and balance the hot errors, but their gate is the node load, so the ring draws 3 to 9 uA,
+alpha falls to 1.0 to 1.7 %/K and the slope figure stays at 0.35 to 0.40 C/mV. The pull-up's
+share of the period (0.32 to 0.47 at typical, from the delay of the last stage's edges) did not
+predict how well a candidate equalizes: in a ratioed stage both edges run on about the same
+current at the trip point, so sizing the pull-down moves the trip level rather than the split.
+
 Chosen design
 -------------
 
