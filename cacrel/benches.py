@@ -24,12 +24,13 @@ def guess_frequency(temp):
 
 
 def ring(name, temp, vdd, setting, f_guess, cycles=MEASURE_CYCLES):
-    """Probe frequency over the last whole cycles of a transient started at the DC point,
-    with the supply current averaged over the same cycles."""
+    """Probe frequency over the last whole cycles of a transient started at the DC point with the
+    regulator at the running ring's load, with the supply current averaged over the same cycles."""
+    excess = running_excess(name, temp, vdd, setting, f_guess)
     stop = (GROW_CYCLES + cycles) / f_guess
     for attempt in range(ATTEMPTS):
         path = whole.transient(f"{name}_{attempt}", temp, vdd, setting, stop, GROW_CYCLES + cycles,
-                               nodes=("probe_clk", "i(vdda)", "vprobe"))
+                               nodes=("probe_clk", "i(vdda)", "vprobe"), excess=excess)
         data = measure.read_wrdata(path, ["probe_clk", "i(vdda)", "vprobe"])
         edges = measure.crossings(data["time"], data["probe_clk"], vdd / 2, "rising")
         if edges.size >= cycles + 3:
@@ -40,6 +41,14 @@ def ring(name, temp, vdd, setting, f_guess, cycles=MEASURE_CYCLES):
                     "ripple_v": float(np.ptp(data["vprobe"][inside]))}
         stop *= 2.5
     raise spice.SimulationError(f"{name}: the probe gave {edges.size} edges in {stop / 2.5:.3g} s, need {cycles + 3}")
+
+
+def running_excess(name, temp, vdd, setting, f_guess):
+    """The running ring's current above its DC-point current, from the probe alone at the whole
+    circuit's DC-point vprobe."""
+    vprobe = whole.dc_vprobe(f"{name}_dc", temp, vdd, [setting])[setting]
+    runner = probe.Runner(vdd, spice.circuit_lines(top=False), label=f"{name}_alone")
+    return probe.ring_excess(runner, temp, vprobe, f_guess)
 
 
 # taps whose DC vprobe is simulated when the steps themselves are not needed; the others are
@@ -86,11 +95,15 @@ def segment_sigma(netlist_text, tap):
 
 
 def step_margin_sigma(by_setting, netlist_text, limit=design.TRIM_STEP_LIMIT):
-    """Smallest distance of any tap step to the step limit, in sigmas of that step's segment."""
+    """Smallest distance of any code step inside a range to the step limit, in sigmas of that
+    step's segment. Steps between ranges are left out: the range bits also switch the pass
+    device, so the same tap sits a little apart in two ranges."""
     margins = []
-    for tap in range(trim.TAPS - 1):
-        step = by_setting[trim.setting_of(tap + 1)] - by_setting[trim.setting_of(tap)]
-        margins.append((limit - step) / (step * segment_sigma(netlist_text, tap)))
+    for r in range(trim.RANGES):
+        for c in range(trim.CODES - 1):
+            step = by_setting[(r, c + 1)] - by_setting[(r, c)]
+            sigma = segment_sigma(netlist_text, trim.tap_of(r, c))
+            margins.append((limit - step) / (step * sigma))
     return min(margins)
 
 
@@ -271,7 +284,8 @@ def bench_master():
     frequencies = [math.exp(weight * math.log(low[(t, vdd)]) + (1 - weight) * math.log(high[(t, vdd)]))
                    for t in temperatures]
     vprobe = weight * levels[below] + (1 - weight) * levels[above]
-    run = (f"make master: bench master at {corner['name']} {corner['process']} {vdd:.2f} V, taps {below} and {above} "
+    # no comma: master.py takes the run name as one line of words
+    run = (f"make master: bench master at {corner['name']} {corner['process']} {vdd:.2f} V with taps {below} and {above} "
            f"interpolated to the target")
     curve = master.fit_master_curve(temperatures, frequencies, run, vprobe)
     master.write_master_curve(curve, spice.ROOT / "rtl" / "master_curve.svh", spice.ROOT / "data" / "master_curve.json")
@@ -348,25 +362,27 @@ def bench_ladder():
     fb = vref + offset + slope (vprobe - middle)."""
     corner = spice.corner()
     settings = [trim.setting_of(t) for t in range(trim.TAPS)]
-    values = whole.dc_points("ladder", design.T_TRIM, corner["vdd"], settings, ["vprobe", "fb", "vref", "gate"])
+    # fb and gate lie inside the analog top, vprobe and vref are its pins
+    values = whole.dc_points("ladder", design.T_TRIM, corner["vdd"], settings, ["vprobe", "xdut.fb", "vref", "xdut.gate"])
     vprobe = np.array([values[s]["vprobe"] for s in settings])
-    fb = np.array([values[s]["fb"] for s in settings])
+    fb = np.array([values[s]["xdut.fb"] for s in settings])
     middle = (vprobe[0] + vprobe[-1]) / 2
     slope, offset = np.polyfit(vprobe - middle, fb, 1)
     say("fb_slope", slope)
     say("fb_offset_mv", 1e3 * (offset - np.mean([values[s]["vref"] for s in settings])))
     say("vprobe_low_v", vprobe[0])
     say("vprobe_high_v", vprobe[-1])
-    say("gate_low_v", values[settings[0]]["gate"])
-    say("gate_high_v", values[settings[-1]]["gate"])
+    say("gate_low_v", values[settings[0]]["xdut.gate"])
+    say("gate_high_v", values[settings[-1]]["xdut.gate"])
 
 
 def bench_startup():
     """Settling of vprobe after a 10 us ramp, at the corner's trimmed range and code and at the
-    lowest and highest tap."""
+    lowest and highest code of that range. A trimmed die keeps its range, so the ladder's far
+    ends, where a fast die's ring would run ten times faster than it ever does, are left out."""
     corner = spice.corner()
     _, found = trim_at_30(corner["vdd"])
-    settings = {"trim": trim.setting_of(found.tap), "low": trim.setting_of(0), "high": trim.setting_of(trim.TAPS - 1)}
+    settings = {"trim": (found.range, found.code), "low": (found.range, 0), "high": (found.range, trim.CODES - 1)}
     settle = {}
     for name, setting in settings.items():
         path = whole.startup(f"startup_{name}", corner["temp"], corner["vdd"], setting, design.RAMP_S, design.STARTUP_STOP_S)

@@ -6,8 +6,8 @@ from dataclasses import dataclass, field
 
 CODES = 32
 RANGES = 4
-# taps the 32-code window moves for each range step, so adjacent ranges share eight taps
-SHIFT = 24
+# taps the 32-code window moves for each range step, so adjacent ranges share four taps
+SHIFT = 28
 TAPS = SHIFT * (RANGES - 1) + CODES
 
 

@@ -42,15 +42,18 @@ def body(temp, vdd, setting, control, extra=()):
 
 def dc_points(name, temp, vdd, settings, nodes):
     """Voltages of nodes at each (range, code) setting with the ring held at its DC point, in one
-    run, as {setting: {node: volts}}."""
+    run, as {setting: {node: volts}}. A node inside the analog top is named by its path, such as
+    xdut.fb."""
+    def label(node, r, c):
+        return f"{node.replace('.', '_')}_r{r}c{c}"
     control = []
     for setting in settings:
         control += [f"alter v{pin} dc={level * vdd}" for pin, level in setting_levels(setting).items()]
         control.append("op")
-        control += [f'echo "{node}_r{setting[0]}c{setting[1]} = $&v({node})"' for node in nodes]
+        control += [f'echo "{label(node, *setting)} = $&v({node})"' for node in nodes]
     found = spice.measures(spice.run(name, body(temp, vdd, settings[0], control)))
     try:
-        return {(r, c): {node: found[f"{node}_r{r}c{c}"] for node in nodes} for r, c in settings}
+        return {(r, c): {node: found[label(node, r, c).lower()] for node in nodes} for r, c in settings}
     except KeyError as missing:
         raise spice.SimulationError(f"{name}: no DC value for {missing}") from None
 
@@ -61,21 +64,29 @@ def dc_vprobe(name, temp, vdd, settings=None):
     return {setting: values["vprobe"] for setting, values in dc_points(name, temp, vdd, settings, ["vprobe"]).items()}
 
 
-def kick(name, temp, vdd, setting):
+def kick(name, temp, vdd, setting, excess=0.0):
     """The .ic line that starts the ring from its DC point, found in its own run, with the kick
-    added on one ring node."""
+    added on one ring node. With excess (A), the running ring's current above its DC-point
+    current, a bench sink draws it from vprobe in that run, and the pass gate and vprobe start
+    where the running ring holds them; the held ring alone would leave the loop to re-settle
+    through its slow mirror pole for tens of microseconds, longer than a hot ring's run."""
     node = design.KICK_NODE
-    text = spice.run(name, body(temp, vdd, setting, ["op", f'echo "node_dc = $&v({node})"']))
-    found = spice.measures(text)
-    if "node_dc" not in found:
-        raise spice.SimulationError(f"{name}: the operating point gave no {node}")
-    return f".ic v({node})={found['node_dc'] + design.KICK_V:.6f}"
+    extra = [f"iring vprobe 0 dc {excess:.6g}"] if excess else []
+    control = ["op", f'echo "node_dc = $&v({node})"', 'echo "gate_dc = $&v(xdut.gate)"', 'echo "vprobe_dc = $&v(vprobe)"']
+    found = spice.measures(spice.run(name, body(temp, vdd, setting, control, extra)))
+    if any(key not in found for key in ("node_dc", "gate_dc", "vprobe_dc")):
+        raise spice.SimulationError(f"{name}: the operating point gave no {node}, gate or vprobe")
+    line = f".ic v({node})={found['node_dc'] + design.KICK_V:.6f}"
+    if excess:
+        line += f" v(xdut.gate)={found['gate_dc']:.6f} v(vprobe)={found['vprobe_dc']:.6f}"
+    return line
 
 
-def transient(name, temp, vdd, setting, stop, cycles_hint, nodes=("probe_clk", "i(vdda)")):
-    """Start the ring from its DC point with a kick on one ring node, run to stop, and write
-    the waveforms of nodes to name.txt, whose path is returned."""
-    start = kick(name + "_op", temp, vdd, setting)
+def transient(name, temp, vdd, setting, stop, cycles_hint, nodes=("probe_clk", "i(vdda)"), excess=0.0):
+    """Start the ring from its DC point with a kick on one ring node (and the regulator at the
+    running ring's load, see kick), run to stop, and write the waveforms of nodes to name.txt,
+    whose path is returned."""
+    start = kick(name + "_op", temp, vdd, setting, excess)
     step = stop / max(2000, 200 * cycles_hint)
     control = [f"tran {step:.4g} {stop:.4g}", f"wrdata {name}.txt {' '.join(nodes)}"]
     spice.run(name, body(temp, vdd, setting, control, [start]))
@@ -177,9 +188,11 @@ def top_lines(open_fb):
     return lines
 
 
-# bench elements of the loop break and the output-capacitance probe
-LOOP_BENCH = ["rbreak fb fb_open 1g", "cinject inject fb_open 1", "vinject inject 0 dc 0 ac 1",
-              "iout 0 vprobe dc 0 ac 0"]
+# bench elements of the loop break and the output-capacitance probe. The break resistor hangs
+# on a unity copy of fb, not on fb itself: the OTA's input gate leaks up to 60 pA at ff, 85 C,
+# which a 1 Gohm break from fb turned into a 60 mV error of the operating point.
+LOOP_BENCH = ["ebreak fb_copy 0 fb 0 1", "rbreak fb_copy fb_open 1meg", "cinject inject fb_open 1",
+              "vinject inject 0 dc 0 ac 1", "iout 0 vprobe dc 0 ac 0"]
 
 # Loop gain of a loop broken at fb (fb_open drives the OTA), the OTA's own gain to gate, the
 # feedback factor fb/vprobe, the gate level against the OTA's output ceiling (tail less 4 UT) and
@@ -205,10 +218,10 @@ LOOP_CONTROL = ["op",
 
 
 def loop_gain(name, temp, vdd, setting, ring_excess=0.0):
-    """Regulator loop gain with the probe and shifter attached, broken at fb by a 1 Gohm bench
-    resistor with the test signal through a bench capacitor, so the operating point is kept. An
-    inductor would do the same at DC, but its branch equation ruins the matrix's conditioning
-    above a few tens of kHz.
+    """Regulator loop gain with the probe and shifter attached, broken at fb by a 1 Mohm bench
+    resistor from a unity copy of fb, with the test signal through a bench capacitor, so the
+    operating point is kept. An inductor would do the same at DC, but its branch equation ruins
+    the matrix's conditioning above a few tens of kHz.
 
     A ring held at its DC point draws less than it does running, so ring_excess (A), the running
     ring's average current less its DC-point current, is drawn from vprobe by a bench sink, and

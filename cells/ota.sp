@@ -2,19 +2,47 @@
 
 .subckt ota vdda vssa inp inn out tail
 
-* input pair
+* input pair, each device two 4/10 units in series (4/20)
 * Wells on vdda, not on the tail: the body effect lifts the tail node, and more
 * so at high vdda, which keeps the output ceiling above the pass gate at fast_hot.
-XMp1 diode inp tail vdda sg13_lv_pmos w=6u l=10u ng=1
-XMp2 out inn tail vdda sg13_lv_pmos w=6u l=10u ng=1
+* W/L 0.2 is the widest pair whose tail at ff, 85 C (0.85 V) still leaves the
+* output device 0.25 V of drain room under it at the 0.60 V pass gate. A longer
+* pair loads fb and costs phase margin.
+XMp1_0 diode inp mp1_1 vdda sg13_lv_pmos w=4u l=10u ng=1
+XMp1_1 mp1_1 inp tail vdda sg13_lv_pmos w=4u l=10u ng=1
+XMp2_0 out inn mp2_1 vdda sg13_lv_pmos w=4u l=10u ng=1
+XMp2_1 mp2_1 inn tail vdda sg13_lv_pmos w=4u l=10u ng=1
 
-* nMOS mirror load
-* The lv nMOS sets the gain: its Early voltage is only 3 to 4 V at L = 10 um
-* in weak inversion, and about 8 V at 40 um. Narrower devices reach 12 V in
-* moderate inversion, but then the output leaves saturation above 0.2 V and
-* the gain collapses at ss, 85 C, heavy load, where the gate is lowest.
-XMn1 diode diode vssa vssa sg13_lv_nmos w=0.5u l=40u ng=1
-XMn2 out diode vssa vssa sg13_lv_nmos w=0.5u l=40u ng=1
+* nMOS mirror load, each device eleven 24/10 units in series (24/110)
+* The model holds only up to L = 10 um, so the long devices are stacks.
+* The mirror sets the gain at slow_cold, where the pass gate and so the output
+* sit lowest (0.19 V). The width keeps it near weak inversion, so the output
+* keeps its gain that low, and the length gives an Early voltage near 12 V.
+* Its pole (about 20 kHz, 25 pF of gate) and the zero an octave above it sit
+* under the loop's crossover: a shorter mirror brings them up to it and costs
+* phase margin, a longer one slows start-up past 40 us at slow_cold.
+XMn1_0 diode diode mn1_1 vssa sg13_lv_nmos w=24u l=10u ng=1
+XMn1_1 mn1_1 diode mn1_2 vssa sg13_lv_nmos w=24u l=10u ng=1
+XMn1_2 mn1_2 diode mn1_3 vssa sg13_lv_nmos w=24u l=10u ng=1
+XMn1_3 mn1_3 diode mn1_4 vssa sg13_lv_nmos w=24u l=10u ng=1
+XMn1_4 mn1_4 diode mn1_5 vssa sg13_lv_nmos w=24u l=10u ng=1
+XMn1_5 mn1_5 diode mn1_6 vssa sg13_lv_nmos w=24u l=10u ng=1
+XMn1_6 mn1_6 diode mn1_7 vssa sg13_lv_nmos w=24u l=10u ng=1
+XMn1_7 mn1_7 diode mn1_8 vssa sg13_lv_nmos w=24u l=10u ng=1
+XMn1_8 mn1_8 diode mn1_9 vssa sg13_lv_nmos w=24u l=10u ng=1
+XMn1_9 mn1_9 diode mn1_10 vssa sg13_lv_nmos w=24u l=10u ng=1
+XMn1_10 mn1_10 diode vssa vssa sg13_lv_nmos w=24u l=10u ng=1
+XMn2_0 out diode mn2_1 vssa sg13_lv_nmos w=24u l=10u ng=1
+XMn2_1 mn2_1 diode mn2_2 vssa sg13_lv_nmos w=24u l=10u ng=1
+XMn2_2 mn2_2 diode mn2_3 vssa sg13_lv_nmos w=24u l=10u ng=1
+XMn2_3 mn2_3 diode mn2_4 vssa sg13_lv_nmos w=24u l=10u ng=1
+XMn2_4 mn2_4 diode mn2_5 vssa sg13_lv_nmos w=24u l=10u ng=1
+XMn2_5 mn2_5 diode mn2_6 vssa sg13_lv_nmos w=24u l=10u ng=1
+XMn2_6 mn2_6 diode mn2_7 vssa sg13_lv_nmos w=24u l=10u ng=1
+XMn2_7 mn2_7 diode mn2_8 vssa sg13_lv_nmos w=24u l=10u ng=1
+XMn2_8 mn2_8 diode mn2_9 vssa sg13_lv_nmos w=24u l=10u ng=1
+XMn2_9 mn2_9 diode mn2_10 vssa sg13_lv_nmos w=24u l=10u ng=1
+XMn2_10 mn2_10 diode vssa vssa sg13_lv_nmos w=24u l=10u ng=1
 
 * wire loads
 XCw0 tail vssa cparasitic c=3f

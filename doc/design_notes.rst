@@ -94,8 +94,58 @@ Ladder figures printed from a trim source that was not connected
    bench prints its figures only when vprobe rises with the code.
 
 OTA gain short of the supply-sensitivity budget (open)
-   The budget asks for 61 dB at fast_hot; the five-transistor OTA gives 42 to 44 dB, because the
-   lv nMOS mirror's intrinsic gain stays under 80. vprobe moves by up to 3 mV from 1.08 to 1.32 V.
+   The budget asks for 61 dB at fast_hot; the first five-transistor OTA gave 42 to 44 dB, because
+   the lv nMOS mirror's intrinsic gain stays under 80, and vprobe moved by up to 3 mV from 1.08
+   to 1.32 V. A 4/20 um pair and a 24/110 um mirror reach 43 to 49 dB.
+
+Thick-oxide pass device
+   A 5.3/1 um sg13_hv_pmos held the gate inside the window from the slow to the fast die, because
+   its threshold sits about 0.15 V higher. The specification asks for sg13_lv devices, so it was
+   not kept.
+
+One pass width for every die
+   A 0.22/1 um pass device at 1.7 uA sits at 0.06 V at ss, -20 C, 1.08 V (under the OTA's floor)
+   and at 0.67 V at ff, -20 C, 1.32 V (at its ceiling); a 2/1 um device fixes the first and
+   breaks the second by 0.15 V. The pass device became units switched by the range bits, since
+   the slow die trims high and the fast die low.
+
+Four pass units over-drove the fast die in the upper ranges
+   With one to four units for ranges 0 to 3, the fast die at 1.32 V, 30 C pushed the gate past the
+   ceiling in ranges 1 to 3, the loop lost gain and the steps shrank to 3.40 mV (span 109 mV, under
+   the 120 mV limit). One unit now serves ranges 0 to 2, and a second one joins in range 3 alone
+   (span 120.4 mV there).
+
+Step margin read across the ranges
+   With range-switched pass units the same tap sits up to 12 mV apart in two ranges at
+   fast_hot, and the step margin, walked tap by tap across range ends, printed -185 sigma. The
+   margin is now taken over code steps inside each range, like the step and span rows.
+
+OTA gate leakage through the loop-break resistor
+   The OTA's input gate leaks up to 60 pA at ff, 85 C, which the 1 Gohm break resistor from fb
+   turned into a 60 mV error of the loop's operating point. The break now hangs 1 Mohm on a unity
+   copy of fb.
+
+Narrow mirror lost the loop gain when hot
+   A 2/110 um mirror (for a diode node clear of 4 UT at ff, 85 C) left the ss die's loop gain at
+   15 dB at 85 C, heavy load, with the gate at 0.24 V, and the phase margin at 45.5 deg at
+   slow_cold, -20 C. A 4/40 um pair cost phase margin too (46.9 deg), through its gate
+   capacitance on fb. The 24/110 um mirror and the 4/20 um pair were kept (52.0 deg).
+
+Wider OTA pair lost the fast die's ceiling
+   A 20/20 um pair raised the OTA's gain at slow_cold to 53.2 dB (estimate 1.8 C/V at 85 C), but
+   its lower Vsg took the tail node down, the fast die's gate margin fell to 13 mV at -20 C and
+   its gain to 39.3 dB. A 2/20 um pair (with three or four pass units in range 3) moved slow_cold's
+   supply sensitivity the other way (3.66 to 3.77 against 3.58 C/V in the same runs). The 4/20 um
+   pair stays.
+
+C_out over its budget (open)
+   The ladder's area capacitance alone puts 0.96 pF at vprobe with 150 um^2 segments, and 0.71 pF
+   with the 100 um^2 that the step mismatch needs, so C_out is about 1.25 pF against the 0.5 pF
+   budget. The phase-margin rows are met at that C_out.
+
+Ladder bench read no internal node
+   The DC sweep named its values after the node, and a node path such as xdut.fb printed a name
+   the parser never matched. Values are now labelled with the dots replaced.
 
 Whole circuit
 -------------
@@ -127,6 +177,24 @@ Loop-gain break lost accuracy above about 40 kHz
    the inductor's branch equation, with a coefficient of 1e11 at those frequencies, spoils the
    matrix. A 1 Gohm resistor in its place keeps the DC point and gives the right answer; the
    test in tests/test_loop.py holds it.
+
+Hot rings measured before the regulator settled
+   Each ring transient started from the DC point, where the held ring draws less than the running
+   one, and ran 18 cycles. At 85 C that is 5.5 us, while the loop re-settles through the OTA
+   mirror's slow pole for tens of microseconds, so the hot readings saw vprobe up to 16 mV low
+   (typical, 85 C) while the DC point drifted only +3 mV from -20 to 85 C. The fast die, which
+   settles differently, then read +4.0 C at 85 C against the typical curve. Each ring run now
+   starts with a bench sink drawing the running ring's extra current (from the probe alone at the
+   same vprobe) in the operating point, and with the gate and vprobe held there as initial
+   conditions.
+
+Start-up at the ladder's far ends ran past 30 minutes
+   The start-up bench ran the fast die at the ladder's highest tap (0.86 V), where its ring runs
+   about ten times faster than at its own trim point, and the bench did not finish within the
+   run's 30 minutes. No trimmed die leaves its range, so the bench now runs the trimmed code and
+   codes 0 and 31 of the trimmed range. A looser reltol (1e-3) for the start-up deck stalled it
+   with a timestep too small on vref, so the deck keeps the configuration's 1e-4 and the bench
+   may take 60 minutes.
 
 Loop gain taken at the ring's DC point
    The loop-gain run linearizes the circuit with the ring held at its DC point, where it draws
@@ -164,3 +232,38 @@ Icarus takes no array parameter
 Window testbench started three cycles late
    The RTL-against-emulation testbench counted reference edges after the reset delay. It now
    places the start pulse at an absolute time.
+
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench once, outside CI, at the crossings of the
+specification's ranges: slow_cold_high (ss, 1.32 V, -20 C, worst-case passives), fast_hot_low
+(ff, 1.08 V, 85 C, best-case passives), fast_wcs (ff, 1.20 V, 30 C, worst-case passives) and
+slow_bcs (ss, 1.20 V, 30 C, best-case passives). The run below was made on the regulator with
+150 um^2 ladder segments and a 0.2 pF load capacitor, before the ring runs were warm-started;
+the benches were started one by one in parallel with ``signoff sim mk/crossings.toml BENCH
+--corner NAME``, which is what the make target runs in one call.
+
+==============  =======  =======  ======  ===========  =========  =======  ======  ======
+crossing        PM min   gate     step    span         kick, mV   growth   swing   iq
+                (deg)    margin   max     (mV)                             margin  (uA)
+                         (mV)     (mV)                                     (mV)
+==============  =======  =======  ======  ===========  =========  =======  ======  ======
+slow_cold_high  48.1     228      3.902   120.73       6.5        39       588     4.44
+fast_hot_low    58.6     212      3.899   120.16       4.0        42       431     4.03
+fast_wcs        51.6     118      3.903   120.49       5.9        29       486     3.52
+slow_bcs        57.1     190      3.908   120.74       5.2        50       526     5.49
+==============  =======  =======  ======  ===========  =========  =======  ======  ======
+
+Every figure met its row except the phase margin at slow_cold_high (48.1 deg light, 48.6 deg
+heavy, -20 C) and C_out (1.2 to 1.34 pF everywhere, open). The supply current is judged at
+typical alone; at slow_bcs (0.83 V of vprobe on a ladder of about 300 kohm at the best-case
+sheet) it rises to 5.49 uA. f(85 C)/f(30 C) stayed at 3.01 to 3.05, and the shifter moved the
+ring by at most 0.015% over the supply.
+
+Phase margin at ss, 1.32 V, -20 C
+   The slow die at the top of the supply sits at a higher gate, where the pass device's gm and
+   so the crossover rise while the output pole stays, and the margin fell to 48.1 deg. 100 um^2
+   ladder segments and a 0.05 pF load capacitor lower C_out from 1.25 to 0.83 pF and give
+   54.3 deg there (``signoff sim mk/crossings.toml ldo_ac --corner slow_cold_high``). The case is
+   kept as the project row ldo_pm_high_supply.

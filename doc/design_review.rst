@@ -2,10 +2,12 @@ Design review
 =============
 
 The plan was reviewed for faults that can be shown with a concrete case, before and during the
-first transistor cut. The table keeps each finding with its failing case, its severity, the fix
-or the reason for none, and the run that covers it with its result. Results are schematic figures
-from the sign-off run recorded in the README (``signoff run signoff/cacrel.toml``); nothing here
-is extracted yet.
+first transistor cut, again after it, and once more for each change of the architecture. The
+tables keep each finding with its failing case, its severity, the fix or the reason for none, and
+the run that covers it. Results in the first table are those of the first cut (five-stage and
+then seven-stage two-diode probe, one trim range) where the row has since been redesigned; the
+current figures of every row are in the README, from the sign-off run it names. Nothing here is
+extracted yet.
 
 Findings on the plan
 --------------------
@@ -95,7 +97,7 @@ Findings on the plan
      - minor
      - Budget at 0.9 V.
      - Row startup: 14.5 us at slow_cold.
-   * - 13
+   * - P1
      - Found in the probe design: the fix of finding 1 puts a single pull-up near its
        zero-temperature-coefficient point, so the ring moved only from 0.81 to 1.22 MHz between
        -20 and 85 C (0.4 %/K, so 1% of frequency is 2.6 C).
@@ -137,3 +139,225 @@ Cases from the second review
      - Held for the plan. One trim code and one N30/D30 pair per corner are used for every
        temperature and for 1.08, 1.20 and 1.32 V at -20, 30 and 85 C.
      - Row error: the typical worst case is at 85 C and 1.08 V (1.31 C).
+
+Findings on the revised plan
+----------------------------
+
+The plan was revised after the first cut (a probe whose supply trim equalizes its slope, four
+trim ranges, a cap_cmim load, a summed calibration) and reviewed again. Findings 13, 14, 22 and
+23 came from runs of the first cut, the rest from reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - 13
+     - Supply trim over-compensated the two-diode ring's slope: trimmed to 1 MHz on an ideal
+       supply, ss read +1.7 and -2.2 C and ff -3.8 and +5.5 C at the ends, and the 85 C reading
+       moved 0.3 C per mV of vprobe.
+     - serious
+     - A probe designed for equal trimmed slopes: three stacked diodes, seven stages, 1.1 MHz
+       target (doc/probe.rst).
+     - Rows probe_slope_error and probe_slope_change (probe_slope bench).
+   * - 14
+     - The fast ring stopped at 85 C at its own trim point.
+     - serious
+     - The ring must run at every trimmed point; the probe_range bench runs it there.
+     - Row probe_function (probe configuration) and probe_range's growth and kick.
+   * - 15
+     - Two diodes with every device weak reach a stage gain of only about 1.36.
+     - serious
+     - Three diodes (about 1.8). The probe_stage_gain row of the first cut was replaced by
+       probe_gain_margin, the gain over the ring's own need at 85 C one step under the trim
+       point, because the need (1/cos(pi/N)) and not a fixed 1.5 is what starts a ring.
+     - Row probe_gain_margin.
+   * - 16
+     - beta is lowest at the slow die, so the OTA needs A of at least 436 for 2 C/V.
+     - serious
+     - As much OTA gain as a five-transistor OTA gives inside the gate window; the ota bench
+       prints A, beta and the estimate at -20 and 85 C.
+     - Rows ota_gain and supply_sensitivity.
+   * - 17
+     - Counting error of 0.57 C at 85 C with one calibration window.
+     - serious
+     - The calibration sums N and D over eight valid windows (cacrel/convert.py).
+     - Accuracy bench; tests/test_convert.py covers the sum, an invalid window among the eight
+       and fewer than eight valid ones.
+   * - 18
+     - The pass-gate window leaves an 80 mV band against 145 mV of threshold drift.
+     - serious
+     - See V1 and W2 below: one pass unit, a second one in range 3 only.
+     - Row ldo_gate_margin at both temperatures.
+   * - 19
+     - 0.7% segment mismatch takes 1.3% of dice past 4.0 mV.
+     - serious
+     - Segments of at least 150 um^2; the trim bench prints the step margin in sigma.
+     - Row trim_step with ten mismatch samples at each corner.
+   * - 20
+     - Three ranges cover only 308 mV.
+     - minor
+     - Four ranges, the coverage margin at both ends printed.
+     - Rows trim_cover_low and trim_cover_high.
+   * - 21
+     - A 0.8 MHz target with a 20 MHz ring at 85 C takes r past Q4.12.
+     - minor
+     - f(85 C)/f(30 C) under 15, printed.
+     - Row probe_ratio (probe configuration).
+   * - 22
+     - A clone at a path with capitals fails every counter bench.
+     - serious
+     - The counter image is linked into each run folder under a lower-case name.
+     - tests/test_counter_cosim.py runs the counter from a folder with capitals; CI from a
+       clone at such a path.
+   * - 23
+     - The pass device has no cap_cmim load.
+     - minor
+     - A cap_cmim C_L at vprobe.
+     - Row probe_cout, open: see V13.
+
+Review of the three-diode plan
+------------------------------
+
+The plan with the three-diode probe and four ranges was reviewed by reading before the
+regulator was redone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - V1
+     - One pass device cannot hold the gate inside the window from the slow die (0.84 V,
+       1.08 V, -20 C) to the fast die (0.43 V, 1.32 V, 85 C).
+     - serious
+     - Pass device in units switched by the range bits (W2 narrows this to a second unit in
+       range 3 alone).
+     - Row ldo_gate_margin at every corner, both temperatures.
+   * - V2
+     - Supply sensitivity needs A of 505 to 686 (54 to 57 dB); a five-transistor OTA reached
+       about 41 dB in a sweep, and the ss pass device sits in triode at 1.08 V.
+     - serious
+     - Longer OTA devices and a pair further into weak inversion; no fix inside five
+       transistors reaches the figure with the window held (W1).
+     - Row supply_sensitivity, open with three recorded attempts.
+   * - V3
+     - Regulator drift of -1.7 mV from 30 to 85 C at ss costs 0.62 C.
+     - serious
+     - Narrow OTA mirror, so its diode node stays saturated when hot (W4).
+     - Row error.
+   * - V4
+     - The ladder's distributed capacitance (about 1 pF), the mux and the pair's gates add lag
+       near the crossover; start-up was at risk.
+     - serious
+     - Phase margin measured with the whole ladder and mux in the loop; startup at the
+       trimmed, lowest and highest taps.
+     - Rows ldo_pm_light, ldo_pm_heavy and startup.
+   * - V5
+     - ldo_ac linearized at the ring's DC point, which draws less than the running ring.
+     - serious
+     - The running ring's excess current is drawn by a bench sink in the loop deck.
+     - ldo_ac prints ring_excess; tests/test_loop.py.
+   * - V6
+     - The trim span leaves only 0.9 mV of margin.
+     - serious
+     - Ranges shifted by 28 taps (four shared), ladder from 0.411 to 0.860 V.
+     - Rows trim_cover_low and trim_cover_high.
+   * - V7
+     - CI time of about 230 to 260 CPU minutes.
+     - serious
+     - Not fixed: the whole-circuit trim bench DC-sweeps every setting in every mismatch
+       sample.
+     - The recorded CI run's time in the README.
+   * - V8
+     - D30 overflows the register for dmax over 512.
+     - serious
+     - The arithmetic returns no calibration; the RTL must widen or flag it.
+     - tests/test_convert.py. The RTL is not built yet (pending).
+   * - V9
+     - The calibration window sequence was not defined on calibrate's rise.
+     - minor
+     - Windows count from calibrate's rising edge (cacrel/convert.py).
+     - tests/test_convert.py.
+   * - V10
+     - The trim prediction assumed a fixed S.
+     - minor
+     - Secant re-prediction from the measured points.
+     - tests/test_trim.py searches from far away with S 5% off.
+   * - V11
+     - The specification speaks of a supply of about 0.5 V while the trim points run from
+       0.43 to 0.84 V.
+     - minor
+     - Stated and explained in the datasheet (not written yet, pending).
+     - None yet.
+   * - V12
+     - Slips in the plan's figures (115 steps are 448.5 mV, the ladder draws 1.56 uA).
+     - minor
+     - Corrected in doc/regulator.rst.
+     - Reading.
+   * - V13
+     - Found in the design: the ladder's own area capacitance puts C_out at about 1.2 pF,
+       while 100 um^2 segments (finding 19) alone give 0.7 pF at vprobe.
+     - serious
+     - None that keeps the step mismatch; stability is judged by the phase-margin rows at the
+       measured C_out.
+     - Row probe_cout, open with three recorded attempts.
+
+Review of the regulator change
+------------------------------
+
+The regulator change (four pass units switched by the range bits, a 4/20 um pair and a
+24/110 um mirror) was reviewed with small simulations of the reviewer's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - W1
+     - Supply sensitivity of 2.4 C/V at ss, 85 C: A = 231 with the pair in moderate inversion.
+       A 40/20 um pair reaches 1.2 C/V but drops the ceiling under the fast die's gate.
+     - serious
+     - None known inside a five-transistor OTA with vref at 0.39 V.
+     - Row supply_sensitivity, open.
+   * - W2
+     - The pass width follows the nMOS trim point but the gate follows the pMOS: an sf die
+       (kit corner mos_sf) trims into range 2 or 3 and leaves the window at 1.32 V, 85 C.
+     - serious
+     - One unit in ranges 0 to 2, a second one in range 3 alone. The sf and fs corners are
+       outside the specification's corners and were not run.
+     - Row ldo_gate_margin at the three corners.
+   * - W3
+     - The typical trim point sits on taps shared by ranges 1 and 2, which had different pass
+       widths.
+     - serious
+     - Ranges 1 and 2 now drive the same single unit.
+     - Row trim_target.
+   * - W4
+     - The 24/110 um mirror's diode node sits at 0.106 V at ff, 85 C and leaves saturation, so
+       the OTA's offset drifts 5 mV from 30 to 85 C.
+     - serious
+     - A 2/110 um mirror.
+     - Row error.
+   * - W5
+     - Start-up takes 53.4 us at ss, 85 C, 1.08 V with the 24/110 um mirror.
+     - serious
+     - The 2/110 um mirror.
+     - Row startup; make crossings.
+   * - W6
+     - The gate is highest at -20 C, 1.32 V, light load, not at 85 C.
+     - minor
+     - ldo_ac takes both temperatures at every corner.
+     - Row ldo_gate_margin.

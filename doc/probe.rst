@@ -133,3 +133,17 @@ probe current at 30 C           0.26 uA    0.36 uA    0.17 uA
 
 Twelve mismatch samples at typical spread the trimmed vprobe by 1.55 mV (one sigma), from
 0.6310 to 0.6353 V (``signoff sim`` of the probe_range bench with samples).
+
+Against the whole circuit's master curve
+----------------------------------------
+
+The probe_slope bench reads the probe alone, on an ideal vprobe, against data/master_curve.json,
+which ``make master`` fits from the whole circuit at typical. That curve also holds the
+regulator's own drift: the typical die's vprobe rises by about 2 mV from 30 to 85 C (the
+five-transistor OTA's systematic offset moves with temperature), which lifts the curve's hot end
+by about 0.5 C. The probe alone therefore reads low when hot against it. In the probe_slope
+runs of ``signoff sim`` on this design the worst errors were -0.76 C (typical), -1.29 C
+(slow_cold) and -0.42 C (fast_hot), all at 85 C, where the study above, against the probe's own
+typical curve, gave 0.01, -0.54 and +0.35 C. The slow_cold figure misses the 0.8 C budget and is
+listed as open. The whole circuit's error, in which every die carries its own regulator, is the
+accuracy bench's (see the README).

@@ -15,7 +15,7 @@ import sys
 
 CODES = 32
 RANGES = 4
-SHIFT = 24
+SHIFT = 28
 TAPS = SHIFT * (RANGES - 1) + CODES
 
 # rhigh as the kit models it: the width shrinks by 0.04 um twice (subcircuit
@@ -25,12 +25,24 @@ RHIGH_DELTA_W = 0.08e-6
 RHIGH_HEAD = 80e-6
 
 TAP_WIDTH_MIN = 5.0e-6
+# Each tapped segment's area sets its mismatch (5% over the square root of the
+# area in um^2, 0.5% at 100 um^2) and its capacitance at vprobe, which sets the
+# regulator's output pole. 100 um^2 leaves a step more than 4 sigma under the
+# limit and the phase margin above 50 deg at ss, -20 C, 1.32 V.
 MIN_TAP_AREA = 100e-12
 END_WIDTH = 1.0e-6
 END_PIECE_MAX = 50e-6
 
 MIM_DENSITY = 1.503e-3  # F/m^2, from an AC run of the kit's cap_cmim
 
+# Pass device: units of one size. One is always on and a second joins in range 3,
+# through two series switches on the inverted range bits. The slow die trims into
+# range 3 and needs both units to hold its gate above the OTA's floor at 1.08 V;
+# every other die must keep its gate under the OTA's ceiling at 1.32 V with one.
+PASS_W = 0.22
+PASS_L = 1.0
+PASS_SWITCH = "w=0.5u l=0.13u"
+PASS_RANGE3_UNITS = 1
 
 def rhigh_length(resistance, width):
     """Drawn length of an rhigh bar of the given resistance."""
@@ -141,22 +153,27 @@ def netlist(args):
     emit("")
     emit(".subckt ldo_pass vdda vssa gate vprobe fb trim0 trim1 trim2 trim3 trim4 range0 range1")
     emit("")
-    emit("* pass device")
-    emit(f"XMpass vprobe gate vdda vdda sg13_lv_pmos w={args.pass_w:.2f}u l={args.pass_l:.2f}u ng=1")
+    emit(f"* pass device, units of {args.pass_w:g}/{args.pass_l:g}, the second one in range 3 alone")
+    emit(f"XMpass_0 vprobe gate vdda vdda sg13_lv_pmos w={args.pass_w:.2f}u l={args.pass_l:.2f}u ng=1")
+    for unit in range(1, PASS_RANGE3_UNITS + 1):
+        emit(f"XMpass_{unit} pass_1 gate vdda vdda sg13_lv_pmos w={args.pass_w:.2f}u l={args.pass_l:.2f}u ng=1")
+    emit(f"XMpsw_0 pass_sw range0_n pass_1 vdda sg13_lv_pmos {PASS_SWITCH} ng=1")
+    emit(f"XMpsw_1 vprobe range1_n pass_sw vdda sg13_lv_pmos {PASS_SWITCH} ng=1")
     emit("")
     side = (args.cc_pf * 1e-12 / MIM_DENSITY) ** 0.5
-    emit(f"* Cc {args.cc_pf:.2f} pF, dominant pole")
+    emit(f"* Cc {args.cc_pf:.2f} pF, dominant pole; start-up slews the gate at 0.25 uA / Cc")
     emit(f"XCc gate vdda cap_cmim w={um(side)} l={um(side)}")
     side = (args.cl_pf * 1e-12 / MIM_DENSITY) ** 0.5
-    emit(f"* load capacitor {args.cl_pf:.2f} pF, filters the ring's current pulses")
+    emit(f"* load capacitor {args.cl_pf:.2f} pF; the ladder's own area capacitance does most of the")
+    emit("* filtering of the ring's current pulses")
     emit(f"XCl vprobe vssa cap_cmim w={um(side)} l={um(side)}")
     emit("")
 
-    emit("* ladder top")
+    emit(f"* ladder top, {END_WIDTH * 1e6:g} um wide: no tap, so the narrowest bar")
     lines += end_bar("top", "vprobe", "tap0", top)
     emit("")
 
-    emit("* tapped segments")
+    emit(f"* tapped segments, each at least {MIN_TAP_AREA * 1e12:.0f} um^2 for the step's mismatch")
     for index, resistance in enumerate(segments):
         width = segment_width(resistance)
         length = rhigh_length(resistance, width)
@@ -167,16 +184,19 @@ def netlist(args):
              f"  $ {resistance:.1f} ohm")
     emit("")
 
-    emit("* ladder bottom")
+    emit(f"* ladder bottom, {END_WIDTH * 1e6:g} um wide: no tap, so the narrowest bar")
     lines += end_bar("bot", f"tap{TAPS - 1}", "vssa", bottom)
     emit("")
 
-    emit("* pin inverters")
+    emit("* pin inverters, minimum size: the pins are static")
     inverters("range", 2, emit)
     inverters("trim", 5, emit)
     emit("")
 
-    emit("* range switches: lane c takes tap 24r + c")
+    emit(f"* mux switches {args.switch_w:g}/{args.switch_l:g} nMOS: seven in series reach fb, whose pole sits near")
+    emit("* the loop's crossover, so they are short for a low on-resistance and narrow")
+    emit("* for little leakage and capacitance on the taps")
+    emit(f"* range switches: lane c takes tap {SHIFT}r + c")
     for code in range(CODES):
         tree(f"r{code}_", [f"tap{tap(r, code)}" for r in range(RANGES)], ["range0", "range1"], f"lane{code}",
              emit, switch)
@@ -201,20 +221,20 @@ def netlist(args):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--vlow", type=float, default=0.47, help="vprobe of tap 0 (range 0, code 0), V")
-    parser.add_argument("--vref", type=float, default=0.44, help="reference voltage, V")
-    parser.add_argument("--step", type=float, default=3.90e-3, help="vprobe step, V")
+    parser.add_argument("--vlow", type=float, default=0.4107, help="vprobe of tap 0 (range 0, code 0), V")
+    parser.add_argument("--vref", type=float, default=0.39, help="reference voltage, V")
+    parser.add_argument("--step", type=float, default=3.905e-3, help="vprobe step, V")
     parser.add_argument("--rtotal", type=float, default=400e3, help="ladder total, ohm")
     parser.add_argument("--fb-slope", type=float, default=0.0,
-                        help="dfb/dvprobe of the closed loop, from benches/ladder.sp")
+                        help="dfb/dvprobe of the closed loop, from the ladder bench")
     parser.add_argument("--fb-offset-mv", type=float, default=0.0,
-                        help="OTA systematic offset at fb, mV, from benches/ladder.sp")
+                        help="OTA systematic offset at fb, mV, from the ladder bench")
     parser.add_argument("--cc-pf", type=float, default=6.0, help="Cc, pF")
-    parser.add_argument("--cl-pf", type=float, default=0.2, help="load capacitor at vprobe, pF")
-    parser.add_argument("--pass-w", type=float, default=0.22, help="pass device width, um")
-    parser.add_argument("--pass-l", type=float, default=1.0, help="pass device length, um")
+    parser.add_argument("--cl-pf", type=float, default=0.05, help="load capacitor at vprobe, pF")
+    parser.add_argument("--pass-w", type=float, default=PASS_W, help="pass unit width, um")
+    parser.add_argument("--pass-l", type=float, default=PASS_L, help="pass unit length, um")
     parser.add_argument("--switch-w", type=float, default=0.3, help="mux switch width, um")
-    parser.add_argument("--switch-l", type=float, default=0.5, help="mux switch length, um")
+    parser.add_argument("--switch-l", type=float, default=0.3, help="mux switch length, um")
     parser.add_argument("--output", default="cells/ldo_pass.sp")
     args = parser.parse_args()
     if not 0.30 <= args.vlow <= 0.70:

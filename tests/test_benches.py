@@ -68,11 +68,11 @@ def ladder(step=3.9e-3, bump=None):
     return {(r, c): levels[trim.tap_of(r, c)] for r, c in trim.all_settings()}
 
 
-@pytest.mark.parametrize("tap", [1, 40, 103])
+@pytest.mark.parametrize("tap", [1, 40, 115])
 def test_ladder_figures_find_the_large_step(tap):
     step_max, step_min, span = benches.ladder_figures(ladder(bump=(tap, 0.5e-3)))
     assert step_max == pytest.approx(4.4e-3)
-    assert step_min == pytest.approx(3.4e-3 if tap < 103 else 3.9e-3)
+    assert step_min == pytest.approx(3.4e-3 if tap < 115 else 3.9e-3)
     # no bumped tap ends every range, so the smallest span stays 31 steps
     assert span == pytest.approx(31 * 3.9e-3)
 
@@ -92,6 +92,14 @@ def test_step_margin_in_sigma():
     # a 3.95 mV step above tap 60 is the worst
     worst = benches.step_margin_sigma(ladder(bump=(61, 0.05e-3)), NETLIST)
     assert worst == pytest.approx(0.05 / (3.95 * 0.005), rel=1e-6)
+
+
+def test_step_margin_ignores_the_jump_between_ranges():
+    # range 1 sits 2 mV above range 0 at every tap: the steps inside each range are unchanged
+    by_setting = {(r, c): level + 2e-3 * (r == 1) for (r, c), level in ladder().items()}
+    assert benches.step_margin_sigma(by_setting, NETLIST) == pytest.approx(0.1 / (3.9 * 0.005), rel=1e-6)
+    by_setting[(1, 5)] += 0.05e-3
+    assert benches.step_margin_sigma(by_setting, NETLIST) == pytest.approx(0.05 / (3.95 * 0.005), rel=1e-6)
 
 
 def test_step_margin_needs_every_segment():

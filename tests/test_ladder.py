@@ -26,7 +26,7 @@ def test_equal_steps_with_finite_gain(fb_slope, fb_offset):
     below = ladder.grade(0.47, 0.44, 3.9e-3, 400e3, fb_slope, fb_offset)
     vprobe = closed_loop(below, 400e3, 0.44, ladder.middle(0.47, 3.9e-3), fb_slope, fb_offset)
     steps = [b - a for a, b in zip(vprobe[:-1], vprobe[1:])]
-    assert len(vprobe) == ladder.TAPS == 104
+    assert len(vprobe) == ladder.TAPS == 116
     assert min(steps) == pytest.approx(3.9e-3, rel=1e-9)
     assert max(steps) == pytest.approx(3.9e-3, rel=1e-9)
     assert vprobe[0] == pytest.approx(0.47, rel=1e-9)
@@ -59,7 +59,7 @@ def test_segments_meet_area(tmp_path, vlow, vref):
         if line.startswith("XRseg"):
             fields = dict(item.split("=") for item in line.split()[5:8])
             areas.append(float(fields["w"][:-1]) * float(fields["l"][:-1]))
-    assert len(areas) == 103
+    assert len(areas) == 115
     assert min(areas) >= 100.0
 
 
@@ -84,16 +84,16 @@ def selected_tap(text, range_code, code):
 
 @pytest.mark.parametrize("range_code", range(4))
 @pytest.mark.parametrize("code", [0, 1, 6, 17, 30, 31])
-def test_mux_selects_tap_24r_plus_c(tmp_path, range_code, code):
+def test_mux_selects_tap_28r_plus_c(tmp_path, range_code, code):
     text = generate(tmp_path)
-    assert selected_tap(text, range_code, code) == (24 * range_code + code, 7)
+    assert selected_tap(text, range_code, code) == (28 * range_code + code, 7)
 
 
-def test_adjacent_ranges_overlap_by_eight_taps():
+def test_adjacent_ranges_overlap_by_four_taps():
     window = [set(ladder.tap(r, c) for c in range(32)) for r in range(4)]
     for low, high in zip(window[:-1], window[1:]):
-        assert len(low & high) == 8
-    assert set().union(*window) == set(range(104))
+        assert len(low & high) == 4
+    assert set().union(*window) == set(range(116))
 
 
 @pytest.mark.parametrize("arguments", [["--vlow", "0.45", "--vref", "0.44"],

@@ -63,9 +63,9 @@ def test_nearest_is_picked_from_either_side():
 
 
 def test_target_beyond_the_span_ends_at_the_last_tap():
-    measure, _ = probe(1e6 * math.exp(-S * 112 * STEP))
+    measure, _ = probe(1e6 * math.exp(-S * 124 * STEP))
     result = trim_search(VPROBE, S, measure, 1e6)
-    assert result.tap == 103 and result.miss_steps == pytest.approx(9, rel=1e-6)
+    assert result.tap == 115 and result.miss_steps == pytest.approx(9, rel=1e-6)
     assert (result.range, result.code) == (3, 31)
 
 
@@ -89,8 +89,8 @@ def test_bad_inputs_fail():
         trim_search(VPROBE, S, lambda code: -1e6, 1e6)
 
 
-@pytest.mark.parametrize("tap, setting", [(0, (0, 0)), (23, (0, 23)), (27, (0, 27)), (28, (1, 4)),
-                                          (30, (1, 6)), (52, (2, 4)), (60, (2, 12)), (103, (3, 31))])
+@pytest.mark.parametrize("tap, setting", [(0, (0, 0)), (23, (0, 23)), (29, (0, 29)), (30, (1, 2)),
+                                          (31, (1, 3)), (56, (1, 28)), (58, (2, 2)), (115, (3, 31))])
 def test_setting_prefers_the_central_code(tap, setting):
     assert setting_of(tap) == setting
     assert tap_of(*setting) == tap
