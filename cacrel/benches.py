@@ -3,6 +3,7 @@
     python3 -m cacrel.benches top|accuracy|trim|ldo_ac|current|master
 """
 
+import concurrent.futures
 import math
 import re
 import sys
@@ -383,9 +384,14 @@ def bench_startup():
     corner = spice.corner()
     _, found = trim_at_30(corner["vdd"])
     settings = {"trim": (found.range, found.code), "low": (found.range, 0), "high": (found.range, trim.CODES - 1)}
+    # the three transients are independent, one ngspice thread each, so they run side by side
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(settings)) as pool:
+        paths = {name: pool.submit(whole.startup, f"startup_{name}", corner["temp"], corner["vdd"], setting,
+                                   design.RAMP_S, design.STARTUP_STOP_S)
+                 for name, setting in settings.items()}
+        paths = {name: future.result() for name, future in paths.items()}
     settle = {}
-    for name, setting in settings.items():
-        path = whole.startup(f"startup_{name}", corner["temp"], corner["vdd"], setting, design.RAMP_S, design.STARTUP_STOP_S)
+    for name, path in paths.items():
         data = measure.read_wrdata(path, ["vprobe"])
         settle[name] = measure.settle_time(data["time"], data["vprobe"], design.RAMP_S)
         say(f"vprobe_{name}_v", data["vprobe"][-1])

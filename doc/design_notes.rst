@@ -196,6 +196,12 @@ Start-up at the ladder's far ends ran past 30 minutes
    with a timestep too small on vref, so the deck keeps the configuration's 1e-4 and the bench
    may take 60 minutes.
 
+Start-up at fast_hot ran past 60 minutes
+   With the three start-up transients (trimmed code, codes 0 and 31) run one after the other, a
+   fast_hot start-up bench took its 30 C trim search plus three transients of 12 to 15 minutes
+   each, and a stand-alone run beside CI did not finish within the bench's 60 minutes. The three
+   transients are independent, so the bench now runs them side by side, one ngspice thread each.
+
 Loop gain taken at the ring's DC point
    The loop-gain run linearizes the circuit with the ring held at its DC point, where it draws
    about half of its running average (0.12 against 0.25 uA at typical, 30 C), so the pass gate
