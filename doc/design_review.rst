@@ -6,8 +6,8 @@ first transistor cut, again after it, and once more for each change of the archi
 tables keep each finding with its failing case, its severity, the fix or the reason for none, and
 the run that covers it. Results in the first table are those of the first cut (five-stage and
 then seven-stage two-diode probe, one trim range) where the row has since been redesigned; the
-current figures of every row are in the README, from the sign-off run it names. Nothing here is
-extracted yet.
+current figures of every row are in the README, from the sign-off run it names. The results
+in the later tables are those of the clean-clone CI run of commit 123baea, on the schematic.
 
 Findings on the plan
 --------------------
@@ -163,62 +163,65 @@ trim ranges, a cap_cmim load, a summed calibration) and reviewed again. Findings
      - serious
      - A probe designed for equal trimmed slopes: three stacked diodes, seven stages, 1.1 MHz
        target (doc/probe.rst).
-     - Rows probe_slope_error and probe_slope_change (probe_slope bench).
+     - Rows probe_slope_error and probe_slope_change (probe_slope bench): 1.29 C at slow_cold,
+       open, and 0.144 C/mV, met.
    * - 14
      - The fast ring stopped at 85 C at its own trim point.
      - serious
      - The ring must run at every trimmed point; the probe_range bench runs it there.
-     - Row probe_function (probe configuration) and probe_range's growth and kick.
+     - Row probe_function (probe configuration): 214 kHz to 3.36 MHz, met on the schematic;
+       probe_growth 39.5 and probe_kick 6.5 mV at worst, met.
    * - 15
      - Two diodes with every device weak reach a stage gain of only about 1.36.
      - serious
      - Three diodes (about 1.8). The probe_stage_gain row of the first cut was replaced by
        probe_gain_margin, the gain over the ring's own need at 85 C one step under the trim
        point, because the need (1/cos(pi/N)) and not a fixed 1.5 is what starts a ring.
-     - Row probe_gain_margin.
+     - Row probe_gain_margin: 1.55 at fast_hot, met.
    * - 16
      - beta is lowest at the slow die, so the OTA needs A of at least 436 for 2 C/V.
      - serious
      - As much OTA gain as a five-transistor OTA gives inside the gate window; the ota bench
        prints A, beta and the estimate at -20 and 85 C.
-     - Rows ota_gain and supply_sensitivity.
+     - Rows ota_gain and supply_sensitivity: 43.5 dB and 2.88 C/V at worst, both open.
    * - 17
      - Counting error of 0.57 C at 85 C with one calibration window.
      - serious
      - The calibration sums N and D over eight valid windows (cacrel/convert.py).
-     - Accuracy bench; tests/test_convert.py covers the sum, an invalid window among the eight
-       and fewer than eight valid ones.
+     - Accuracy bench (row error: 1.31 C at slow_cold, met); tests/test_convert.py covers the
+       sum, an invalid window among the eight and fewer than eight valid ones.
    * - 18
      - The pass-gate window leaves an 80 mV band against 145 mV of threshold drift.
      - serious
      - See V1 and W2 below: one pass unit, a second one in range 3 only.
-     - Row ldo_gate_margin at both temperatures.
+     - Row ldo_gate_margin at both temperatures: 80 mV at fast_hot, -20 C, met.
    * - 19
      - 0.7% segment mismatch takes 1.3% of dice past 4.0 mV.
      - serious
-     - Segments of at least 150 um^2; the trim bench prints the step margin in sigma.
-     - Row trim_step with ten mismatch samples at each corner.
+     - Segments of at least 100 um^2; the trim bench prints the step margin in sigma.
+     - Rows trim_step (3.919 mV, met) and trim_target with ten mismatch samples at each corner
+       (0.48 step at worst, met).
    * - 20
      - Three ranges cover only 308 mV.
      - minor
      - Four ranges, the coverage margin at both ends printed.
-     - Rows trim_cover_low and trim_cover_high.
+     - Rows trim_cover_low and trim_cover_high: 6.4 and 8.6 mV, met.
    * - 21
      - A 0.8 MHz target with a 20 MHz ring at 85 C takes r past Q4.12.
      - minor
      - f(85 C)/f(30 C) under 15, printed.
-     - Row probe_ratio (probe configuration).
+     - Row probe_ratio (probe configuration): 3.05 at worst, met on the schematic.
    * - 22
      - A clone at a path with capitals fails every counter bench.
      - serious
      - The counter image is linked into each run folder under a lower-case name.
      - tests/test_counter_cosim.py runs the counter from a folder with capitals; CI from a
-       clone at such a path.
+       clone at such a path gave function_typical 1.111 MHz and function_corners 0.217 %.
    * - 23
      - The pass device has no cap_cmim load.
      - minor
      - A cap_cmim C_L at vprobe.
-     - Row probe_cout, open: see V13.
+     - Row probe_cout: 0.91 pF at fast_hot, open: see V13.
 
 Review of the three-diode plan
 ------------------------------
@@ -241,26 +244,28 @@ regulator was redone.
      - serious
      - Pass device in units switched by the range bits (W2 narrows this to a second unit in
        range 3 alone).
-     - Row ldo_gate_margin at every corner, both temperatures.
+     - Row ldo_gate_margin at every corner, both temperatures: 80 mV at worst, met.
    * - V2
      - Supply sensitivity needs A of 505 to 686 (54 to 57 dB); a five-transistor OTA reached
        about 41 dB in a sweep, and the ss pass device sits in triode at 1.08 V.
      - serious
      - Longer OTA devices and a pair further into weak inversion; no fix inside five
        transistors reaches the figure with the window held (W1).
-     - Row supply_sensitivity, open with three recorded attempts.
+     - Row supply_sensitivity: 2.88 C/V at slow_cold, open with three recorded attempts.
    * - V3
      - Regulator drift of -1.7 mV from 30 to 85 C at ss costs 0.62 C.
      - serious
-     - Narrow OTA mirror, so its diode node stays saturated when hot (W4).
-     - Row error.
+     - A narrow OTA mirror was proposed (W4) and lost loop gain, so the ring runs are
+       warm-started at the running load and the drift that remains is measured in the error.
+     - Row error: 1.31 C at slow_cold, met.
    * - V4
      - The ladder's distributed capacitance (about 1 pF), the mux and the pair's gates add lag
        near the crossover; start-up was at risk.
      - serious
      - Phase margin measured with the whole ladder and mux in the loop; startup at the
        trimmed, lowest and highest taps.
-     - Rows ldo_pm_light, ldo_pm_heavy and startup.
+     - Rows ldo_pm_light, ldo_pm_heavy and startup: 56.6 deg, 57.9 deg and 47.9 us at worst,
+       met.
    * - V5
      - ldo_ac linearized at the ring's DC point, which draws less than the running ring.
      - serious
@@ -270,13 +275,14 @@ regulator was redone.
      - The trim span leaves only 0.9 mV of margin.
      - serious
      - Ranges shifted by 28 taps (four shared), ladder from 0.411 to 0.860 V.
-     - Rows trim_cover_low and trim_cover_high.
+     - Rows trim_cover_low and trim_cover_high: 6.4 and 8.6 mV, met.
    * - V7
      - CI time of about 230 to 260 CPU minutes.
      - serious
      - Not fixed: the whole-circuit trim bench DC-sweeps every setting in every mismatch
        sample.
-     - The recorded CI run's time in the README.
+     - The recorded CI run's time in the README: 73.6 minutes on 8 cores, about 508 minutes of
+       single-thread runs, 181 of them in the trim bench.
    * - V8
      - D30 overflows the register for dmax over 512.
      - serious
@@ -309,7 +315,7 @@ regulator was redone.
      - serious
      - None that keeps the step mismatch; stability is judged by the phase-margin rows at the
        measured C_out.
-     - Row probe_cout, open with three recorded attempts.
+     - Row probe_cout: 0.91 pF at fast_hot, open with three recorded attempts.
 
 Review of the regulator change
 ------------------------------
@@ -331,33 +337,36 @@ The regulator change (four pass units switched by the range bits, a 4/20 um pair
        A 40/20 um pair reaches 1.2 C/V but drops the ceiling under the fast die's gate.
      - serious
      - None known inside a five-transistor OTA with vref at 0.39 V.
-     - Row supply_sensitivity, open.
+     - Row supply_sensitivity: 2.88 C/V at slow_cold, open.
    * - W2
      - The pass width follows the nMOS trim point but the gate follows the pMOS: an sf die
        (kit corner mos_sf) trims into range 2 or 3 and leaves the window at 1.32 V, 85 C.
      - serious
      - One unit in ranges 0 to 2, a second one in range 3 alone. The sf and fs corners are
        outside the specification's corners and were not run.
-     - Row ldo_gate_margin at the three corners.
+     - Row ldo_gate_margin at the three corners: 80 mV at worst, met. sf and fs not run.
    * - W3
      - The typical trim point sits on taps shared by ranges 1 and 2, which had different pass
        widths.
      - serious
      - Ranges 1 and 2 now drive the same single unit.
-     - Row trim_target.
+     - Row trim_target: 0.48 step at worst, met.
    * - W4
      - The 24/110 um mirror's diode node sits at 0.106 V at ff, 85 C and leaves saturation, so
        the OTA's offset drifts 5 mV from 30 to 85 C.
      - serious
-     - A 2/110 um mirror.
-     - Row error.
+     - A 2/110 um mirror was tried and lost the ss die's loop gain when hot (15 dB at 85 C) and
+       phase margin (45.5 deg), so the 24/110 um mirror stays; the warm-started ring runs take
+       the drift into the error as it is.
+     - Row error: 0.88 C at fast_hot, 1.31 C at slow_cold, met.
    * - W5
      - Start-up takes 53.4 us at ss, 85 C, 1.08 V with the 24/110 um mirror.
      - serious
-     - The 2/110 um mirror.
-     - Row startup; make crossings.
+     - None: the 24/110 um mirror stays (W4). ss at 85 C and 1.08 V is not among the corners or
+       the crossings that make crossings runs, and was not run again.
+     - Row startup: 47.9 us at slow_cold, met.
    * - W6
      - The gate is highest at -20 C, 1.32 V, light load, not at 85 C.
      - minor
      - ldo_ac takes both temperatures at every corner.
-     - Row ldo_gate_margin.
+     - Row ldo_gate_margin: its worst is at fast_hot, -20 C (80 mV), met.

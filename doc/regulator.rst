@@ -83,7 +83,7 @@ probe and C_out), the OTA mirror's pole and zero (its 25 pF of gate) and the fb 
 breaks the loop at fb through 1 Mohm from a unity copy of fb, with the running ring's excess
 current drawn by a bench sink, and takes C_out from the admittance at vprobe at the crossover.
 
-C_out is about 0.83 pF, not the 0.5 pF that the plan budgeted. The ladder's own area
+C_out is 0.83 to 0.91 pF, not the 0.5 pF that the plan budgeted. The ladder's own area
 capacitance seen at vprobe is 0.96 pF with 150 um^2 segments, 0.71 pF with 100 um^2 and 0.45 pF
 with 50 um^2 (AC runs of the ladder alone at 70 kHz with 0.01 pF of C_L), so no ladder whose
 steps meet the mismatch budget fits the 0.5 pF. The output pole is what matters: at ss, 1.32 V,
