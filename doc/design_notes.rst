@@ -273,3 +273,37 @@ Phase margin at ss, 1.32 V, -20 C
    ladder segments and a 0.05 pF load capacitor lower C_out from 1.25 to 0.83 pF and give
    54.3 deg there (``signoff sim mk/crossings.toml ldo_ac --corner slow_cold_high``). The case is
    kept as the project row ldo_pm_high_supply.
+
+Layout
+------
+
+The first cut of the three layout scripts was checked with signoff's drc, lvs and pex in scratch
+configurations against schematics without wire loads (and with Cc in 16 units); the
+configurations in signoff/ do not use the layouts yet.
+
+Kit MOS via pads failed Metal2 spacing
+   With the generator's own source, drain and gate vias, the small mux and inverter devices of
+   ldo_pass failed M2.b and the Metal1 and Metal2 minimum area. The devices are now generated
+   without vias, and the scripts draw them.
+
+Bare via squares failed the overlap rules
+   A via painted as a 0.3 um square gave the metals no enclosure past the cut in Magic. Each via
+   is now a 0.2 um cut inside 0.3 um pads (TopVia1 0.62 um inside 1.64 um).
+
+TopMetal1 strap too close to the Cc plates
+   The first strap over the Cc array's tabs sat 1.1 um from the unit plates (TM1.b asks 1.64 um).
+   It now runs 0.6 um higher, and the tabs reach up to it.
+
+Corners of the n-well tie ring failed M1.c1
+   Painting the ntap contact box left Metal1 flush with the corner contacts of the OTA's tie
+   ring. The Metal1 is grown by 0.07 um together with the n-diffusion.
+
+Tcl procedures that shadowed built-ins
+   Procedures named switch and place replaced Tcl's switch and Tk's place and broke the kit's
+   generator code. They are named muxswitch and putcell.
+
+Gate area counted as wiring
+   Magic's extraction with the kit's rules counts the poly over each channel as capacitance to the
+   substrate, 24.3 fF on a lone 24/10 um nMOS, which the transistor model already holds. About
+   520 fF of the OTA's 751 fF of extracted wiring is the mirror's own gate (2 % of its 25 pF),
+   so runs on the extracted OTA count that part twice. No layout change avoids it; it is open.
