@@ -1,26 +1,9 @@
 # OTA: interdigitated nMOS mirror row with the pMOS pair row above it
 
-set gds_dir build/gds
-if {[info exists env(CACREL_GDS_DIR)]} {set gds_dir $env(CACREL_GDS_DIR)}
-file mkdir $gds_dir
+source [file join [file dirname [info script]] draw.tcl]
 
 load ota
 box 0 0 0 0
-
-proc rect {layer x1 y1 x2 y2} {
-    box $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# Cut with its metals, lower one wider in x, upper one in y
-proc via {cut lower upper x y} {
-    box [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.105}]
-    paint $lower
-    box [expr {$x - 0.105}] [expr {$y - 0.15}] [expr {$x + 0.105}] [expr {$y + 0.15}]
-    paint $upper
-    box [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    paint $cut
-}
 
 # Vertical Metal2 from a source or drain strip to a Metal3 track
 proc drop {x y_from y_to} {
@@ -57,11 +40,6 @@ proc ntap {x1 y1 x2 y2} {
     box [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
     paint nsd
     paint m1
-}
-
-proc port_label {name layer x1 y1 x2 y2} {
-    box $x1 $y1 $x2 $y2
-    label $name c $layer
 }
 
 # Mirror row

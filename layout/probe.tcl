@@ -1,27 +1,9 @@
 # Probe ring: seven stages in one row between two dummy stages, rails along the row
 
-set gds_dir build/gds
-if {[info exists env(CACREL_GDS_DIR)]} {set gds_dir $env(CACREL_GDS_DIR)}
-file mkdir $gds_dir
+source [file join [file dirname [info script]] draw.tcl]
 
 load probe
 box 0 0 0 0
-
-proc rect {layer x1 y1 x2 y2} {
-    box $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# Cut with its metals, lower one wider in x, upper one in y. The kit's
-# via helpers read the box in internal units, so we paint the cut here.
-proc via {cut lower upper x y} {
-    box [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.105}]
-    paint $lower
-    box [expr {$x - 0.105}] [expr {$y - 0.15}] [expr {$x + 0.105}] [expr {$y + 0.15}]
-    paint $upper
-    box [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    paint $cut
-}
 
 proc nmos {name x y w l nf topc botc via} {
     set p [sg13g2::sg13_lv_nmos_defaults]
@@ -114,10 +96,6 @@ rect m1 -0.5 -0.25 [expr {$width + 0.5}] 0.3
 rect m1 -0.5 $y_vprobe [expr {$width + 0.5}] [expr {$y_vprobe + 0.5}]
 
 # Ports
-proc port_label {name layer x1 y1 x2 y2} {
-    box $x1 $y1 $x2 $y2
-    label $name c $layer
-}
 port_label vssa m1 0 -0.2 1 0.2
 port_label vprobe m1 0 [expr {$y_vprobe + 0.1}] 1 [expr {$y_vprobe + 0.4}]
 foreach {name stage} {ph_a 6 ph_b 7} {
