@@ -6,9 +6,10 @@ CONFIG := signoff/cacrel.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := slow_cold_high,fast_hot_low,fast_wcs,slow_bcs
 export PDK ?= ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl pytest signoff pending test master crossings clean
+.PHONY: all rtl layout rules pytest signoff pending test master crossings clean
 
 # whole circuit at typical: trim, then N, D and the counted frequency
 all: rtl
@@ -16,10 +17,26 @@ all: rtl
 
 -include mk/logic.mk
 
+# drawn blocks: Magic scripts on the kit's generators, GDS into build/gds
+DRAWN := probe ota ldo_pass
+GDS := $(DRAWN:%=build/gds/%.gds)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.tcl layout/draw.tcl cells/%.sp
+	mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/gds/$*.log 2>&1 || { tail -20 build/gds/$*.log; exit 1; }
+	test -s $@
+
+# the kit's LU.b and wide-metal spacing rules, in our own script, on every drawn block
+rules: layout
+	for cell in $(DRAWN); do $(PYTHON) layout/rules.py build/gds/$$cell.gds $$cell || exit 1; done
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
@@ -27,17 +44,17 @@ pending:
 	@cat signoff/pending
 
 # CI: build from source, unit tests, the whole sign-off of every configuration, and the open items
-test: rtl counter_tb
+test: rtl counter_tb layout rules
 	$(PYTHON) -m pytest -q tests
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # master curve from transistor runs at typical
-master: rtl
+master: rtl layout
 	signoff sim $(CONFIG) master --corner typical
 
 # each block's shortest bench once at the crossings of the specification's ranges
-crossings: rtl
+crossings: rtl layout
 	signoff sim mk/crossings.toml probe_range shifter ota ldo_ac trim current --corner $(CROSSINGS) --samples 0 \
 		--out build/crossings
 

@@ -1,6 +1,6 @@
 """Command benches of the whole analog circuit, run by signoff at one corner or sample.
 
-    python3 -m cacrel.benches top|accuracy|trim|ldo_ac|current|master
+    python3 -m cacrel.benches top|accuracy|trim|ldo_ac|current|master|startup|ota|ladder|steps
 """
 
 import concurrent.futures
@@ -127,6 +127,17 @@ def bench_trim():
     say("v_target_v", v_target)
     say("margin_low_mv", 1e3 * (v_target - design.TRIM_SIGMAS * design.TRIM_SIGMA_V - levels[0]))
     say("margin_high_mv", 1e3 * (levels[-1] - v_target - design.TRIM_SIGMAS * design.TRIM_SIGMA_V))
+
+
+def bench_steps():
+    """vprobe at every range and code with the ring at its DC point: the largest and smallest
+    step inside a range and the smallest span of a range, at the row's temperature."""
+    corner = spice.corner()
+    by_setting = whole.dc_vprobe("settings", corner["temp"], corner["vdd"])
+    step_max, step_min, span = ladder_figures(by_setting)
+    say("step_max_mv", 1e3 * step_max)
+    say("step_min_mv", 1e3 * step_min)
+    say("span_mv", 1e3 * span)
 
 
 def bench_current():
@@ -408,7 +419,7 @@ def say(name, value):
 def main(argv):
     benches = {"trim": bench_trim, "top": bench_top, "accuracy": bench_accuracy, "current": bench_current,
                "master": bench_master, "ldo_ac": bench_ldo_ac, "startup": bench_startup,
-               "ota": bench_ota, "ladder": bench_ladder}
+               "ota": bench_ota, "ladder": bench_ladder, "steps": bench_steps}
     if len(argv) != 2 or argv[1] not in benches:
         print(f"usage: python3 -m cacrel.benches {'|'.join(benches)}", file=sys.stderr)
         return 2

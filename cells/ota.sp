@@ -1,6 +1,8 @@
 * ota: pMOS-input five-transistor OTA
 
 .subckt ota vdda vssa inp inn out tail
+* Both rows are drawn interdigitated with a dummy unit at each end, every terminal on
+* its own rail (vdda in the pair row, vssa in the mirror row), so LVS drops them.
 
 * input pair, each device two 4/10 units in series (4/20)
 * Wells on vdda, not on the tail: the body effect lifts the tail node, and more
@@ -43,9 +45,5 @@ XMn2_7 mn2_7 diode mn2_8 vssa sg13_lv_nmos w=24u l=10u ng=1
 XMn2_8 mn2_8 diode mn2_9 vssa sg13_lv_nmos w=24u l=10u ng=1
 XMn2_9 mn2_9 diode mn2_10 vssa sg13_lv_nmos w=24u l=10u ng=1
 XMn2_10 mn2_10 diode vssa vssa sg13_lv_nmos w=24u l=10u ng=1
-
-* wire loads
-XCw0 tail vssa cparasitic c=3f
-XCw1 diode vssa cparasitic c=2f
 
 .ends ota

@@ -12,14 +12,10 @@ xup_high vprobe vprobe mid_high vssa sg13_lv_nmos w=2u l=2u
 xup_mid mid_high mid_high mid_low vssa sg13_lv_nmos w=2u l=2u
 * At 1.5 um width a five-stage ring left the slow die 0.8 C low, so this one stays at 2 um too.
 xup_low mid_low mid_low out vssa sg13_lv_nmos w=2u l=2u
-
-* wire loads
-xwire_high mid_high vssa cparasitic c=1f
-xwire_low mid_low vssa cparasitic c=1f
-xwire_out out vssa cparasitic c=2f
 .ends probe_stage
 
 .subckt probe vprobe vssa ph_a ph_b
+* The row is drawn with a dummy stage at each end, every terminal on vssa, so LVS drops both.
 * Seven stages need a stage gain of 1.11, and the fast die still has 1.72 at 85 C.
 x1 ph_b n1 vprobe vssa probe_stage
 x2 n1 n2 vprobe vssa probe_stage

@@ -34,6 +34,8 @@ END_WIDTH = 1.0e-6
 END_PIECE_MAX = 50e-6
 
 MIM_DENSITY = 1.503e-3  # F/m^2, from an AC run of the kit's cap_cmim
+# The kit's cap_cmim stops at 30 um a side, so Cc is drawn as equal units in parallel.
+CC_UNITS = 16
 
 # Pass device: units of one size. One is always on and a second joins in range 3,
 # through two series switches on the inverted range bits. The slow die trims into
@@ -160,9 +162,11 @@ def netlist(args):
     emit(f"XMpsw_0 pass_sw range0_n pass_1 vdda sg13_lv_pmos {PASS_SWITCH} ng=1")
     emit(f"XMpsw_1 vprobe range1_n pass_sw vdda sg13_lv_pmos {PASS_SWITCH} ng=1")
     emit("")
-    side = (args.cc_pf * 1e-12 / MIM_DENSITY) ** 0.5
+    side = (args.cc_pf * 1e-12 / CC_UNITS / MIM_DENSITY) ** 0.5
     emit(f"* Cc {args.cc_pf:.2f} pF, dominant pole; start-up slews the gate at 0.25 uA / Cc")
-    emit(f"XCc gate vdda cap_cmim w={um(side)} l={um(side)}")
+    emit(f"* {CC_UNITS} equal units in parallel, as drawn; top plate on the gate")
+    for unit in range(CC_UNITS):
+        emit(f"XCc{unit} gate vdda cap_cmim w={um(side)} l={um(side)}")
     side = (args.cl_pf * 1e-12 / MIM_DENSITY) ** 0.5
     emit(f"* load capacitor {args.cl_pf:.2f} pF; the ladder's own area capacitance does most of the")
     emit("* filtering of the ring's current pulses")
@@ -206,15 +210,6 @@ def netlist(args):
     tree("c", [f"lane{code}" for code in range(CODES)], [f"trim{bit}" for bit in range(5)], "fb", emit, switch)
     emit("")
 
-    emit("* wire loads")
-    emit("XCw0 gate vssa cparasitic c=5f")
-    emit("XCw1 vprobe vssa cparasitic c=10f")
-    emit("XCw2 fb vssa cparasitic c=3f")
-    for pin, bits in (("range", 2), ("trim", 5)):
-        for bit in range(bits):
-            emit(f"XCwn_{pin}{bit} {pin}{bit}_n vssa cparasitic c=4f")
-            emit(f"XCwp_{pin}{bit} {pin}{bit}_p vssa cparasitic c=4f")
-    emit("")
     emit(".ends ldo_pass")
     return "\n".join(lines) + "\n"
 

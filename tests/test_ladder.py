@@ -103,3 +103,11 @@ def test_bad_input_fails(tmp_path, arguments):
                              str(tmp_path / "x.sp")], capture_output=True)
     assert result.returncode != 0
     assert not (tmp_path / "x.sp").exists()
+
+
+def test_cc_units_add_up_and_no_wire_loads(tmp_path):
+    text = generate(tmp_path, "--cc-pf", "6")
+    sides = [float(line.split("w=")[1].split("u")[0]) for line in text.splitlines() if line.startswith("XCc")]
+    assert len(sides) == ladder.CC_UNITS
+    assert sum(side ** 2 for side in sides) * 1e-12 * ladder.MIM_DENSITY == pytest.approx(6e-12, rel=0.01)
+    assert "cparasitic" not in text
