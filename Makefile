@@ -9,10 +9,10 @@ export PDK ?= ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl layout rules pytest signoff pending test master crossings clean
+.PHONY: all rtl layout layout-png extract rules pytest signoff pending test master crossings clean
 
 # whole circuit at typical: trim, then N, D and the counted frequency
-all: rtl
+all: rtl extract
 	signoff sim $(CONFIG) top --corner typical
 
 -include mk/logic.mk
@@ -29,14 +29,31 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl cells/%.sp
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/gds/$*.log 2>&1 || { tail -20 build/gds/$*.log; exit 1; }
 	test -s $@
 
+# Magic's extraction of ldo_pass (signoff extract), its floating rhigh-body nets folded into
+# their neighbours; the configurations simulate this netlist
+FOLDED := build/extracted/ldo_pass_folded.spice
+
+extract: $(FOLDED)
+
+$(FOLDED): build/gds/ldo_pass.gds cells/ldo_pass.sp scripts/fold_floating.py
+	signoff extract mk/extract.toml ldo_pass
+	$(PYTHON) scripts/fold_floating.py build/extracted/ldo_pass.spice $@
+
 # the kit's LU.b and wide-metal spacing rules, in our own script, on every drawn block
 rules: layout
 	for cell in $(DRAWN); do $(PYTHON) layout/rules.py build/gds/$$cell.gds $$cell || exit 1; done
 
+# the layout pictures in doc/ (committed; remade only on demand)
+layout-png: layout
+	$(PYTHON) scripts/layout_png.py build/gds/probe.gds doc/layout_probe.png --size 700
+	$(PYTHON) scripts/layout_png.py build/gds/ota.gds doc/layout_ota.png --size 700
+	$(PYTHON) scripts/layout_png.py build/gds/ldo_pass.gds doc/layout_ldo_pass.png --size 700
+	$(PYTHON) scripts/layout_png.py build/gds/ldo_pass.gds doc/layout_ldo_pass_foot.png --size 360 --window=-26,-85,70,120
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl layout extract
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
@@ -44,17 +61,17 @@ pending:
 	@cat signoff/pending
 
 # CI: build from source, unit tests, the whole sign-off of every configuration, and the open items
-test: rtl counter_tb layout rules
+test: rtl counter_tb layout extract rules
 	$(PYTHON) -m pytest -q tests
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # master curve from transistor runs at typical
-master: rtl layout
+master: rtl layout extract
 	signoff sim $(CONFIG) master --corner typical
 
 # each block's shortest bench once at the crossings of the specification's ranges
-crossings: rtl layout
+crossings: rtl layout extract
 	signoff sim mk/crossings.toml probe_range shifter ota ldo_ac trim current --corner $(CROSSINGS) --samples 0 \
 		--out build/crossings
 

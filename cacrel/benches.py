@@ -190,13 +190,20 @@ SUPPLY_TEMPERATURES = (-20.0, 30.0, 85.0)
 PHASES = 8
 
 
-def sweep(setting, points, known=None):
-    """Probe frequency at each (temperature, supply) with the pins at one setting."""
+def sweep(setting, points, known=None, workers=1):
+    """Probe frequency at each (temperature, supply) with the pins at one setting. The runs are
+    independent, so with workers > 1 that many run side by side, one ngspice thread each."""
     frequencies = dict(known or {})
-    for temp, vdd in points:
-        if (temp, vdd) not in frequencies:
-            name = f"ring_r{setting[0]}c{setting[1]}_{temp:+.0f}C_{vdd * 1000:.0f}mV"
-            frequencies[(temp, vdd)] = ring(name, temp, vdd, setting, guess_frequency(temp))["f"]
+    todo = [(temp, vdd) for temp, vdd in points if (temp, vdd) not in frequencies]
+
+    def one(point):
+        temp, vdd = point
+        name = f"ring_r{setting[0]}c{setting[1]}_{temp:+.0f}C_{vdd * 1000:.0f}mV"
+        return ring(name, temp, vdd, setting, guess_frequency(temp))["f"]
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        for point, frequency in zip(todo, pool.map(one, todo)):
+            frequencies[point] = frequency
     return frequencies
 
 
@@ -273,6 +280,10 @@ def bench_accuracy():
     say("sens_c_per_v", max(sensitivity.values()))
 
 
+# ring runs at a time in each of the master bench's two tap sweeps (a make target outside CI)
+MASTER_WORKERS = 3
+
+
 def bench_master():
     """Fit the master curve at typical and write rtl/master_curve.svh and data/master_curve.json.
 
@@ -290,8 +301,13 @@ def bench_master():
         raise measure.MeasurementError("the trim search did not measure two adjacent taps around the target")
     temperatures = sorted({*convert.TEMPERATURES, design.T_TRIM})
     points = [(temp, vdd) for temp in temperatures]
-    low = sweep(trim.setting_of(below), points, {(design.T_TRIM, vdd): measured[below]})
-    high = sweep(trim.setting_of(above), points, {(design.T_TRIM, vdd): measured[above]})
+    # the two taps' sweeps side by side, MASTER_WORKERS ring runs at a time in each
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        low = pool.submit(sweep, trim.setting_of(below), points, {(design.T_TRIM, vdd): measured[below]},
+                          MASTER_WORKERS)
+        high = pool.submit(sweep, trim.setting_of(above), points, {(design.T_TRIM, vdd): measured[above]},
+                           MASTER_WORKERS)
+        low, high = low.result(), high.result()
     weight = math.log(measured[above] / design.F_TARGET) / math.log(measured[above] / measured[below])
     frequencies = [math.exp(weight * math.log(low[(t, vdd)]) + (1 - weight) * math.log(high[(t, vdd)]))
                    for t in temperatures]

@@ -277,9 +277,9 @@ Phase margin at ss, 1.32 V, -20 C
 Layout
 ------
 
-The first cut of the three layout scripts was checked with signoff's drc, lvs and pex in scratch
-configurations against schematics without wire loads (and with Cc in 16 units); the
-configurations in signoff/ do not use the layouts yet.
+The three layout scripts are run by ``make layout`` and used by signoff/probe.toml,
+signoff/ldo.toml and signoff/cacrel.toml; the drawn blocks' schematics carry no estimated wire
+loads, and Cc is 16 units as drawn.
 
 Kit MOS via pads failed Metal2 spacing
    With the generator's own source, drain and gate vias, the small mux and inverter devices of
@@ -307,3 +307,38 @@ Gate area counted as wiring
    substrate, 24.3 fF on a lone 24/10 um nMOS, which the transistor model already holds. About
    520 fF of the OTA's 751 fF of extracted wiring is the mirror's own gate (2 % of its 25 pF),
    so runs on the extracted OTA count that part twice. No layout change avoids it; it is open.
+
+Phase margin lost on the first extracted regulator core
+   ldo_stability gave 48.9 deg at slow_cold, -20 C on the first extracted ldo_pass and OTA,
+   against 55.7 deg on the schematic in the same bench (signoff sim of ldo_block at that corner,
+   range 3, code 19). The crossover hardly moved (59.6 against 61.3 kHz); C_out at the crossover
+   rose from 0.81 to 1.25 pF. An AC run of ldo_pass alone at 60 kHz (vprobe driven at 0.82 V,
+   range 3, code 19, ss, -20 C) put 1.154 pF at vprobe extracted and 0.713 pF on the schematic.
+   Dropping the extracted capacitances class by class gave 0.929 pF without those of the
+   first-level mux nodes, 1.096 pF without the floating nets of the rhigh bodies and 1.124 pF
+   without the code tree's; the rest, about 0.14 pF, is on the taps' own lines. Each first-level
+   node is a third of a millimetre of Metal3 with about 8 fF to the substrate, and the range0
+   polarity turned on the first-level switches of two ranges at once, so the 32 nodes of the
+   unselected range hung on the ladder too, at a higher tap fraction than the selected ones.
+   Fix: a one-hot range decoder (four NOR2 in the pin bank) drives the first level, so only the
+   selected range's switches are on; the path from tap to fb still has seven switches. Extracted
+   ldo_pass alone: 0.996 pF in the same AC run; ldo_block at slow_cold, -20 C: 50.97 deg light,
+   52.3 deg heavy, C_out 1.09 pF. The margin over the 50 deg is about one degree; the next steps
+   would be the taps' lines (shorter, or on a higher metal) and the tracks on Metal5.
+
+Phase margin at 1.32 V on the extracted core (open)
+   With the range decoder in, ldo_pm_high_supply (slow die, 1.32 V, -20 C, signoff sim of ldo_ac)
+   gave 48.97 deg against 50 deg, with C_out 1.10 pF; the schematic gave 54.3 deg. This is the
+   first recorded attempt on the extracted core (the decoder); the row stands in signoff/pending.
+
+Whole-circuit runs 3.5 times slower on the extracted ldo_pass
+   A ring transient of the whole circuit at typical, -20 C took 253 s with Magic's extraction of
+   ldo_pass against about 60 s on the schematic, so the master bench passed its 60 minutes and CI
+   would have taken hours. Magic gives each of the 121 rhigh bodies a net of its own, with
+   capacitors to its two taps and to the substrate and a 1e15 ohm resistor to ground; without
+   those nets the same run took 72 s. scripts/fold_floating.py folds each such net into its
+   neighbours by the star-mesh transform, which keeps every capacitance between the other nets,
+   and the configurations simulate that netlist (make extract; signoff's extracted key). The
+   folded run took 68 s and counted 214889.57 Hz against 214889.61 Hz unfolded; C_out of ldo_pass
+   alone at 60 kHz is 0.995596 pF in both. The master bench's two tap sweeps now also run three
+   rings at a time each.

@@ -21,14 +21,17 @@ OTA nMOS mirror               24/110 (11 x 24/10)     Near weak inversion, so th
 Pass device                   0.22/1, a second unit   See the gate window below.
                               in range 3
 Pass switches                 0.5/0.13 pMOS           Two in series on the inverted range bits.
-Cc (cap_cmim)                 63.2 x 63.2, 6.0 pF     Dominant pole.
+Cc (cap_cmim)                 16 units of 15.8 x      Dominant pole.
+                              15.8, 6.0 pF
 C_L (cap_cmim)                5.8 x 5.8, 0.05 pF      The ladder's own capacitance does most of the
                                                       filtering, and more C_L costs phase margin.
 Tapped ladder segments        w = 5 to 6.5, >= 100    116 taps in equal vprobe steps of 3.905 mV.
                               um^2 each
 Ladder top, bottom            w = 1                   Untapped ends of the 400 kohm ladder.
-Tap mux switches              0.3/0.3 nMOS            Range tree at the taps, then the code tree.
+Tap mux switches              0.3/0.3 nMOS            Range switches at the taps, then the code tree.
 Trim and range inverters      0.3/0.13 pairs on vdda  One to invert, one to buffer, for each pin.
+Range decoder                 four NOR2 of 0.3/0.13   One-hot selects, so only the selected range's
+                                                      switches hang their tracks on the ladder.
 ============================  ======================  =================================================
 
 The OTA's long devices are series stacks of 10 um units, because the kit's model holds only up

@@ -174,14 +174,14 @@ set xbars {-9.0 -11.5 -14.0}
 set xstrip 7.6
 set xdrain 9.5
 set xfirst 10.5
-set xrange0 [list 12.0 12.8]
-set xtrack0 14.0
+set xsel [list 12.0 12.8 13.6 14.4]
+set xtrack0 15.6
 set pitch 0.8
-set xsecond 41.5
-set xrange1 [list 43.0 43.8]
-set xlane 44.5
-set xtie 45.5
-set xtree 47.0
+set xsecond 43.1
+set xrange1 [list 44.6 45.4]
+set xlane 46.1
+set xtie 47.1
+set xtree 48.6
 set treestep 3.5
 
 # ---------------------------------------------------------------------------
@@ -246,7 +246,7 @@ proc trackx {c} {
 }
 
 # first level: every tap's switches next to the column, range r of lane c at tap 28r + c
-foreach name {range0_n range0_p range1_n range1_p} {set gatetop($name) -1e9}
+foreach name {sel0 sel1 sel2 sel3 range1_n range1_p} {set gatetop($name) -1e9}
 for {set c 0} {$c < $codes} {incr c} {
     set alow($c) 1e9
     set bhigh($c) -1e9
@@ -263,8 +263,8 @@ for {set t 0} {$t < $taps} {incr t} {
         if {$ys != $yt} {vline m2 $xdrain $ys $yt}
         via 1 $xdrain $ys
         hline m1 [expr {$xdrain - 0.15}] [expr {$xfirst - 0.21}] $ys 0.16
-        set gate [expr {$r % 2 ? "range0_p" : "range0_n"}]
-        muxswitch $xfirst $ys [lindex $xrange0 [expr {$r % 2}]]
+        set gate sel$r
+        muxswitch $xfirst $ys [lindex $xsel $r]
         set gatetop($gate) [expr {max($gatetop($gate), $ys + 1.15)}]
         set xt [trackx $c]
         hline m1 [expr {$xfirst + 0.21}] [expr {$xt + 0.15}] $ys 0.16
@@ -352,14 +352,18 @@ set ybank -9.0
 set yp [expr {$ybank + 2.0}]
 set xbank0 -2.7
 set pins {range0 range1 trim0 trim1 trim2 trim3 trim4}
-set xbankend [expr {$xbank0 + 3.0 * (2 * [llength $pins] - 1)}]
+# the range decoder's NOR2s to the right of the inverters, two columns each (A on the range0
+# polarity, B on the range1 polarity), placed so that their Metal3 lines clear the range1 and tie
+# lines and the tree's gate lines
+set xnor {39.3 49.5 56.5 63.5}
+set xbankend [expr {[lindex $xnor end] + 3.0}]
 set railleft -18.0
-set railright 52.5
+set railright [expr {$xbankend + 3.0}]
 
 # ptap rail (vssa) and ntap rail (vdda) in one n-well row
 rect ptap $railleft [expr {$ybank - 1.3}] [expr {$xbankend + 1.5}] [expr {$ybank - 0.7}]
 rect ptapc [expr {$railleft + 0.2}] [expr {$ybank - 1.08}] [expr {$xbankend + 1.3}] [expr {$ybank - 0.92}]
-rect m1 $railleft [expr {$ybank - 1.2}] [expr {$xtie + 0.5}] [expr {$ybank - 0.8}]
+rect m1 $railleft [expr {$ybank - 1.2}] [expr {$xbankend + 1.5}] [expr {$ybank - 0.8}]
 rect nwell $railleft [expr {$yp - 0.7}] [expr {$xbankend + 1.5}] [expr {$yp + 2.35}]
 rect ntap [expr {$railleft + 0.3}] [expr {$yp + 1.0}] [expr {$xbankend + 1.2}] [expr {$yp + 2.0}]
 rect m1 $railleft [expr {$yp + 1.2}] $railright [expr {$yp + 1.8}]
@@ -397,6 +401,48 @@ for {set j 0} {$j < 2 * [llength $pins]} {incr j} {
     } else {
         set driven($j) ${pin}_p
     }
+}
+
+# range decoder: sel r = NOR(range0 of the other polarity, range1 of the other polarity).
+# Column A: nMOS to out, pMOS from vdda to mid; column B: nMOS to out, pMOS from mid to out.
+proc norcolumn {x} {
+    global ninv pinv ybank yp padoffset
+    putcell $ninv $x [expr {$ybank + $padoffset}]
+    putcell $pinv $x [expr {$yp - $padoffset}] v
+    vline m1 $x [expr {$ybank + 0.29}] [expr {$yp - 0.29}] 0.26
+    via 1 $x [expr {$ybank + 0.7}]
+    rect m2 [expr {$x - 0.15}] [expr {$ybank + 0.2}] [expr {$x + 0.15}] [expr {$ybank + 0.85}]
+    via 2 $x [expr {$ybank + 0.7}]
+    hline m1 [expr {$x - 1.06}] [expr {$x - 0.2}] $ybank 0.16
+    hline m1 [expr {$x - 1.06}] [expr {$x - 0.2}] $yp 0.16
+    rect m1 [expr {$x + 0.125}] [expr {$ybank - 1.0}] [expr {$x + 0.385}] $ybank
+}
+set ynorgate [expr {$ybank + 0.55}]
+for {set r 0} {$r < 4} {incr r} {
+    set xa [lindex $xnor $r]
+    set xb [expr {$xa + 3.0}]
+    norcolumn $xa
+    norcolumn $xb
+    # A: pMOS source on vdda, drain (mid) up to Metal2; nMOS drain to out
+    rect m1 [expr {$xa + 0.125}] $yp [expr {$xa + 0.385}] [expr {$yp + 1.5}]
+    vline m1 [expr {$xa - 0.98}] [expr {$ybank - 0.08}] [expr {$yout + 0.15}] 0.16
+    via 1 [expr {$xa - 0.98}] $yout
+    via 1 [expr {$xa - 0.98}] [expr {$yp + 0.15}]
+    # B: pMOS source on mid, drain and the nMOS drain on out
+    rect m1 [expr {$xb + 0.125}] [expr {$yp - 0.08}] [expr {$xb + 0.65}] [expr {$yp + 0.3}]
+    via 1 [expr {$xb + 0.5}] [expr {$yp + 0.15}]
+    vline m1 [expr {$xb - 0.98}] [expr {$ybank - 0.08}] [expr {$yp + 0.08}] 0.16
+    rect m2 [expr {$xb - 1.13}] [expr {$yout - 0.15}] [expr {$xb - 0.83}] [expr {$yout + 0.35}]
+    via 1 [expr {$xb - 0.98}] $yout
+    via 2 [expr {$xb - 0.98}] $yout
+    # out and mid on Metal2
+    hline m2 [expr {$xa - 1.13}] [expr {$xb - 0.83}] $yout
+    hline m2 [expr {$xa - 1.13}] [expr {$xb + 0.65}] [expr {$yp + 0.15}]
+    set bankout(sel$r) [expr {$xb - 0.98}]
+    set low [expr {$r % 2 ? "range0_n" : "range0_p"}]
+    set high [expr {$r / 2 ? "range1_n" : "range1_p"}]
+    lappend extras($low) [list $xa $ynorgate]
+    lappend extras($high) [list $xb $ynorgate]
 }
 
 # vssa taps under the rail, clear of its contacts: the tie strip comes down
@@ -460,27 +506,33 @@ foreach x [list $xpsw0 $xpsw1] {
 # ---------------------------------------------------------------------------
 # gate channel: one Metal4 line a net over the column's foot
 
+# range nets lowest (their decoder inputs end under the trim lines), the selects highest (their
+# lines up the column start over the bank outputs of the trim nets)
 set nets {range0_n range0_p range1_n range1_p}
 foreach b {0 1 2 3 4} {lappend nets trim${b}_n trim${b}_p}
-set xgate(range0_n) [lindex $xrange0 0]
-set xgate(range0_p) [lindex $xrange0 1]
+lappend nets sel0 sel1 sel2 sel3
 set xgate(range1_n) [lindex $xrange1 0]
 set xgate(range1_p) [lindex $xrange1 1]
+for {set r 0} {$r < 4} {incr r} {set xgate(sel$r) [lindex $xsel $r]}
 for {set j 0} {$j < 2 * [llength $pins]} {incr j} {set bankout($driven($j)) $xout($j)}
-set extra(range0_n) $xpsw0
-set extra(range1_n) $xpsw1
-set ystart(range0_n) [expr {$yp - 1.2}]
-set ystart(range1_n) [expr {$yp - 1.2}]
+lappend extras(range0_n) [list $xpsw0 [expr {$yp - 1.2}]]
+lappend extras(range1_n) [list $xpsw1 [expr {$yp - 1.2}]]
 
 for {set k 0} {$k < [llength $nets]} {incr k} {
     set net [lindex $nets $k]
     set y4 [expr {0.6 + 0.7 * $k}]
-    set ends [list $bankout($net) $xgate($net)]
+    set ends [list $bankout($net)]
     vline m3 $bankout($net) [expr {$ybank + 1.3}] [expr {$y4 + 0.15}]
-    vline m3 $xgate($net) [expr {$y4 - 0.15}] $gatetop($net)
-    if {[info exists extra($net)]} {
-        lappend ends $extra($net)
-        vline m3 $extra($net) $ystart($net) [expr {$y4 + 0.15}]
+    if {[info exists xgate($net)]} {
+        lappend ends $xgate($net)
+        vline m3 $xgate($net) [expr {$y4 - 0.15}] $gatetop($net)
+    }
+    if {[info exists extras($net)]} {
+        foreach item $extras($net) {
+            lassign $item x ystart
+            lappend ends $x
+            vline m3 $x $ystart [expr {$y4 + 0.15}]
+        }
     }
     set ends [lsort -real $ends]
     hline m4 [expr {[lindex $ends 0] - 0.15}] [expr {[lindex $ends end] + 0.15}] $y4

@@ -122,6 +122,20 @@ def inverters(name, bits, emit):
         emit(f"XMbp_{name}{bit} {name}{bit}_p {name}{bit}_n vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1")
 
 
+def range_decoder(emit):
+    """One-hot range selects: sel r is high in range r alone, a NOR2 of the other polarities.
+
+    Only the selected range's first-level switches are on, so the unselected ranges' first-level
+    tracks (about 8 fF each, 1/3 mm of Metal3) stay off the ladder."""
+    for r in range(RANGES):
+        low = f"range0_{'n' if r % 2 else 'p'}"
+        high = f"range1_{'n' if r // 2 else 'p'}"
+        emit(f"XMdpa_{r} sel{r}_mid {low} vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1")
+        emit(f"XMdpb_{r} sel{r} {high} sel{r}_mid vdda sg13_lv_pmos w=0.3u l=0.13u ng=1")
+        emit(f"XMdna_{r} sel{r} {low} vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1")
+        emit(f"XMdnb_{r} sel{r} {high} vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1")
+
+
 def tree(name, inputs, select, output, emit, switch):
     """A binary tree of nMOS switches from inputs to output, select bit 0 nearest the inputs."""
     for bit, pin in enumerate(select):
@@ -197,13 +211,20 @@ def netlist(args):
     inverters("trim", 5, emit)
     emit("")
 
+    emit("* range decoder, minimum size: the pins are static")
+    range_decoder(emit)
+    emit("")
+
     emit(f"* mux switches {args.switch_w:g}/{args.switch_l:g} nMOS: seven in series reach fb, whose pole sits near")
     emit("* the loop's crossover, so they are short for a low on-resistance and narrow")
     emit("* for little leakage and capacitance on the taps")
-    emit(f"* range switches: lane c takes tap {SHIFT}r + c")
+    emit(f"* range switches: lane c takes tap {SHIFT}r + c; the first level on the one-hot selects,")
+    emit("* ranges 0 and 1 into node r<c>_0_0, ranges 2 and 3 into r<c>_0_1, the second level on range1")
     for code in range(CODES):
-        tree(f"r{code}_", [f"tap{tap(r, code)}" for r in range(RANGES)], ["range0", "range1"], f"lane{code}",
-             emit, switch)
+        for r in range(RANGES):
+            emit(f"XMs_r{code}_0_{r} tap{tap(r, code)} sel{r} r{code}_0_{r // 2} vssa {switch}")
+        emit(f"XMs_r{code}_1_0 r{code}_0_0 range1_n lane{code} vssa {switch}")
+        emit(f"XMs_r{code}_1_1 r{code}_0_1 range1_p lane{code} vssa {switch}")
     emit("")
 
     emit("* code tree, trim0 at the lanes")

@@ -69,6 +69,8 @@ def selected_tap(text, range_code, code):
     for bit in range(2):
         on = (range_code >> bit) & 1
         level[f"range{bit}_p"], level[f"range{bit}_n"] = on, 1 - on
+    for r in range(4):
+        level[f"sel{r}"] = int(r == range_code)
     for bit in range(5):
         on = (code >> bit) & 1
         level[f"trim{bit}_p"], level[f"trim{bit}_n"] = on, 1 - on
@@ -111,3 +113,38 @@ def test_cc_units_add_up_and_no_wire_loads(tmp_path):
     assert len(sides) == ladder.CC_UNITS
     assert sum(side ** 2 for side in sides) * 1e-12 * ladder.MIM_DENSITY == pytest.approx(6e-12, rel=0.01)
     assert "cparasitic" not in text
+
+
+def decoder_outputs(text, range_code):
+    """Static level of each sel net: high where its pMOS pair conducts to vdda, low where an nMOS
+    conducts to vssa; both or neither fails."""
+    level = {"vdda": 1, "vssa": 0}
+    for bit in range(2):
+        on = (range_code >> bit) & 1
+        level[f"range{bit}_p"], level[f"range{bit}_n"] = on, 1 - on
+    devices = [line.split()[1:5] for line in text.splitlines() if line.startswith("XMd")]
+    result = {}
+    for r in range(4):
+        out = f"sel{r}"
+        down = any(d == out and s == "vssa" and level[g] == 1 for d, g, s, b in devices)
+        mid = [(d, g, s) for d, g, s, b in devices if d == out and s == f"{out}_mid"]
+        first = [(d, g, s) for d, g, s, b in devices if d == f"{out}_mid" and s == "vdda"]
+        up = len(mid) == 1 and len(first) == 1 and level[mid[0][1]] == 0 and level[first[0][1]] == 0
+        assert up != down, f"{out} is {'both driven' if up else 'floating'} in range {range_code}"
+        result[r] = int(up)
+    return result
+
+
+@pytest.mark.parametrize("range_code", range(4))
+def test_range_decoder_is_one_hot(tmp_path, range_code):
+    text = generate(tmp_path)
+    assert decoder_outputs(text, range_code) == {r: int(r == range_code) for r in range(4)}
+
+
+@pytest.mark.parametrize("range_code", range(4))
+def test_only_the_selected_range_reaches_the_first_level(tmp_path, range_code):
+    text = generate(tmp_path)
+    first = [line.split() for line in text.splitlines() if line.startswith("XMs_r") and "_0_" in line.split()[0]]
+    on = [fields[1] for fields in first if fields[2] == f"sel{range_code}"]
+    assert len(first) == 128
+    assert sorted(int(tap[3:]) for tap in on) == [28 * range_code + c for c in range(32)]
