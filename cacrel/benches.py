@@ -114,7 +114,9 @@ def bench_trim():
     levels = trim.tap_levels(by_setting)
     step_max, step_min, span = ladder_figures(by_setting)
     v_target = trim.target_vprobe(levels, found, design.F_TARGET)
-    netlist = spice.environment_file("SIGNOFF_NETLIST").read_text()
+    # the segments' drawn sizes from the schematic: an extracted netlist names its devices X0,
+    # X1, ..., and lvs holds the drawn sizes to the schematic's within 1 %
+    netlist = (spice.ROOT / "cells" / "ldo_pass.sp").read_text()
     say("step_max_mv", 1e3 * step_max)
     say("step_min_mv", 1e3 * step_min)
     say("span_mv", 1e3 * span)

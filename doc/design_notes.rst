@@ -342,3 +342,10 @@ Whole-circuit runs 3.5 times slower on the extracted ldo_pass
    folded run took 68 s and counted 214889.57 Hz against 214889.61 Hz unfolded; C_out of ldo_pass
    alone at 60 kHz is 0.995596 pF in both. The master bench's two tap sweeps now also run three
    rings at a time each.
+
+Trim bench found no ladder segment in the extracted netlist
+   In the CI run of the extracted blocks every run of the trim bench stopped with "no ladder
+   segment above tap 0 in the netlist": the step-margin figure read each segment's drawn size from
+   the simulated netlist by its schematic name (XRseg0, ...), and the extraction names its
+   devices X0, X1, and so on. The bench now reads the sizes from cells/ldo_pass.sp, which lvs
+   holds to the drawn ones within 1 %. No CI run has followed the fix yet.

@@ -60,49 +60,39 @@ Pictures made by `make layout-png` (scripts/layout_png.py) from the GDS of the c
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 123baea (schematic transistors, no layout drawn yet), the worst over the corners typical (tt, 1.20 V, 30 °C), slow_cold (ss, 1.08 V, −20 °C, worst-case passives) and fast_hot (ff, 1.32 V, 85 °C, best-case passives) and the temperatures each row names. The logic, model and flow rows have no bench yet and stand in `signoff/pending`.
+Figures from the clean-clone `.ci/run` of commit 021b23b (probe, OTA and ldo_pass extracted, the other blocks on schematic transistors), the worst over the corners typical (tt, 1.20 V, 30 °C), slow_cold (ss, 1.08 V, −20 °C, worst-case passives) and fast_hot (ff, 1.32 V, 85 °C, best-case passives). That run's cacrel verdict was SIGNOFF FAIL: the trim bench stopped with an error on the extracted netlist (it read the ladder's segment sizes from device names that the extraction does not keep), so the trim rows gave no value. The bench now reads them from cells/ldo_pass.sp; no CI run has followed that change. Schematic figures are from the run of commit 123baea.
 
-| Row | Limit | Worst | At | From | Status |
+| Row | Limit | Extracted (021b23b) | At | Schematic (123baea) | Status |
 |---|---|---|---|---|---|
-| function_typical, counted frequency after trim | 0.8 to 1.25 MHz | 1.111 MHz | typical | schematic | met |
-| function_corners, counted against simulated | ≤ 1 % | 0.217 % | fast_hot | schematic | met |
-| error after 30 °C trim | ≤ 2.5 °C | 1.31 °C | slow_cold | schematic | met (0.44 typical, 0.88 fast_hot) |
-| error_stretch | ≤ 1.5 °C | 1.31 °C | slow_cold | schematic | met |
-| supply_sensitivity | ≤ 2 °C/V | 2.88 °C/V | slow_cold, 85 °C | schematic | missed, pending (1.79 typical, 1.05 fast_hot) |
-| supply_sensitivity_stretch | ≤ 1 °C/V | 2.88 °C/V | slow_cold | schematic | missed (stretch) |
-| trim_step | ≤ 4 mV | 3.919 mV | fast_hot | schematic | met |
-| trim_span | ≥ 120 mV | 120.30 mV | slow_cold | schematic | met |
-| trim_target, 10 mismatch samples a corner | ≤ 1 step | 0.48 step | slow_cold, sample 8 | schematic | met |
-| ldo_pm_light | ≥ 50° | 56.6° | slow_cold, −20 °C | schematic | met |
-| ldo_pm_heavy | ≥ 50° | 57.9° | slow_cold, −20 °C | schematic | met |
-| startup | ≤ 50 µs | 47.9 µs | slow_cold | schematic | met |
-| supply_current | ≤ 6 µA | 4.25 µA | typical, 25 °C | schematic | met |
+| function_typical | 0.8 to 1.25 MHz | 1.102 MHz | typical | 1.111 MHz | met |
+| function_corners | ≤ 1 % | 0.323 % | slow_cold | 0.217 % | met |
+| error after 30 °C trim | ≤ 2.5 °C | 1.31 °C | slow_cold | 1.31 °C | met |
+| error_stretch | ≤ 1.5 °C | 1.31 °C | slow_cold | 1.31 °C | met |
+| supply_sensitivity | ≤ 2 °C/V | 2.84 °C/V | slow_cold | 2.88 °C/V | missed, pending |
+| trim_step, trim_span, trim_target | | no value (bench error) | | 3.919 mV, 120.30 mV, 0.48 step | not judged in that run |
+| ldo_pm_light | ≥ 50° | 52.2° | slow_cold, −20 °C | 56.6° | met |
+| ldo_pm_heavy | ≥ 50° | 53.3° | typical, −20 °C | 57.9° | met |
+| startup | ≤ 50 µs | 47.4 µs | slow_cold | 47.9 µs | met |
+| supply_current | ≤ 6 µA | 4.24 µA | typical, 25 °C | 4.25 µA | met |
 | model, logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | | | | | not built, pending |
-| probe: probe_function | 100 to 20000 kHz | 213.7 kHz | fast_hot, −20 °C | schematic | met on the schematic, drawn item pending |
-| probe: probe_ratio | ≤ 15 | 3.05 | fast_hot | schematic | met on the schematic, drawn item pending |
-| ldo: ldo_stability | ≥ 50° | 56.6° | slow_cold, −20 °C | schematic | met on the schematic, drawn item pending |
+| error_mismatch, 4 samples | ≤ 2.5 °C | 0.44 °C | typical | 0.44 °C | met |
+| probe_slope_error | ≤ 0.8 °C | 1.13 °C | slow_cold | 1.29 °C | missed, pending |
+| probe_slope_change | ≤ 0.15 °C/mV | 0.144 | slow_cold | 0.144 | met |
+| probe_gain_margin | ≥ 1.3 | 1.55 | fast_hot | 1.55 | met |
+| probe_kick | ≤ 10 mV | 6.8 mV | slow_cold | 6.5 mV | met |
+| probe_growth | ≥ 5 | 37.7 | slow_cold | 39.5 | met |
+| probe_cout | ≤ 0.5 pF | 1.44 pF | fast_hot, 85 °C | 0.91 pF | missed, pending, three attempts in doc/attempts |
+| ldo_gate_margin | ≥ 50 mV | 80 mV | fast_hot, −20 °C | 80 mV | met |
+| ldo_pm_high_supply | ≥ 50° | 48.97° | slow_cold at 1.32 V, −20 °C | 54.3° | missed, pending (one attempt) |
+| shifter_swing | ≥ 200 mV | 480 mV | slow_cold | 480 mV | met |
+| ota_gain | ≥ 61 dB | 43.6 dB | fast_hot | 43.5 dB | missed, pending, three attempts in doc/attempts |
+| trim_cover_low, trim_cover_high | ≥ 0 mV | no value (bench error) | | 6.4, 8.6 mV | not judged in that run |
 
-Project rows of signoff/cacrel.toml, from the same run:
-
-| Row | Limit | Worst | At | From | Status |
-|---|---|---|---|---|---|
-| error_mismatch, 4 samples at typical | ≤ 2.5 °C | 0.44 °C | typical | schematic | met |
-| probe_slope_error | ≤ 0.8 °C | 1.29 °C | slow_cold | schematic | missed, pending |
-| probe_slope_change | ≤ 0.15 °C/mV | 0.144 °C/mV | slow_cold | schematic | met |
-| probe_gain_margin | ≥ 1.3 | 1.55 | fast_hot | schematic | met |
-| probe_kick | ≤ 10 mV | 6.5 mV | slow_cold | schematic | met |
-| probe_growth | ≥ 5 | 39.5 | slow_cold | schematic | met |
-| probe_cout | ≤ 0.5 pF | 0.91 pF | fast_hot, 85 °C | schematic | missed, pending, three attempts in doc/attempts |
-| ldo_gate_margin | ≥ 50 mV | 80 mV | fast_hot, −20 °C | schematic | met |
-| ldo_pm_high_supply | ≥ 50° | 54.3° | slow_cold at 1.32 V, −20 °C | schematic | met |
-| shifter_swing | ≥ 200 mV | 480 mV | slow_cold | schematic | met |
-| ota_gain | ≥ 61 dB | 43.5 dB | fast_hot | schematic | missed, pending (48.1 typical, 48.6 slow_cold), three attempts in doc/attempts |
-| trim_cover_low | ≥ 0 mV | 6.4 mV | fast_hot | schematic | met |
-| trim_cover_high | ≥ 0 mV | 8.6 mV | slow_cold | schematic | met |
+The drawn blocks' own configurations, from separate runs on the same layouts: probe (probe.toml) drc, lvs, pex pass and probe_function 213.6 kHz at fast_hot, −20 °C, probe_ratio 3.06; ldo (ldo.toml, before the range decoder) ldo_trim_step 3.921 mV, ldo_trim_span 120.31 mV and both planted faults caught (trim bits reversed: trim step 62.6 mV; ladder taps 40 and 41 swapped: lvs), and after the range decoder ldo_stability 50.97° at slow_cold, −20 °C in `signoff sim` of ldo_block at that corner alone.
 
 ## CI
 
-`.ci/run` installs pytest and numpy from PyPI, checks that the tools and the kit are present, and runs `make test`. The recorded run (commit 123baea, a fresh clone at a path with capital letters and an empty HOME) took 73.6 minutes of wall time on 8 cores, over the 30 minutes that CI aims at, and about 508 minutes of single-thread run time. CPU time of each bench in that run, summed over its corners and samples (each run is one ngspice thread, except start-up, whose three transients run side by side; times from the run folders' file stamps, so a few seconds low each):
+`.ci/run` installs pytest and numpy from PyPI, checks that the tools and the kit are present, and runs `make test`. The run of commit 021b23b (extracted blocks) spent 7,499 s, 125 minutes, in the cacrel configuration's benches alone, four times CI's 30-minute aim; the table below is from the schematic run of 123baea. The recorded run (commit 123baea, a fresh clone at a path with capital letters and an empty HOME) took 73.6 minutes of wall time on 8 cores, over the 30 minutes that CI aims at, and about 508 minutes of single-thread run time. CPU time of each bench in that run, summed over its corners and samples (each run is one ngspice thread, except start-up, whose three transients run side by side; times from the run folders' file stamps, so a few seconds low each):
 
 | Configuration | Bench | Runs | CPU time |
 |---|---|---|---|
