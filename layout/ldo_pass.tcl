@@ -371,16 +371,23 @@ rect ntapc [expr {$railleft + 0.5}] [expr {$yp + 1.42}] [expr {$xbankend + 1.0}]
 portlabel vssa m1 $railleft [expr {$ybank - 1.0}]
 portlabel vdda m1 $railleft [expr {$yp + 1.5}]
 
-for {set j 0} {$j < 2 * [llength $pins]} {incr j} {
-    set x [expr {$xbank0 + 3.0 * $j}]
+# one column of the bank: the nMOS and pMOS pair on a common gate line with its Metal1 contact,
+# their source and drain pad lines, and the nMOS source strap down to the vssa rail
+proc bankcolumn {x} {
+    global ninv pinv ybank yp padoffset
     putcell $ninv $x [expr {$ybank + $padoffset}]
     putcell $pinv $x [expr {$yp - $padoffset}] v
     vline m1 $x [expr {$ybank + 0.29}] [expr {$yp - 0.29}] 0.26
     via 1 $x [expr {$ybank + 0.7}]
     hline m1 [expr {$x - 1.06}] [expr {$x - 0.2}] $ybank 0.16
     hline m1 [expr {$x - 1.06}] [expr {$x - 0.2}] $yp 0.16
-    vline m1 [expr {$x - 0.98}] [expr {$ybank - 0.08}] [expr {$yp + 0.08}] 0.16
     rect m1 [expr {$x + 0.125}] [expr {$ybank - 1.0}] [expr {$x + 0.385}] $ybank
+}
+
+for {set j 0} {$j < 2 * [llength $pins]} {incr j} {
+    set x [expr {$xbank0 + 3.0 * $j}]
+    bankcolumn $x
+    vline m1 [expr {$x - 0.98}] [expr {$ybank - 0.08}] [expr {$yp + 0.08}] 0.16
     rect m1 [expr {$x + 0.125}] $yp [expr {$x + 0.385}] [expr {$yp + 1.5}]
     set xout($j) [expr {$x - 0.98}]
     set yout [expr {$ybank + 1.3}]
@@ -406,16 +413,10 @@ for {set j 0} {$j < 2 * [llength $pins]} {incr j} {
 # range decoder: sel r = NOR(range0 of the other polarity, range1 of the other polarity).
 # Column A: nMOS to out, pMOS from vdda to mid; column B: nMOS to out, pMOS from mid to out.
 proc norcolumn {x} {
-    global ninv pinv ybank yp padoffset
-    putcell $ninv $x [expr {$ybank + $padoffset}]
-    putcell $pinv $x [expr {$yp - $padoffset}] v
-    vline m1 $x [expr {$ybank + 0.29}] [expr {$yp - 0.29}] 0.26
-    via 1 $x [expr {$ybank + 0.7}]
+    global ybank
+    bankcolumn $x
     rect m2 [expr {$x - 0.15}] [expr {$ybank + 0.2}] [expr {$x + 0.15}] [expr {$ybank + 0.85}]
     via 2 $x [expr {$ybank + 0.7}]
-    hline m1 [expr {$x - 1.06}] [expr {$x - 0.2}] $ybank 0.16
-    hline m1 [expr {$x - 1.06}] [expr {$x - 0.2}] $yp 0.16
-    rect m1 [expr {$x + 0.125}] [expr {$ybank - 1.0}] [expr {$x + 0.385}] $ybank
 }
 set ynorgate [expr {$ybank + 0.55}]
 for {set r 0} {$r < 4} {incr r} {
