@@ -9,7 +9,7 @@ export PDK ?= ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl layout layout-png extract rules pytest signoff pending test master crossings clean
+.PHONY: all rtl layout layout-png extract rules pytest signoff pending test master crossings mismatch clean
 
 # whole circuit at typical: trim, then N, D and the counted frequency
 all: rtl extract
@@ -74,6 +74,11 @@ master: rtl layout extract
 crossings: rtl layout extract
 	signoff sim mk/crossings.toml probe_range shifter ota ldo_ac trim current --corner $(CROSSINGS) --samples 0 \
 		--out build/crossings
+
+# the whole accuracy bench on four mismatch samples at typical (about 25 minutes), a sweep
+# outside CI whose result the README records
+mismatch: rtl layout extract
+	signoff sim mk/mismatch.toml accuracy --corner typical --out build/mismatch
 
 clean:
 	rm -rf build spec

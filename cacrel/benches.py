@@ -4,6 +4,7 @@
 """
 
 import concurrent.futures
+import functools
 import math
 import re
 import sys
@@ -13,15 +14,34 @@ import numpy as np
 
 from . import convert, design, master, measure, probe, spice, trim, whole
 
-# ring start-up allowance and measured cycles of a probe transient
-GROW_CYCLES = 12
-MEASURE_CYCLES = 6
+# ring start-up allowance and measured cycles of a probe transient. Started at its DC point with
+# the regulator at the running ring's load, the ring's period still drifts with the regulator's
+# slow settling; cycles 10 to 13 lie within 0.15 % of cycles 12 to 17 in all 272 ring runs of
+# a whole accuracy run (doc/design_notes.rst, "Ring transients cut to fourteen cycles")
+GROW_CYCLES = 10
+MEASURE_CYCLES = 4
 # longer runs tried when a transient shows too few edges
 ATTEMPTS = 3
 
 
+@functools.lru_cache(maxsize=1)
+def _guess_curve():
+    curve = master.read_master_curve(spice.ROOT / "data" / "master_curve.json")
+    return np.array(convert.TEMPERATURES, dtype=float), np.log(np.array(curve.ratios))
+
+
 def guess_frequency(temp):
-    return design.F_TARGET * math.exp(design.ALPHA_PER_K * (temp - design.T_TRIM))
+    """Probe frequency expected at temp, for transient lengths alone: the target times the master
+    curve's ratio, ln f interpolated between its entries and carried on straight past its ends."""
+    temperatures, log_ratios = _guess_curve()
+    if temp <= temperatures[0]:
+        k = 0
+    elif temp >= temperatures[-1]:
+        k = len(temperatures) - 2
+    else:
+        k = int(np.searchsorted(temperatures, temp, side="right")) - 1
+    slope = (log_ratios[k + 1] - log_ratios[k]) / (temperatures[k + 1] - temperatures[k])
+    return design.F_TARGET * math.exp(log_ratios[k] + slope * (temp - temperatures[k]))
 
 
 def ring(name, temp, vdd, setting, f_guess, cycles=MEASURE_CYCLES):
@@ -109,8 +129,20 @@ def step_margin_sigma(by_setting, netlist_text, limit=design.TRIM_STEP_LIMIT):
 
 
 def bench_trim():
+    """The trim search at 30 C with its miss from the target. On the nominal die also the DC vprobe
+    of all 128 settings, for the ladder's steps and span and the cover margins; a mismatch sample
+    (only trim_target takes samples) searches from SPARSE_TAPS, which saves 111 operating points
+    of about 1.5 s each in each of its 30 runs."""
     corner = spice.corner()
-    by_setting, found = trim_at_30(corner["vdd"], every_setting=True)
+    nominal = not spice.mismatch_sample()
+    by_setting, found = trim_at_30(corner["vdd"], every_setting=nominal)
+    say("trim_range", found.range)
+    say("trim_code", found.code)
+    say("f_trim_mhz", found.frequency / 1e6)
+    say("miss_steps", found.miss_steps)
+    say("trim_transients", len(found.measured))
+    if not nominal:
+        return
     levels = trim.tap_levels(by_setting)
     step_max, step_min, span = ladder_figures(by_setting)
     v_target = trim.target_vprobe(levels, found, design.F_TARGET)
@@ -121,11 +153,6 @@ def bench_trim():
     say("step_min_mv", 1e3 * step_min)
     say("span_mv", 1e3 * span)
     say("step_margin_sigma", step_margin_sigma(by_setting, netlist))
-    say("trim_range", found.range)
-    say("trim_code", found.code)
-    say("f_trim_mhz", found.frequency / 1e6)
-    say("miss_steps", found.miss_steps)
-    say("trim_transients", len(found.measured))
     say("v_target_v", v_target)
     say("margin_low_mv", 1e3 * (v_target - design.TRIM_SIGMAS * design.TRIM_SIGMA_V - levels[0]))
     say("margin_high_mv", 1e3 * (levels[-1] - v_target - design.TRIM_SIGMAS * design.TRIM_SIGMA_V))
@@ -209,12 +236,17 @@ def sweep(setting, points, known=None, workers=1):
     return frequencies
 
 
-def trimmed_sweep(points):
+# ring runs at a time in the accuracy bench's sweep: its mismatch samples are the last runs that
+# signoff starts, and one thread each would leave them alone on the machine for half an hour
+ACCURACY_WORKERS = 3
+
+
+def trimmed_sweep(points, workers=1):
     """Trim at 30 C on the corner's supply, then the probe frequency at each (temperature, supply)."""
     corner = spice.corner()
     _, found = trim_at_30(corner["vdd"])
     known = {(design.T_TRIM, corner["vdd"]): found.frequency}
-    return found, sweep(trim.setting_of(found.tap), points, known)
+    return found, sweep(trim.setting_of(found.tap), points, known, workers)
 
 
 def coded_temperature(f_probe, calibration, curve, phase):
@@ -258,7 +290,7 @@ def bench_accuracy():
     curve = master.read_master_curve(spice.ROOT / "data" / "master_curve.json")
     points = [(temp, corner["vdd"]) for temp in convert.TEMPERATURES]
     points += [(temp, vdd) for temp in SUPPLY_TEMPERATURES for vdd in SUPPLIES]
-    found, frequencies = trimmed_sweep(points)
+    found, frequencies = trimmed_sweep(points, ACCURACY_WORKERS)
     f_trim = frequencies[(design.T_TRIM, corner["vdd"])]
 
     worst = worst_error(frequencies, f_trim, curve)

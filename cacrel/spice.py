@@ -38,6 +38,13 @@ def corner():
         raise SimulationError(f"{missing} is not set: run this bench through signoff") from None
 
 
+def mismatch_sample():
+    """True when signoff runs this bench as a mismatch sample: its header takes the kit's
+    mismatch libraries (mos_tt_mismatch and the like) instead of the plain corner's."""
+    header = environment_file("SIGNOFF_HEADER").read_text()
+    return re.search(r"(?im)^\s*\.lib\s+\S+\s+\w+_mismatch\s*$", header) is not None
+
+
 OWN_CELLS = ("bias", "ota", "ldo_pass", "probe", "shifter")
 
 

@@ -98,8 +98,9 @@ def startup(name, temp, vdd, setting, ramp, stop):
     name.txt, whose path is returned."""
     control = ["save vprobe", f"tran 20n {stop:.4g} 0 50n", f"wrdata {name}.txt vprobe"]
     lines = [*spice.circuit_lines(), f'.include "{STDCELL}"', f".temp {temp}", *stimulus(vdd, setting, ramp=ramp),
-             # a finer charge tolerance keeps ngspice from stalling on the bias diode once the ring runs
-             ".options chgtol=1e-16 abstol=1e-14",
+             # a finer charge tolerance than the default 1e-14 keeps ngspice from stalling on the bias
+             # diode once the ring runs; 1e-15 is enough and takes 40 % fewer steps than 1e-16
+             ".options chgtol=1e-15 abstol=1e-14",
              ".control", "set num_threads=1", *control, ".endc"]
     spice.run(name, "\n".join(lines))
     return spice.work_folder() / f"{name}.txt"

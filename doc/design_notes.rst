@@ -349,3 +349,50 @@ Trim bench found no ladder segment in the extracted netlist
    the simulated netlist by its schematic name (XRseg0, ...), and the extraction names its
    devices X0, X1, and so on. The bench now reads the sizes from cells/ldo_pass.sp, which lvs
    holds to the drawn ones within 1 %. No CI run has followed the fix yet.
+
+CI time
+-------
+
+CI passed its two hours on the extracted blocks
+   The clean-clone CI of 021b23b spent 125 minutes in the cacrel configuration's benches alone,
+   and the whole of CI did not finish within the 7,200 s that it is given. The CPU time went to
+   about 350 whole-circuit ring transients of 18 cycles (65 to 80 s each on the extracted
+   ldo_pass, whose 302 transistors take two thirds of each step), to the DC vprobe of all 128
+   trim settings in each of the 36 trim runs (128 operating points, 194 s a run), to the
+   start-up bench (three 100 us transients a corner, up to 50 minutes at fast_hot), to three
+   trim runs at the corners' own temperatures that repeated the 30 C runs for the cover rows,
+   and to the four mismatch samples of the accuracy bench, which signoff starts last and which
+   then ran alone for 42 minutes. The changes, each in its own note below: ring transients of
+   14 cycles; the 128-setting DC in the nominal trim runs only; chgtol 1e-15 in the start-up
+   deck; the cover rows at 30 C, where the bench trims anyway; the accuracy bench's sweep three
+   rings at a time; and the mismatch accuracy row moved to ``make mismatch``, a recorded sweep
+   outside CI.
+
+Ring transients cut to fourteen cycles
+   A ring transient ran 12 cycles of growth and measured 6. In all 272 ring runs of the accuracy
+   bench in the CI run of 021b23b, the frequency over cycles 10 to 13 lies within 0.15 % of the
+   one over cycles 12 to 17 (95 % of them within 0.05 %); over cycles 6 to 9 it was up to 0.41 %
+   off, at slow_cold, 30 C, 1.32 V, where vprobe still settles by 1.2 mV over the first 17 cycles
+   (a 50 us run at that point: the period settles to 1e-4 from cycle 17 on), so ten cycles were
+   not enough. A signoff sim of accuracy at typical with ten cycles moved the exact errors by up
+   to 0.09 C. The master curve stays the one fitted from 18-cycle runs; the difference is under
+   0.06 C. A coarser time step (100 points a cycle instead of 200) was also tried: 35 % faster,
+   but the frequency moved by -0.14 % at 30 C, -0.10 % at 85 C and -0.004 % at -20 C, so the
+   ratio to the trim point moved 0.13 % at -20 C, and 50 points a cycle stopped with a timestep
+   too small on ibias; the step stays at 200 points a cycle.
+
+DC of every trim setting in each mismatch sample
+   The trim bench simulated the DC vprobe of all 128 settings in each of its runs, 194 s of its
+   about 500 s, though only trim_target takes mismatch samples and that row needs the search
+   alone. Mismatch samples (the bench reads the kit's mismatch libraries in its header) now search
+   from the 17 sparse taps and print no ladder figures. A DC sweep over one code source with the
+   pins as B-sources was tried instead and was slower: every point went through gmin stepping,
+   as the separate operating points do.
+
+Start-up deck with a finer charge tolerance than it needs
+   The start-up deck ran with chgtol 1e-16 against stalls on the bias diode. At the highest code
+   of the trimmed range, 1e-15 took 20,499 steps at typical (32,634 with 1e-16) and 5,513 at
+   slow_cold (7,875); the kit's default 1e-14 stalled at typical at 24.7 us with a timestep too
+   small on ibias. The settle times moved from 45.13 to 44.32 us at typical and from 47.43 to
+   47.37 us at slow_cold; the final sample, which sits at a random phase of the ring's ripple,
+   moves the figure by up to 2 us when the run's end moves by a few microseconds.

@@ -105,3 +105,43 @@ def test_step_margin_ignores_the_jump_between_ranges():
 def test_step_margin_needs_every_segment():
     with pytest.raises(spice.SimulationError):
         benches.step_margin_sigma(ladder(), NETLIST.replace("XRseg50 ", "XRother50 "))
+
+
+PLAIN_HEADER = """* typical
+.lib /kit/models/cornerMOSlv.lib mos_tt
+.lib /kit/models/cornerRES.lib res_typ
+.option seed=1 reltol=1e-4
+"""
+SAMPLE_HEADER = """* typical temp=30 sample 3
+.lib /kit/models/cornerMOSlv.lib mos_tt_mismatch
+.lib /kit/models/cornerRES.lib res_typ_mismatch
+.option seed=3 reltol=1e-4
+"""
+
+
+@pytest.mark.parametrize("text, expected", [(PLAIN_HEADER, False), (SAMPLE_HEADER, True)])
+def test_mismatch_sample_read_from_the_header(tmp_path, monkeypatch, text, expected):
+    header = tmp_path / "header.spice"
+    header.write_text(text)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    assert spice.mismatch_sample() is expected
+
+
+def test_mismatch_sample_without_a_header_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "missing.spice"))
+    with pytest.raises(spice.SimulationError):
+        spice.mismatch_sample()
+
+
+def test_guess_frequency_follows_the_master_curve():
+    ratios = master.read_master_curve(spice.ROOT / "data" / "master_curve.json").ratios
+    # at the table's entries the guess is the target times the entry's ratio
+    for k in (0, 7, 15):
+        assert benches.guess_frequency(convert.TEMPERATURES[k]) == pytest.approx(1.1e6 * ratios[k], rel=1e-9)
+    # between entries ln f is interpolated, past the ends carried on straight
+    middle = benches.guess_frequency((convert.TEMPERATURES[3] + convert.TEMPERATURES[4]) / 2)
+    assert middle == pytest.approx(1.1e6 * math.sqrt(ratios[3] * ratios[4]), rel=1e-9)
+    beyond = benches.guess_frequency(convert.TEMPERATURES[-1] + convert.T_STEP)
+    assert beyond == pytest.approx(1.1e6 * ratios[-1] ** 2 / ratios[-2], rel=1e-9)
+    # the guess rises with temperature, about 15 times from -20 to 85 C
+    assert 10 < benches.guess_frequency(85.0) / benches.guess_frequency(-20.0) < 25

@@ -38,6 +38,7 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys, Python 3 with 
 | `make layout` | Draws the probe, the OTA and ldo_pass with Magic from layout/*.tcl into build/gds (never committed) |
 | `make rules` | Our own check of the kit's LU.b (substrate tie within 20 µm of every N+ area outside an n-well) and wide-line spacing rules on the three drawn cells (layout/rules.py, KLayout's Python) |
 | `make layout-png` | Redraws the layout pictures in doc/ from build/gds (scripts/layout_png.py) |
+| `make mismatch` | The whole accuracy bench on four mismatch samples at typical (mk/mismatch.toml, row error_mismatch), outside CI |
 | `make crossings` | Each block's shortest bench once at the crossings of the specification's ranges (mk/crossings.toml), outside CI |
 | `signoff sim signoff/cacrel.toml BENCH --corner NAME` | One bench at one corner, while designing |
 | `python3 -m cacrel.probe study --cells DIR --work DIR ...` | Probe candidate study on an ideal vprobe (doc/probe.rst) |
@@ -75,7 +76,7 @@ Figures from the clean-clone `.ci/run` of commit 021b23b (probe, OTA and ldo_pas
 | startup | ≤ 50 µs | 47.4 µs | slow_cold | 47.9 µs | met |
 | supply_current | ≤ 6 µA | 4.24 µA | typical, 25 °C | 4.25 µA | met |
 | model, logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | | | | | not built, pending |
-| error_mismatch, 4 samples | ≤ 2.5 °C | 0.44 °C | typical | 0.44 °C | met |
+| error_mismatch, 4 samples (now `make mismatch`, outside CI) | ≤ 2.5 °C | 0.44 °C | typical | 0.44 °C | met |
 | probe_slope_error | ≤ 0.8 °C | 1.13 °C | slow_cold | 1.29 °C | missed, pending |
 | probe_slope_change | ≤ 0.15 °C/mV | 0.144 | slow_cold | 0.144 | met |
 | probe_gain_margin | ≥ 1.3 | 1.55 | fast_hot | 1.55 | met |
