@@ -366,7 +366,10 @@ CI passed its two hours on the extracted blocks
    14 cycles; the 128-setting DC in the nominal trim runs only; chgtol 1e-15 in the start-up
    deck; the cover rows at 30 C, where the bench trims anyway; the accuracy bench's sweep three
    rings at a time; and the mismatch accuracy row moved to ``make mismatch``, a recorded sweep
-   outside CI.
+   outside CI. The clean-clone CI of 62b1042, with these changes, took 103 minutes: 83 in the
+   cacrel configuration, whose last 37 minutes were the start-up bench at fast_hot alone on three
+   of the eight cores, and 20 in the ldo and probe configurations after it. Those two now run
+   beside the cacrel configuration on two job slots (mk/signoff_all.sh).
 
 Ring transients cut to fourteen cycles
    A ring transient ran 12 cycles of growth and measured 6. In all 272 ring runs of the accuracy

@@ -33,7 +33,7 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys, Python 3 with 
 | Command | What it does |
 |---|---|
 | `make` | Trims the whole circuit at typical and runs it with the counter in d_cosim; prints N, D and the counted frequency |
-| `make test` | The CI: builds the counter, runs its Icarus testbench and pytest, then `signoff run` on each configuration in `signoff/` (cacrel, ldo, probe) and prints `signoff/pending` |
+| `make test` | The CI: builds the counter, runs its Icarus testbench and pytest, then `signoff run` on each configuration in `signoff/` (cacrel in the foreground, ldo and probe beside it on two job slots, mk/signoff_all.sh) and prints `signoff/pending` |
 | `make master` | Fits the master curve at typical from transistor runs and rewrites `rtl/master_curve.svh` and `data/master_curve.json` |
 | `make layout` | Draws the probe, the OTA and ldo_pass with Magic from layout/*.tcl into build/gds (never committed) |
 | `make rules` | Our own check of the kit's LU.b (substrate tie within 20 µm of every N+ area outside an n-well) and wide-line spacing rules on the three drawn cells (layout/rules.py, KLayout's Python) |
@@ -61,22 +61,24 @@ Pictures made by `make layout-png` (scripts/layout_png.py) from the GDS of the c
 
 ## Results
 
-Figures from the clean-clone `.ci/run` of commit 021b23b (probe, OTA and ldo_pass extracted, the other blocks on schematic transistors), the worst over the corners typical (tt, 1.20 V, 30 °C), slow_cold (ss, 1.08 V, −20 °C, worst-case passives) and fast_hot (ff, 1.32 V, 85 °C, best-case passives). That run's cacrel verdict was SIGNOFF FAIL: the trim bench stopped with an error on the extracted netlist (it read the ladder's segment sizes from device names that the extraction does not keep), so the trim rows gave no value. The bench now reads them from cells/ldo_pass.sp; no CI run has followed that change. Schematic figures are from the run of commit 123baea.
+Figures from the clean-clone `.ci/run` of commit 62b1042 (probe, OTA and ldo_pass extracted, the other blocks on schematic transistors), the worst over the corners typical (tt, 1.20 V, 30 °C), slow_cold (ss, 1.08 V, −20 °C, worst-case passives) and fast_hot (ff, 1.32 V, 85 °C, best-case passives). That run's cacrel verdict was SIGNOFF OPEN: every row that failed stands in signoff/pending. Schematic figures are from the run of commit 123baea.
 
-| Row | Limit | Extracted (021b23b) | At | Schematic (123baea) | Status |
+| Row | Limit | Extracted (62b1042) | At | Schematic (123baea) | Status |
 |---|---|---|---|---|---|
 | function_typical | 0.8 to 1.25 MHz | 1.102 MHz | typical | 1.111 MHz | met |
-| function_corners | ≤ 1 % | 0.323 % | slow_cold | 0.217 % | met |
+| function_corners | ≤ 1 % | 0.221 % | slow_cold | 0.217 % | met |
 | error after 30 °C trim | ≤ 2.5 °C | 1.31 °C | slow_cold | 1.31 °C | met |
 | error_stretch | ≤ 1.5 °C | 1.31 °C | slow_cold | 1.31 °C | met |
-| supply_sensitivity | ≤ 2 °C/V | 2.84 °C/V | slow_cold | 2.88 °C/V | missed, pending |
-| trim_step, trim_span, trim_target | | no value (bench error) | | 3.919 mV, 120.30 mV, 0.48 step | not judged in that run |
+| supply_sensitivity | ≤ 2 °C/V | 2.87 °C/V | slow_cold | 2.88 °C/V | missed, pending |
+| trim_step | ≤ 4 mV | 3.921 mV | fast_hot, 30 °C | 3.919 mV | met |
+| trim_span | ≥ 120 mV | 120.31 mV | slow_cold, 30 °C | 120.30 mV | met |
+| trim_target, 10 samples a corner | ≤ 1 step | 0.44 step | fast_hot, 30 °C, sample 5 | 0.48 step | met |
 | ldo_pm_light | ≥ 50° | 52.2° | slow_cold, −20 °C | 56.6° | met |
 | ldo_pm_heavy | ≥ 50° | 53.3° | typical, −20 °C | 57.9° | met |
 | startup | ≤ 50 µs | 47.4 µs | slow_cold | 47.9 µs | met |
 | supply_current | ≤ 6 µA | 4.24 µA | typical, 25 °C | 4.25 µA | met |
 | model, logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | | | | | not built, pending |
-| error_mismatch, 4 samples (now `make mismatch`, outside CI) | ≤ 2.5 °C | 0.44 °C | typical | 0.44 °C | met |
+| error_mismatch, 4 samples (`make mismatch`, outside CI) | ≤ 2.5 °C | 0.44 °C (CI of 021b23b, 18-cycle rings) | typical | 0.44 °C | met |
 | probe_slope_error | ≤ 0.8 °C | 1.13 °C | slow_cold | 1.29 °C | missed, pending |
 | probe_slope_change | ≤ 0.15 °C/mV | 0.144 | slow_cold | 0.144 | met |
 | probe_gain_margin | ≥ 1.3 | 1.55 | fast_hot | 1.55 | met |
@@ -87,27 +89,27 @@ Figures from the clean-clone `.ci/run` of commit 021b23b (probe, OTA and ldo_pas
 | ldo_pm_high_supply | ≥ 50° | 48.97° | slow_cold at 1.32 V, −20 °C | 54.3° | missed, pending (one attempt) |
 | shifter_swing | ≥ 200 mV | 480 mV | slow_cold | 480 mV | met |
 | ota_gain | ≥ 61 dB | 43.6 dB | fast_hot | 43.5 dB | missed, pending, three attempts in doc/attempts |
-| trim_cover_low, trim_cover_high | ≥ 0 mV | no value (bench error) | | 6.4, 8.6 mV | not judged in that run |
+| trim_cover_low, trim_cover_high | ≥ 0 mV | 6.3 mV, 12.6 mV | fast_hot and slow_cold, 30 °C | 6.4, 8.6 mV | met |
 
-The drawn blocks' own configurations, from separate runs on the same layouts: probe (probe.toml) drc, lvs, pex pass and probe_function 213.6 kHz at fast_hot, −20 °C, probe_ratio 3.06; ldo (ldo.toml, before the range decoder) ldo_trim_step 3.921 mV, ldo_trim_span 120.31 mV and both planted faults caught (trim bits reversed: trim step 62.6 mV; ladder taps 40 and 41 swapped: lvs), and after the range decoder ldo_stability 50.97° at slow_cold, −20 °C in `signoff sim` of ldo_block at that corner alone.
+The drawn blocks' own configurations in the same run: probe (probe.toml) SIGNOFF PASS, with drc, lvs and pex passed and probe_function 213.6 kHz at fast_hot, −20 °C, probe_ratio 3.06; ldo (ldo.toml) SIGNOFF PASS, with drc, lvs and pex passed, ldo_stability 50.97° at slow_cold, −20 °C, ldo_trim_step 3.921 mV, ldo_trim_span 120.31 mV, and both planted faults caught (trim bits reversed: trim step 62.6 mV; ladder taps 40 and 41 swapped: lvs).
 
 ## CI
 
-`.ci/run` installs pytest and numpy from PyPI, checks that the tools and the kit are present, and runs `make test`. The run of commit 021b23b (extracted blocks) spent 7,499 s, 125 minutes, in the cacrel configuration's benches alone, four times CI's 30-minute aim; the table below is from the schematic run of 123baea. The recorded run (commit 123baea, a fresh clone at a path with capital letters and an empty HOME) took 73.6 minutes of wall time on 8 cores, over the 30 minutes that CI aims at, and about 508 minutes of single-thread run time. CPU time of each bench in that run, summed over its corners and samples (each run is one ngspice thread, except start-up, whose three transients run side by side; times from the run folders' file stamps, so a few seconds low each):
+`.ci/run` installs pytest, numpy and klayout from PyPI, checks that the tools and the kit are present, and runs `make test`, which runs the whole sensor's configuration in the foreground and the drawn blocks' configurations beside it on two job slots (mk/signoff_all.sh). The recorded run, of commit 62b1042 (a fresh clone at a path with capital letters and an empty HOME, on 8 cores), took 6,188 s, 103 minutes, with the three configurations still one after the other: the cacrel configuration's benches took 4,998 s and the ldo and probe configurations about 20 minutes after it. That is more than three times the 30 minutes that CI aims at; the last 37 minutes of the cacrel run were the start-up bench at fast_hot alone, which is why the drawn blocks' configurations now run beside it. The run before it (commit 021b23b) did not finish within CI's 7,200 s; doc/design_notes.rst (CI time) says what was cut. Wall time of each bench's runs in the run of 62b1042, summed over its corners and samples (from the run folders' file stamps; runs that shared the cores with up to 15 other ngspice threads read long):
 
-| Configuration | Bench | Runs | CPU time |
+| Configuration | Bench | Runs | Wall time, summed |
 |---|---|---|---|
-| cacrel | trim | 36 (each corner: 10 mismatch samples and a nominal run at 30 °C, and one at the corner's own temperature) | 181 min |
-| cacrel | accuracy | 7 (3 corners, 4 mismatch samples at typical) | 155 min |
-| cacrel | startup | 3 (three transients side by side in each) | 47 min of wall time |
-| cacrel | top | 3 | 28 min |
-| cacrel | ldo_ac | 7 | 27 min |
-| ldo | ldo_block | 6 | 23 min |
-| cacrel | probe_slope | 3 | 18 min |
-| cacrel | ota | 3 | 13 min |
-| probe | probe_range | 9 | 6 min |
-| cacrel | current | 1 | 6 min |
-| cacrel | shifter | 3 | 3 min |
-| cacrel | probe_range | 3 | 3 min |
+| cacrel | trim | 33 (each corner: a nominal run and 10 mismatch samples at 30 °C; the nominal runs alone take the DC of all 128 settings) | 203 min |
+| cacrel | accuracy | 3 (3 corners, each sweep three rings at a time) | 71 min |
+| cacrel | top | 3 | 69 min |
+| cacrel | startup | 3 (three transients side by side in each) | 64 min |
+| cacrel | ldo_ac | 7 | 44 min |
+| cacrel | probe_slope | 3 | 26 min |
+| cacrel | ota | 3 | 18 min |
+| cacrel | current | 1 | 9 min |
+| cacrel | shifter | 3 | 4 min |
+| cacrel | probe_range | 3 | 4 min |
+| ldo | spec and faults | | 695 s and 375 s |
+| probe | spec | | 95 s |
 
 The benches master, ladder, ldo_loop and counter_cosim have no row and do not run in CI; they serve `make master` and block design with `signoff sim`.
