@@ -399,3 +399,12 @@ Start-up deck with a finer charge tolerance than it needs
    small on ibias. The settle times moved from 45.13 to 44.32 us at typical and from 47.43 to
    47.37 us at slow_cold; the final sample, which sits at a random phase of the ring's ripple,
    moves the figure by up to 2 us when the run's end moves by a few microseconds.
+
+Mismatch accuracy run stopped at its time-out
+   The first ``make mismatch`` (tree of 5edd55c) ran at low priority beside a clean-clone CI
+   run, with its five accuracy runs three rings at a time. The nominal run and samples 2 and 4
+   gave 0.4375 C (supply sensitivity 1.83, 1.84 and 1.92 C/V); samples 1 and 3 passed the
+   bench's 60 minutes and gave no value, so the row stands unmeasured in that run. The cause is
+   the shared machine, not the bench: the same five runs took 22 minutes alone (signoff sim of
+   the accuracy bench with ten-cycle rings). A rerun on an idle machine is open.
+

@@ -78,7 +78,7 @@ Figures from the clean-clone `.ci/run` of commit 62b1042 (probe, OTA and ldo_pas
 | startup | ≤ 50 µs | 47.4 µs | slow_cold | 47.9 µs | met |
 | supply_current | ≤ 6 µA | 4.24 µA | typical, 25 °C | 4.25 µA | met |
 | model, logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | | | | | not built, pending |
-| error_mismatch, 4 samples (`make mismatch`, outside CI) | ≤ 2.5 °C | 0.44 °C (CI of 021b23b, 18-cycle rings) | typical | 0.44 °C | met |
+| error_mismatch, 4 samples (`make mismatch`, outside CI) | ≤ 2.5 °C | 0.44 °C in all four samples in the CI of 021b23b (18-cycle rings); `make mismatch` of 5edd55c: 0.44 °C nominal and in samples 2 and 4, samples 1 and 3 stopped at the bench's 60-minute time-out (run at low priority beside a CI run) | typical | 0.44 °C | met in the runs that finished; a whole rerun is open |
 | probe_slope_error | ≤ 0.8 °C | 1.13 °C | slow_cold | 1.29 °C | missed, pending |
 | probe_slope_change | ≤ 0.15 °C/mV | 0.144 | slow_cold | 0.144 | met |
 | probe_gain_margin | ≥ 1.3 | 1.55 | fast_hot | 1.55 | met |
