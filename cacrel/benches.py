@@ -236,8 +236,8 @@ def sweep(setting, points, known=None, workers=1):
     return frequencies
 
 
-# ring runs at a time in the accuracy bench's sweep: its mismatch samples are the last runs that
-# signoff starts, and one thread each would leave them alone on the machine for half an hour
+# ring runs at a time in the accuracy bench's sweep, so that its 22 rings take a third of the wall
+# time: one at a time, an accuracy run outlasted every other bench of the configuration
 ACCURACY_WORKERS = 3
 
 
