@@ -237,7 +237,7 @@ def sweep(setting, points, known=None, workers=1):
 
 
 # ring runs at a time in the accuracy bench's sweep, so that its 22 rings take a third of the wall
-# time: one at a time, an accuracy run outlasted every other bench of the configuration
+# time: one at a time, each accuracy run took 38 to 45 minutes in CI (commit 021b23b)
 ACCURACY_WORKERS = 3
 
 
