@@ -2,6 +2,8 @@
 
 PYTHON ?= python3
 CONFIG := signoff/cacrel.toml
+# every configuration in signoff/, the locked limits files aside
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := slow_cold_high,fast_hot_low,fast_wcs,slow_bcs
 export PDK ?= ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
@@ -52,7 +54,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl layout extract
-	bash mk/signoff_all.sh
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "== signoff/pending"
@@ -61,7 +63,7 @@ pending:
 # CI: build from source, unit tests, the whole sign-off of every configuration, and the open items
 test: rtl counter_tb layout extract rules
 	$(PYTHON) -m pytest -q tests
-	bash mk/signoff_all.sh; status=$$?; \
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # master curve from transistor runs at typical

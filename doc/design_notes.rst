@@ -368,8 +368,16 @@ CI passed its two hours on the extracted blocks
    rings at a time; and the mismatch accuracy row moved to ``make mismatch``, a recorded sweep
    outside CI. The clean-clone CI of 62b1042, with these changes, took 103 minutes: 83 in the
    cacrel configuration, whose last 37 minutes were the start-up bench at fast_hot alone on three
-   of the eight cores, and 20 in the ldo and probe configurations after it. Those two now run
-   beside the cacrel configuration on two job slots (mk/signoff_all.sh).
+   of the eight cores, and 20 in the ldo and probe configurations after it.
+
+Drawn blocks' configurations beside the whole sensor's
+   To fill the cores that the start-up bench leaves idle, the ldo and probe configurations ran
+   beside the cacrel configuration on two job slots (commit 5edd55c). Its clean-clone CI failed:
+   the top bench at typical passed its 30 minutes, with up to 16 ngspice threads of CI and 15 of
+   a ``make mismatch`` run at a lower priority on the 8 cores in its first half hour (in the run
+   of 62b1042 the same bench took 23 minutes with 14 threads). The ldo spec also took 55 minutes
+   on two slots against 12 on eight. The configurations run one after the other again, and the
+   top bench has 45 minutes; no CI run has followed that change.
 
 Ring transients cut to fourteen cycles
    A ring transient ran 12 cycles of growth and measured 6. In all 272 ring runs of the accuracy

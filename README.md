@@ -33,7 +33,7 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys, Python 3 with 
 | Command | What it does |
 |---|---|
 | `make` | Trims the whole circuit at typical and runs it with the counter in d_cosim; prints N, D and the counted frequency |
-| `make test` | The CI: builds the counter, runs its Icarus testbench and pytest, then `signoff run` on each configuration in `signoff/` (cacrel in the foreground, ldo and probe beside it on two job slots, mk/signoff_all.sh) and prints `signoff/pending` |
+| `make test` | The CI: builds the counter, runs its Icarus testbench and pytest, then `signoff run` on each configuration in `signoff/` (cacrel, ldo, probe) and prints `signoff/pending` |
 | `make master` | Fits the master curve at typical from transistor runs and rewrites `rtl/master_curve.svh` and `data/master_curve.json` |
 | `make layout` | Draws the probe, the OTA and ldo_pass with Magic from layout/*.tcl into build/gds (never committed) |
 | `make rules` | Our own check of the kit's LU.b (substrate tie within 20 µm of every N+ area outside an n-well) and wide-line spacing rules on the three drawn cells (layout/rules.py, KLayout's Python) |
@@ -95,7 +95,7 @@ The drawn blocks' own configurations in the same run: probe (probe.toml) SIGNOFF
 
 ## CI
 
-`.ci/run` installs pytest, numpy and klayout from PyPI, checks that the tools and the kit are present, and runs `make test`, which runs the whole sensor's configuration in the foreground and the drawn blocks' configurations beside it on two job slots (mk/signoff_all.sh). The recorded run, of commit 62b1042 (a fresh clone at a path with capital letters and an empty HOME, on 8 cores), took 6,188 s, 103 minutes, with the three configurations still one after the other: the cacrel configuration's benches took 4,998 s and the ldo and probe configurations about 20 minutes after it. That is more than three times the 30 minutes that CI aims at; the last 37 minutes of the cacrel run were the start-up bench at fast_hot alone, which is why the drawn blocks' configurations now run beside it. The run before it (commit 021b23b) did not finish within CI's 7,200 s; doc/design_notes.rst (CI time) says what was cut. Wall time of each bench's runs in the run of 62b1042, summed over its corners and samples (from the run folders' file stamps; runs that shared the cores with up to 15 other ngspice threads read long):
+`.ci/run` installs pytest, numpy and klayout from PyPI, checks that the tools and the kit are present, and runs `make test`. The recorded run, of commit 62b1042 (a fresh clone at a path with capital letters and an empty HOME, on 8 cores), passed (exit 0) in 6,188 s, 103 minutes: the cacrel configuration's benches took 4,998 s and the ldo and probe configurations about 20 minutes after it. That is more than three times the 30 minutes that CI aims at; the last 37 minutes of the cacrel run were the start-up bench at fast_hot alone. A run of commit 5edd55c, which ran the ldo and probe configurations beside cacrel on two job slots while a `make mismatch` run shared the machine, failed: the top bench at typical passed its 30 minutes (doc/design_notes.rst, CI time); the configurations run one after the other again, and the top bench has 45 minutes. No CI run has followed that change. The run before 62b1042 (commit 021b23b) did not finish within CI's 7,200 s; doc/design_notes.rst (CI time) says what was cut. Wall time of each bench's runs in the run of 62b1042, summed over its corners and samples (from the run folders' file stamps; runs that shared the cores with up to 15 other ngspice threads read long):
 
 | Configuration | Bench | Runs | Wall time, summed |
 |---|---|---|---|
