@@ -4,16 +4,24 @@ PYTHON ?= python3
 CONFIG := signoff/cacrel.toml
 # every configuration in signoff/, the locked limits files aside
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# the drawn blocks' own configurations, run on two cores beside the whole sensor's
+DRAWN_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
+DRAWN_CORES := 2
 CROSSINGS := slow_cold_high,fast_hot_low,fast_wcs,slow_bcs
 export PDK ?= ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl layout layout-png extract rules pytest signoff pending test master crossings mismatch clean
+.PHONY: all rtl layout layout-png extract rules pytest signoff pending test master crossings clean
 
-# whole circuit at typical: trim, then N, D and the counted frequency
-all: rtl extract
-	signoff sim $(CONFIG) top --corner typical
+# whole circuit at typical: trim, then N, D and the counted frequency. signoff prints the figures
+# when the bench ends, so the bench's log is followed for its other lines while it runs.
+TOP_RUN := build/signoff/cacrel.sim.top
+
+all: rtl layout extract
+	rm -rf $(TOP_RUN)
+	(tail -n +1 -F --pid=$$$$ $(TOP_RUN)/spec/top/typical/command.log 2>/dev/null | grep --line-buffered -v ' = ') & \
+	signoff sim $(CONFIG) top --corner typical; status=$$?; sleep 1; exit $$status
 
 -include mk/logic.mk
 
@@ -53,8 +61,17 @@ layout-png: layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The whole sensor's configuration takes every core; the drawn blocks' configurations run one
+# after the other on DRAWN_CORES beside it, into build/drawn.log, which is printed after it.
+SIGNOFF_ALL = status=0; mkdir -p build; \
+	( drawn=0; for config in $(DRAWN_CONFIGS); do signoff run $$config -j $(DRAWN_CORES) || drawn=1; done; exit $$drawn ) \
+		> build/drawn.log 2>&1 & drawn_pid=$$!; \
+	signoff run $(CONFIG) || status=1; \
+	wait $$drawn_pid || status=1; \
+	echo "== drawn blocks' configurations"; cat build/drawn.log
+
 signoff: rtl layout extract
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	$(SIGNOFF_ALL); exit $$status
 
 pending:
 	@echo "== signoff/pending"
@@ -63,7 +80,7 @@ pending:
 # CI: build from source, unit tests, the whole sign-off of every configuration, and the open items
 test: rtl counter_tb layout extract rules
 	$(PYTHON) -m pytest -q tests
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	$(SIGNOFF_ALL); \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # master curve from transistor runs at typical
@@ -74,11 +91,6 @@ master: rtl layout extract
 crossings: rtl layout extract
 	signoff sim mk/crossings.toml probe_range shifter ota ldo_ac trim current --corner $(CROSSINGS) --samples 0 \
 		--out build/crossings
-
-# the whole accuracy bench on four mismatch samples at typical (about 25 minutes), a sweep
-# outside CI whose result the README records
-mismatch: rtl layout extract
-	signoff sim mk/mismatch.toml accuracy --corner typical --out build/mismatch
 
 clean:
 	rm -rf build spec

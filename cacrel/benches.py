@@ -1,9 +1,8 @@
 """Command benches of the whole analog circuit, run by signoff at one corner or sample.
 
-    python3 -m cacrel.benches top|accuracy|trim|ldo_ac|current|master|startup|ota|ladder|steps
+    python3 -m cacrel.benches top|top_step|accuracy|trim|ldo_ac|current|master|startup|startup_full|ota|ladder|steps
 """
 
-import concurrent.futures
 import functools
 import math
 import re
@@ -12,7 +11,7 @@ from fractions import Fraction
 
 import numpy as np
 
-from . import convert, design, master, measure, probe, spice, trim, whole
+from . import block, convert, design, master, measure, probe, spice, trim, whole
 
 # ring start-up allowance and measured cycles of a probe transient. Started at its DC point with
 # the regulator at the running ring's load, the ring's period still drifts with the regulator's
@@ -20,6 +19,8 @@ from . import convert, design, master, measure, probe, spice, trim, whole
 # a whole accuracy run (doc/design_notes.rst, "Ring transients cut to fourteen cycles")
 GROW_CYCLES = 10
 MEASURE_CYCLES = 4
+# cycles before the measured ones in a whole-circuit ring started in its limit cycle
+RUNNING_GROW_CYCLES = 4
 # longer runs tried when a transient shows too few edges
 ATTEMPTS = 3
 
@@ -44,14 +45,16 @@ def guess_frequency(temp):
     return design.F_TARGET * math.exp(log_ratios[k] + slope * (temp - temperatures[k]))
 
 
-def ring(name, temp, vdd, setting, f_guess, cycles=MEASURE_CYCLES):
-    """Probe frequency over the last whole cycles of a transient started at the DC point with the
-    regulator at the running ring's load, with the supply current averaged over the same cycles."""
-    excess = running_excess(name, temp, vdd, setting, f_guess)
-    stop = (GROW_CYCLES + cycles) / f_guess
+def ring(name, temp, vdd, setting, f_guess, excess, cycles=MEASURE_CYCLES, snapshot=None):
+    """Probe frequency of the whole circuit over the last whole cycles of a transient started at
+    the DC point with the regulator at the running ring's load (excess, the running ring's
+    current above its DC-point current), or in the ring's limit cycle from a snapshot (see
+    whole.running_start), with the supply current averaged over the same cycles."""
+    grow = GROW_CYCLES if snapshot is None else RUNNING_GROW_CYCLES
+    stop = (grow + cycles) / f_guess
     for attempt in range(ATTEMPTS):
-        path = whole.transient(f"{name}_{attempt}", temp, vdd, setting, stop, GROW_CYCLES + cycles,
-                               nodes=("probe_clk", "i(vdda)", "vprobe"), excess=excess)
+        path = whole.transient(f"{name}_{attempt}", temp, vdd, setting, stop, grow + cycles,
+                               nodes=("probe_clk", "i(vdda)", "vprobe"), excess=excess, snapshot=snapshot)
         data = measure.read_wrdata(path, ["probe_clk", "i(vdda)", "vprobe"])
         edges = measure.crossings(data["time"], data["probe_clk"], vdd / 2, "rising")
         if edges.size >= cycles + 3:
@@ -59,43 +62,35 @@ def ring(name, temp, vdd, setting, f_guess, cycles=MEASURE_CYCLES):
             inside = (data["time"] >= last[0]) & (data["time"] <= last[-1])
             return {"f": cycles / (last[-1] - last[0]),
                     "supply_a": -measure.cycle_average(data["time"], data["i(vdda)"], last),
-                    "ripple_v": float(np.ptp(data["vprobe"][inside]))}
+                    "ripple_v": float(np.ptp(data["vprobe"][inside])),
+                    "vprobe_v": measure.cycle_average(data["time"], data["vprobe"], last)}
         stop *= 2.5
     raise spice.SimulationError(f"{name}: the probe gave {edges.size} edges in {stop / 2.5:.3g} s, need {cycles + 3}")
 
 
-def running_excess(name, temp, vdd, setting, f_guess):
-    """The running ring's current above its DC-point current, from the probe alone at the whole
-    circuit's DC-point vprobe."""
-    vprobe = whole.dc_vprobe(f"{name}_dc", temp, vdd, [setting])[setting]
-    runner = probe.Runner(vdd, spice.circuit_lines(top=False), label=f"{name}_alone")
-    return probe.ring_excess(runner, temp, vprobe, f_guess)
+def check_ring(name, sensor, condition, reading):
+    """The whole circuit's ring at a condition, started in its limit cycle from the probe-alone
+    ring and the regulator at the reading's mean current, so that the regulator's slow loop is
+    not first knocked off by the ring's growth (doc/design_notes.rst, "Whole-circuit checks
+    started in the limit cycle")."""
+    excess = reading.current - sensor.dc_current(condition, reading.vprobe)
+    snapshot = sensor.snapshot(condition, reading.vprobe, reading.frequency)
+    return ring(name, condition.temp, condition.vdd, condition.setting, reading.frequency, excess, snapshot=snapshot)
 
 
-# taps whose DC vprobe is simulated when the steps themselves are not needed; the others are
-# interpolated, which is good to a fraction of a millivolt on the graded ladder
-SPARSE_TAPS = (*range(0, trim.TAPS - 1, 8), trim.TAPS - 1)
+def whole_ring(name, sensor, condition, f_guess, cycles=MEASURE_CYCLES):
+    """The whole circuit's ring at a condition, warm-started with the running ring's extra current
+    from a block reading there."""
+    reading = sensor.read({condition: f_guess})[condition]
+    excess = reading.current - sensor.dc_current(condition, reading.vprobe)
+    return ring(name, condition.temp, condition.vdd, condition.setting, f_guess, excess, cycles), reading
 
 
-def trim_at_30(vdd, every_setting=False):
-    """Trim at 30 C: the DC vprobe of every range and code (or of SPARSE_TAPS, interpolated), a
-    tap predicted from it and the supply slope, then confirmed with transients. Returns the DC
-    vprobe by setting and the search result."""
-    if every_setting:
-        by_setting = whole.dc_vprobe("settings", design.T_TRIM, vdd)
-    else:
-        sparse = whole.dc_vprobe("taps", design.T_TRIM, vdd, [trim.setting_of(t) for t in SPARSE_TAPS])
-        known = [sparse[trim.setting_of(t)] for t in SPARSE_TAPS]
-        by_setting = {setting: float(np.interp(trim.tap_of(*setting), SPARSE_TAPS, known))
-                      for setting in trim.all_settings()}
-        by_setting.update(sparse)
-    levels = trim.tap_levels(by_setting)
-    start = design.VPROBE_START[spice.corner()["process"]]
-    anchor = min(range(trim.TAPS), key=lambda t: abs(levels[t] - start))
-
-    def frequency(tap):
-        return ring(f"trim_tap{tap}", design.T_TRIM, vdd, trim.setting_of(tap), design.F_TARGET)["f"]
-    return by_setting, trim.trim_search(levels, design.S_PER_V, frequency, design.F_TARGET, anchor=anchor)
+def trim_at_30(vdd, every_setting=False, label="trim"):
+    """The block-level trim search at 30 C (block.trim_at_30) with a sensor of its own."""
+    sensor = block.Sensor(label)
+    by_setting, found, readings = block.trim_at_30(sensor, vdd, every_setting)
+    return sensor, by_setting, found, readings
 
 
 def ladder_figures(by_setting):
@@ -128,20 +123,59 @@ def step_margin_sigma(by_setting, netlist_text, limit=design.TRIM_STEP_LIMIT):
     return min(margins)
 
 
+def say_seeds(sensor):
+    if sensor.seeds:
+        say("seed_regulator", sensor.seeds[0])
+        say("seed_probe", sensor.seeds[1])
+
+
+# a trim or accuracy figure stands only where the block runs agree with the whole circuit to this
+BLOCK_VS_WHOLE_STEPS = 0.1
+BLOCK_VS_WHOLE_C = 0.1
+BLOCK_VS_WHOLE_C_PER_V = 0.2
+
+
+def trim_check(sensor, vdd, found, readings):
+    """The trimmed tap and both its neighbours on the whole circuit at 30 C: the largest
+    difference of the two-run frequency from the whole circuit's, in trim steps."""
+    taps = [t for t in (found.tap - 1, found.tap, found.tap + 1) if t in readings]
+    whole_f = {}
+    for tap in taps:
+        reading = readings[tap]
+        condition = block.Condition(design.T_TRIM, vdd, trim.setting_of(tap))
+        run = check_ring(f"whole_tap{tap}", sensor, condition, reading)
+        whole_f[tap] = run["f"]
+        say(f"whole_tap{tap}_f_mhz", run["f"] / 1e6)
+        say(f"whole_tap{tap}_vprobe_v", run["vprobe_v"])
+        say(f"block_tap{tap}_f_mhz", reading.frequency / 1e6)
+        say(f"block_tap{tap}_vprobe_v", reading.vprobe)
+    return difference_in_steps({tap: readings[tap].frequency for tap in taps}, whole_f, found.tap)
+
+
+def difference_in_steps(block_f, whole_f, tap):
+    """Largest difference of the block frequency from the whole circuit's over {tap: frequency},
+    in trim steps: the mean ratio of the block frequencies at the neighbours of tap."""
+    if set(block_f) != set(whole_f) or tap not in block_f or len(block_f) < 2:
+        raise measure.MeasurementError("the block and whole-circuit frequencies are not at the same taps")
+    log_step = np.mean([abs(math.log(block_f[t] / block_f[tap])) for t in block_f if t != tap])
+    return max(abs(math.log(block_f[t] / whole_f[t])) / log_step for t in block_f)
+
+
 def bench_trim():
-    """The trim search at 30 C with its miss from the target. On the nominal die also the DC vprobe
-    of all 128 settings, for the ladder's steps and span and the cover margins; a mismatch sample
-    (only trim_target takes samples) searches from SPARSE_TAPS, which saves 111 operating points
-    of about 1.5 s each in each of its 30 runs."""
+    """The trim search at 30 C with its miss from the target, from block runs. On the nominal die
+    also the DC vprobe of all 128 settings, for the ladder's steps and span and the cover margins,
+    and the whole circuit at the trimmed tap and its neighbours; a mismatch sample (only
+    trim_target takes samples) searches from SPARSE_TAPS and has no whole-circuit twin, since its
+    two decks draw from two seeds."""
     corner = spice.corner()
     nominal = not spice.mismatch_sample()
-    by_setting, found = trim_at_30(corner["vdd"], every_setting=nominal)
-    say("trim_range", found.range)
-    say("trim_code", found.code)
-    say("f_trim_mhz", found.frequency / 1e6)
-    say("miss_steps", found.miss_steps)
-    say("trim_transients", len(found.measured))
+    sensor, by_setting, found, readings = trim_at_30(corner["vdd"], every_setting=nominal)
+    say_seeds(sensor)
+    figures = {"trim_range": found.range, "trim_code": found.code, "f_trim_mhz": found.frequency / 1e6,
+               "miss_steps": found.miss_steps, "trim_readings": len(found.measured)}
     if not nominal:
+        for name, value in figures.items():
+            say(name, value)
         return
     levels = trim.tap_levels(by_setting)
     step_max, step_min, span = ladder_figures(by_setting)
@@ -149,13 +183,18 @@ def bench_trim():
     # the segments' drawn sizes from the schematic: an extracted netlist names its devices X0,
     # X1, ..., and lvs holds the drawn sizes to the schematic's within 1 %
     netlist = (spice.ROOT / "cells" / "ldo_pass.sp").read_text()
-    say("step_max_mv", 1e3 * step_max)
-    say("step_min_mv", 1e3 * step_min)
-    say("span_mv", 1e3 * span)
-    say("step_margin_sigma", step_margin_sigma(by_setting, netlist))
-    say("v_target_v", v_target)
-    say("margin_low_mv", 1e3 * (v_target - design.TRIM_SIGMAS * design.TRIM_SIGMA_V - levels[0]))
-    say("margin_high_mv", 1e3 * (levels[-1] - v_target - design.TRIM_SIGMAS * design.TRIM_SIGMA_V))
+    figures.update({"step_max_mv": 1e3 * step_max, "step_min_mv": 1e3 * step_min, "span_mv": 1e3 * span,
+                    "step_margin_sigma": step_margin_sigma(by_setting, netlist), "v_target_v": v_target,
+                    "margin_low_mv": 1e3 * (v_target - design.TRIM_SIGMAS * design.TRIM_SIGMA_V - levels[0]),
+                    "margin_high_mv": 1e3 * (levels[-1] - v_target - design.TRIM_SIGMAS * design.TRIM_SIGMA_V)})
+    difference = trim_check(sensor, corner["vdd"], found, readings)
+    say("block_vs_whole_steps", difference)
+    if difference > BLOCK_VS_WHOLE_STEPS:
+        print(f"error: the block runs differ from the whole circuit by {difference:.3g} steps at 30 C, "
+              f"over {BLOCK_VS_WHOLE_STEPS}, so no trim figure is printed", file=sys.stderr)
+        return
+    for name, value in figures.items():
+        say(name, value)
 
 
 def bench_steps():
@@ -171,9 +210,9 @@ def bench_steps():
 
 def bench_current():
     corner = spice.corner()
-    _, found = trim_at_30(corner["vdd"])
-    run = ring("current", corner["temp"], corner["vdd"], trim.setting_of(found.tap), guess_frequency(corner["temp"]),
-               cycles=10)
+    sensor, _, found, _ = trim_at_30(corner["vdd"])
+    condition = block.Condition(corner["temp"], corner["vdd"], trim.setting_of(found.tap))
+    run, _ = whole_ring("current", sensor, condition, guess_frequency(corner["temp"]), cycles=10)
     say("trim_range", found.range)
     say("trim_code", found.code)
     say("f_probe_mhz", run["f"] / 1e6)
@@ -181,22 +220,49 @@ def bench_current():
     say("iq_ua", run["supply_a"] * 1e6)
 
 
-def bench_top():
-    corner = spice.corner()
-    _, found = trim_at_30(corner["vdd"])
-    say("trim_range", found.range)
-    say("trim_code", found.code)
-    say("f_trim_mhz", found.frequency / 1e6)
+# Counted runs of the whole circuit. The ring starts from its DC point with the regulator at the
+# running ring's load and swings fully in its first cycle, so the window opens after four cycles.
+# The largest step is the ring benches' 200 points a cycle, but never finer than the 2 ns that
+# the counted run took before; its N and D are those of 2 ns at every corner (doc/design_notes.rst,
+# CI time).
+TOP_GROW_CYCLES = 4
+TOP_POINTS = 200
+FINE_STEP = 2e-9
 
+
+def counted_step(f_ring):
+    return max(FINE_STEP, 1 / (TOP_POINTS * f_ring))
+
+
+def top_start():
+    """Trim at 30 C, then a block reading at the corner: the trimmed tap, the ring's frequency and
+    the running ring's current above its DC-point current."""
+    corner = spice.corner()
+    print("trim search at 30 C", file=sys.stderr)
+    sensor, _, found, _ = trim_at_30(corner["vdd"])
+    condition = block.Condition(corner["temp"], corner["vdd"], trim.setting_of(found.tap))
+    print(f"block reading at {corner['temp']:g} C", file=sys.stderr)
+    reading = sensor.read({condition: guess_frequency(corner["temp"])})[condition]
+    excess = reading.current - sensor.dc_current(condition, reading.vprobe)
+    return found, condition, reading.frequency, excess
+
+
+def counted_window(name, condition, f_ring, excess, step, reference_pin=False):
+    """A counted run of the whole circuit with its window opened TOP_GROW_CYCLES after the kick:
+    N, D, the probe frequency over the window's edges and the counted one, those edges, the kick
+    and the ring's swing over it in the cycle before the window."""
     window = design.DMAX / design.F_REF
-    t_start = GROW_CYCLES / guess_frequency(corner["temp"])
+    t_start = TOP_GROW_CYCLES / f_ring
+    node = design.KICK_NODE
     for attempt in range(ATTEMPTS):
         stop = t_start + window + 1e-6
-        counts, path = whole.counted(f"top_{attempt}", corner["temp"], corner["vdd"], trim.setting_of(found.tap),
-                                     t_start, stop)
-        data = measure.read_wrdata(path, ["probe_clk"])
-        edges = measure.crossings(data["time"], data["probe_clk"], corner["vdd"] / 2, "rising")
-        if np.count_nonzero(edges < t_start) >= 3:
+        print(f"{name}_{attempt}: counted run of {1e6 * stop:.1f} us, step {1e9 * step:g} ns", file=sys.stderr)
+        counts, path = whole.counted(f"{name}_{attempt}", condition.temp, condition.vdd, condition.setting, t_start,
+                                     stop, step, excess, reference_pin, nodes=("probe_clk", node))
+        data = measure.read_wrdata(path, ["probe_clk", node])
+        edges = measure.crossings(data["time"], data["probe_clk"], condition.vdd / 2, "rising")
+        before = edges[edges < t_start]
+        if before.size >= 3:
             break
         t_start *= 2.5
     else:
@@ -205,48 +271,61 @@ def bench_top():
     inside = edges[(edges > t_start) & (edges < counts["t_done"])]
     if inside.size < 2 or counts["d_count"] <= 0:
         raise spice.SimulationError(f"the window held {inside.size} probe edges and D = {counts['d_count']:g}")
+    kick = data[node][0] - counts["node_dc"]
+    if kick == 0:
+        raise measure.MeasurementError(f"{name}: the ring node started at its DC point with no kick")
+    last_cycle = (data["time"] >= before[-2]) & (data["time"] <= before[-1])
     f_simulated = (inside.size - 1) / (inside[-1] - inside[0])
     f_counted = counts["n_count"] / counts["d_count"] * design.F_REF
-    say("n_count", counts["n_count"])
-    say("d_count", counts["d_count"])
-    say("f_sim_mhz", f_simulated / 1e6)
-    say("f_count_mhz", f_counted / 1e6)
-    say("count_error_pct", 100 * abs(f_counted / f_simulated - 1))
+    return {"n_count": counts["n_count"], "d_count": counts["d_count"], "f_sim": f_simulated, "f_count": f_counted,
+            "error_pct": 100 * abs(f_counted / f_simulated - 1), "edges": inside, "t_start": t_start,
+            "t_done": counts["t_done"], "kick_v": kick, "growth": float(np.ptp(data[node][last_cycle])) / abs(kick)}
+
+
+def bench_top():
+    found, condition, f_ring, excess = top_start()
+    run = counted_window("top", condition, f_ring, excess, counted_step(f_ring))
+    say("trim_range", found.range)
+    say("trim_code", found.code)
+    say("f_trim_mhz", found.frequency / 1e6)
+    say("kick_mv", 1e3 * run["kick_v"])
+    say("growth", run["growth"])
+    say("n_count", run["n_count"])
+    say("d_count", run["d_count"])
+    say("f_sim_mhz", run["f_sim"] / 1e6)
+    say("f_count_mhz", run["f_count"] / 1e6)
+    say("count_error_pct", run["error_pct"])
+
+
+def bench_top_step():
+    """The top bench's counted run against the former one, 2 ns steps with the reference through
+    a 1 kOhm, 10 fF pin, from the same start: N, D and the counting error of both, the largest
+    shift of the window's probe edges between the two, how many of them moved to another reference
+    cycle, and how far the window's first and last edges, which set N and D, lie from a reference
+    edge."""
+    found, condition, f_ring, excess = top_start()
+    runs = {"fine": counted_window("fine", condition, f_ring, excess, FINE_STEP, reference_pin=True),
+            "step": counted_window("step", condition, f_ring, excess, counted_step(f_ring))}
+    if runs["fine"]["t_start"] != runs["step"]["t_start"]:
+        raise spice.SimulationError("the two counted runs opened their windows at different times")
+    say("trim_range", found.range)
+    say("trim_code", found.code)
+    say("step_ns", 1e9 * counted_step(f_ring))
+    for name, run in runs.items():
+        say(f"n_count_{name}", run["n_count"])
+        say(f"d_count_{name}", run["d_count"])
+        say(f"f_sim_{name}_mhz", run["f_sim"] / 1e6)
+        say(f"count_error_{name}_pct", run["error_pct"])
+    fine = runs["fine"]
+    samples = whole.reference_edges(fine["t_start"], fine["t_done"])
+    say("edge_shift_ns", 1e9 * measure.edge_shift(fine["edges"], runs["step"]["edges"]))
+    say("end_margin_ns", 1e9 * measure.sampling_margin(fine["edges"][[0, -1]], samples))
+    say("edges_moved_cycle", measure.cycle_changes(fine["edges"], runs["step"]["edges"], samples))
 
 
 SUPPLIES = (1.08, 1.20, 1.32)
 SUPPLY_TEMPERATURES = (-20.0, 30.0, 85.0)
 PHASES = 8
-
-
-def sweep(setting, points, known=None, workers=1):
-    """Probe frequency at each (temperature, supply) with the pins at one setting. The runs are
-    independent, so with workers > 1 that many run side by side, one ngspice thread each."""
-    frequencies = dict(known or {})
-    todo = [(temp, vdd) for temp, vdd in points if (temp, vdd) not in frequencies]
-
-    def one(point):
-        temp, vdd = point
-        name = f"ring_r{setting[0]}c{setting[1]}_{temp:+.0f}C_{vdd * 1000:.0f}mV"
-        return ring(name, temp, vdd, setting, guess_frequency(temp))["f"]
-
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        for point, frequency in zip(todo, pool.map(one, todo)):
-            frequencies[point] = frequency
-    return frequencies
-
-
-# ring runs at a time in the accuracy bench's sweep, so that its 22 rings take a third of the wall
-# time: one at a time, each accuracy run took 38 to 45 minutes in CI (commit 021b23b)
-ACCURACY_WORKERS = 3
-
-
-def trimmed_sweep(points, workers=1):
-    """Trim at 30 C on the corner's supply, then the probe frequency at each (temperature, supply)."""
-    corner = spice.corner()
-    _, found = trim_at_30(corner["vdd"])
-    known = {(design.T_TRIM, corner["vdd"]): found.frequency}
-    return found, sweep(trim.setting_of(found.tap), points, known, workers)
 
 
 def coded_temperature(f_probe, calibration, curve, phase):
@@ -285,25 +364,103 @@ def worst_error(frequencies, f_trim, curve, phases=PHASES):
     return worst
 
 
-def bench_accuracy():
-    corner = spice.corner()
-    curve = master.read_master_curve(spice.ROOT / "data" / "master_curve.json")
-    points = [(temp, corner["vdd"]) for temp in convert.TEMPERATURES]
-    points += [(temp, vdd) for temp in SUPPLY_TEMPERATURES for vdd in SUPPLIES]
-    found, frequencies = trimmed_sweep(points, ACCURACY_WORKERS)
-    f_trim = frequencies[(design.T_TRIM, corner["vdd"])]
+def block_sweep(sensor, setting, points, trimmed):
+    """Block readings at each (temperature, supply) with the pins at one setting, the trim
+    reading standing for its own point. The sink starts at the trim reading's current scaled by
+    the expected frequency, since the ring's current follows its frequency."""
+    vdd = spice.corner()["vdd"]
+    guesses = {block.Condition(temp, supply, setting): guess_frequency(temp)
+               for temp, supply in dict.fromkeys(points) if (temp, supply) != (design.T_TRIM, vdd)}
+    sinks = {condition: trimmed.current * f_guess / design.F_TARGET for condition, f_guess in guesses.items()}
+    readings = sensor.read(guesses, sinks)
+    readings[block.Condition(design.T_TRIM, vdd, setting)] = trimmed
+    return {(condition.temp, condition.vdd): reading for condition, reading in readings.items()}
 
-    worst = worst_error(frequencies, f_trim, curve)
+
+def temperature_reading(frequencies, point, reference, curve):
+    """The temperature that the ratio of the frequency at point to the one at reference gives on
+    the master curve's line."""
+    return convert.exact_temperature(frequencies[point] / frequencies[reference], curve.ratios)
+
+
+# whole-circuit rings of the accuracy bench's check: its corner's supply at -20, 30 and 85 C,
+# and both supply ends at 85 C
+CHECK_TEMPERATURES = (-20.0, 30.0, 85.0)
+CHECK_HOT = 85.0
+
+
+def accuracy_check(sensor, setting, readings):
+    """The block readings against the whole circuit's rings at the check points: the largest
+    difference of the reading in C, and the difference of the 85 C supply sensitivity in C/V."""
+    vdd = spice.corner()["vdd"]
+    curve = master.read_master_curve(spice.ROOT / "data" / "master_curve.json")
+    points = list(dict.fromkeys([*((temp, vdd) for temp in CHECK_TEMPERATURES),
+                                 (CHECK_HOT, SUPPLIES[0]), (CHECK_HOT, SUPPLIES[-1])]))
+    whole_f = {}
+    for temp, supply in points:
+        reading = readings[(temp, supply)]
+        name = f"whole_{temp:+.0f}C_{supply * 1000:.0f}mV".replace("+", "p").replace("-", "m")
+        run = check_ring(name, sensor, block.Condition(temp, supply, setting), reading)
+        whole_f[(temp, supply)] = run["f"]
+        say(f"{name}_f_mhz", run["f"] / 1e6)
+        say(f"{name}_vprobe_v", run["vprobe_v"])
+        say(f"block_{name[6:]}_f_mhz", reading.frequency / 1e6)
+        say(f"block_{name[6:]}_vprobe_v", reading.vprobe)
+    block_f = {point: readings[point].frequency for point in points}
+    return block_vs_whole(block_f, whole_f, (design.T_TRIM, vdd), curve)
+
+
+def block_vs_whole(block_f, whole_f, reference, curve, low=(CHECK_HOT, SUPPLIES[0]), high=(CHECK_HOT, SUPPLIES[-1])):
+    """Largest difference of the reading (C) between two sets of {(temp, vdd): frequency}, each
+    normalized at its own reference point, and the difference of their supply sensitivity from
+    low to high (C/V)."""
+    if set(block_f) != set(whole_f) or not {reference, low, high} <= set(block_f):
+        raise measure.MeasurementError("the block and whole-circuit frequencies are not at the same points")
+    differences = [temperature_reading(block_f, point, reference, curve) - temperature_reading(whole_f, point, reference, curve)
+                   for point in block_f if point != reference]
+    span = high[1] - low[1]
+    per_volt = [(temperature_reading(f, high, reference, curve) - temperature_reading(f, low, reference, curve)) / span
+                for f in (block_f, whole_f)]
+    return max(abs(d) for d in differences), abs(per_volt[0] - per_volt[1])
+
+
+def bench_accuracy():
+    """Error after the 30 C trim and supply sensitivity from block runs, with the whole circuit as
+    the check on the nominal die. A mismatch sample draws its two decks from two seeds, so it
+    has no whole-circuit twin and no check."""
+    corner = spice.corner()
+    vdd = corner["vdd"]
+    curve = master.read_master_curve(spice.ROOT / "data" / "master_curve.json")
+    sensor, _, found, trim_readings = trim_at_30(vdd, label="accuracy")
+    setting = trim.setting_of(found.tap)
+    points = [(temp, vdd) for temp in convert.TEMPERATURES]
+    points += [(temp, supply) for temp in SUPPLY_TEMPERATURES for supply in SUPPLIES]
+    readings = block_sweep(sensor, setting, points, trim_readings[found.tap])
+    frequencies = {point: reading.frequency for point, reading in readings.items()}
+    f_trim = frequencies[(design.T_TRIM, vdd)]
+
+    worst = worst_error({point: frequencies[point] for point in points}, f_trim, curve)
 
     # supply sensitivity from frequencies through the curve's local slope, no counting or rounding
     sensitivity = {temp: convert.supply_sensitivity(frequencies[(temp, SUPPLIES[0])], frequencies[(temp, SUPPLIES[-1])],
                                                     SUPPLIES[0], SUPPLIES[-1], f_trim, curve.ratios)
                    for temp in SUPPLY_TEMPERATURES}
 
+    say_seeds(sensor)
     say("trim_range", found.range)
     say("trim_code", found.code)
+    say("vprobe_shift_max_uv", 1e6 * max(abs(reading.shift) for reading in readings.values()))
+    if not spice.mismatch_sample():
+        difference, per_volt = accuracy_check(sensor, setting, readings)
+        say("block_vs_whole_c", difference)
+        say("block_vs_whole_c_per_v", per_volt)
+        if difference > BLOCK_VS_WHOLE_C or per_volt > BLOCK_VS_WHOLE_C_PER_V:
+            print(f"error: the block runs differ from the whole circuit by {difference:.3g} C and {per_volt:.3g} C/V, "
+                  f"over {BLOCK_VS_WHOLE_C} C or {BLOCK_VS_WHOLE_C_PER_V} C/V, so no accuracy figure is printed",
+                  file=sys.stderr)
+            return
     for temp in convert.TEMPERATURES:
-        ratio = frequencies[(temp, corner["vdd"])] / f_trim
+        ratio = frequencies[(temp, vdd)] / f_trim
         say(f"exact_error_{temp:+.0f}C".replace("+", "p").replace("-", "m"), convert.exact_temperature(ratio, curve.ratios) - temp)
     say("error_worst_at_c", worst[1][0])
     say("error_worst_at_v", worst[1][1])
@@ -314,19 +471,16 @@ def bench_accuracy():
     say("sens_c_per_v", max(sensitivity.values()))
 
 
-# ring runs at a time in each of the master bench's two tap sweeps (a make target outside CI)
-MASTER_WORKERS = 3
-
-
 def bench_master():
-    """Fit the master curve at typical and write rtl/master_curve.svh and data/master_curve.json.
+    """Fit the master curve at typical from block runs and write rtl/master_curve.svh and
+    data/master_curve.json.
 
     The two taps on either side of the target are swept, and ln f at each temperature is
     interpolated between them to the point where the 30 C frequency is exactly the target, so
     the curve carries no trim quantization of its own."""
     corner = spice.corner()
     vdd = corner["vdd"]
-    by_setting, found = trim_at_30(vdd, every_setting=True)
+    sensor, by_setting, found, readings = trim_at_30(vdd, every_setting=True, label="master")
     levels = trim.tap_levels(by_setting)
     measured = found.measured
     below = max((t for t in measured if measured[t] <= design.F_TARGET), default=None)
@@ -335,20 +489,15 @@ def bench_master():
         raise measure.MeasurementError("the trim search did not measure two adjacent taps around the target")
     temperatures = sorted({*convert.TEMPERATURES, design.T_TRIM})
     points = [(temp, vdd) for temp in temperatures]
-    # the two taps' sweeps side by side, MASTER_WORKERS ring runs at a time in each
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        low = pool.submit(sweep, trim.setting_of(below), points, {(design.T_TRIM, vdd): measured[below]},
-                          MASTER_WORKERS)
-        high = pool.submit(sweep, trim.setting_of(above), points, {(design.T_TRIM, vdd): measured[above]},
-                           MASTER_WORKERS)
-        low, high = low.result(), high.result()
+    low = block_sweep(sensor, trim.setting_of(below), points, readings[below])
+    high = block_sweep(sensor, trim.setting_of(above), points, readings[above])
     weight = math.log(measured[above] / design.F_TARGET) / math.log(measured[above] / measured[below])
-    frequencies = [math.exp(weight * math.log(low[(t, vdd)]) + (1 - weight) * math.log(high[(t, vdd)]))
+    frequencies = [math.exp(weight * math.log(low[(t, vdd)].frequency) + (1 - weight) * math.log(high[(t, vdd)].frequency))
                    for t in temperatures]
     vprobe = weight * levels[below] + (1 - weight) * levels[above]
     # no comma: master.py takes the run name as one line of words
-    run = (f"make master: bench master at {corner['name']} {corner['process']} {vdd:.2f} V with taps {below} and {above} "
-           f"interpolated to the target")
+    run = (f"make master: bench master at {corner['name']} {corner['process']} {vdd:.2f} V from block runs "
+           f"with taps {below} and {above} interpolated to the target")
     curve = master.fit_master_curve(temperatures, frequencies, run, vprobe)
     master.write_master_curve(curve, spice.ROOT / "rtl" / "master_curve.svh", spice.ROOT / "data" / "master_curve.json")
     say("vprobe_trim_v", vprobe)
@@ -374,7 +523,7 @@ def bench_ldo_ac():
     """Loop gain at the light (trimmed code - 3) and heavy (trimmed code + 3) probe loads, inside
     the trimmed range, at the row's temperature."""
     corner = spice.corner()
-    _, found = trim_at_30(corner["vdd"])
+    _, _, found, _ = trim_at_30(corner["vdd"])
     loads = {"light": (found.range, max(found.code - design.LOAD_CODES, 0)),
              "heavy": (found.range, min(found.code + design.LOAD_CODES, trim.CODES - 1))}
     light, heavy = (running_loop(name, corner["temp"], corner["vdd"], setting) for name, setting in loads.items())
@@ -391,14 +540,13 @@ def bench_ldo_ac():
     say("gate_margin_mv", 1e3 * min(light["gate_margin_v"], heavy["gate_margin_v"]))
 
 
-def supply_slope(levels, found):
-    """S = d ln f / d vprobe from the measured taps on either side of the trimmed one."""
-    measured = found.measured
-    pair = [t for t in (found.tap - 1, found.tap + 1) if t in measured]
+def supply_slope(readings, tap):
+    """S = d ln f / d vprobe from the readings of the taps on either side of the trimmed one."""
+    pair = [t for t in (tap - 1, tap + 1) if t in readings]
     if not pair:
         raise measure.MeasurementError("no measured neighbour of the trimmed tap")
-    low, high = min(pair[0], found.tap), max(pair[-1], found.tap)
-    return math.log(measured[high] / measured[low]) / (levels[high] - levels[low])
+    low, high = readings[min(pair[0], tap)], readings[max(pair[-1], tap)]
+    return math.log(high.frequency / low.frequency) / (high.vprobe - low.vprobe)
 
 
 def bench_ota():
@@ -406,8 +554,8 @@ def bench_ota():
     the regulator's share of the supply sensitivity at -20 and 85 C."""
     corner = spice.corner()
     curve = master.read_master_curve(spice.ROOT / "data" / "master_curve.json")
-    by_setting, found = trim_at_30(corner["vdd"])
-    slope = supply_slope(trim.tap_levels(by_setting), found)
+    _, _, found, readings = trim_at_30(corner["vdd"])
+    slope = supply_slope(readings, found.tap)
     run = whole.loop_gain("ota", corner["temp"], corner["vdd"], trim.setting_of(found.tap))
     gain = 10 ** (run["ota_gain_db"] / 20)
     ratios = curve.ratios
@@ -438,28 +586,103 @@ def bench_ladder():
     say("gate_high_v", values[settings[-1]]["xdut.gate"])
 
 
+def startup_settings(found):
+    """The trimmed setting and the light and heavy loads of ldo_ac, LOAD_CODES below and above it
+    inside the trimmed range."""
+    return {"trim": (found.range, found.code),
+            "low": (found.range, max(found.code - design.LOAD_CODES, 0)),
+            "high": (found.range, min(found.code + design.LOAD_CODES, trim.CODES - 1))}
+
+
+def startup_finals(sensor, settings):
+    """DC vprobe at each setting at the corner's temperature and supply, with the bench sink at
+    the running ring's mean current (block readings)."""
+    corner = spice.corner()
+    conditions = {name: block.Condition(corner["temp"], corner["vdd"], setting) for name, setting in settings.items()}
+    readings = sensor.read({condition: guess_frequency(corner["temp"]) for condition in conditions.values()})
+    return {name: readings[condition] for name, condition in conditions.items()}
+
+
+def hold_at(data, final, check):
+    return measure.settle_hold(data["time"], data["vprobe"], final, design.SETTLE_HOLD_S, design.SETTLE_BAND,
+                               design.SETTLE_FLOOR, at=check)
+
+
+def settled_run(name, data, final):
+    """Settle time of a start-up run that ended at a check: the hold rule must stand at the last
+    check the run reached, or the run never settled and gives no figure."""
+    times = data["time"]
+    reached = [check for check in whole.settle_checks() if check <= times[-1] + 1e-12]
+    if not reached:
+        raise spice.SimulationError(f"{name} ended at {times[-1]:.6g} s, before its first check")
+    hold = hold_at(data, final, min(reached[-1], times[-1]))
+    if not hold.held:
+        if reached[-1] == design.STARTUP_STOP_S:
+            raise measure.MeasurementError(
+                f"{name}: vprobe had not held within {100 * design.SETTLE_BAND:g} % of {final:.6g} V by "
+                f"{1e6 * design.STARTUP_STOP_S:g} us (peak {hold.peak:.3g} of the band, mean error "
+                f"{1e3 * hold.recent:.3g} mV after {1e3 * hold.before:.3g} mV)")
+        raise spice.SimulationError(f"{name} stopped at {1e6 * reached[-1]:g} us, where the hold rule fails")
+    return measure.settle_time(times, data["vprobe"], design.RAMP_S, design.SETTLE_BAND, final), hold
+
+
 def bench_startup():
     """Settling of vprobe after a 10 us ramp, at the corner's trimmed range and code and at the
-    lowest and highest code of that range. A trimmed die keeps its range, so the ladder's far
-    ends, where a fast die's ring would run ten times faster than it ever does, are left out."""
+    loads of ldo_ac inside that range. A trimmed die keeps its range, so the ladder's far ends,
+    where a fast die's ring would run ten times faster than it ever does, are left out. The final
+    value is the DC vprobe with the running ring's current drawn, and each run ends once vprobe
+    has held in the band (whole.settle_control)."""
     corner = spice.corner()
-    _, found = trim_at_30(corner["vdd"])
-    settings = {"trim": (found.range, found.code), "low": (found.range, 0), "high": (found.range, trim.CODES - 1)}
-    # the three transients are independent, one ngspice thread each, so they run side by side
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(settings)) as pool:
-        paths = {name: pool.submit(whole.startup, f"startup_{name}", corner["temp"], corner["vdd"], setting,
-                                   design.RAMP_S, design.STARTUP_STOP_S)
-                 for name, setting in settings.items()}
-        paths = {name: future.result() for name, future in paths.items()}
-    settle = {}
-    for name, path in paths.items():
-        data = measure.read_wrdata(path, ["vprobe"])
-        settle[name] = measure.settle_time(data["time"], data["vprobe"], design.RAMP_S)
-        say(f"vprobe_{name}_v", data["vprobe"][-1])
-        say(f"settle_{name}_us", 1e6 * settle[name])
+    sensor, _, found, _ = trim_at_30(corner["vdd"])
+    settings = startup_settings(found)
+    finals = startup_finals(sensor, settings)
     say("trim_range", found.range)
     say("trim_code", found.code)
+    settle = {}
+    for name, setting in settings.items():
+        final = finals[name].vprobe
+        path = whole.startup(f"startup_{name}", corner["temp"], corner["vdd"], setting, final)
+        data = measure.read_wrdata(path, ["vprobe"])
+        settle[name], hold = settled_run(f"startup_{name}", data, final)
+        say(f"code_{name}", setting[1])
+        say(f"vprobe_final_{name}_v", final)
+        say(f"length_{name}_us", 1e6 * data["time"][-1])
+        say(f"hold_peak_{name}", hold.peak)
+        say(f"settle_{name}_us", 1e6 * settle[name])
     say("settle_us", 1e6 * max(settle.values()))
+
+
+def bench_startup_full():
+    """The start-up runs of bench_startup to their full length, against the same DC finals: the
+    settle time of the whole run, and the check at which the hold rule would have ended it with
+    the settle time seen up to there. No row; it keeps the hold rule honest."""
+    corner = spice.corner()
+    sensor, _, found, _ = trim_at_30(corner["vdd"], label="full")
+    settings = startup_settings(found)
+    finals = startup_finals(sensor, settings)
+    say("trim_range", found.range)
+    say("trim_code", found.code)
+    unsettled = []
+    for name, setting in settings.items():
+        final = finals[name].vprobe
+        path = whole.startup(f"full_{name}", corner["temp"], corner["vdd"], setting)
+        data = measure.read_wrdata(path, ["vprobe"])
+        times, values = data["time"], data["vprobe"]
+        say(f"code_{name}", setting[1])
+        say(f"vprobe_final_{name}_v", final)
+        end = times >= times[-1] - design.SETTLE_HOLD_S
+        say(f"vprobe_end_{name}_v", float(np.mean(values[end])))
+        say(f"settle_full_{name}_us", 1e6 * measure.settle_time(times, values, design.RAMP_S, design.SETTLE_BAND, final))
+        stop = next((check for check in whole.settle_checks() if hold_at(data, final, check).held), None)
+        if stop is None:
+            unsettled.append(name)
+            continue
+        seen = times <= stop
+        say(f"stop_rule_{name}_us", 1e6 * stop)
+        say(f"settle_rule_{name}_us",
+            1e6 * measure.settle_time(times[seen], values[seen], design.RAMP_S, design.SETTLE_BAND, final))
+    if unsettled:
+        raise measure.MeasurementError(f"the hold rule never held in the runs {', '.join(unsettled)}")
 
 
 def say(name, value):
@@ -467,8 +690,9 @@ def say(name, value):
 
 
 def main(argv):
-    benches = {"trim": bench_trim, "top": bench_top, "accuracy": bench_accuracy, "current": bench_current,
-               "master": bench_master, "ldo_ac": bench_ldo_ac, "startup": bench_startup,
+    benches = {"trim": bench_trim, "top": bench_top, "top_step": bench_top_step, "accuracy": bench_accuracy,
+               "current": bench_current, "master": bench_master, "ldo_ac": bench_ldo_ac, "startup": bench_startup,
+               "startup_full": bench_startup_full,
                "ota": bench_ota, "ladder": bench_ladder, "steps": bench_steps}
     if len(argv) != 2 or argv[1] not in benches:
         print(f"usage: python3 -m cacrel.benches {'|'.join(benches)}", file=sys.stderr)

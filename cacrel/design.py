@@ -6,12 +6,17 @@ VREF = 0.39
 # ring node that takes the start kick, and its size (V)
 KICK_NODE = "xdut.xprobe.n1"
 KICK_V = 0.01
-# step of the kick source that couples into ph_a through 1 fF in the probe benches
-KICK_SOURCE_V = 0.1
+# charge of the start kick on ph_a in the probe-alone decks (C), the same as a 0.1 V step
+# through 1 fF
+KICK_CHARGE = 1e-16
 
 # stages of the probe ring, and first guesses of its 30 C trim point by process
 PROBE_STAGES = 7
 VPROBE_START = {"tt": 0.633, "ss": 0.839, "ff": 0.431}
+
+# running ring's mean current from vprobe at the trim target by process (A), the first guess of
+# the block runs' bench sink
+I_RING_GUESS = {"tt": 0.25e-6, "ss": 0.35e-6, "ff": 0.17e-6}
 
 # trim target at 30 C
 F_TARGET = 1.1e6
@@ -38,6 +43,16 @@ RHIGH_MISMATCH = 0.05
 TRIM_SIGMAS = 4
 TRIM_SIGMA_V = 3.0e-3
 
-# start-up: ramp of the supply and the bench current, and the run's length
+# start-up: ramp of the supply and the bench current, the settling band around the DC final
+# value, and the longest run
 RAMP_S = 10e-6
+SETTLE_BAND = 0.01
 STARTUP_STOP_S = 100e-6
+
+# a start-up run ends at the first check, every SETTLE_CHECK_S from the ramp's end plus two holds,
+# at which vprobe has stayed in the band for SETTLE_HOLD_S with its mean error shrinking on one
+# side of the final value, or within SETTLE_FLOOR of the band (measure.settle_hold). The loop
+# rings after the ramp with a period of 32 to 44 us, and the hold is a quarter of 48 us.
+SETTLE_HOLD_S = 12e-6
+SETTLE_CHECK_S = 1e-6
+SETTLE_FLOOR = 0.1

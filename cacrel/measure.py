@@ -69,25 +69,113 @@ def cycle_average(times, values, edge_times):
     return area / (stop - start)
 
 
-def settle_time(times, values, start, band=0.01):
-    """Time after start at which values last leave the band of +-band around their final value.
-    Returns 0 when they never leave it after start."""
+def _band(final, band):
+    if not math.isfinite(final) or final == 0:
+        raise MeasurementError(f"a final value of {final} has no relative band")
+    if not 0 < band < 1:
+        raise MeasurementError(f"a band of {band} is not a fraction")
+    return band * abs(final)
+
+
+def settle_time(times, values, start, band=0.01, final=None):
+    """Time after start at which values last leave the band of +-band around final (their last
+    sample when no final is given). Returns 0 when they never leave it after start."""
     times, values = _waveform(times, values)
     if not times[0] <= start < times[-1]:
         raise MeasurementError("the start lies outside the waveform")
-    final = values[-1]
-    if final == 0:
-        raise MeasurementError("a final value of zero has no relative band")
-    outside = np.nonzero(np.abs(values - final) > band * abs(final))[0]
+    final = values[-1] if final is None else float(final)
+    limit = _band(final, band)
+    outside = np.nonzero(np.abs(values - final) > limit)[0]
     if outside.size == 0:
         return 0.0
     last = outside[-1]
     if last + 1 >= times.size:
         raise MeasurementError("the waveform is still outside the band at its end")
     # linear crossing of the band's edge between the last sample outside and the next one
-    edge = final + np.sign(values[last] - final) * band * abs(final)
+    edge = final + np.sign(values[last] - final) * limit
     t0, t1, v0, v1 = times[last], times[last + 1], values[last], values[last + 1]
     return max(0.0, t0 + (edge - v0) * (t1 - t0) / (v1 - v0) - start)
+
+
+def edge_shift(edges, others):
+    """Largest shift between the edges of two runs of one signal, paired in order. Both runs must
+    hold the same number of edges."""
+    edges = np.asarray(edges, dtype=float)
+    others = np.asarray(others, dtype=float)
+    if edges.ndim != 1 or edges.shape != others.shape:
+        raise MeasurementError(f"{edges.size} edges against {others.size}: the runs do not pair up")
+    if edges.size == 0:
+        raise MeasurementError("no edges to compare")
+    if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(others))):
+        raise MeasurementError("an edge time is not finite")
+    return float(np.max(np.abs(edges - others)))
+
+
+def sampling_margin(edges, samples):
+    """Smallest distance of any edge from the sampling instant nearest to it."""
+    edges = np.asarray(edges, dtype=float)
+    samples = np.sort(np.asarray(samples, dtype=float))
+    if edges.size == 0 or samples.size == 0:
+        raise MeasurementError("a sampling margin needs edges and sampling instants")
+    if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(samples))):
+        raise MeasurementError("an edge or sampling time is not finite")
+    after = np.clip(np.searchsorted(samples, edges), 0, samples.size - 1)
+    before = np.clip(after - 1, 0, samples.size - 1)
+    return float(np.min(np.minimum(np.abs(edges - samples[after]), np.abs(edges - samples[before]))))
+
+
+def cycle_changes(edges, others, samples):
+    """Number of edges that fall between another pair of sampling instants in the second run of a
+    signal than in the first, the edges paired in order. None of them may move for a counter to
+    see the same samples in both runs."""
+    edge_shift(edges, others)
+    samples = np.sort(np.asarray(samples, dtype=float))
+    if samples.size == 0 or not np.all(np.isfinite(samples)):
+        raise MeasurementError("no sampling instants, or one that is not finite")
+    return int(np.count_nonzero(np.searchsorted(samples, edges) != np.searchsorted(samples, others)))
+
+
+@dataclass(frozen=True)
+class Hold:
+    """The hold rule at a check: the largest error of the hold before it over the band, and the
+    mean errors of that hold and of the hold before it (V)."""
+    held: bool
+    peak: float
+    recent: float
+    before: float
+
+
+def window_stats(times, values, start, stop):
+    """Lowest, highest and trapezoidal mean of the samples from start to stop, both included and
+    none interpolated, as ngspice's meas min, max and avg take them."""
+    inside = (times >= start) & (times <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError(f"fewer than two samples from {start:.6g} to {stop:.6g} s")
+    t, v = times[inside], values[inside]
+    mean = np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (t[-1] - t[0])
+    return float(v.min()), float(v.max()), float(mean)
+
+
+def settle_hold(times, values, final, hold, band=0.01, floor=0.1, at=None):
+    """Whether values have settled for good at time at (their last sample by default): every
+    sample of the hold before it lies inside the band of +-band around final, and the mean error
+    over that hold is within floor of the band, or else on the same side of final as over the hold
+    before it and no larger. A mean error that changed sides means a swing through the band that
+    may carry on past it."""
+    times, values = _waveform(times, values)
+    limit = _band(float(final), band)
+    if not hold > 0 or not 0 <= floor < 1:
+        raise MeasurementError(f"a hold of {hold} s with a floor of {floor} is no rule")
+    end = times[-1] if at is None else float(at)
+    if end > times[-1] or end - 2 * hold < times[0]:
+        raise MeasurementError(f"two holds of {hold:.6g} s up to {end:.6g} s do not fit the waveform")
+    low, high, recent = window_stats(times, values, end - hold, end)
+    before = window_stats(times, values, end - 2 * hold, end - hold)[2]
+    peak = max(high - final, final - low) / limit
+    recent, before = recent - final, before - final
+    shrinking = recent * before > 0 and abs(recent) <= abs(before)
+    held = peak <= 1 and (abs(recent) <= floor * limit or shrinking)
+    return Hold(held, peak, recent, before)
 
 
 def read_wrdata(path, names=None):

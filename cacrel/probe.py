@@ -17,15 +17,17 @@ import numpy as np
 
 from . import convert, design, master, measure, spice
 
-# ring start-up allowance and measured cycles of a probe transient
-GROW_CYCLES = 14
+# ring start-up allowance and measured cycles of a probe transient. On an ideal vprobe the ring
+# grows about forty times a cycle from its kick, and its period is within 1e-4 of its final value
+# from the third cycle on (doc/design_notes.rst, "Probe-alone rings cut to eleven cycles").
+GROW_CYCLES = 5
 MEASURE_CYCLES = 6
 ATTEMPTS = 3
 # a settled ring: the last periods agree to this fraction; a stopped one swings less than STOPPED_V
 PERIOD_SETTLED = 2e-3
 STOPPED_V = 2e-3
 
-# the kick source rises over 1 ns; its step on ph_a is read here
+# the kick pulse ends after 1 ns; its step on ph_a is read here
 KICK_READ_S = 1.5e-9
 
 # trim search on ln f, with the local supply slope from a pair of points DELTA_V apart
@@ -65,10 +67,10 @@ class Ring:
 def ring_frequency(times, values, cycles=MEASURE_CYCLES, supply=None):
     """Frequency over the last whole cycles of a ring waveform, once it has settled.
 
-    Rising crossings of the mid level of the last half of the run are taken. The ring counts as
-    settled when the mean of its last three periods and of the three before agree to
-    PERIOD_SETTLED, and as stopped when its last fifth swings less than STOPPED_V and less than
-    half of its first fifth.
+    Rising crossings of the mid level of the last half of the run are taken over the whole run.
+    The ring counts as settled when the mean of its last three periods and of the three before
+    agree to PERIOD_SETTLED, and as stopped when its last fifth swings less than STOPPED_V and
+    less than half of its first fifth.
     """
     times, values = measure._waveform(times, values)
     span = times[-1] - times[0]
@@ -110,9 +112,9 @@ def deck_lines(vdd, cells_lines):
             "xshift vdda 0 ph_a ph_b cmp_tail gain_tail probe_clk shifter",
             "xclock clk_b probe_clk vdda 0 sg13g2_inv_1",
             "xw_pha ph_a 0 cparasitic c=2f", "xw_phb ph_b 0 cparasitic c=2f",
-            # start kick of a few mV on ph_a through 1 fF
-            f"vkick kick 0 pwl(0 0 1n {design.KICK_SOURCE_V})",
-            "xkick kick ph_a cparasitic c=1f"]
+            # Start kick: a 1 ns current pulse puts its charge on ph_a and then leaves the node.
+            # A coupling capacitor would stay on ph_a and slow the ring by up to 0.9 %.
+            f"ikick 0 ph_a pwl(0 0 10p {design.KICK_CHARGE / 1e-9:.4g} 1n {design.KICK_CHARGE / 1e-9:.4g} 1.01n 0)"]
 
 
 def node_name(vector):

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -45,39 +46,111 @@ def mismatch_sample():
     return re.search(r"(?im)^\s*\.lib\s+\S+\s+\w+_mismatch\s*$", header) is not None
 
 
+SEED = re.compile(r"(?im)^(\s*\.options?\s+(?:.*\s)?seed\s*=\s*)(\d+)")
+
+
+def header_seed(text):
+    """The seed of a header's .option line."""
+    found = SEED.findall(text)
+    if len(found) != 1:
+        raise SimulationError(f"the header holds {len(found)} seeds, need one")
+    return int(found[0][1])
+
+
+def reseeded_header(name, seed):
+    """A copy of signoff's header in the work folder with another mismatch seed, for a second
+    deck of the same sample whose devices must draw apart from the first deck's. Returns its path."""
+    text = environment_file("SIGNOFF_HEADER").read_text()
+    header_seed(text)
+    path = work_folder() / name
+    path.write_text(SEED.sub(lambda match: f"{match.group(1)}{seed}", text))
+    return path
+
+
 OWN_CELLS = ("bias", "ota", "ldo_pass", "probe", "shifter")
 
 
-def circuit_lines(top=True):
+def circuit_lines(top=True, header=None):
     """Models, leaf blocks and the analog top, identical in every deck of a run, so that a
     mismatch sample draws the same devices in each of them. Leaf blocks that signoff's netlist
-    does not hold (in a configuration of one drawn block) come from their schematics."""
+    does not hold (in a configuration of one drawn block) come from their schematics. header
+    replaces signoff's header, as a probe deck with a seed of its own does."""
     netlist = environment_file("SIGNOFF_NETLIST")
     held = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", netlist.read_text())}
-    lines = [f'.include "{environment_file("SIGNOFF_HEADER")}"', f'.include "{netlist}"']
+    lines = [f'.include "{header or environment_file("SIGNOFF_HEADER")}"', f'.include "{netlist}"']
     lines += [f'.include "{ROOT / "cells" / (cell + ".sp")}"' for cell in OWN_CELLS if cell not in held]
     if top:
         lines.append(f'.include "{ROOT / "cells" / "cacrel_analog.sp"}"')
     return lines
 
 
-def run(name, body):
-    """Run one deck in the work folder and return its log. Any ngspice error raises SimulationError."""
-    return run_in(work_folder(), name, body)
+def run(name, body, progress=False):
+    """Run one deck in the work folder and return its log. Any ngspice error raises SimulationError.
+    With progress, the deck's progress lines (see progress_lines) go to stderr as they come."""
+    return run_in(work_folder(), name, body, progress)
 
 
-def run_in(folder, name, body):
+def run_in(folder, name, body, progress=False):
     """Run one deck in folder and return its log."""
     deck = folder / f"{name}.sp"
     deck.write_text(f"* {name}\n{body}\n.end\n")
     log = folder / f"{name}.log"
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    text = done.stdout + done.stderr
+    if progress:
+        # ngspice buffers a piped stdout, so stdbuf makes it pass on each line as it is written
+        command = ["stdbuf", "-oL", "ngspice", "-b", deck.name]
+        lines = []
+        with subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                              text=True) as process:
+            for line in process.stdout:
+                lines.append(line)
+                mark = progress_mark(line)
+                if mark:
+                    print(f"{name}: {1e6 * mark[0]:.1f} of {1e6 * mark[1]:.1f} us", file=sys.stderr, flush=True)
+        text, code = "".join(lines), process.returncode
+    else:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+        text, code = done.stdout + done.stderr, done.returncode
     log.write_text(text)
-    if done.returncode or (match := FATAL.search(text)):
-        reason = match.group(0).strip() if done.returncode == 0 else f"exit code {done.returncode}"
+    if code or (match := FATAL.search(text)):
+        reason = match.group(0).strip() if code == 0 else f"exit code {code}"
         raise SimulationError(f"{deck}: {reason}; see {log}")
     return text
+
+
+PROGRESS = "progress"
+
+
+def progress_lines(stop, marks):
+    """Control lines that pause a transient to stop at marks - 1 evenly spaced times, print how
+    far it has run and resume. They follow the tran line; its stop commands come from
+    progress_stops."""
+    lines = []
+    for _ in range(1, marks):
+        lines += ["let progress_now = time[length(time) - 1]",
+                  f'echo "{PROGRESS} $&progress_now {stop:.6g}"', "resume"]
+    return lines
+
+
+def progress_stops(stop, marks):
+    """The stop commands that go before the tran line of progress_lines."""
+    return [f"stop when time = {stop * k / marks:.6g}" for k in range(1, marks)]
+
+
+def progress_mark(line):
+    """(time reached, stop) of a progress line, None for any other line. A progress line that
+    does not hold two times in order raises SimulationError."""
+    words = line.split()
+    if not words or words[0] != PROGRESS:
+        return None
+    try:
+        if len(words) != 3:
+            raise ValueError
+        now, stop = float(words[1]), float(words[2])
+    except ValueError:
+        raise SimulationError(f"garbled progress line: {line.strip()!r}") from None
+    if not 0 <= now <= stop:
+        raise SimulationError(f"progress line out of order: {line.strip()!r}")
+    return now, stop
 
 
 def measures(text):

@@ -1,5 +1,7 @@
 """Decks of the whole analog circuit for the command benches: DC trim codes and probe transients."""
 
+import math
+
 from . import design, spice, trim
 
 STDCELL = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -35,8 +37,13 @@ def stimulus(vdd, setting, ramp=None):
     return lines
 
 
+# KLU takes half the time of the default solver in the operating points of the extracted ldo_pass
+# and an eighth less in its transients, with the same results to 1e-5 (no .noise runs here)
+SOLVER = ".option klu"
+
+
 def body(temp, vdd, setting, control, extra=()):
-    return "\n".join([*spice.circuit_lines(), f'.include "{STDCELL}"', f".temp {temp}",
+    return "\n".join([*spice.circuit_lines(), f'.include "{STDCELL}"', f".temp {temp}", SOLVER,
                       *stimulus(vdd, setting), *extra, ".control", "set num_threads=1", *control, ".endc"])
 
 
@@ -64,44 +71,141 @@ def dc_vprobe(name, temp, vdd, settings=None):
     return {setting: values["vprobe"] for setting, values in dc_points(name, temp, vdd, settings, ["vprobe"]).items()}
 
 
-def kick(name, temp, vdd, setting, excess=0.0):
-    """The .ic line that starts the ring from its DC point, found in its own run, with the kick
-    added on one ring node. With excess (A), the running ring's current above its DC-point
-    current, a bench sink draws it from vprobe in that run, and the pass gate and vprobe start
-    where the running ring holds them; the held ring alone would leave the loop to re-settle
-    through its slow mirror pole for tens of microseconds, longer than a hot ring's run."""
+def start_point(name, temp, vdd, setting, excess=0.0):
+    """DC values of the kick node, the pass gate and vprobe, found in their own run, as
+    {"node_dc", "gate_dc", "vprobe_dc"}. With excess (A), the running ring's current above its
+    DC-point current, a bench sink draws it from vprobe in that run."""
     node = design.KICK_NODE
     extra = [f"iring vprobe 0 dc {excess:.6g}"] if excess else []
     control = ["op", f'echo "node_dc = $&v({node})"', 'echo "gate_dc = $&v(xdut.gate)"', 'echo "vprobe_dc = $&v(vprobe)"']
     found = spice.measures(spice.run(name, body(temp, vdd, setting, control, extra)))
     if any(key not in found for key in ("node_dc", "gate_dc", "vprobe_dc")):
         raise spice.SimulationError(f"{name}: the operating point gave no {node}, gate or vprobe")
-    line = f".ic v({node})={found['node_dc'] + design.KICK_V:.6f}"
+    return {key: found[key] for key in ("node_dc", "gate_dc", "vprobe_dc")}
+
+
+def kick_line(point, excess=0.0):
+    """The .ic line that starts the ring from a start point with the kick added on one ring node.
+    With excess the pass gate and vprobe start where the running ring holds them; the held ring
+    alone would leave the loop to re-settle through its slow mirror pole for tens of
+    microseconds, longer than a hot ring's run."""
+    line = f".ic v({design.KICK_NODE})={point['node_dc'] + design.KICK_V:.6f}"
     if excess:
-        line += f" v(xdut.gate)={found['gate_dc']:.6f} v(vprobe)={found['vprobe_dc']:.6f}"
+        line += f" v(xdut.gate)={point['gate_dc']:.6f} v(vprobe)={point['vprobe_dc']:.6f}"
     return line
 
 
-def transient(name, temp, vdd, setting, stop, cycles_hint, nodes=("probe_clk", "i(vdda)"), excess=0.0):
+def kick(name, temp, vdd, setting, excess=0.0):
+    """The .ic line of a ring started from its DC point (see start_point and kick_line)."""
+    return kick_line(start_point(name, temp, vdd, setting, excess), excess)
+
+
+def running_start(name, temp, vdd, setting, excess, snapshot):
+    """The .ic line that starts the whole circuit in the ring's limit cycle: the probe and shifter
+    nodes at a snapshot of a probe-alone ring ({node: volts}, named as in this deck), and the pass
+    gate and vprobe where the regulator holds them at the running ring's mean current (an
+    operating point with the ring held and a bench sink drawing excess, its extra current)."""
+    control = ["op", 'echo "gate_dc = $&v(xdut.gate)"', 'echo "vprobe_dc = $&v(vprobe)"']
+    found = spice.measures(spice.run(name, body(temp, vdd, setting, control, [f"iring vprobe 0 dc {excess:.6g}"])))
+    if any(key not in found for key in ("gate_dc", "vprobe_dc")):
+        raise spice.SimulationError(f"{name}: the operating point gave no gate or vprobe")
+    if not snapshot:
+        raise spice.SimulationError(f"{name}: no ring snapshot to start from")
+    held = {**snapshot, "xdut.gate": found["gate_dc"], "vprobe": found["vprobe_dc"]}
+    return ".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in held.items())
+
+
+def transient(name, temp, vdd, setting, stop, cycles_hint, nodes=("probe_clk", "i(vdda)"), excess=0.0, snapshot=None):
     """Start the ring from its DC point with a kick on one ring node (and the regulator at the
-    running ring's load, see kick), run to stop, and write the waveforms of nodes to name.txt,
-    whose path is returned."""
-    start = kick(name + "_op", temp, vdd, setting, excess)
+    running ring's load, see kick), or with a snapshot in its limit cycle (see running_start),
+    run to stop, and write the waveforms of nodes to name.txt, whose path is returned."""
+    if snapshot is None:
+        start = kick(name + "_op", temp, vdd, setting, excess)
+    else:
+        start = running_start(name + "_op", temp, vdd, setting, excess, snapshot)
     step = stop / max(2000, 200 * cycles_hint)
     control = [f"tran {step:.4g} {stop:.4g}", f"wrdata {name}.txt {' '.join(nodes)}"]
     spice.run(name, body(temp, vdd, setting, control, [start]))
     return spice.work_folder() / f"{name}.txt"
 
 
-def startup(name, temp, vdd, setting, ramp, stop):
+# The run stops on limits SETTLE_MARGIN of the band tighter than those that bench_startup then
+# judges on the written waveform, so the two never part over the last digits of wrdata or a
+# sample at a window's edge.
+SETTLE_MARGIN = 0.02
+
+
+def settle_checks():
+    """Times at which a start-up run is judged (s): every SETTLE_CHECK_S from the ramp's end plus
+    two holds, and the run's end. Each is rounded to six digits, as the deck writes it."""
+    first = design.RAMP_S + 2 * design.SETTLE_HOLD_S
+    count = int(round((design.STARTUP_STOP_S - first) / design.SETTLE_CHECK_S))
+    checks = [float(f"{first + k * design.SETTLE_CHECK_S:.6g}") for k in range(count + 1)]
+    checks = [check for check in checks if check < design.STARTUP_STOP_S]
+    return [*checks, design.STARTUP_STOP_S]
+
+
+def settle_control(final):
+    """ngspice lines that run the start-up transient check by check and leave it at the first
+    check where vprobe holds in the band around final (measure.settle_hold, less SETTLE_MARGIN).
+    Each check pauses the run with a stop on time and resumes it; the last one runs on to the end."""
+    checks = settle_checks()[:-1]
+    hold = design.SETTLE_HOLD_S
+    limit = design.SETTLE_BAND * abs(final)
+    margin = SETTLE_MARGIN * limit
+    floor = design.SETTLE_FLOOR * limit
+    vectors = {"settle_at": checks, "settle_mid": [c - hold for c in checks],
+               "settle_from": [c - 2 * hold for c in checks]}
+    return ["save vprobe",
+            f"stop when time > {checks[0]:.6g}",
+            f"tran 20n {design.STARTUP_STOP_S:.6g} 0 50n",
+            *[f"compose {name} values {' '.join(f'{value:.6g}' for value in values)}"
+              for name, values in vectors.items()],
+            "let settle_k = 0",
+            f"repeat {len(checks)}",
+            "let settle_t = settle_at[settle_k]",
+            "let settle_m = settle_mid[settle_k]",
+            "let settle_f = settle_from[settle_k]",
+            "meas tran settle_low min v(vprobe) from=$&settle_m to=$&settle_t",
+            "meas tran settle_high max v(vprobe) from=$&settle_m to=$&settle_t",
+            "meas tran settle_recent avg v(vprobe) from=$&settle_m to=$&settle_t",
+            "meas tran settle_before avg v(vprobe) from=$&settle_f to=$&settle_m",
+            f"let settle_now = settle_recent - {final:.9g}",
+            f"let settle_then = settle_before - {final:.9g}",
+            f"let settle_near = abs(settle_now) le {floor - margin:.6g}",
+            f"let settle_shrinking = (settle_now * settle_then gt 0) * (abs(settle_now) le abs(settle_then) - {margin:.6g})",
+            f"let settle_held = (settle_high le {final + limit - margin:.9g}) * (settle_low ge {final - limit + margin:.9g})"
+            " * (settle_near + settle_shrinking gt 0)",
+            "if settle_held",
+            "break",
+            "end",
+            "let settle_k = settle_k + 1",
+            # delete all also drops the save, which no longer matters once the run has started
+            "delete all",
+            f"if settle_k < {len(checks)}",
+            "let settle_t = settle_at[settle_k]",
+            "stop when time > $&settle_t",
+            "end",
+            "resume",
+            "end"]
+
+
+def startup(name, temp, vdd, setting, final=None):
     """vprobe after a ramp of the supply, the bench current and the pins from zero, written to
-    name.txt, whose path is returned."""
-    control = ["save vprobe", f"tran 20n {stop:.4g} 0 50n", f"wrdata {name}.txt vprobe"]
-    lines = [*spice.circuit_lines(), f'.include "{STDCELL}"', f".temp {temp}", *stimulus(vdd, setting, ramp=ramp),
+    name.txt, whose path is returned. With final (V), the run ends at the first check where vprobe
+    holds in the band around it (settle_control), otherwise at STARTUP_STOP_S."""
+    if final is None:
+        control = ["save vprobe", f"tran 20n {design.STARTUP_STOP_S:.6g} 0 50n"]
+    else:
+        control = settle_control(final)
+    lines = [*spice.circuit_lines(), f'.include "{STDCELL}"', f".temp {temp}",
+             *stimulus(vdd, setting, ramp=design.RAMP_S),
              # a finer charge tolerance than the default 1e-14 keeps ngspice from stalling on the bias
-             # diode once the ring runs; 1e-15 is enough and takes 40 % fewer steps than 1e-16
-             ".options chgtol=1e-15 abstol=1e-14",
-             ".control", "set num_threads=1", *control, ".endc"]
+             # diode once the ring runs; 1e-15 is enough and takes 40 % fewer steps than 1e-16.
+             # KLU factors the matrix of the extracted regulator faster than Sparse 1.3. A looser
+             # reltol (5e-4) or trtol (20) stalls on ibias at typical.
+             ".options chgtol=1e-15 abstol=1e-14 klu",
+             ".control", "set num_threads=1", *control, f"wrdata {name}.txt vprobe", ".endc"]
     spice.run(name, "\n".join(lines))
     return spice.work_folder() / f"{name}.txt"
 
@@ -122,40 +226,64 @@ def counter_image():
     return link.name
 
 
-def counter_lines(vdd, t_start, dmax=design.DMAX):
-    """The counter in d_cosim (Icarus) on probe_clk, with a 10 MHz reference through 1 kOhm
-    and 1 ns edges, reset released early and one start pulse at t_start."""
+def counter_lines(vdd, t_start, dmax=design.DMAX, reference_pin=False):
+    """The counter in d_cosim (Icarus) on probe_clk, with a 10 MHz reference of 1 ns edges, reset
+    released early and one start pulse at t_start. With reference_pin the reference reaches the
+    counter through 1 kOhm and 10 fF, as the other bench pins do."""
     period = 1 / design.F_REF
     dmax_bits = [(dmax >> bit) & 1 for bit in reversed(range(12))]
     outputs = [f"{word}{bit}" for word, width in COUNTER_BITS.items() for bit in reversed(range(width))]
-    lines = [f"vref_clk ref_clk_src 0 pulse(0 {vdd} {period / 2:.4g} 1n 1n {period / 2 - 1e-9:.4g} {period:.4g})",
-             "rref_clk ref_clk_src ref_clk 1k", "cref_clk ref_clk 0 10f",
-             # rst_n starts high: the counter's reset acts on a falling edge, which a low start never gives
-             f"vrst rst_src 0 pwl(0 {vdd} {period:.4g} {vdd} {period + 1e-9:.4g} 0 {3 * period:.4g} 0 {3 * period + 1e-9:.4g} {vdd})",
-             "rrst rst_src rst_n 1k", "crst rst_n 0 10f",
-             f"vstart start_src 0 pwl(0 0 {t_start:.6g} 0 {t_start + 1e-9:.6g} {vdd} {t_start + period:.6g} {vdd} {t_start + period + 1e-9:.6g} 0)",
-             "rstart start_src start 1k", "cstart start 0 10f",
-             f"vhigh high 0 {vdd}",
-             "ain [rst_n ref_clk probe_clk start high] [d_rst_n d_ref_clk d_probe_clk d_start d_high] bridge_in",
-             f".model bridge_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p",
-             "alow d_high d_low inverter",
-             ".model inverter d_inverter rise_delay=10p fall_delay=10p",
-             "acounter [d_rst_n d_ref_clk d_probe_clk d_start " + " ".join("d_high" if bit else "d_low" for bit in dmax_bits) + "]",
-             "+ [" + " ".join(f"d{name}" for name in outputs) + " d_done d_few] counter_model",
-             f'.model counter_model d_cosim simulation="ivlng" sim_args=["{counter_image()}"] delay=10p',
-             "aout [" + " ".join(f"d{name}" for name in outputs) + " d_done d_few] [" + " ".join(outputs) + " done few] bridge_out",
-             f".model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=1n t_fall=1n"]
+    pulse = f"pulse(0 {vdd} {period / 2:.4g} 1n 1n {period / 2 - 1e-9:.4g} {period:.4g})"
+    # The counter's input bridge is ideal, so the reference needs no pin of its own. Through a
+    # 1 kOhm, 10 fF pin each reference edge took three times the time points, which at a 20 ns
+    # step was a fifth to a third of a counted run's time.
+    if reference_pin:
+        lines = [f"vref_clk ref_clk_src 0 {pulse}", "rref_clk ref_clk_src ref_clk 1k", "cref_clk ref_clk 0 10f"]
+    else:
+        lines = [f"vref_clk ref_clk 0 {pulse}"]
+    # rst_n starts high: the counter's reset acts on a falling edge, which a low start never gives
+    lines += [f"vrst rst_src 0 pwl(0 {vdd} {period:.4g} {vdd} {period + 1e-9:.4g} 0 {3 * period:.4g} 0 {3 * period + 1e-9:.4g} {vdd})",
+              "rrst rst_src rst_n 1k", "crst rst_n 0 10f",
+              f"vstart start_src 0 pwl(0 0 {t_start:.6g} 0 {t_start + 1e-9:.6g} {vdd} {t_start + period:.6g} {vdd} {t_start + period + 1e-9:.6g} 0)",
+              "rstart start_src start 1k", "cstart start 0 10f",
+              f"vhigh high 0 {vdd}",
+              "ain [rst_n ref_clk probe_clk start high] [d_rst_n d_ref_clk d_probe_clk d_start d_high] bridge_in",
+              f".model bridge_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p",
+              "alow d_high d_low inverter",
+              ".model inverter d_inverter rise_delay=10p fall_delay=10p",
+              "acounter [d_rst_n d_ref_clk d_probe_clk d_start " + " ".join("d_high" if bit else "d_low" for bit in dmax_bits) + "]",
+              "+ [" + " ".join(f"d{name}" for name in outputs) + " d_done d_few] counter_model",
+              f'.model counter_model d_cosim simulation="ivlng" sim_args=["{counter_image()}"] delay=10p',
+              "aout [" + " ".join(f"d{name}" for name in outputs) + " d_done d_few] [" + " ".join(outputs) + " done few] bridge_out",
+              f".model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=1n t_fall=1n"]
     return lines
 
 
-def counted(name, temp, vdd, setting, t_start, stop):
-    """Run the whole circuit with the counter and return N, D, few and the probe_clk waveform file."""
-    start = kick(name + "_op", temp, vdd, setting)
-    step = 2e-9
+def reference_edges(start, stop, f_ref=design.F_REF):
+    """Times at which the counter's reference crosses its mid level rising, from start to stop."""
+    period = 1 / f_ref
+    first = math.ceil((start - period / 2 - 0.5e-9) / period)
+    last = math.floor((stop - period / 2 - 0.5e-9) / period)
+    return [(cycle + 0.5) * period + 0.5e-9 for cycle in range(max(first, 0), last + 1)]
+
+
+# progress reports of a counted run, which takes minutes
+COUNTED_MARKS = 10
+
+
+def counted(name, temp, vdd, setting, t_start, stop, step, excess=0.0, reference_pin=False, nodes=("probe_clk",)):
+    """Run the whole circuit with the counter from its DC point, with step as the largest time
+    step, and return N, D, few, the window's end and the kick node's DC value, and the waveform
+    file of nodes. With excess the regulator starts at the running ring's load (see kick_line);
+    reference_pin is counter_lines'. The run reports its progress on stderr."""
+    point = start_point(name + "_op", temp, vdd, setting, excess)
     words = {word: " + ".join(f"{2 ** bit}*v({word}{bit})" for bit in range(width)) for word, width in COUNTER_BITS.items()}
     t_read = stop - 0.5e-6
-    control = ["save probe_clk done few " + " ".join(f"{word}{bit}" for word, width in COUNTER_BITS.items() for bit in range(width)),
-               f"tran {step:.3g} {stop:.6g}",
+    control = ["save " + " ".join(nodes) + " done few " +
+               " ".join(f"{word}{bit}" for word, width in COUNTER_BITS.items() for bit in range(width)),
+               *spice.progress_stops(stop, COUNTED_MARKS),
+               f"tran {step:.4g} {stop:.6g}",
+               *spice.progress_lines(stop, COUNTED_MARKS),
                f"let n_word = ({words['n']}) / {vdd}",
                f"let d_word = ({words['d']}) / {vdd}",
                f"let few_word = v(few) / {vdd}",
@@ -163,23 +291,26 @@ def counted(name, temp, vdd, setting, t_start, stop):
                f"meas tran d_count find d_word at={t_read:.6g}",
                f"meas tran few_edges find few_word at={t_read:.6g}",
                f"meas tran t_done when v(done)={vdd / 2} rise=1",
-               f"wrdata {name}.txt probe_clk"]
-    found = spice.measures(spice.run(name, body(temp, vdd, setting, control, [start, *counter_lines(vdd, t_start)])))
+               f"wrdata {name}.txt {' '.join(nodes)}"]
+    extra = [kick_line(point, excess), *counter_lines(vdd, t_start, reference_pin=reference_pin)]
+    found = spice.measures(spice.run(name, body(temp, vdd, setting, control, extra), progress=True))
     missing = [key for key in ("n_count", "d_count", "few_edges", "t_done") if key not in found]
     if missing:
         raise spice.SimulationError(f"{name}: the counter gave no {', '.join(missing)}")
+    found["node_dc"] = point["node_dc"]
     return found, spice.work_folder() / f"{name}.txt"
 
 
-def top_lines(open_fb):
+def top_lines(open_fb, without=()):
     """The body of cells/cacrel_analog.sp as top-level lines, vssa on ground, with the OTA's
-    input taken from fb_open instead of fb when open_fb is set."""
+    input taken from fb_open instead of fb when open_fb is set. Elements on the nodes named in
+    without are left out."""
     text = (spice.ROOT / "cells" / "cacrel_analog.sp").read_text()
     body = text[text.lower().index(".subckt"):text.lower().index(".ends")].splitlines()[1:]
     lines = []
     for line in body:
         tokens = ["0" if token == "vssa" else token for token in line.split()]
-        if not tokens or tokens[0].startswith("*"):
+        if not tokens or tokens[0].startswith("*") or set(tokens[1:]) & set(without):
             continue
         if open_fb and tokens[0].lower() == "xota":
             if tokens[3] != "fb":

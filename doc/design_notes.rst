@@ -219,6 +219,14 @@ Counter image not found from a folder with capitals
    failed in a clone at a path with capitals. The benches now link the image into each run
    folder as counter.vvp and name it relatively.
 
+Digital reference stopped the counter's co-simulation
+   A reference clock from a d_source, in place of the analog pulse, left out the time points of
+   the pulse's edges, but a typical counted run ended with "time reversal in Icarus Shim VPI" at
+   the window's end. XSPICE handles the events that fall due inside an analog step before it
+   solves the step, and backs them up when ngspice rejects the step; d_cosim cannot take Icarus
+   back. The reference stays an analog pulse on the counter's input bridge, with which no run
+   has shown the fault.
+
 Logic and measurement
 ---------------------
 
@@ -350,6 +358,12 @@ Trim bench found no ladder segment in the extracted netlist
    devices X0, X1, and so on. The bench now reads the sizes from cells/ldo_pass.sp, which lvs
    holds to the drawn ones within 1 %. No CI run has followed the fix yet.
 
+``make`` in a fresh clone stopped for want of the probe and OTA layouts
+   ``make`` built ldo_pass's GDS for its extraction only, so in a fresh clone the top bench
+   stopped after 13 s with "layout of ota: there is no file build/gds/ota.gds": the cacrel
+   configuration simulates the drawn probe and OTA too. ``make`` now draws every block first
+   (``make layout``, about 10 s).
+
 CI time
 -------
 
@@ -416,3 +430,147 @@ Mismatch accuracy run stopped at its time-out
    the shared machine, not the bench: the same five runs took 22 minutes alone (signoff sim of
    the accuracy bench with ten-cycle rings). A rerun on an idle machine is open.
 
+
+Probe-alone rings cut to eleven cycles
+   The probe-alone decks ran 14 cycles of growth and measured 6. On an ideal vprobe the ring
+   grows about forty times a cycle from its kick, so it is at full swing within two cycles. Rings
+   of 40 cycles at typical on 0.6307 V (signoff sim of a scratch bench, 30, 85 and -20 C) put
+   every period from the third on within 0.4e-4 of the mean of the last ten, so 5 cycles of
+   growth and 6 measured move the frequency by less than 1e-4 (under 0.01 C). A probe-alone ring
+   takes 5 to 6 s instead of 9.
+
+KLU for the regulator's operating points
+   The operating points of the extracted ldo_pass went through dynamic gmin stepping at each
+   setting, about 1.6 s each. With ``.option klu`` the same 17 taps took 16.6 s against 32.4 s and
+   gave the same vprobe to the last printed digit; a 65 us whole-circuit ring at -20 C took 88 s
+   against 102 s, with the frequency within 4e-6. The whole-circuit and regulator decks now use
+   KLU; the loop-gain deck keeps the default solver. ``.option noopiter`` alone saved a fifth and
+   was not kept.
+
+Counted run of the top bench past 45 minutes at slow_cold
+   The top bench counted the whole circuit at a fixed 2 ns step from a cold start, with the
+   window opened after ten ring cycles. That is 73 us at slow_cold, which had not finished after
+   45 minutes, and 35.7 us at typical, which took 12.5 minutes for 41,203 time points. A Newton
+   iteration of the whole circuit costs about 7 ms with ngspice's own solver (2,248 equations,
+   most of them in PSP transistors), so the run time follows the time points. The 2 ns was not
+   the only thing that set them. The reference pulse's four breakpoints a cycle, through its
+   1 kOhm, 10 fF pin, took about 50 points a reference cycle, the shifter's two fast edges take
+   about 60 points each, and ngspice sets trtol to 1 instead of 7 in a circuit with XSPICE
+   devices. The counted run now:
+
+   - starts the ring from its DC point with the regulator at the running ring's load, taken from
+     a block reading at the corner as in the other whole-circuit rings, and opens the window
+     after four cycles. The ring swings fully in its first cycle (0.22 V on the kicked node at
+     typical, from the 10 mV kick), and the bench prints the kick and that growth.
+   - drives the counter's ideal input bridge straight from the reference source, which takes a
+     third of the time points at each reference edge.
+   - solves with KLU, which takes exactly the time points of SPARSE (on a 3 us run at fast_hot
+     every probe edge agreed within 0.1 ps) in two thirds of the time.
+   - takes 200 points a ring cycle as its largest step, as the ring transients do, but no step
+     finer than the former 2 ns: 4.6 ns at typical, 22.9 ns at slow_cold and 2 ns at fast_hot.
+
+   ``signoff sim signoff/cacrel.toml top_step --corner NAME --samples 0`` runs the counted run
+   both ways from the same start, first as before (2 ns, the reference through its pin) and then
+   as the top bench does. At fast_hot the two differ only in the reference's pin. Run times are
+   from the run folders' file stamps, each run on the machine beside one other ngspice thread.
+
+   ==========  =======  ===  ===  =========  =========  ==========
+   corner      step     N    D    f_sim      count      run time
+                                  (MHz)      error (%)  (min)
+   ==========  =======  ===  ===  =========  =========  ==========
+   typical     2 ns     27   246  1.09877    0.110      8.5
+   typical     4.6 ns   27   246  1.09864    0.098      5.1
+   slow_cold   2 ns     4    184  0.218112   0.330      10.4
+   slow_cold   22.9 ns  4    184  0.218152   0.349      3.5
+   fast_hot    2 ns     87   254  3.43413    0.260      11.2
+   fast_hot    2 ns     87   254  3.43413    0.260      11.0
+   ==========  =======  ===  ===  =========  =========  ==========
+
+   N and D are the same in each pair. The window's first and last probe edges, which set them,
+   lay 15.6, 16.3 and 16.5 ns from a reference edge, and the probe edges moved by at most 3.2,
+   7.9 and 0.04 ns between the two runs (typical, slow_cold, fast_hot). At typical one of the 28
+   edges inside the window passed a reference edge, which leaves N and D alone (the typical
+   margins come from that run's waveforms, read with the bench's own functions after the run).
+   A top run, with its 30 C trim search and block reading of about two minutes, now takes about
+   7 minutes at typical (8 to 9 in a fresh clone's ``make``, beside other runs), 6 at slow_cold
+   and 13 at fast_hot. There the step stays at 2 ns, and the 87 ring cycles of the window cost
+   about 7 s each, set by the shifter's edges and not by the step.
+
+   Three things were tried and dropped. trtol 7 (ngspice's xtrtol variable) with a 20 ns step
+   moved f_sim by -0.17 % at typical (N and D held) and by -0.95 % at fast_hot over the first ring
+   cycles. Coarser steps at fast_hot gave no speed, because the edges set the steps there, and
+   moved f_sim by -0.10 % at 100 points a cycle and -0.28 % at 50. A digital reference from a
+   d_source stopped Icarus (Whole circuit).
+
+   The warm start moved the figures at typical. The cold start had counted f_sim = 1.1021 MHz
+   (N 27, D 245, f_count 1.1020 MHz), where the warm one counts 1.0988 MHz (f_count
+   1.0976 MHz) against 1.0976 MHz of the trim's block reading at 30 C. The cold start measured
+   the ring before the regulator had settled at the running load, as the hot ring transients
+   once did, so it read 0.4 % high.
+
+Start-up transients ran 100 us each, side by side
+   The start-up bench ran three 100 us transients (the trimmed code and codes 0 and 31 of the
+   trimmed range) side by side, judged against their last sample. At fast_hot each took about 30
+   minutes, since at code 31 the fast die's ring runs near 7 MHz, and the bench set CI's critical
+   path. The bench now runs the trimmed code and the ldo_ac loads (code -3 and +3 inside the
+   range) one after the other, judges each against the DC vprobe of the regulator with the running
+   ring's mean current drawn (a block reading at the corner), and ends each run at the first check
+   (every 1 us) where vprobe has held in the 1 % band for 12 us with its mean error shrinking on
+   one side of the final value. After the ramp vprobe rings about its final value with a period of
+   32 to 44 us and each half period 4 to 13 times smaller than the one before, so a quarter period
+   inside the band with a shrinking error means it has entered the band for good. At slow_cold the
+   three runs ended at 66 to 69 us with settle times of 43.6, 45.3 and 46.5 us; at fast_hot the
+   trimmed code's run ended at 62 us with 39.1 us and took 13.6 minutes, and the bench 40 minutes
+   beside four other runs. ``signoff sim ... startup_full`` runs the same transients to 100 us
+   against the same final values.
+
+Start-up deck tolerances
+   To shorten the fast_hot start-up runs, looser tolerances were tried in the start-up deck.
+   reltol 5e-4 took 5,630 time points for the first 30 us at fast_hot where 1e-4 took 10,437 (192
+   against 285 s) and moved the settle time from 39.08 to 39.13 us, with trtol 20 as well 2,406
+   points (132 s) and 38.84 us. reltol 5e-4, alone or with trtol 20, stopped at typical and at
+   slow_cold with a timestep too small on ibias, about 20 us after the ramp, and trtol 20 alone
+   stopped at typical the same way, so the deck keeps the configuration's tolerances.
+
+Block-level sensor figures
+--------------------------
+
+The accuracy, trim and master benches take vprobe from the regulator at DC (bias, ota and
+ldo_pass, with a bench sink drawing the running ring's mean current) and the frequency from the
+probe alone on that vprobe, with the shifter on the same vdda. A reading runs the regulator with
+the sink at a first guess, the probe there, and the regulator again with the ring's current; the
+ring runs again only where vprobe moved by more than 20 uV. The regulator's output resistance at
+30 C is about 700 ohm, so a guess 0.1 uA off moves vprobe by 70 uV. The trim search starts from
+the running current at the target that each process showed (0.17, 0.25 and 0.35 uA at ff, tt and
+ss), and each later reading from the one before; the sweeps of the accuracy bench scale the trim
+reading's current by the expected frequency. In the accuracy runs at the three corners and in
+two mismatch samples no sweep point ran its ring twice (the largest move was 18 uV). For the
+ladder's steps and span the sink follows vprobe, exponentially through the trimmed reading and
+its neighbours: with a fixed sink the span at typical read 120.81 mV, with the following sink
+120.48 mV, since a higher code draws more ring current and the regulator gives a little back.
+
+Kick capacitor slowed the probe-alone ring
+   The probe-alone decks kicked ph_a through 1 fF from a 0.1 V step, and the capacitor stayed on
+   the node for the whole run. At slow_cold on 0.8344 V it slowed the ring by 0.906 % at -20 C,
+   0.844 % at 30 C and 0.691 % at 85 C against the same kick charge (0.1 fC) from a 1 ns current
+   pulse, which leaves nothing on the node once it ends. The whole circuit has no such capacitor.
+   Every probe-alone deck now kicks with the current pulse, and the master curve was refitted.
+
+Whole-circuit check knocked the regulator off
+   The first accuracy run at slow_cold printed block_vs_whole_c = 0.185 C against 0.1 C and no
+   figure. Its whole-circuit rings started at the DC point with the 10 mV kick and the regulator
+   warm-started at the running ring's mean current, and ran 14 cycles. The 30 C ring ran 0.34 %
+   faster than the block run, with vprobe 377 uV above the block's DC point and still falling by
+   40 uV a cycle. The ring's growth from its kick knocks the regulator's slow loop, which takes 20
+   to 40 us to recover: a 50-cycle whole ring at typical, 30 C, read +0.24 % against the block
+   over cycles 2 to 6, +0.12 % over cycles 10 to 14, and +0.057 % from cycle 20 on, with vprobe
+   within 2 uV of the block's DC point. So the check mostly measured the whole ring's own
+   recovery. The check rings now start in the limit cycle: the probe's and shifter's nodes at the
+   last step of a probe-alone ring on the block vprobe, and the pass gate and vprobe at an
+   operating point with the ring held and a sink drawing its extra running current. They run 4
+   cycles and measure 4. A 130-cycle ring started this way at slow_cold, 85 C, 1.08 V (the
+   largest ring current, 1.06 uA) stayed within 36 uV of the block vprobe and ended 3 uV from it,
+   and its frequency was +0.036 % over cycles 0 to 8 and +0.053 % (within 0.004 %) from cycle 16
+   to 128, so the short ring reads 0.02 % (about 0.01 C) low at the worst. The accuracy bench at
+   slow_cold then printed 0.052 C and 0.103 C/V. What remains is the ring's frequency on the real
+   regulator against an ideal source, +0.05 to +0.12 %, mostly common to both ends of the ratio.

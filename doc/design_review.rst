@@ -370,3 +370,54 @@ The regulator change (four pass units switched by the range bits, a 4/20 um pair
      - minor
      - ldo_ac takes both temperatures at every corner.
      - Row ldo_gate_margin: its worst is at fast_hot, -20 C (80 mV), met.
+
+Review of the block-level sensor figures
+----------------------------------------
+
+The plan to take the error, supply-sensitivity and trim figures from two short runs (the
+regulator at DC with a bench sink, the extracted probe alone) was reviewed by reading the
+specification, the plan and the netlists, with magnitudes estimated from the netlists and the
+design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - 24
+     - A check at one temperature a corner cannot bound a ratio: the error is f(T)/f(30 C), so
+       0.1 C at each end allows 0.2 C. The ring's current pulses shift the mean of vprobe at
+       first order (about 0.4 C per mV at 85 C), most at the slow die at 85 C.
+     - serious
+     - Whole-circuit rings at -20, 30 and 85 C at every corner's trimmed code, the reading
+       compared within 0.1 C. The rings start in the ring's limit cycle, since a start from the
+       DC point left the regulator recovering for 20 to 40 us (doc/design_notes.rst); a 130-cycle
+       ring at slow_cold, 85 C, 1.08 V ended 3 uV from the block vprobe.
+     - Row block_vs_whole at every corner: 0.043 C at typical and 0.052 C at slow_cold in signoff sim runs before CI (0.042 C at fast_hot with the check rings started at the DC point).
+   * - 25
+     - Two decks under one seed draw deviates in expansion order from one stream, so the probe's
+       devices take the bias block's deviates.
+     - serious
+     - The probe deck of a sample takes the regulator deck's seed plus 500000; the bench prints
+       both.
+     - Rows trim_target and error_mismatch (seeds 1 to 10 and 500001 to 500010): in signoff sim runs before CI, two samples at typical gave 0.44 and 0.56 C, and two trim samples at each of typical and fast_hot 0.42 to 0.50 step.
+   * - 26
+     - The supply slope of the block/whole difference is never checked; at the slow die, 85 C,
+       the pass device is near triode at 1.08 V.
+     - serious
+     - The probe deck runs the shifter at the sweep's vdda; whole-circuit rings at 1.08 and
+       1.32 V at 85 C.
+     - Row block_vs_whole_per_v at every corner: 0.016 C/V at typical, 0.103 C/V at slow_cold and 0.008 C/V at fast_hot in signoff sim runs before CI.
+   * - 28
+     - Nothing stops a row from printing "met" when the two-run figure has drifted from the
+       whole circuit.
+     - serious
+     - The accuracy and trim benches print none of their figures when their own whole-circuit
+       check fails, so their rows fail as checks that could not run.
+     - The first accuracy run at slow_cold (whole rings started at the DC point) printed
+       block_vs_whole_c = 0.185 C and no figure, and its rows were not measured; row
+       trim_block_vs_whole at every corner: 0.028 step at typical and 0.043 step at slow_cold in signoff sim runs before CI.

@@ -96,7 +96,12 @@ steps meet the mismatch budget fits the 0.5 pF. The output pole is what matters:
 mirror's pole and zero near 20 and 40 kHz, sets the margin there.
 
 Start-up needs no assist. Cc holds the gate at vdda during the ramp, and the OTA pulls it down
-at I_tail / Cc.
+at I_tail / Cc. vprobe then overshoots by 11 to 14 % of its final value 14 to 24 us after the
+ramp's end and rings about it with a period of 32 us (slow_cold) to 44 us (fast_hot), each half
+period 4 to 13 times smaller than the one before, so it enters its 1 % band for good 38 to 47 us
+after the ramp. The start-up bench judges vprobe against the DC value of the regulator with the
+running ring's mean current drawn, and the period of the loop's ringing sets how long vprobe
+must hold in the band before a run ends (Design notes, CI time).
 
 Supply sensitivity
 ------------------

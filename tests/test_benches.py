@@ -145,3 +145,12 @@ def test_guess_frequency_follows_the_master_curve():
     assert beyond == pytest.approx(1.1e6 * ratios[-1] ** 2 / ratios[-2], rel=1e-9)
     # the guess rises with temperature, about 15 times from -20 to 85 C
     assert 10 < benches.guess_frequency(85.0) / benches.guess_frequency(-20.0) < 25
+
+
+# Time step of the counted run
+
+def test_counted_step_follows_the_ring_down_to_two_nanoseconds():
+    assert benches.counted_step(1.1e6) == pytest.approx(1 / (200 * 1.1e6))
+    assert benches.counted_step(218e3) == pytest.approx(22.94e-9, rel=1e-3)
+    assert benches.counted_step(3.4e6) == 2e-9
+    assert benches.counted_step(1.1e6) > benches.counted_step(2.2e6)

@@ -24,7 +24,7 @@ The technique is the single-point-calibration probe of Cochet et al. (A 225 µm�
 | shifter | cells/shifter.sp | pMOS comparator on ph_a and ph_b, nMOS gain stage on a pMOS mirror load, 1.2 V inverters |
 | cacrel_analog | cells/cacrel_analog.sp | Analog top that wires the blocks |
 | counter | rtl/counter.sv | 13-bit Gray counter on probe_clk, sampled in the ref_clk domain, N and D of one window |
-| measurement | cacrel/ | Waveform measurement, counter emulation, conversion arithmetic, probe study, trim search, master-curve fit and the command benches |
+| measurement | cacrel/ | Waveform measurement, counter emulation, conversion arithmetic, probe study, block-level sensor runs (cacrel/block.py), trim search, master-curve fit and the command benches |
 
 ## Set-up and use
 
@@ -32,13 +32,12 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys, Python 3 with 
 
 | Command | What it does |
 |---|---|
-| `make` | Trims the whole circuit at typical and runs it with the counter in d_cosim; prints N, D and the counted frequency |
-| `make test` | The CI: builds the counter, runs its Icarus testbench and pytest, then `signoff run` on each configuration in `signoff/` (cacrel, ldo, probe) and prints `signoff/pending` |
-| `make master` | Fits the master curve at typical from transistor runs and rewrites `rtl/master_curve.svh` and `data/master_curve.json` |
+| `make` | Draws the layouts, trims the whole circuit at typical and runs it with the counter in d_cosim, following the bench's progress; prints N, D and the counted frequency (8.5 and 9.6 minutes in two fresh clones, beside other runs on the 8 cores) |
+| `make test` | The CI: builds the counter, runs its Icarus testbench and pytest, then `signoff run` on each configuration in `signoff/` (cacrel on every core, with ldo and then probe on two cores beside it) and prints `signoff/pending` |
+| `make master` | Fits the master curve at typical from block runs of the extracted regulator and probe and rewrites `rtl/master_curve.svh` and `data/master_curve.json` |
 | `make layout` | Draws the probe, the OTA and ldo_pass with Magic from layout/*.tcl into build/gds (never committed) |
 | `make rules` | Our own check of the kit's LU.b (substrate tie within 20 µm of every N+ area outside an n-well) and wide-line spacing rules on the three drawn cells (layout/rules.py, KLayout's Python) |
 | `make layout-png` | Redraws the layout pictures in doc/ from build/gds (scripts/layout_png.py) |
-| `make mismatch` | The whole accuracy bench on four mismatch samples at typical (mk/mismatch.toml, row error_mismatch), outside CI |
 | `make crossings` | Each block's shortest bench once at the crossings of the specification's ranges (mk/crossings.toml), outside CI |
 | `signoff sim signoff/cacrel.toml BENCH --corner NAME` | One bench at one corner, while designing |
 | `python3 -m cacrel.probe study --cells DIR --work DIR ...` | Probe candidate study on an ideal vprobe (doc/probe.rst) |
@@ -60,6 +59,8 @@ The probe, the OTA and ldo_pass are drawn by short Magic scripts on the kit's de
 Pictures made by `make layout-png` (scripts/layout_png.py) from the GDS of the commit they are committed with: doc/layout_probe.png, doc/layout_ota.png, doc/layout_ldo_pass.png (turned 90 degrees) and doc/layout_ldo_pass_foot.png (the pass devices, pin bank, range decoder, Cc array and the foot of the ladder).
 
 ## Results
+
+The error, supply-sensitivity and trim figures are now taken block by block: the regulator (bias, extracted OTA and ldo_pass) at DC with a bench sink drawing the running probe's mean current, and the extracted probe alone on that vprobe with the shifter on the same vdda (cacrel/block.py). The accuracy and trim benches check themselves against whole-circuit rings at their corner's trimmed code and print none of their figures when the two differ by more than 0.1 °C, 0.2 °C/V or a tenth of a trim step (rows block_vs_whole, block_vs_whole_per_v and trim_block_vs_whole). Their figures are labelled "block level, extracted, checked against the whole circuit". The table below is still that of the whole-circuit benches of commit 62b1042; no CI run has followed the block-level benches yet.
 
 Figures from the clean-clone `.ci/run` of commit 62b1042 (probe, OTA and ldo_pass extracted, the other blocks on schematic transistors), the worst over the corners typical (tt, 1.20 V, 30 °C), slow_cold (ss, 1.08 V, −20 °C, worst-case passives) and fast_hot (ff, 1.32 V, 85 °C, best-case passives). That run's cacrel verdict was SIGNOFF OPEN: every row that failed stands in signoff/pending. Schematic figures are from the run of commit 123baea.
 
@@ -95,7 +96,7 @@ The drawn blocks' own configurations in the same run: probe (probe.toml) SIGNOFF
 
 ## CI
 
-`.ci/run` installs pytest, numpy and klayout from PyPI, checks that the tools and the kit are present, and runs `make test`. The recorded run, of commit 62b1042 (a fresh clone at a path with capital letters and an empty HOME, on 8 cores), passed (exit 0) in 6,188 s, 103 minutes: the cacrel configuration's benches took 4,998 s and the ldo and probe configurations about 20 minutes after it. That is more than three times the 30 minutes that CI aims at; the last 37 minutes of the cacrel run were the start-up bench at fast_hot alone. A run of commit 5edd55c, which ran the ldo and probe configurations beside cacrel on two job slots while a `make mismatch` run shared the machine, failed: the top bench at typical passed its 30 minutes (doc/design_notes.rst, CI time); the configurations run one after the other again, and the top bench has 45 minutes. No CI run has followed that change. The run before 62b1042 (commit 021b23b) did not finish within CI's 7,200 s; doc/design_notes.rst (CI time) says what was cut. Wall time of each bench's runs in the run of 62b1042, summed over its corners and samples (from the run folders' file stamps; runs that shared the cores with up to 15 other ngspice threads read long):
+`.ci/run` installs pytest, numpy and klayout from PyPI, checks that the tools and the kit are present, and runs `make test`. The recorded run, of commit 62b1042 (a fresh clone at a path with capital letters and an empty HOME, on 8 cores), passed (exit 0) in 6,188 s, 103 minutes: the cacrel configuration's benches took 4,998 s and the ldo and probe configurations about 20 minutes after it. That is more than three times the 30 minutes that CI aims at; the last 37 minutes of the cacrel run were the start-up bench at fast_hot alone. A run of commit 5edd55c, which ran the ldo and probe configurations beside cacrel on two job slots while a `make mismatch` run shared the machine, failed: the top bench at typical passed its 30 minutes (doc/design_notes.rst, CI time); the configurations run one after the other again, and the top bench has 45 minutes. The top bench's counted run now takes a step of 200 points a ring cycle (no finer than 2 ns) from a warm start, and a top run alone takes about 7 minutes at typical, 6 at slow_cold and 13 at fast_hot (doc/design_notes.rst, CI time). No CI run has followed these changes. The run before 62b1042 (commit 021b23b) did not finish within CI's 7,200 s; doc/design_notes.rst (CI time) says what was cut. Wall time of each bench's runs in the run of 62b1042, summed over its corners and samples (from the run folders' file stamps; runs that shared the cores with up to 15 other ngspice threads read long):
 
 | Configuration | Bench | Runs | Wall time, summed |
 |---|---|---|---|
@@ -112,4 +113,4 @@ The drawn blocks' own configurations in the same run: probe (probe.toml) SIGNOFF
 | ldo | spec and faults | | 695 s and 375 s |
 | probe | spec | | 95 s |
 
-The benches master, ladder, ldo_loop and counter_cosim have no row and do not run in CI; they serve `make master` and block design with `signoff sim`.
+The benches master, ladder, ldo_loop, top_step, startup_full and counter_cosim have no row and do not run in CI; they serve `make master`, block design, the top bench's time step and the check of the start-up bench's stop rule (doc/design_notes.rst, CI time) with `signoff sim`.
