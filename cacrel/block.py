@@ -100,7 +100,9 @@ class Sensor:
                         f"alter iring dc={sink:.6g}", "op", f'echo "vprobe_{index} = $&v(vprobe)"']
         self.count += 1
         name = f"{self.label}_dc_{self.count}"
-        found = spice.measures(spice.run(name, regulator_deck(control, law)))
+        log = spice.run(name, regulator_deck(control, law))
+        spice.operating_points_converged(log, name)
+        found = spice.measures(log)
         try:
             return {condition: found[f"vprobe_{index}"] for index, condition in enumerate(loads)}
         except KeyError as missing:

@@ -153,6 +153,13 @@ def progress_mark(line):
     return now, stop
 
 
+def operating_points_converged(text, name):
+    """Raise SimulationError when an operating point of a run fell back to a transient one, which
+    can leave the circuit at a wrong point without an error."""
+    if re.search(r"(?m)^\s*Note: Transient op started", text):
+        raise SimulationError(f"{name}: an operating point converged only by ngspice's transient fallback")
+
+
 def measures(text):
     """The 'name = number' lines of a log, last value of each, failed measures left out."""
     found = {}

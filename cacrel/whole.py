@@ -38,12 +38,14 @@ def stimulus(vdd, setting, ramp=None):
 
 
 # KLU takes half the time of the default solver in the operating points of the extracted ldo_pass
-# and an eighth less in its transients, with the same results to 1e-5 (no .noise runs here)
+# and an eighth less in its transients, with the same results to 1e-5 (no .noise runs here). The
+# whole circuit's sweep of held-ring operating points keeps the default solver: with KLU one
+# setting at slow_cold fell back to a transient operating point and a wrong vprobe.
 SOLVER = ".option klu"
 
 
-def body(temp, vdd, setting, control, extra=()):
-    return "\n".join([*spice.circuit_lines(), f'.include "{STDCELL}"', f".temp {temp}", SOLVER,
+def body(temp, vdd, setting, control, extra=(), solver=SOLVER):
+    return "\n".join([*spice.circuit_lines(), f'.include "{STDCELL}"', f".temp {temp}", solver,
                       *stimulus(vdd, setting), *extra, ".control", "set num_threads=1", *control, ".endc"])
 
 
@@ -58,7 +60,9 @@ def dc_points(name, temp, vdd, settings, nodes):
         control += [f"alter v{pin} dc={level * vdd}" for pin, level in setting_levels(setting).items()]
         control.append("op")
         control += [f'echo "{label(node, *setting)} = $&v({node})"' for node in nodes]
-    found = spice.measures(spice.run(name, body(temp, vdd, settings[0], control)))
+    log = spice.run(name, body(temp, vdd, settings[0], control, solver=""))
+    spice.operating_points_converged(log, name)
+    found = spice.measures(log)
     try:
         return {(r, c): {node: found[label(node, r, c).lower()] for node in nodes} for r, c in settings}
     except KeyError as missing:

@@ -198,3 +198,15 @@ def test_difference_in_steps(order):
 def test_difference_in_steps_needs_the_same_taps():
     with pytest.raises(measure.MeasurementError):
         benches.difference_in_steps({55: 1.0, 56: 1.1}, {56: 1.1, 57: 1.2}, 56)
+
+
+# Operating points that fell back to a transient one
+
+def test_transient_operating_point_fails():
+    log = "Note: Starting dynamic gmin stepping\nWarning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\nvprobe_0 = 0.1\n"
+    with pytest.raises(spice.SimulationError):
+        spice.operating_points_converged(log, "settings")
+
+
+def test_converged_operating_points_pass():
+    spice.operating_points_converged("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nvprobe_0 = 0.63\n", "settings")
