@@ -447,6 +447,15 @@ KLU for the regulator's operating points
    KLU; the loop-gain deck keeps the default solver. ``.option noopiter`` alone saved a fifth and
    was not kept.
 
+KLU left a held-ring operating point on a transient fallback
+   In the clean-clone CI of 55b4f2a the ldo configuration's steps bench (the whole circuit with
+   the ring held, all 128 settings) printed ldo_trim_step = 678 mV at slow_cold: with KLU, gmin
+   and source stepping failed at range 2, code 16, ngspice fell back to a transient operating
+   point and gave a wrong vprobe without an error. With the default solver the same run gave
+   3.894 mV and 120.31 mV, as before KLU. That sweep keeps the default solver, and every DC run
+   of the benches (the held-ring sweeps and the block runs' regulator) now fails when an
+   operating point took the transient fallback. No block-run regulator deck took it in that CI.
+
 Counted run of the top bench past 45 minutes at slow_cold
    The top bench counted the whole circuit at a fixed 2 ns step from a cold start, with the
    window opened after ten ring cycles. That is 73 us at slow_cold, which had not finished after
