@@ -1,0 +1,52 @@
+`timescale 1ns / 1fs
+
+// Real-number model of the analog path from the trim pins to probe_clk, for simulation only.
+// The regulator sets vprobe from the ladder's gain at the chosen range and code, with a linear
+// drift in temperature and supply. The ring's frequency follows the subthreshold current of its
+// pull-ups, so ln f is a - b/T + c ln T + d T in temperature, with a supply slope that moves with
+// T and a square term in vprobe. Each half period is taken from the frequency at its start.
+module probe_model (
+    input  logic       enable,
+    input  real        temperature_c,
+    input  real        vdda_v,
+    input  logic [1:0] range_sel,
+    input  logic [4:0] trim,
+    output logic       probe_clk,
+    output real        vprobe_v,
+    output real        frequency_hz
+);
+
+  // Fitted parameters of one corner: MODEL_* and model_ladder_gain(setting)
+`ifndef PROBE_MODEL_PARAMS
+`define PROBE_MODEL_PARAMS "model/params_typical.svh"
+`endif
+`include `PROBE_MODEL_PARAMS
+
+  localparam real KELVIN = 273.15;
+  localparam real T30_K = KELVIN + 30.0;
+  localparam real VDDA_NOMINAL = 1.2;
+
+  real kelvin, dv;
+
+  // Regulator
+  assign kelvin   = temperature_c + KELVIN;
+  assign vprobe_v = MODEL_VREF * model_ladder_gain({range_sel, trim})
+                    * (1.0 + MODEL_LAMBDA * (kelvin - T30_K) + MODEL_RHO * (vdda_v - VDDA_NOMINAL));
+
+  // Ring
+  assign dv = vprobe_v - MODEL_V0;
+  assign frequency_hz = $exp(MODEL_A - MODEL_B / kelvin + MODEL_C * $ln(kelvin) + MODEL_D * kelvin
+                             + (MODEL_S0 + MODEL_S1 / kelvin + MODEL_S2 * kelvin) * dv + MODEL_KAPPA * dv * dv);
+
+  initial probe_clk = 1'b0;
+
+  // A stopped probe (enable low or unknown) holds probe_clk low
+  always begin
+    if (enable !== 1'b1) begin
+      probe_clk = 1'b0;
+      wait (enable === 1'b1);
+    end
+    #(0.5e9 / frequency_hz) probe_clk = ~probe_clk;
+  end
+
+endmodule
