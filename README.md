@@ -60,7 +60,7 @@ Pictures made by `make layout-png` (scripts/layout_png.py) from the GDS of the c
 
 ## Results
 
-The error, supply-sensitivity and trim figures are now taken block by block: the regulator (bias, extracted OTA and ldo_pass) at DC with a bench sink drawing the running probe's mean current, and the extracted probe alone on that vprobe with the shifter on the same vdda (cacrel/block.py). The accuracy and trim benches check themselves against whole-circuit rings at their corner's trimmed code and print none of their figures when the two differ by more than 0.1 °C, 0.2 °C/V or a tenth of a trim step (rows block_vs_whole, block_vs_whole_per_v and trim_block_vs_whole). Their figures are labelled "block level, extracted, checked against the whole circuit". The table below is still that of the whole-circuit benches of commit 62b1042; no CI run has followed the block-level benches yet.
+The error, supply-sensitivity and trim figures are now taken block by block: the regulator (bias, extracted OTA and ldo_pass) at DC with a bench sink drawing the running probe's mean current, and the extracted probe alone on that vprobe with the shifter on the same vdda (cacrel/block.py). The accuracy and trim benches check themselves against whole-circuit rings at their corner's trimmed code and print none of their figures when the two differ by more than 0.1 °C, 0.2 °C/V or a tenth of a trim step (rows block_vs_whole, block_vs_whole_per_v and trim_block_vs_whole). Their figures are labelled "block level, extracted, checked against the whole circuit". A clean-clone `.ci/run` of commit 427c060 (block-level benches, a path with capital letters, an empty HOME, 8 cores) passed in 2,014 s (33.6 minutes) with error 0.875 °C (slow_cold), error_mismatch 0.875 °C over 10 samples at typical, block_vs_whole 0.052 °C, block_vs_whole_per_v 0.084 °C/V, trim_block_vs_whole 0.043 step, trim_step 3.907 mV, trim_span 120.18 mV, trim_target 0.50 step over 30 samples, ldo_pm_light 52.2°, ldo_pm_heavy 53.3°, startup 46.5 µs, supply_current 4.24 µA and function_corners 0.35 %, and the probe and ldo configurations passed; its whole output was not kept, so the table below still shows the whole-circuit benches of commit 62b1042 for the other rows.
 
 Figures from the clean-clone `.ci/run` of commit 62b1042 (probe, OTA and ldo_pass extracted, the other blocks on schematic transistors), the worst over the corners typical (tt, 1.20 V, 30 °C), slow_cold (ss, 1.08 V, −20 °C, worst-case passives) and fast_hot (ff, 1.32 V, 85 °C, best-case passives). That run's cacrel verdict was SIGNOFF OPEN: every row that failed stands in signoff/pending. Schematic figures are from the run of commit 123baea.
 
@@ -96,7 +96,7 @@ The drawn blocks' own configurations in the same run: probe (probe.toml) SIGNOFF
 
 ## CI
 
-`.ci/run` installs pytest, numpy and klayout from PyPI, checks that the tools and the kit are present, and runs `make test`. The recorded run, of commit 62b1042 (a fresh clone at a path with capital letters and an empty HOME, on 8 cores), passed (exit 0) in 6,188 s, 103 minutes: the cacrel configuration's benches took 4,998 s and the ldo and probe configurations about 20 minutes after it. That is more than three times the 30 minutes that CI aims at; the last 37 minutes of the cacrel run were the start-up bench at fast_hot alone. A run of commit 5edd55c, which ran the ldo and probe configurations beside cacrel on two job slots while a `make mismatch` run shared the machine, failed: the top bench at typical passed its 30 minutes (doc/design_notes.rst, CI time); the configurations run one after the other again, and the top bench has 45 minutes. The top bench's counted run now takes a step of 200 points a ring cycle (no finer than 2 ns) from a warm start, and a top run alone takes about 7 minutes at typical, 6 at slow_cold and 13 at fast_hot (doc/design_notes.rst, CI time). No CI run has followed these changes. The run before 62b1042 (commit 021b23b) did not finish within CI's 7,200 s; doc/design_notes.rst (CI time) says what was cut. Wall time of each bench's runs in the run of 62b1042, summed over its corners and samples (from the run folders' file stamps; runs that shared the cores with up to 15 other ngspice threads read long):
+`.ci/run` installs pytest, numpy and klayout from PyPI, checks that the tools and the kit are present, and runs `make test`. The recorded run, of commit 62b1042 (a fresh clone at a path with capital letters and an empty HOME, on 8 cores), passed (exit 0) in 6,188 s, 103 minutes: the cacrel configuration's benches took 4,998 s and the ldo and probe configurations about 20 minutes after it. That is more than three times the 30 minutes that CI aims at; the last 37 minutes of the cacrel run were the start-up bench at fast_hot alone. A run of commit 5edd55c, which ran the ldo and probe configurations beside cacrel on two job slots while a `make mismatch` run shared the machine, failed: the top bench at typical passed its 30 minutes (doc/design_notes.rst, CI time); the configurations run one after the other again, and the top bench has 45 minutes. The top bench's counted run now takes a step of 200 points a ring cycle (no finer than 2 ns) from a warm start, and a top run alone takes about 7 minutes at typical, 6 at slow_cold and 13 at fast_hot (doc/design_notes.rst, CI time). The CI of 427c060 above followed these changes. The run before 62b1042 (commit 021b23b) did not finish within CI's 7,200 s; doc/design_notes.rst (CI time) says what was cut. Wall time of each bench's runs in the run of 62b1042, summed over its corners and samples (from the run folders' file stamps; runs that shared the cores with up to 15 other ngspice threads read long):
 
 | Configuration | Bench | Runs | Wall time, summed |
 |---|---|---|---|
