@@ -4,3 +4,7 @@ localparam logic [255:0] MASTER_CURVE = {
     16'h3157, 16'h2C31, 16'h273A, 16'h227F, 16'h1E0C, 16'h19E8, 16'h161B, 16'h12AA,
     16'h0F95, 16'h0CDC, 16'h0A7E, 16'h0874, 16'h06BA, 16'h0549, 16'h0419, 16'h0322
 };
+
+// Typical calibration: sums of eight windows at 1.1 MHz, dmax 256, first edges spread over a probe period
+localparam logic [12:0] N30_RESET = 13'd218;
+localparam logic [11:0] D30_RESET = 12'd1982;
