@@ -2,9 +2,11 @@
 
 IVERILOG ?= iverilog
 VVP ?= vvp
+YOSYS ?= yosys
 BUILD ?= build
+LOGIC_SOURCES := rtl/counter.sv rtl/convert.sv rtl/cacrel_logic.sv
 
-.PHONY: rtl counter_tb
+.PHONY: rtl counter_tb synth
 
 # The d_cosim image; ngspice lowers the case of its path, so the name stays lower case
 rtl: $(BUILD)/counter.vvp
@@ -20,3 +22,15 @@ $(BUILD)/counter_tb.vvp: rtl/counter.sv tests/counter_tb.sv
 counter_tb: $(BUILD)/counter_tb.vvp
 	$(VVP) -n $< | tee $(BUILD)/counter_tb.log
 	grep -q '^[0-9]* passed, 0 failed$$' $(BUILD)/counter_tb.log
+
+# Generic-gate synthesis of the logic top; a latch, an error or a failed check stops it.
+# abc hangs under a long TMPDIR, so it runs in /tmp.
+SYNTH_SCRIPT := read_slang $(LOGIC_SOURCES); synth -top cacrel_logic -latches error; check -assert; \
+	select -assert-none t:$$dlatch t:$$adlatch t:$$dlatchsr t:$$_DLATCH_* t:$$_DLATCHSR_* t:$$_SR_*; \
+	tee -q -o $(BUILD)/synth_stat.txt stat
+
+synth: $(LOGIC_SOURCES) rtl/master_curve.svh
+	mkdir -p $(BUILD)
+	rm -f $(BUILD)/synth_stat.txt
+	TMPDIR=/tmp $(YOSYS) -q -l $(BUILD)/synth.log -p '$(SYNTH_SCRIPT)'
+	awk '$$2 == "cells" { print "cacrel_logic cells = " $$1; found = 1 } END { exit !found }' $(BUILD)/synth_stat.txt

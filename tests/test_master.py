@@ -2,12 +2,18 @@ import json
 import math
 import re
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
 
+from cacrel import design
 from cacrel.convert import TEMPERATURES
-from cacrel.master import MasterCurve, fit_master_curve, fit_ratios, read_master_curve, write_master_curve
+from cacrel.master import (
+    MasterCurve, fit_master_curve, fit_ratios, read_master_curve, reset_calibration, write_master_curve,
+)
+
+ROOT = Path(__file__).resolve().parent.parent
 
 POINTS = np.arange(-20.0, 86.0, 5.0)
 
@@ -63,13 +69,35 @@ def test_svh_compiles_with_entries_in_place(tmp_path):
         "`timescale 1ns / 1ps\n"
         "module table_tb;\n"
         '`include "master_curve.svh"\n'
-        "initial for (int k = 0; k < 16; k++) $display(\"%0d\", MASTER_CURVE[16 * k +: 16]);\n"
+        "initial begin\n"
+        "  for (int k = 0; k < 16; k++) $display(\"%0d\", MASTER_CURVE[16 * k +: 16]);\n"
+        "  $display(\"%0d %0d %0d %0d\", N30_RESET, D30_RESET, $bits(N30_RESET), $bits(D30_RESET));\n"
+        "end\n"
         "endmodule\n"
     )
     image = tmp_path / "table_tb.vvp"
     subprocess.run(["iverilog", "-g2012", "-I", str(tmp_path), "-o", str(image), str(bench)], check=True)
     output = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True).stdout
-    assert [int(line) for line in output.split()] == list(curve.values)
+    lines = output.splitlines()
+    assert [int(line) for line in lines[:16]] == list(curve.values)
+    calibration = reset_calibration()
+    assert [int(field) for field in lines[16].split()] == [calibration.n_count, calibration.d_count, 13, 12]
+
+
+def test_reset_calibration_is_eight_windows_at_the_target():
+    calibration = reset_calibration()
+    # Eight windows of dmax reference cycles, each a little shorter than dmax
+    assert 7 * design.DMAX < calibration.d_count <= 8 * design.DMAX
+    assert calibration.n_count * design.F_REF / calibration.d_count == pytest.approx(design.F_TARGET, rel=0.01)
+
+
+def test_committed_header_matches_the_committed_curve(tmp_path):
+    write_master_curve(read_master_curve(ROOT / "data/master_curve.json"), tmp_path / "c.svh", tmp_path / "c.json")
+    assert (tmp_path / "c.svh").read_text() == (ROOT / "rtl/master_curve.svh").read_text()
+    assert (tmp_path / "c.json").read_text() == (ROOT / "data/master_curve.json").read_text()
+    calibration = reset_calibration()
+    text = (ROOT / "rtl/master_curve.svh").read_text()
+    assert f"N30_RESET = 13'd{calibration.n_count};" in text and f"D30_RESET = 12'd{calibration.d_count};" in text
 
 
 def test_bad_records_fail(tmp_path):
