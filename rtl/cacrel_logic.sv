@@ -2,8 +2,9 @@
 
 // Logic top of the sensor. The counter measures each window, and the registers hold
 // the master curve and the 30 C calibration (N30, D30). With calibrate low every
-// window that ends is converted to a code; with calibrate high the first eight good
-// windows after its rising edge are summed and stored as N30 and D30.
+// window that ends is converted, and valid or error follows the counter's done by
+// 41 ref_clk cycles (1 cycle for few edges or a zero N30). With calibrate high the
+// first eight good windows after its rising edge are summed and stored as N30, D30.
 module cacrel_logic (
     input  logic        rst_n,
     input  logic        ref_clk,
@@ -127,7 +128,8 @@ module cacrel_logic (
       end
     end
 
-  // Conversion
+  // Conversion. A window that ends during a conversion cuts it short, so back-to-back
+  // windows must be longer than the 41 cycles of a conversion.
   logic conversion_error;
 
   convert converter (

@@ -1,13 +1,12 @@
 `timescale 1ns / 1ps
 
-// Conversion of one window's N and D to the temperature code. Two shift-and-add
-// multipliers form N * D30 and D * N30, and a restoring divider turns them into the
-// rounded Q4.12 ratio r while the master curve is checked for rising entries. A
-// four-step search then finds r's segment through one read port on the curve, and
-// the same divider gives the rounded interpolation fraction. A conversion ends
-// exactly 41 ref_clk cycles after start with valid, or with error for a master
-// curve that is not rising or was written meanwhile. A window with few edges or a
-// zero divisor ends with error one cycle after start.
+// Conversion of one window's N and D to the temperature code. Shift-and-add
+// multipliers form N * D30 and D * N30, a restoring divider turns them into the
+// rounded Q4.12 ratio r while the master curve is checked, and a four-step search
+// on one read port of the curve finds r's segment, whose rounded fraction comes from
+// the same divider. A conversion ends exactly 41 ref_clk cycles after start with
+// valid, or with error for a curve that does not rise or was written meanwhile. A
+// window with few edges or a zero divisor ends with error one cycle after start.
 module convert (
     input  logic         clk, rst_n,
     input  logic         start,        // a window ended and is to be converted
@@ -36,13 +35,14 @@ module convert (
   logic [24:0] product_a, product_b;  // N * D30, D * N30
   logic [13:0] partial_a, partial_b;
 
-  assign partial_a = product_a[24:12] + (product_a[0] ? multiplicand_a : 13'd0);
-  assign partial_b = product_b[24:12] + (product_b[0] ? multiplicand_b : 13'd0);
+  assign partial_a = 14'(product_a[24:12]) + 14'(product_a[0] ? multiplicand_a : 13'd0);
+  assign partial_b = 14'(product_b[24:12]) + 14'(product_b[0] ? multiplicand_b : 13'd0);
 
   // Ratio numerator 2 * N * D30 * 4096 + D * N30 over the divisor 2 * D * N30
   logic [38:0] numerator;
   logic saturate;
 
+  // A quotient of 17 bits (r of 16 or more) saturates
   assign numerator = {product_a, 13'd0} + {14'd0, product_b};
   assign saturate  = {3'd0, numerator[38:16]} >= {product_b, 1'b0};
 

@@ -63,6 +63,28 @@ module cacrel_logic_tb;
     $display("window %0d %0d %0d %0d %0d %0d", calibrate, n_count, d_count, valid_pulses, error_pulses, code);
   endtask
 
+  // A window with a register written back to its own value while the window converts
+  task automatic window_with_write(input real period, input int address);
+    int valid_pulses = 0, error_pulses = 0;
+    logic [15:0] value;
+    probe_period = period;
+    dmax = 12'd256;
+    @(negedge ref_clk) reg_addr = 5'(address);
+    #1 value = reg_rdata;
+    repeat (20) @(negedge ref_clk);
+    start = 1'b1;
+    @(negedge ref_clk) start = 1'b0;
+    for (int cycle = 0; cycle < 256 + 60; cycle++) begin
+      @(posedge ref_clk);
+      #1;
+      valid_pulses += valid;
+      error_pulses += error;
+      reg_we = cycle == 256 + 15;
+      reg_wdata = value;
+    end
+    $display("rewritten %0d %0d %0d %0d %0d %0d", address, n_count, d_count, valid_pulses, error_pulses, code);
+  endtask
+
   initial begin
     repeat (3) @(negedge ref_clk);
     rst_n = 1'b1;
@@ -103,6 +125,8 @@ module cacrel_logic_tb;
     window(600.0, 256);
     window(0.0, 256);
     window(2000.0, 300);
+    window_with_write(909.0, 3);
+    window_with_write(909.0, 16);
 
     // Calibration windows that overflow D30: nothing stored, error once
     @(negedge ref_clk) calibrate = 1'b1;

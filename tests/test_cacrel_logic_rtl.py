@@ -15,7 +15,7 @@ RESET = reset_calibration()
 
 def parse(output):
     """Reads by label and address, and windows as (calibrate, counter result, valid pulses, error pulses, code)."""
-    reads, windows = {}, []
+    reads, windows, rewritten = {}, [], []
     unknown = None
     ended = False
     for line in output.splitlines():
@@ -24,6 +24,9 @@ def parse(output):
         elif match := re.fullmatch(r"window ([01]) (\d+) (\d+) (\d+) (\d+) (\d+)", line):
             calibrate, n, d, valid, error, code = map(int, match.groups())
             windows.append((calibrate, CounterResult(n, d, d == 0), valid, error, code))
+        elif match := re.fullmatch(r"rewritten (\d+) (\d+) (\d+) (\d+) (\d+) (\d+)", line):
+            address, n, d, valid, error, code = map(int, match.groups())
+            rewritten.append((address, CounterResult(n, d, d == 0), valid, error, code))
         elif match := re.fullmatch(r"unknown (\d+)", line):
             unknown = int(match[1])
         elif line == "end":
@@ -35,7 +38,7 @@ def parse(output):
     for label, values in reads.items():
         if sorted(values) != list(range(32)):
             raise ValueError(f"reads {label} do not cover the 32 addresses")
-    return reads, windows, unknown
+    return reads, windows, rewritten, unknown
 
 
 @pytest.fixture(scope="module")
@@ -63,14 +66,14 @@ def test_reset_calibration_is_the_trim_target():
 
 
 def test_reset_values(bench):
-    reads, _, unknown = bench
+    reads, _, _, unknown = bench
     assert [reads["reset"][a] for a in range(32)] == reset_registers()
     assert [reads["again"][a] for a in range(32)] == reset_registers()
     assert unknown == 0
 
 
 def test_write_and_read_back(bench):
-    reads, _, _ = bench
+    reads, _, _, _ = bench
     pattern = [0xA5C3 ^ (address * 0x1111 & 0xFFFF) for address in range(32)]
     expected = pattern[:16] + [pattern[16] & 0x1FFF, pattern[17] & 0xFFF] + [0] * 14
     assert [reads["written"][a] for a in range(32)] == expected
@@ -87,7 +90,7 @@ def blocks(windows):
 
 
 def test_calibration_sum(bench):
-    reads, windows, _ = bench
+    reads, windows, _, _ = bench
     first, converted, overflow, last = blocks(windows)
 
     results = [result for _, result, _, _, _ in first]
@@ -112,7 +115,7 @@ def test_calibration_sum(bench):
 
 
 def test_conversions_use_the_calibration(bench):
-    reads, windows, _ = bench
+    reads, windows, _, _ = bench
     _, converted, _, last = blocks(windows)
     n30, d30 = reads["calibrated"][16], reads["calibrated"][17]
     held = 0
@@ -125,7 +128,7 @@ def test_conversions_use_the_calibration(bench):
 
 
 def test_window_at_the_trim_target(bench):
-    _, windows, _ = bench
+    _, windows, _, _ = bench
     result = windows[0][1]
     assert result.n_count * 10e6 / result.d_count == pytest.approx(1e9 / 909, rel=0.02)
 
@@ -137,3 +140,14 @@ def test_parser_fails_on_garbled_or_short_output(bench_output):
         parse(bench_output.replace("\nend\n", "\n"))
     with pytest.raises(ValueError):
         parse("\n".join(line for line in bench_output.splitlines() if line != f"reset 17 {RESET.d_count}"))
+
+
+def test_register_writes_during_a_conversion(bench):
+    reads, windows, rewritten, _ = bench
+    n30, d30 = reads["calibrated"][16], reads["calibrated"][17]
+    held = [window for window in windows if window[0] == 0][3][4]
+    (curve_address, _, valid, error, code), (n30_address, result, n30_valid, n30_error, n30_code) = rewritten
+    # A master curve entry written during the conversion ends it with error; N30 was taken at the start
+    assert (curve_address, valid, error, code) == (3, 0, 1, held)
+    expected = convert(result.n_count, result.d_count, n30, d30, MASTER)
+    assert (n30_address, n30_valid, n30_error, n30_code) == (16, 1, 0, expected.code)
