@@ -77,11 +77,13 @@ module convert (
   assign span   = segment == 4'd15 ? lower - entry : entry - lower;
   assign offset = ratio - lower;
 
-  // round(16 * offset / span) is (floor(32 * offset / span) + 1) / 2
+  // round(16 * offset / span) is (floor(32 * offset / span) + 1) / 2. An offset of a
+  // span or more, far up the extended segment, keeps the remainder above the divisor,
+  // so every quotient bit is 1 and the code saturates at 255.
   logic [4:0] fraction_twice;
   logic [5:0] fraction;
   logic [8:0] code_sum;
-  logic below, beyond, curve_fault;
+  logic below, curve_fault;
 
   assign fraction_twice = {quotient[3:0], quotient_bit};
   assign fraction       = (6'(fraction_twice) + 6'd1) >> 1;
@@ -103,7 +105,6 @@ module convert (
       lower          <= '0;
       segment        <= '0;
       below          <= 1'b0;
-      beyond         <= 1'b0;
       curve_fault    <= 1'b0;
       code           <= '0;
       valid          <= 1'b0;
@@ -172,7 +173,6 @@ module convert (
           end
 
           UPPER: begin
-            beyond    <= offset >= span;
             remainder <= {10'd0, offset};
             divisor   <= {10'd0, span};
             quotient  <= '0;
@@ -190,7 +190,7 @@ module convert (
               else begin
                 valid <= 1'b1;
                 if (below) code <= 8'd0;
-                else if (beyond || code_sum[8]) code <= 8'd255;
+                else if (code_sum[8]) code <= 8'd255;
                 else code <= code_sum[7:0];
               end
             end
