@@ -83,17 +83,17 @@ module cacrel_logic (
   end
 
   // Calibration
-  logic calibrate_previous, calibrating;
+  logic calibrate_previous, calibration_start;
   logic [3:0] taken, taken_base;
   logic [15:0] n_sum_next, n_sum_base;
   logic [14:0] d_sum_next, d_sum_base;
   logic good_window, take, calibration_error;
 
   // A window that ends in the cycle calibrate rises is the first of the new calibration
-  assign calibrating = calibrate && !calibrate_previous;
-  assign taken_base  = calibrating ? 4'd0 : taken;
-  assign n_sum_base  = calibrating ? 16'd0 : n_sum;
-  assign d_sum_base  = calibrating ? 15'd0 : d_sum;
+  assign calibration_start = calibrate && !calibrate_previous;
+  assign taken_base  = calibration_start ? 4'd0 : taken;
+  assign n_sum_base  = calibration_start ? 16'd0 : n_sum;
+  assign d_sum_base  = calibration_start ? 15'd0 : d_sum;
 
   assign good_window = !few_edges && d_count != 12'd0;
   assign take        = done && calibrate && good_window && taken_base < 4'(CALIBRATION_WINDOWS);
@@ -121,7 +121,7 @@ module cacrel_logic (
         taken <= taken_base + 4'd1;
         n_sum <= n_sum_next;
         d_sum <= d_sum_next;
-      end else if (calibrating) begin
+      end else if (calibration_start) begin
         taken <= '0;
         n_sum <= '0;
         d_sum <= '0;
