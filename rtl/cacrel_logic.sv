@@ -91,9 +91,9 @@ module cacrel_logic (
 
   // A window that ends in the cycle calibrate rises is the first of the new calibration
   assign calibration_start = calibrate && !calibrate_previous;
-  assign taken_base  = calibration_start ? 4'd0 : taken;
-  assign n_sum_base  = calibration_start ? 16'd0 : n_sum;
-  assign d_sum_base  = calibration_start ? 15'd0 : d_sum;
+  assign taken_base        = calibration_start ? 4'd0 : taken;
+  assign n_sum_base        = calibration_start ? 16'd0 : n_sum;
+  assign d_sum_base        = calibration_start ? 15'd0 : d_sum;
 
   assign good_window = !few_edges && d_count != 12'd0;
   assign take        = done && calibrate && good_window && taken_base < 4'(CALIBRATION_WINDOWS);
