@@ -247,6 +247,30 @@ Window testbench started three cycles late
    The RTL-against-emulation testbench counted reference edges after the reset delay. It now
    places the start pulse at an absolute time.
 
+Conversion search was larger than the divider
+   The first cut of ``rtl/convert.sv`` searched the master curve through nested multiplexers, read
+   L[k] and L[k+1] through two more and checked that the curve rises with 15 comparators: 6,013
+   generic cells in Yosys. The search now takes its four steps one a cycle through one read port,
+   and the rising check runs while the divider works: 3,622 cells, later 3,566.
+
+A curve read written as a loop came out larger
+   A 16-way read of the curve written as a loop gave 2,171 cells against 1,877 for the indexed
+   part select, so ``convert.sv`` keeps the part select. In the register file the loops came out
+   smaller and stay.
+
+A missing default is no latch to Yosys
+   Through ``read_slang`` a case without a default became a logic loop, not a latch, so
+   ``synth -latches error`` alone passed it. ``make synth`` also runs ``check -assert``, and a test
+   applies a planted missing default to a copy and expects the synthesis to fail.
+
+Yosys took a broken script line as a command
+   A backslash and newline inside the quoted script of the make recipe reached Yosys as part of a
+   command. The script is now a make variable on one logical line.
+
+Latency counted from the wrong edge
+   The conversion testbench first counted the latency from the edge after start, not from the
+   counter's done. The testbench was mended and the RTL left as it was.
+
 Crossings
 ---------
 
