@@ -347,21 +347,24 @@ class Judge:
 
         if line["mode"] == "normal":
             expected = convert.convert(n_count, d_count, self.n30, self.d30, tuple(self.curve), few_edges)
-            if expected.valid:
-                self.code = expected.code
             pulses = (int(expected.valid), int(expected.error))
+            want_code = expected.code if expected.valid else self.code
         else:
             overflow = self.calibration_window(n_count, d_count, few_edges)
             expected = None
             pulses = (0, int(few_edges) + int(overflow))
+            want_code = self.code
 
         if (line["valid_cycles"], line["error_cycles"]) != pulses:
             self.fail(f"{where}: valid and error high for {line['valid_cycles']} and {line['error_cycles']} cycles, "
                       f"expected {pulses[0]} and {pulses[1]}"
                       + (f" ({expected.reason})" if expected is not None and expected.reason else ""))
-        if line["code"] != self.code:
-            self.fail(f"{where}: code {line['code']}, expected {self.code} (N {n_count}, D {d_count}, "
+        if line["code"] != want_code:
+            self.fail(f"{where}: code {line['code']}, expected {want_code} (N {n_count}, D {d_count}, "
                       f"N30 {self.n30}, D30 {self.d30})")
+        # a held code is the one that the logic itself last showed, so that one wrong code is one finding
+        if expected is not None and expected.valid:
+            self.code = line["code"]
         if sum(pulses) and line["latency"] >= span:
             self.latencies.append(line["latency"] - span)
 
