@@ -181,7 +181,6 @@ class Window:
     line: Line
     expected: convert.Conversion
     curve: tuple
-    calibration: tuple
     after_reset: bool
     writes_since_reset: int
 
@@ -368,8 +367,8 @@ class Judge:
         if sum(pulses) and line["latency"] >= span:
             self.latencies.append(line["latency"] - span)
 
-        self.record.windows.append(Window(line, expected, tuple(self.curve), (self.n30, self.d30),
-                                          self.record.resets > 0, self.record.writes_since_reset))
+        self.record.windows.append(Window(line, expected, tuple(self.curve), self.record.resets > 0,
+                                          self.record.writes_since_reset))
         if self.record.name == "sweep" and expected is not None and expected.valid:
             error = convert.code_temperature(expected.code) - line["temp_c"]
             self.errors.append((error, (line["temp_c"], line["vdda_v"])))

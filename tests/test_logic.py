@@ -295,3 +295,24 @@ def test_whole_bench_catches_a_probe_off_the_curve(tmp_path, reference):
     assert {case for _, case, _ in result.findings} == {"sweep"}
     error, (temp, _) = logic.worst_error(result.errors)
     assert error > logic.ERROR_BUDGET_C and temp == -20.0
+
+
+def test_short_reset_test_withholds_the_figure():
+    sample = "sample phase=running bits=" + "0" * 51
+    lines = ["case name=conversion_after_reset"] + [sample] * 20 + [window_line(), "done"]
+    judge = judged(*lines, cases=("conversion_after_reset",), finish=True)
+    assert judge.reset_samples_short() == ["running"]
+    assert ("conversion_after_reset", "20 reset-test samples, need two a cycle") in judge.findings
+    judge = judged(*(lines[:1] + [sample] * 514 + lines[-2:]), cases=("conversion_after_reset",), finish=True)
+    assert judge.reset_samples_short() == [] and not judge.findings
+
+
+def test_bench_fails_when_a_parameter_file_is_missing(tmp_path, monkeypatch, capsys):
+    files = {"typical": CURVE_PARAMETERS, "slow_cold": tmp_path / "none.svh", "fast_hot": CURVE_PARAMETERS}
+    monkeypatch.setattr(logic, "parameter_file", files.get)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert logic.main() == 1
+    printed = capsys.readouterr()
+    assert "failures = 1\n" in printed.out
+    assert "unknown_outputs" not in printed.out
+    assert "slow_cold/parameters" in printed.err
