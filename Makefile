@@ -12,7 +12,7 @@ export PDK ?= ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl layout layout-png extract rules pytest signoff pending test master crossings clean
+.PHONY: all rtl layout layout-png extract rules pytest signoff pending test master model-params crossings clean
 
 # whole circuit at typical: trim, then N, D and the counted frequency. signoff prints the figures
 # when the bench ends, so the bench's log is followed for its other lines while it runs.
@@ -86,6 +86,10 @@ test: rtl counter_tb layout extract rules
 # master curve from transistor runs at typical
 master: rtl layout extract
 	signoff sim $(CONFIG) master --corner typical
+
+# the probe model's parameter files of the three corners, fitted from block runs
+model-params: rtl layout extract
+	signoff sim $(CONFIG) model_params --corner typical,slow_cold,fast_hot
 
 # each block's shortest bench once at the crossings of the specification's ranges
 crossings: rtl layout extract

@@ -1,17 +1,19 @@
 """Command benches of the whole analog circuit, run by signoff at one corner or sample.
 
-    python3 -m cacrel.benches top|top_step|accuracy|trim|ldo_ac|current|master|startup|startup_full|ota|ladder|steps
+    python3 -m cacrel.benches top|top_step|accuracy|trim|ldo_ac|current|master|startup|startup_full|ota|ladder|steps|
+        model|model_params
 """
 
 import functools
 import math
 import re
+import subprocess
 import sys
 from fractions import Fraction
 
 import numpy as np
 
-from . import block, convert, design, master, measure, probe, spice, trim, whole
+from . import block, convert, design, master, measure, model, probe, spice, trim, whole
 
 # ring start-up allowance and measured cycles of a probe transient. Started at its DC point with
 # the regulator at the running ring's load, the ring's period still drifts with the regulator's
@@ -685,6 +687,209 @@ def bench_startup_full():
         raise measure.MeasurementError(f"the hold rule never held in the runs {', '.join(unsettled)}")
 
 
+
+# Probe model: a grid of probe-alone rings for the fit, the regulator at DC for its gains and
+# drift, and block readings off the grid for the check
+MODEL_GRID_TEMPERATURES = (-20.0, 0.0, 15.0, 30.0, 45.0, 60.0, 85.0)
+MODEL_GRID_LEVELS = 5
+# the grid reaches this far past codes 0 and 31 of the trimmed range, where the regulator's drift
+# takes vprobe at both temperature ends
+MODEL_GRID_MARGIN_V = 5e-3
+MODEL_CHECK_TEMPERATURES = (-10.0, 7.5, 22.5, 37.5, 52.5, 72.5)
+MODEL_ENDS = (-20.0, 85.0)
+# Icarus's frequency from probe_clk's edges against the Python equations: a larger difference
+# means the parameter file does not carry the fit
+MODEL_AGREEMENT = 1e-6
+MODEL_ERROR_STEP_C = 0.5
+
+
+def source_commit():
+    """The commit of the project's tree, marked when files other than the model's own generated
+    ones differ from it."""
+    def git(*arguments):
+        done = subprocess.run(["git", "-C", str(spice.ROOT), *arguments], capture_output=True, text=True)
+        if done.returncode:
+            raise spice.SimulationError(f"git {' '.join(arguments)} failed: {done.stderr.strip()}")
+        return done.stdout.strip()
+    commit = git("rev-parse", "--short=12", "HEAD")
+    changed = git("status", "--porcelain", "--untracked-files=no", "--", ".",
+                  ":(exclude)model/params_*.svh", ":(exclude)data/model_*.json")
+    return commit + (" with uncommitted changes" if changed else "")
+
+
+def point_name(condition):
+    name = f"{condition.temp:+g}C_{1000 * condition.vdd:.0f}mV_r{condition.setting[0]}c{condition.setting[1]}"
+    return name.replace("+", "p").replace("-", "m").replace(".", "p")
+
+
+def model_gains(sensor, law):
+    """vprobe of every setting at 30 C and 1.2 V, a deck a range, with the sink following the
+    running ring's current. A range whose KLU run fails is run again on the default solver, which
+    is slower but held the operating points where KLU fell back to a transient one (slow_cold,
+    range 1 code 0). Returns the vprobe by setting and how many ranges took the default solver."""
+    found, slow = {}, 0
+    for range_code in range(trim.RANGES):
+        loads = {block.Condition(design.T_TRIM, model.VDDA_NOMINAL, (range_code, code)): 0.0 for code in range(trim.CODES)}
+        try:
+            values = sensor.vprobe(loads, law)
+        except spice.SimulationError as fault:
+            print(f"range {range_code} again on the default solver: {fault}", file=sys.stderr)
+            values = sensor.vprobe(loads, law, solver="")
+            slow += 1
+        found.update({condition.setting: value for condition, value in values.items()})
+    return found, slow
+
+
+def model_fit(label, run):
+    """The block-level trim at 30 C, then the probe alone over the grid, the regulator's gains at
+    30 C and 1.2 V with a sink that follows the running ring's current, and its drift at the trimmed
+    setting over the grid's temperatures and the three supplies; the model fitted to them.
+    Returns the sensor, the trim, the model, the law of the ring's current and the fit's figures."""
+    corner = spice.corner()
+    vdd = corner["vdd"]
+    if spice.mismatch_sample():
+        raise spice.SimulationError("the probe model is fitted on the nominal die only")
+    print("trim search at 30 C", file=sys.stderr)
+    sensor, by_setting, found, trim_readings = trim_at_30(vdd, label=label)
+    trimmed = trim.setting_of(found.tap)
+    v_trim = trim_readings[found.tap].vprobe
+    levels = np.linspace(by_setting[(found.range, 0)] - MODEL_GRID_MARGIN_V,
+                         by_setting[(found.range, trim.CODES - 1)] + MODEL_GRID_MARGIN_V, MODEL_GRID_LEVELS)
+
+    print(f"probe grid of {len(MODEL_GRID_TEMPERATURES)} temperatures by {MODEL_GRID_LEVELS} levels", file=sys.stderr)
+    grid = {(temp, float(v)): probe.Point(temp, float(v), guess_frequency(temp) * math.exp(design.S_PER_V * (v - v_trim)), vdd)
+            for temp in MODEL_GRID_TEMPERATURES for v in levels}
+    rings = sensor.runner.rings(list(grid.values()))
+    stopped = [key for key, point in grid.items() if rings[point].stopped]
+    if stopped:
+        where = ", ".join(f"{temp:g} C {1e3 * v:.1f} mV" for temp, v in stopped)
+        raise probe.RingStopped(f"the ring stopped at grid points {where}")
+    temps, vprobes = (np.array(values) for values in zip(*grid))
+    frequencies = np.array([rings[point].frequency for point in grid.values()])
+    currents = np.array([rings[point].current for point in grid.values()])
+    probe_fit, residual = model.fit_probe(temps, vprobes, frequencies, v_trim)
+    # the running ring's mean current follows the same law in T and vprobe closely enough for a sink
+    current_law, _ = model.fit_probe(temps, vprobes, currents, v_trim)
+
+    print("regulator gains and drift", file=sys.stderr)
+    t30 = model.kelvin(design.T_TRIM)
+    law = block.SinkLaw(float(current_law.frequency(design.T_TRIM, v_trim)),
+                        current_law.s0 + current_law.s1 / t30 + current_law.s2 * t30, v_trim)
+    by_setting_nominal, slow_ranges = model_gains(sensor, law)
+    drift = [block.Condition(temp, supply, trimmed) for temp in MODEL_GRID_TEMPERATURES for supply in SUPPLIES]
+    drift_v = {condition: v_trim for condition in drift}
+    # twice, so that the sink follows the vprobe it sets
+    for _ in range(2):
+        drift_v = sensor.vprobe({c: float(current_law.frequency(c.temp, drift_v[c])) for c in drift})
+    regulator, drift_residual = model.fit_regulator(
+        design.VREF, by_setting_nominal, [c.temp for c in drift], [c.vdd for c in drift],
+        [drift_v[c] for c in drift], trimmed)
+    fitted = model.Model(regulator, probe_fit, run)
+    figures = {"trim_range": found.range, "trim_code": found.code, "grid_low_v": levels[0], "grid_high_v": levels[-1],
+               "gain_ranges_default_solver": slow_ranges,
+               "fit_residual_pct": 100 * float(np.max(np.abs(residual))),
+               "drift_residual_mv": 1e3 * drift_residual,
+               "vprobe_trim_nominal_v": by_setting_nominal[trimmed]}
+    figures.update({f"model_{name}": value for name, value in model.parameters(fitted).items()})
+    return sensor, found, trim_readings, fitted, current_law, figures
+
+
+def model_run_name(bench):
+    corner = spice.corner()
+    return f"bench {bench} at {corner['name']} {corner['process']} {corner['vdd']:.2f} V"
+
+
+def model_checks(sensor, found, trim_readings, fitted, current_law):
+    """Block readings at the check points, the model in Icarus there, and the whole circuit's ring at
+    the corner's temperature and supply: the model's relative error at each, as {name: error}, and
+    the largest difference of Icarus from the Python equations."""
+    corner = spice.corner()
+    vdd = corner["vdd"]
+    trimmed = trim.setting_of(found.tap)
+    points = [block.Condition(temp, vdd, trimmed) for temp in MODEL_CHECK_TEMPERATURES]
+    points += [block.Condition(temp, vdd, (found.range, code)) for temp in MODEL_ENDS for code in (0, trim.CODES - 1)]
+    points += [block.Condition(temp, supply, trimmed) for temp in MODEL_ENDS for supply in SUPPLIES]
+    points = list(dict.fromkeys(points))
+    guesses = {c: float(fitted.frequency(c.setting, c.temp, c.vdd)) for c in points}
+    sinks = {c: float(current_law.frequency(c.temp, fitted.regulator.vprobe(c.setting, c.temp, c.vdd))) for c in points}
+    print(f"block readings at {len(points)} check points", file=sys.stderr)
+    readings = sensor.read(guesses, sinks)
+    trim_point = block.Condition(design.T_TRIM, vdd, trimmed)
+    readings[trim_point] = trim_readings[found.tap]
+
+    whole_point = block.Condition(corner["temp"], vdd, trimmed)
+    if whole_point not in readings:
+        readings.update(sensor.read({whole_point: guesses.get(whole_point, guess_frequency(corner["temp"]))}))
+    print(f"whole circuit at {corner['temp']:g} C", file=sys.stderr)
+    whole_run = check_ring("model_whole", sensor, whole_point, readings[whole_point])
+
+    params = spice.work_folder() / "model_params.svh"
+    model.write_params(fitted, params)
+    conditions = list(readings)
+    icarus = model.simulate(params, [model.Point(c.temp, c.vdd, c.setting) for c in conditions], spice.work_folder())
+    f_model = {c: icarus[model.Point(c.temp, c.vdd, c.setting)][0] for c in conditions}
+    agreement = max(abs(f_model[c] / float(fitted.frequency(c.setting, c.temp, c.vdd)) - 1) for c in conditions)
+
+    errors = {point_name(c): f_model[c] / readings[c].frequency - 1 for c in conditions}
+    errors["whole"] = f_model[whole_point] / whole_run["f"] - 1
+    say("whole_f_mhz", whole_run["f"] / 1e6)
+    say("whole_block_f_mhz", readings[whole_point].frequency / 1e6)
+    for c in conditions:
+        say(f"vprobe_{point_name(c)}_mv", 1e3 * readings[c].vprobe)
+        say(f"model_vprobe_{point_name(c)}_mv", 1e3 * icarus[model.Point(c.temp, c.vdd, c.setting)][1])
+    return errors, agreement
+
+
+def model_error(fitted, vdd, curve):
+    """The model trimmed to the setting nearest the target at 30 C, read against the master curve
+    every MODEL_ERROR_STEP_C from -20 to 85 C at the three supplies with codes from the arithmetic:
+    (setting, signed error, (temp, vdd))."""
+    setting = fitted.trimmed_setting(vdd)
+    steps = round((convert.TEMPERATURES[-1] - convert.TEMPERATURES[0]) / MODEL_ERROR_STEP_C)
+    temps = [convert.TEMPERATURES[0] + MODEL_ERROR_STEP_C * k for k in range(steps + 1)]
+    frequencies = {(temp, supply): float(fitted.frequency(setting, temp, supply)) for temp in temps for supply in SUPPLIES}
+    error, where = worst_error(frequencies, float(fitted.frequency(setting, design.T_TRIM, vdd)), curve)
+    return setting, error, where
+
+
+def bench_model():
+    """The probe model fitted at the corner, simulated in Icarus and compared with the transistors
+    off its grid, and its error after trim against the master curve."""
+    corner = spice.corner()
+    curve = master.read_master_curve(spice.ROOT / "data" / "master_curve.json")
+    sensor, found, trim_readings, fitted, current_law, figures = model_fit("model", model_run_name("model"))
+    errors, agreement = model_checks(sensor, found, trim_readings, fitted, current_law)
+    setting, error, where = model_error(fitted, corner["vdd"], curve)
+    for name, value in figures.items():
+        say(name, value)
+    for name, value in errors.items():
+        say(f"error_{name}_pct", 100 * value)
+    say("icarus_vs_python_pct", 100 * agreement)
+    if agreement > MODEL_AGREEMENT:
+        raise model.ModelError(f"Icarus differs from the Python equations by {100 * agreement:.3g} %")
+    worst_name, worst_value = model.worst(errors)
+    print(f"largest model error at {worst_name}", file=sys.stderr)
+    say("f_error_pct", 100 * abs(worst_value))
+    say("model_trim_range", setting[0])
+    say("model_trim_code", setting[1])
+    say("model_error_worst_at_c", where[0])
+    say("model_error_worst_at_v", where[1])
+    say("model_error_signed_c", error)
+    say("model_error_c", abs(error))
+
+
+def bench_model_params():
+    """The probe model fitted at the corner, written to model/params_<corner>.svh and
+    data/model_<corner>.json."""
+    corner = spice.corner()
+    run = f"make model-params: {model_run_name('model_params')} from commit {source_commit()}"
+    _, _, _, fitted, _, figures = model_fit("model_params", run)
+    model.write_params(fitted, spice.ROOT / "model" / f"params_{corner['name']}.svh",
+                       spice.ROOT / "data" / f"model_{corner['name']}.json")
+    for name, value in figures.items():
+        say(name, value)
+
+
 def say(name, value):
     print(f"{name} = {value:.6g}")
 
@@ -693,7 +898,8 @@ def main(argv):
     benches = {"trim": bench_trim, "top": bench_top, "top_step": bench_top_step, "accuracy": bench_accuracy,
                "current": bench_current, "master": bench_master, "ldo_ac": bench_ldo_ac, "startup": bench_startup,
                "startup_full": bench_startup_full,
-               "ota": bench_ota, "ladder": bench_ladder, "steps": bench_steps}
+               "ota": bench_ota, "ladder": bench_ladder, "steps": bench_steps, "model": bench_model,
+               "model_params": bench_model_params}
     if len(argv) != 2 or argv[1] not in benches:
         print(f"usage: python3 -m cacrel.benches {'|'.join(benches)}", file=sys.stderr)
         return 2

@@ -63,10 +63,10 @@ def sink_law(readings, tap):
     return SinkLaw(readings[tap].current, float(slope), readings[tap].vprobe)
 
 
-def regulator_deck(control, law=None):
+def regulator_deck(control, law=None, solver=whole.SOLVER):
     vdd = spice.corner()["vdd"]
     setting = (0, 0)
-    lines = [*spice.circuit_lines(top=False), whole.SOLVER,
+    lines = [*spice.circuit_lines(top=False), solver,
              *[line for line in whole.stimulus(vdd, setting) if not line.startswith(("xdut", "xload"))],
              *whole.top_lines(open_fb=False, without=PROBE_NODES), *TAIL_LOADS, "iring vprobe 0 dc 0",
              *([law.line()] if law else []), ".control", "set num_threads=1", *control, ".endc"]
@@ -89,9 +89,10 @@ class Sensor:
         self.runner = probe.Runner(spice.corner()["vdd"], spice.circuit_lines(top=False, header=header),
                                    label=f"{label}_probe")
 
-    def vprobe(self, loads, law=None):
+    def vprobe(self, loads, law=None, solver=whole.SOLVER):
         """vprobe of the regulator at each condition with the sink at its current, in one run:
-        {Condition: sink (A)} -> {Condition: V}. A SinkLaw draws its current on top."""
+        {Condition: sink (A)} -> {Condition: V}. A SinkLaw draws its current on top. solver is
+        the deck's solver option line, KLU unless given."""
         control = []
         for index, (condition, sink) in enumerate(loads.items()):
             control += [f"option temp={condition.temp:g}", f"alter vdda dc={condition.vdd:g}",
@@ -100,7 +101,7 @@ class Sensor:
                         f"alter iring dc={sink:.6g}", "op", f'echo "vprobe_{index} = $&v(vprobe)"']
         self.count += 1
         name = f"{self.label}_dc_{self.count}"
-        log = spice.run(name, regulator_deck(control, law))
+        log = spice.run(name, regulator_deck(control, law, solver))
         spice.operating_points_converged(log, name)
         found = spice.measures(log)
         try:

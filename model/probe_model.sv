@@ -1,8 +1,8 @@
 `timescale 1ns / 1fs
 
 // Real-number model of the analog path from the trim pins to probe_clk, for simulation only.
-// The regulator sets vprobe from the ladder's gain at the chosen range and code, with a linear
-// drift in temperature and supply. The ring's frequency follows the subthreshold current of its
+// The regulator sets vprobe from the ladder's gain at the chosen range and code, with a drift
+// that is square in temperature and linear in supply. The ring's frequency follows the subthreshold current of its
 // pull-ups, so ln f is a - b/T + c ln T + d T in temperature, with a supply slope that moves with
 // T and a square term in vprobe. Each half period is taken from the frequency at its start.
 module probe_model (
@@ -31,7 +31,8 @@ module probe_model (
   // Regulator
   assign kelvin   = temperature_c + KELVIN;
   assign vprobe_v = MODEL_VREF * model_ladder_gain({range_sel, trim})
-                    * (1.0 + MODEL_LAMBDA * (kelvin - T30_K) + MODEL_RHO * (vdda_v - VDDA_NOMINAL));
+                    * (1.0 + MODEL_LAMBDA * (kelvin - T30_K) + MODEL_LAMBDA2 * (kelvin - T30_K) * (kelvin - T30_K)
+                       + MODEL_RHO * (vdda_v - VDDA_NOMINAL));
 
   // Ring
   assign dv = vprobe_v - MODEL_V0;

@@ -2,6 +2,7 @@
 // 6 /V, 1.1 MHz at 30 C and 0.63 V, and a ladder of 3.9 mV steps from 0.43 V at setting 0.
 localparam real MODEL_VREF = 0.39;
 localparam real MODEL_LAMBDA = 0.0;
+localparam real MODEL_LAMBDA2 = 0.0;
 localparam real MODEL_RHO = 0.0;
 localparam real MODEL_A = 21.2408;
 localparam real MODEL_B = 2221.0;
