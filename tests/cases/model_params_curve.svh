@@ -4,6 +4,7 @@
 // plain ladder of 3.9 mV steps from 0.43 V.
 localparam real MODEL_VREF = 0.39;
 localparam real MODEL_LAMBDA = 0.0;
+localparam real MODEL_LAMBDA2 = 0.0;
 localparam real MODEL_RHO = 0.0;
 localparam real MODEL_A = -170.412095;
 localparam real MODEL_B = -2015.247023;
