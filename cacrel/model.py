@@ -208,7 +208,7 @@ def svh_text(model):
     lines += [f"localparam real MODEL_{name.upper()} = {_number(value)};" for name, value in parameters(model).items()]
     lines += ["", "function automatic real model_ladder_gain(input logic [6:0] setting);", "  case (setting)"]
     lines += [f"    7'd{k}: model_ladder_gain = {_number(gain)};" for k, gain in enumerate(model.regulator.gains)]
-    # an unknown setting gives vprobe 0, far below any ring's start
+    # an unknown setting gives vprobe 0
     lines += ["    default: model_ladder_gain = 0.0;", "  endcase", "endfunction", ""]
     return "\n".join(lines)
 
