@@ -1,6 +1,7 @@
 import json
 import math
-import shutil
+import re
+import subprocess
 
 import numpy as np
 import pytest
@@ -201,10 +202,6 @@ def test_parameter_that_is_not_finite_is_not_written(tmp_path):
 
 # Icarus
 
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
-
-
-@needs_icarus
 def test_icarus_plain_set_runs_at_its_trim_point(tmp_path):
     points = [model.Point(30.0, 1.2, (1, 19)), model.Point(85.0, 1.32, (1, 19)), model.Point(-20.0, 1.08, (0, 0))]
     found = model.simulate(PLAIN, points, tmp_path)
@@ -219,7 +216,6 @@ def test_icarus_plain_set_runs_at_its_trim_point(tmp_path):
         assert found[point][0] == pytest.approx(python.frequency(point.setting, point.temp, point.vdda), rel=1e-7)
 
 
-@needs_icarus
 def test_icarus_runs_the_written_parameters(tmp_path):
     written = fitted_model()
     model.write_params(written, tmp_path / "params.svh")
@@ -230,7 +226,6 @@ def test_icarus_runs_the_written_parameters(tmp_path):
         assert found[point][1] == pytest.approx(written.regulator.vprobe(point.setting, point.temp, point.vdda), rel=1e-12)
 
 
-@needs_icarus
 def test_icarus_without_a_parameter_file_fails(tmp_path):
     with pytest.raises(model.ModelError):
         model.simulate(tmp_path / "params_nokit.svh", [model.Point(30.0, 1.2, (1, 19))], tmp_path)
@@ -252,3 +247,28 @@ def test_icarus_log_with_a_missing_point_fails():
 def test_garbled_icarus_log_fails(text):
     with pytest.raises(model.ModelError):
         model.parse_icarus(text, 1)
+
+
+def test_icarus_model_enabled_from_time_zero_runs(tmp_path):
+    # enable tied high before the frequency is first evaluated
+    bench = tmp_path / "enabled.sv"
+    bench.write_text("""`timescale 1ns / 1fs
+module enabled;
+  real temperature = 30.0, vdda = 1.2, vprobe, frequency;
+  logic clock;
+  int edges = 0;
+  probe_model dut (.enable(1'b1), .temperature_c(temperature), .vdda_v(vdda), .range_sel(2'd1), .trim(5'd19),
+                   .probe_clk(clock), .vprobe_v(vprobe), .frequency_hz(frequency));
+  always @(posedge clock) edges++;
+  initial begin
+    #10000 $display("edges %0d", edges);
+    $finish;
+  end
+endmodule
+""")
+    image = tmp_path / "enabled.vvp"
+    subprocess.run(["iverilog", "-g2012", f'-DPROBE_MODEL_PARAMS="{PLAIN.resolve()}"', "-o", str(image),
+                    str(ROOT / "model" / "probe_model.sv"), str(bench)], check=True)
+    shown = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True).stdout
+    # 1.0967 MHz for 10 us: 10 or 11 rising edges
+    assert re.search(r"(?m)^edges 1[01]$", shown), shown
