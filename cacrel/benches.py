@@ -330,8 +330,10 @@ SUPPLY_TEMPERATURES = (-20.0, 30.0, 85.0)
 PHASES = 8
 
 
-def coded_temperature(f_probe, calibration, curve, phase):
-    window = measure.counter_window(f_probe, phase, design.F_REF, design.DMAX)
+def coded_temperature(f_probe, calibration, curve, phase, window=None):
+    """Temperature of the code that a reading window at f_probe gives; window, when given, is
+    that window already counted."""
+    window = window or measure.counter_window(f_probe, phase, design.F_REF, design.DMAX)
     result = convert.convert(window.n_count, window.d_count, calibration.n_count, calibration.d_count,
                              curve.values, window.few_edges)
     if not result.valid:
@@ -354,13 +356,16 @@ def worst_error(frequencies, f_trim, curve, phases=PHASES):
         raise measure.MeasurementError("no frequencies to judge")
     worst = (0.0, None)
     offsets = [Fraction(k, phases) for k in range(phases)]
+    # the reading windows do not depend on the calibration's offset, so each is counted once
+    windows = {(f_probe, phase): measure.counter_window(f_probe, phase, design.F_REF, design.DMAX)
+               for f_probe in set(frequencies.values()) for phase in offsets}
     for offset in offsets:
         calibration = convert.sum_calibration(calibration_windows(f_trim, offset / convert.CALIBRATION_WINDOWS))
         if calibration is None:
             raise measure.MeasurementError("the 30 C windows give no calibration")
         for (temp, vdd), f_probe in frequencies.items():
             for phase in offsets:
-                error = coded_temperature(f_probe, calibration, curve, phase) - temp
+                error = coded_temperature(f_probe, calibration, curve, phase, windows[(f_probe, phase)]) - temp
                 if worst[1] is None or abs(error) > abs(worst[0]):
                     worst = (error, (temp, vdd))
     return worst
