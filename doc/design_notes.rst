@@ -271,6 +271,58 @@ Latency counted from the wrong edge
    The conversion testbench first counted the latency from the edge after start, not from the
    counter's done. The testbench was mended and the RTL left as it was.
 
+``$isunknown`` on a concatenation, again
+   The logic bench first tested the outputs with ``$isunknown`` on one concatenation, and Icarus
+   13 counted 384 unknown cycles in every window although every bit was known. The testbench now
+   tests each output on its own.
+
+Model enabled from time 0 never toggled
+   The probe model timed its first half period from its assigned frequency, which is still 0 Hz
+   before the continuous assignments first run, so a model whose enable was tied high from time 0
+   waited forever. The half period is now worked out from the inputs in the timing loop itself,
+   and a test ties enable high from time 0.
+
+Calibration overflow case did not overflow
+   At dmax = 520 each window's D is about one probe period short of dmax, so eight windows sum to
+   about 4,088 and fit the 12-bit D30. The case's own check that it reached an overflow failed it,
+   and it now uses dmax = 600.
+
+Typed model parameters read warm at the cold end
+   The logic bench's own tests first used the plain typed set (ln f = a - b/T), which gives 0.235
+   of the 30 C frequency at -20 C where the master curve has 0.196, so it read up to 4.8 C warm
+   there. The tests now use a typed set fitted to the master curve, and one test keeps the plain
+   set's miss at -20 to 0 C as a known answer.
+
+One wrong code was reported in every later case
+   The bench first judged a held code against the code the arithmetic expected, so a single wrong
+   conversion under the planted fault was listed again in unrelated cases. A held code is now
+   judged against the code the logic last showed.
+
+Probe model
+-----------
+
+A linear regulator drift left 1.7 % of model error
+   With vprobe = vref G (1 + lambda (T - T30) + rho (vdda - 1.2)) the model bench gave
+   f_error_pct = 1.02 % at typical and 1.73 % at fast_hot, worst at -20 C. The regulator's offset
+   grows steeply above 30 C (fb - vref is 1.10, 1.30 and 3.39 mV at -20, 30 and 85 C at typical
+   with no load), so a straight line in T left 1.4 to 2.2 mV. A square term lambda2 (T - T30)^2
+   leaves 0.32 to 0.35 mV, and the error is 0.165, 0.335 and 0.260 % at typical, slow_cold and
+   fast_hot. Extra probe terms (dv^2 T and dv T^2) cut the grid residual from 0.30 to 0.07 % at
+   typical but not the error at the check points, so they were left out.
+
+KLU lost one operating point of the 128-setting sweep
+   At slow_cold, range 1 code 0 at 1.2 V fell back to a transient operating point with vprobe at
+   7 mV, and the existing fallback check stopped the run. The sweep now runs one deck a range, and
+   a range whose KLU run fails is run again on the default solver. All 128 settings take about
+   1.5 minutes with KLU and 2.5 minutes on the default solver. The run logs put stderr after
+   stdout, so a log does not show which operating point fell back; a rerun with both streams line
+   buffered into one showed it.
+
+The model's error search spent half a minute counting windows
+   model_error_c judges 633 frequencies with eight reading phases and eight calibration offsets,
+   and each reading window was counted again for every offset: 34 s of the typical run. Each
+   window is now counted once (4 s).
+
 Crossings
 ---------
 

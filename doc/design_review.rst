@@ -78,9 +78,14 @@ Findings on the plan
    * - 9
      - Logic edge cases: division by zero after reset, empty calibration window, equal entries.
      - serious
-     - Guarded divisors and error flags in the conversion arithmetic.
-     - The Python arithmetic tests cover them. The conversion RTL and its bench are not built
-       yet (pending).
+     - Guarded divisors and error flags in the conversion arithmetic and in rtl/convert.sv;
+       N30 and D30 stored only from eight valid windows, with reset values and register access.
+     - Row logic_bench (logic bench, the RTL with the probe model in Icarus at the typical,
+       slow_cold and fast_hot parameters): cases conversion_after_reset, empty_window,
+       equal_entries, ratio_below_table, ratio_above_table, reset_in_window, curve_write_read,
+       calibration_write_read, calibration_after_reset and dmax_smallest/largest, 0 failures.
+       Row logic_reset: 0 unknown outputs with the probe running and stopped. The RTL matches
+       the Python arithmetic on 4,543 vectors (tests/test_convert_rtl.py).
    * - 10
      - fb on the OTA's inverting input gives positive feedback.
      - minor
@@ -412,6 +417,18 @@ design notes.
      - The probe deck runs the shifter at the sweep's vdda; whole-circuit rings at 1.08 and
        1.32 V at 85 C.
      - Row block_vs_whole_per_v at every corner: 0.016 C/V at typical, 0.103 C/V at slow_cold and 0.008 C/V at fast_hot in signoff sim runs before CI.
+   * - 27
+     - A quadratic in T - 30 leaves about 1 % over the range, a linear supply term about 0.5 %
+       at 60 mV, and a model compared only at its fit points looks better than it is.
+     - serious
+     - ln f = a - b/T + c ln T + (s0 + s1/T)(v - v0) + kappa (v - v0)^2, least squares over a
+       grid covering codes 0 to 31 of the trimmed range, compared off the grid, at codes 0 and
+       31 at both ends, at three supplies and with one whole-circuit ring (extended by finding
+       29).
+     - Row model (model bench, signoff sim at the three corners, commit 1663968): 0.165 %
+       at typical, 0.335 % at slow_cold (85 C, code 31), 0.260 % at fast_hot (-20 C, code 0),
+       against the whole-circuit ring -0.093, -0.004 and -0.071 %; the fit's largest residual
+       on the grid 0.30, 0.34 and 0.39 %.
    * - 28
      - Nothing stops a row from printing "met" when the two-run figure has drifted from the
        whole circuit.
@@ -421,3 +438,30 @@ design notes.
      - The first accuracy run at slow_cold (whole rings started at the DC point) printed
        block_vs_whole_c = 0.185 C and no figure, and its rows were not measured; row
        trim_block_vs_whole at every corner: 0.028 step at typical and 0.043 step at slow_cold in signoff sim runs before CI.
+
+Measured on the block-level sensor
+----------------------------------
+
+Found by runs of the extracted probe alone and of the model bench, not by reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - 29
+     - Finding 27's form, fitted on the extracted probe alone (35 points, -20 to 85 C by the
+       trimmed vprobe +-60 mV), leaves 2.1 to 2.2 % at the grid's corners and about 1 % along
+       T at fixed vprobe. The model bench then showed a linear regulator drift leaving 1.0 to
+       1.7 %, since the regulator's offset grows steeply above 30 C.
+     - serious
+     - d T and s2 T (v - v0) in ln f, and a square drift term lambda2 (T - T30)^2 in vprobe
+       (doc/design_notes.rst, Probe model).
+     - Row model at every corner, 0.335 % at the worst (above), with fit_residual_pct printed
+       beside it; row model_error (the model trimmed and read against the master curve every
+       0.5 C at three supplies): 0.69, 1.19 and 0.88 C. The planted fault
+       pulldown_half_length moves model_error to 12.6, 11.6 and 11.6 C.

@@ -24,6 +24,9 @@ The technique is the single-point-calibration probe of Cochet et al. (A 225 µm�
 | shifter | cells/shifter.sp | pMOS comparator on ph_a and ph_b, nMOS gain stage on a pMOS mirror load, 1.2 V inverters |
 | cacrel_analog | cells/cacrel_analog.sp | Analog top that wires the blocks |
 | counter | rtl/counter.sv | 13-bit Gray counter on probe_clk, sampled in the ref_clk domain, N and D of one window |
+| convert | rtl/convert.sv | Ratio r = N·D30 / (D·N30) in Q4.12 by a restoring divider, four-step search of the master curve, rounded interpolation, saturation and the error checks; valid or error 41 ref_clk cycles after a window ends |
+| cacrel_logic | rtl/cacrel_logic.sv | Logic top: counter, conversion, calibration summed over eight valid windows, register port (master curve at 0 to 15, N30 and D30 at 16 and 17) |
+| probe model | model/probe_model.sv | Real-number model of the regulator and the ring for simulation, with fitted parameters of each corner in model/params_*.svh |
 | measurement | cacrel/ | Waveform measurement, counter emulation, conversion arithmetic, probe study, block-level sensor runs (cacrel/block.py), trim search, master-curve fit and the command benches |
 
 ## Set-up and use
@@ -34,6 +37,8 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys, Python 3 with 
 |---|---|
 | `make` | Draws the layouts, trims the whole circuit at typical and runs it with the counter in d_cosim, following the bench's progress; prints N, D and the counted frequency (8.5 and 9.6 minutes in two fresh clones, beside other runs on the 8 cores) |
 | `make test` | The CI: builds the counter, runs its Icarus testbench and pytest, then `signoff run` on each configuration in `signoff/` (cacrel on every core, with ldo and then probe on two cores beside it) and prints `signoff/pending` |
+| `make model-params` | Fits the probe model at typical, slow_cold and fast_hot from block runs and rewrites `model/params_<corner>.svh` and `data/model_<corner>.json` |
+| `make synth` | Yosys generic synthesis of the logic top through read_slang; fails on a latch, a logic loop or an error, and prints the cell count |
 | `make master` | Fits the master curve at typical from block runs of the extracted regulator and probe and rewrites `rtl/master_curve.svh` and `data/master_curve.json` |
 | `make layout` | Draws the probe, the OTA and ldo_pass with Magic from layout/*.tcl into build/gds (never committed) |
 | `make rules` | Our own check of the kit's LU.b (substrate tie within 20 µm of every N+ area outside an n-well) and wide-line spacing rules on the three drawn cells (layout/rules.py, KLayout's Python) |
@@ -78,7 +83,11 @@ Figures from the clean-clone `.ci/run` of commit 62b1042 (probe, OTA and ldo_pas
 | ldo_pm_heavy | ≥ 50° | 53.3° | typical, −20 °C | 57.9° | met |
 | startup | ≤ 50 µs | 47.4 µs | slow_cold | 47.9 µs | met |
 | supply_current | ≤ 6 µA | 4.24 µA | typical, 25 °C | 4.25 µA | met |
-| model, logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | | | | | not built, pending |
+| model (probe model against transistors) | ≤ 3 % | 0.335 % (model bench, `signoff sim` at commit 1663968; typical 0.165 %, fast_hot 0.260 %) | slow_cold, 85 °C, code 31 | | met |
+| model_error (model trimmed, every 0.5 °C, three supplies) | ≤ 2.5 °C | 1.19 °C (same run; typical 0.69, fast_hot 0.88) | slow_cold, 84 °C, 1.08 V | | met |
+| logic_bench | 0 failures | 0 (logic bench, `signoff sim` at commit c9efeca, the model at the three corners' parameters) | | | met |
+| logic_reset | 0 unknown outputs | 0 (same run) | | | met |
+| flow_setup, flow_hold, flow_violations | | | | | not built, pending |
 | error_mismatch, 4 samples (`make mismatch`, outside CI) | ≤ 2.5 °C | 0.44 °C in all four samples in the CI of 021b23b (18-cycle rings); `make mismatch` of 5edd55c: 0.44 °C nominal and in samples 2 and 4, samples 1 and 3 stopped at the bench's 60-minute time-out (run at low priority beside a CI run) | typical | 0.44 °C | met in the runs that finished; a whole rerun is open |
 | probe_slope_error | ≤ 0.8 °C | 1.13 °C | slow_cold | 1.29 °C | missed, pending |
 | probe_slope_change | ≤ 0.15 °C/mV | 0.144 | slow_cold | 0.144 | met |
