@@ -9,7 +9,7 @@ import subprocess
 import sys
 from dataclasses import dataclass, field
 
-from . import benches, convert, design, master, spice
+from . import benches, convert, design, master, measure, spice
 
 PARAMETER_SETS = ("typical", "slow_cold", "fast_hot")
 SOURCES = ("rtl/counter.sv", "rtl/convert.sv", "rtl/cacrel_logic.sv", "model/probe_model.sv", "benches/logic_tb.sv")
@@ -145,11 +145,7 @@ def worst_error(errors):
     errors = list(errors)
     if not errors:
         raise ValueError("no errors to pick from")
-    worst = errors[0]
-    for entry in errors[1:]:
-        if abs(entry[0]) > abs(worst[0]):
-            worst = entry
-    return worst
+    return measure.largest(errors, lambda entry: abs(entry[0]))
 
 
 def nearest_setting(frequencies, f_target):

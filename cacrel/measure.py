@@ -288,16 +288,22 @@ def counting_error(result, f_probe, f_ref):
     return result.n_count * f_ref / (result.d_count * f_probe) - 1
 
 
+def largest(entries, size):
+    """The entry with the largest size(entry); the first one on a tie. entries must not be empty."""
+    entries = list(entries)
+    top = entries[0]
+    for entry in entries[1:]:
+        if size(entry) > size(top):
+            top = entry
+    return top
+
+
 def pick_worst(candidates):
     """The (phase, result, error) entry whose error is largest in magnitude; the first one on a tie."""
     candidates = list(candidates)
     if not candidates:
         raise ValueError("nothing to pick from")
-    worst = candidates[0]
-    for candidate in candidates[1:]:
-        if abs(candidate[2]) > abs(worst[2]):
-            worst = candidate
-    return worst
+    return largest(candidates, lambda candidate: abs(candidate[2]))
 
 
 def worst_counter_window(f_probe, f_ref=10e6, dmax=256, phases=8):

@@ -167,12 +167,7 @@ def worst(errors):
     """(key, value) of the largest value in magnitude of {key: value}; the first one on a tie."""
     if not errors:
         raise ModelError("no errors to judge")
-    items = list(errors.items())
-    top = items[0]
-    for item in items[1:]:
-        if abs(item[1]) > abs(top[1]):
-            top = item
-    return top
+    return measure.largest(errors.items(), lambda item: abs(item[1]))
 
 
 # Parameter files

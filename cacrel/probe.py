@@ -267,12 +267,7 @@ def worst(errors):
     """(temperature, error) of the largest error in magnitude; the first one on a tie."""
     if not errors:
         raise measure.MeasurementError("no errors to judge")
-    items = list(errors.items())
-    top = items[0]
-    for item in items[1:]:
-        if abs(item[1]) > abs(top[1]):
-            top = item
-    return top
+    return measure.largest(errors.items(), lambda item: abs(item[1]))
 
 
 def slope_points(v_trim, f30):
