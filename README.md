@@ -65,61 +65,68 @@ Pictures made by `make layout-png` (scripts/layout_png.py) from the GDS of the c
 
 ## Results
 
-The error, supply-sensitivity and trim figures are now taken block by block: the regulator (bias, extracted OTA and ldo_pass) at DC with a bench sink drawing the running probe's mean current, and the extracted probe alone on that vprobe with the shifter on the same vdda (cacrel/block.py). The accuracy and trim benches check themselves against whole-circuit rings at their corner's trimmed code and print none of their figures when the two differ by more than 0.1 °C, 0.2 °C/V or a tenth of a trim step (rows block_vs_whole, block_vs_whole_per_v and trim_block_vs_whole). Their figures are labelled "block level, extracted, checked against the whole circuit". A clean-clone `.ci/run` of commit 427c060 (block-level benches, a path with capital letters, an empty HOME, 8 cores) passed in 2,014 s (33.6 minutes) with error 0.875 °C (slow_cold), error_mismatch 0.875 °C over 10 samples at typical, block_vs_whole 0.052 °C, block_vs_whole_per_v 0.084 °C/V, trim_block_vs_whole 0.043 step, trim_step 3.907 mV, trim_span 120.18 mV, trim_target 0.50 step over 30 samples, ldo_pm_light 52.2°, ldo_pm_heavy 53.3°, startup 46.5 µs, supply_current 4.24 µA and function_corners 0.35 %, and the probe and ldo configurations passed; its whole output was not kept, so the table below still shows the whole-circuit benches of commit 62b1042 for the other rows.
+The error, supply-sensitivity and trim figures are taken block by block: the regulator (bias, extracted OTA and ldo_pass) at DC with a bench sink drawing the running probe's mean current, and the extracted probe alone on that vprobe with the shifter on the same vdda (cacrel/block.py). The accuracy and trim benches check themselves against whole-circuit rings at their corner's trimmed code and print none of their figures when the two differ by more than 0.1 °C, 0.2 °C/V or a tenth of a trim step (rows block_vs_whole, block_vs_whole_per_v and trim_block_vs_whole). Those figures are "block level, extracted, checked against the whole circuit". The probe model is fitted from the same kind of block runs at each corner and compared with block readings off its fit grid and with one whole-circuit ring; the logic rows come from the RTL and the model in Icarus.
 
-Figures from the clean-clone `.ci/run` of commit 62b1042 (probe, OTA and ldo_pass extracted, the other blocks on schematic transistors), the worst over the corners typical (tt, 1.20 V, 30 °C), slow_cold (ss, 1.08 V, −20 °C, worst-case passives) and fast_hot (ff, 1.32 V, 85 °C, best-case passives). That run's cacrel verdict was SIGNOFF OPEN: every row that failed stands in signoff/pending. Schematic figures are from the run of commit 123baea.
+Figures from the clean-clone `.ci/run` of commit 8ff1a3f (a path with capital letters, an empty HOME, 8 cores), the worst over the corners typical (tt, 1.20 V, 30 °C), slow_cold (ss, 1.08 V, −20 °C, worst-case passives) and fast_hot (ff, 1.32 V, 85 °C, best-case passives). Its cacrel verdict was SIGNOFF OPEN: every row that failed stands in signoff/pending. Schematic figures are from the run of commit 123baea, before the block-level benches.
 
-| Row | Limit | Extracted (62b1042) | At | Schematic (123baea) | Status |
-|---|---|---|---|---|---|
-| function_typical | 0.8 to 1.25 MHz | 1.102 MHz | typical | 1.111 MHz | met |
-| function_corners | ≤ 1 % | 0.221 % | slow_cold | 0.217 % | met |
-| error after 30 °C trim | ≤ 2.5 °C | 1.31 °C | slow_cold | 1.31 °C | met |
-| error_stretch | ≤ 1.5 °C | 1.31 °C | slow_cold | 1.31 °C | met |
-| supply_sensitivity | ≤ 2 °C/V | 2.87 °C/V | slow_cold | 2.88 °C/V | missed, pending |
-| trim_step | ≤ 4 mV | 3.921 mV | fast_hot, 30 °C | 3.919 mV | met |
-| trim_span | ≥ 120 mV | 120.31 mV | slow_cold, 30 °C | 120.30 mV | met |
-| trim_target, 10 samples a corner | ≤ 1 step | 0.44 step | fast_hot, 30 °C, sample 5 | 0.48 step | met |
-| ldo_pm_light | ≥ 50° | 52.2° | slow_cold, −20 °C | 56.6° | met |
-| ldo_pm_heavy | ≥ 50° | 53.3° | typical, −20 °C | 57.9° | met |
-| startup | ≤ 50 µs | 47.4 µs | slow_cold | 47.9 µs | met |
-| supply_current | ≤ 6 µA | 4.24 µA | typical, 25 °C | 4.25 µA | met |
-| model (probe model against transistors) | ≤ 3 % | 0.335 % (model bench, `signoff sim` at commit 1663968; typical 0.165 %, fast_hot 0.260 %) | slow_cold, 85 °C, code 31 | | met |
-| model_error (model trimmed, every 0.5 °C, three supplies) | ≤ 2.5 °C | 1.19 °C (same run; typical 0.69, fast_hot 0.88) | slow_cold, 84 °C, 1.08 V | | met |
-| logic_bench | 0 failures | 0 (logic bench, `signoff sim` at commit c9efeca, the model at the three corners' parameters) | | | met |
-| logic_reset | 0 unknown outputs | 0 (same run) | | | met |
-| flow_setup, flow_hold, flow_violations | | | | | not built, pending |
-| error_mismatch, 4 samples (`make mismatch`, outside CI) | ≤ 2.5 °C | 0.44 °C in all four samples in the CI of 021b23b (18-cycle rings); `make mismatch` of 5edd55c: 0.44 °C nominal and in samples 2 and 4, samples 1 and 3 stopped at the bench's 60-minute time-out (run at low priority beside a CI run) | typical | 0.44 °C | met in the runs that finished; a whole rerun is open |
-| probe_slope_error | ≤ 0.8 °C | 1.13 °C | slow_cold | 1.29 °C | missed, pending |
-| probe_slope_change | ≤ 0.15 °C/mV | 0.144 | slow_cold | 0.144 | met |
-| probe_gain_margin | ≥ 1.3 | 1.55 | fast_hot | 1.55 | met |
-| probe_kick | ≤ 10 mV | 6.8 mV | slow_cold | 6.5 mV | met |
-| probe_growth | ≥ 5 | 37.7 | slow_cold | 39.5 | met |
-| probe_cout | ≤ 0.5 pF | 1.44 pF | fast_hot, 85 °C | 0.91 pF | missed, pending, three attempts in doc/attempts |
-| ldo_gate_margin | ≥ 50 mV | 80 mV | fast_hot, −20 °C | 80 mV | met |
-| ldo_pm_high_supply | ≥ 50° | 48.97° | slow_cold at 1.32 V, −20 °C | 54.3° | missed, pending (one attempt) |
-| shifter_swing | ≥ 200 mV | 480 mV | slow_cold | 480 mV | met |
-| ota_gain | ≥ 61 dB | 43.6 dB | fast_hot | 43.5 dB | missed, pending, three attempts in doc/attempts |
-| trim_cover_low, trim_cover_high | ≥ 0 mV | 6.3 mV, 12.6 mV | fast_hot and slow_cold, 30 °C | 6.4, 8.6 mV | met |
+| Row | Limit | CI of 8ff1a3f | Taken from | At | Schematic (123baea) | Status |
+|---|---|---|---|---|---|---|
+| function_typical | 0.8 to 1.25 MHz | 1.0976 MHz | whole circuit, extracted | typical | 1.111 MHz | met |
+| function_corners | ≤ 1 % | 0.349 % | whole circuit, extracted | slow_cold | 0.217 % | met |
+| error after 30 °C trim | ≤ 2.5 °C | 0.875 °C | block level, extracted | slow_cold | 1.31 °C | met |
+| error_stretch | ≤ 1.5 °C | 0.875 °C | block level, extracted | slow_cold | 1.31 °C | met |
+| supply_sensitivity | ≤ 2 °C/V | 2.81 °C/V (typical and fast_hot lower, down to 1.09) | block level, extracted | slow_cold | 2.88 °C/V | missed, pending |
+| trim_step | ≤ 4 mV | 3.907 mV | block level, extracted | fast_hot, 30 °C | 3.919 mV | met |
+| trim_span | ≥ 120 mV | 120.18 mV | block level, extracted | slow_cold, 30 °C | 120.30 mV | met |
+| trim_target, 10 samples a corner | ≤ 1 step | 0.499 step | block level, extracted | fast_hot, 30 °C, sample 2 | 0.48 step | met |
+| ldo_pm_light | ≥ 50° | 52.2° | whole circuit, extracted | slow_cold, −20 °C | 56.6° | met |
+| ldo_pm_heavy | ≥ 50° | 53.3° | whole circuit, extracted | typical, −20 °C | 57.9° | met |
+| startup | ≤ 50 µs | 46.5 µs | whole circuit, extracted | slow_cold | 47.9 µs | met |
+| supply_current | ≤ 6 µA | 4.24 µA | whole circuit, extracted | typical, 25 °C | 4.25 µA | met |
+| model (probe model against transistors) | ≤ 3 % | 0.335 % (typical 0.165 %) | model against block level, extracted | slow_cold | | met |
+| logic_bench | 0 failures | 0 | RTL with the model, Icarus | | | met |
+| logic_reset | 0 unknown outputs | 0 | RTL with the model, Icarus | | | met |
+| flow_setup, flow_hold, flow_violations | | | | | | not built, pending |
+| block_vs_whole | ≤ 0.1 °C | 0.052 °C | block against whole circuit | slow_cold | | met |
+| block_vs_whole_per_v | ≤ 0.2 °C/V | 0.084 °C/V | block against whole circuit | slow_cold | | met |
+| trim_block_vs_whole | ≤ 0.1 step | 0.043 step | block against whole circuit | slow_cold, 30 °C | | met |
+| error_mismatch, 10 samples | ≤ 2.5 °C | 0.875 °C | block level, extracted | typical, sample 8 | 0.44 °C (4 samples) | met |
+| model_error (model trimmed, every 0.5 °C, three supplies) | ≤ 2.5 °C | 1.19 °C (typical 0.69) | model | slow_cold | | met |
+| probe_slope_error | ≤ 0.8 °C | 1.05 °C | probe alone, extracted | slow_cold | 1.29 °C | missed, pending |
+| probe_slope_change | ≤ 0.15 °C/mV | 0.144 | probe alone, extracted | slow_cold | 0.144 | met |
+| probe_gain_margin | ≥ 1.3 | 1.55 | probe alone, extracted | fast_hot | 1.55 | met |
+| probe_kick | ≤ 10 mV | 6.7 mV | probe alone, extracted | slow_cold | 6.5 mV | met |
+| probe_growth | ≥ 5 | 35.6 | probe alone, extracted | fast_hot | 39.5 | met |
+| probe_cout | ≤ 0.5 pF | 1.44 pF | whole circuit, extracted | fast_hot, 85 °C | 0.91 pF | missed, pending, three attempts in doc/attempts |
+| ldo_gate_margin | ≥ 50 mV | 80 mV | whole circuit, extracted | fast_hot, −20 °C | 80 mV | met |
+| ldo_pm_high_supply | ≥ 50° | 48.97° | whole circuit, extracted | slow_cold at 1.32 V, −20 °C | 54.3° | missed, pending (one attempt) |
+| shifter_swing | ≥ 200 mV | 480 mV | probe and shifter | slow_cold | 480 mV | met |
+| ota_gain | ≥ 61 dB | 43.6 dB | whole circuit, extracted | fast_hot | 43.5 dB | missed, pending, three attempts in doc/attempts |
+| trim_cover_low, trim_cover_high | ≥ 0 mV | 6.4 mV, 12.0 mV | block level, extracted | fast_hot and slow_cold, 30 °C | 6.4, 8.6 mV | met |
 
-The drawn blocks' own configurations in the same run: probe (probe.toml) SIGNOFF PASS, with drc, lvs and pex passed and probe_function 213.6 kHz at fast_hot, −20 °C, probe_ratio 3.06; ldo (ldo.toml) SIGNOFF PASS, with drc, lvs and pex passed, ldo_stability 50.97° at slow_cold, −20 °C, ldo_trim_step 3.921 mV, ldo_trim_span 120.31 mV, and both planted faults caught (trim bits reversed: trim step 62.6 mV; ladder taps 40 and 41 swapped: lvs).
+Planted faults in the same run: fraction_truncated (the interpolation fraction truncated in rtl/convert.sv) was caught by logic_bench with 95 failed checks; pulldown_half_length (the probe's pull-downs drawn at half their length, schematic and layout) was caught by model_error at 11.6 to 12.6 °C. The logic bench's worst readings of the model over −20 to 85 °C at the three supplies were −0.50 °C at typical, −1.31 °C at slow_cold and +0.875 °C at fast_hot, with valid 41 ref_clk cycles after each window. The logic is 3,566 generic Yosys cells with 688 flip-flops (`make synth`); it has not been through the OpenROAD flow yet.
+
+The drawn blocks' own configurations in the same run: probe (probe.toml) SIGNOFF PASS, with drc, lvs and pex passed; ldo (ldo.toml) SIGNOFF PASS, with drc, lvs and pex passed and both planted faults caught (trim bits reversed, ladder taps 40 and 41 swapped).
 
 ## CI
 
-`.ci/run` installs pytest, numpy and klayout from PyPI, checks that the tools and the kit are present, and runs `make test`. The recorded run, of commit 62b1042 (a fresh clone at a path with capital letters and an empty HOME, on 8 cores), passed (exit 0) in 6,188 s, 103 minutes: the cacrel configuration's benches took 4,998 s and the ldo and probe configurations about 20 minutes after it. That is more than three times the 30 minutes that CI aims at; the last 37 minutes of the cacrel run were the start-up bench at fast_hot alone. A run of commit 5edd55c, which ran the ldo and probe configurations beside cacrel on two job slots while a `make mismatch` run shared the machine, failed: the top bench at typical passed its 30 minutes (doc/design_notes.rst, CI time); the configurations run one after the other again, and the top bench has 45 minutes. The top bench's counted run now takes a step of 200 points a ring cycle (no finer than 2 ns) from a warm start, and a top run alone takes about 7 minutes at typical, 6 at slow_cold and 13 at fast_hot (doc/design_notes.rst, CI time). The CI of 427c060 above followed these changes. The run before 62b1042 (commit 021b23b) did not finish within CI's 7,200 s; doc/design_notes.rst (CI time) says what was cut. Wall time of each bench's runs in the run of 62b1042, summed over its corners and samples (from the run folders' file stamps; runs that shared the cores with up to 15 other ngspice threads read long):
+`.ci/run` installs pytest, numpy and klayout from PyPI, checks that the tools and the kit are present, and runs `make test`. The recorded run, of commit 8ff1a3f (a fresh clone at a path with capital letters and an empty HOME, on 8 cores, with nothing else running), passed (exit 0) in 2,141 s, 35.7 minutes, over the 30 minutes that CI aims at. The cacrel configuration's rows took 1,737 s and its two planted faults 376 s after them, most of it the model bench rerun at three corners under pulldown_half_length; the ldo and probe configurations ran beside it on two cores. Wall time of each bench's runs in that run, summed over its corners and samples (from the run folders' file stamps, so runs that shared the cores read long):
 
 | Configuration | Bench | Runs | Wall time, summed |
 |---|---|---|---|
-| cacrel | trim | 33 (each corner: a nominal run and 10 mismatch samples at 30 °C; the nominal runs alone take the DC of all 128 settings) | 203 min |
-| cacrel | accuracy | 3 (3 corners, each sweep three rings at a time) | 71 min |
-| cacrel | top | 3 | 69 min |
-| cacrel | startup | 3 (three transients side by side in each) | 64 min |
-| cacrel | ldo_ac | 7 | 44 min |
-| cacrel | probe_slope | 3 | 26 min |
-| cacrel | ota | 3 | 18 min |
-| cacrel | current | 1 | 9 min |
-| cacrel | shifter | 3 | 4 min |
-| cacrel | probe_range | 3 | 4 min |
-| ldo | spec and faults | | 695 s and 375 s |
-| probe | spec | | 95 s |
+| cacrel | accuracy | 13 (3 corners and 10 mismatch samples at typical) | 45 min |
+| cacrel | trim | 33 (each corner: a nominal run and 10 mismatch samples at 30 °C) | 33 min |
+| cacrel | startup | 3 | 32 min |
+| cacrel | model | 3 | 21 min |
+| cacrel | top | 3 | 14 min |
+| cacrel | probe_slope | 3 | 10 min |
+| cacrel | ldo_ac | 7 | 8 min |
+| cacrel | ota | 3 | 2 min |
+| cacrel | current | 1 | 2 min |
+| cacrel | shifter, probe_range | 3 each | 1.4 and 1.2 min |
+| cacrel | logic | 1 (no corners) | 4 s |
+| cacrel | faults | 2 | 376 s |
+| ldo | spec and faults | | 677 s and 596 s |
+| probe | spec | | 110 s |
 
-The benches master, ladder, ldo_loop, top_step, startup_full and counter_cosim have no row and do not run in CI; they serve `make master`, block design, the top bench's time step and the check of the start-up bench's stop rule (doc/design_notes.rst, CI time) with `signoff sim`.
+The benches master, model_params, ladder, top_step, startup_full and counter_cosim have no row and do not run in CI; they serve `make master`, `make model-params`, the ladder generator, the top bench's time step and the check of the start-up bench's stop rule (doc/design_notes.rst, CI time) with `signoff sim`.
