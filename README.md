@@ -75,7 +75,7 @@ Figures from the clean-clone `.ci/run` of commit 8ff1a3f (a path with capital le
 | function_corners | ≤ 1 % | 0.349 % | whole circuit, extracted | slow_cold | 0.217 % | met |
 | error after 30 °C trim | ≤ 2.5 °C | 0.875 °C | block level, extracted | slow_cold | 1.31 °C | met |
 | error_stretch | ≤ 1.5 °C | 0.875 °C | block level, extracted | slow_cold | 1.31 °C | met |
-| supply_sensitivity | ≤ 2 °C/V | 2.81 °C/V (typical and fast_hot lower, down to 1.09) | block level, extracted | slow_cold | 2.88 °C/V | missed, pending |
+| supply_sensitivity | ≤ 2 °C/V | 2.81 °C/V (typical 1.86, fast_hot 1.09) | block level, extracted | slow_cold | 2.88 °C/V | missed, pending |
 | trim_step | ≤ 4 mV | 3.907 mV | block level, extracted | fast_hot, 30 °C | 3.919 mV | met |
 | trim_span | ≥ 120 mV | 120.18 mV | block level, extracted | slow_cold, 30 °C | 120.30 mV | met |
 | trim_target, 10 samples a corner | ≤ 1 step | 0.499 step | block level, extracted | fast_hot, 30 °C, sample 2 | 0.48 step | met |
