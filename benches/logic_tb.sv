@@ -28,8 +28,7 @@ module logic_tb;
   logic [7:0]  code;
   logic        valid, error;
 
-  // The probe is enabled only after the trim: with enable high at time 0 the model times its first
-  // half period before frequency_hz has a value, and probe_clk never toggles.
+  // Probe enabled once the trim is chosen
   logic        enable = 1'b0;
   real         temperature_c = 30.0, vdda_v = 1.2;
   logic [1:0]  range_sel = '0;

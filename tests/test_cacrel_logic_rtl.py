@@ -1,14 +1,12 @@
 import re
-import subprocess
-from pathlib import Path
 
 import pytest
 
 from cacrel.convert import convert, sum_calibration
 from cacrel.master import read_master_curve, reset_calibration
 from cacrel.measure import CounterResult
+from conftest import ROOT, icarus_image, run_image
 
-ROOT = Path(__file__).resolve().parent.parent
 MASTER = list(read_master_curve(ROOT / "data/master_curve.json").values)
 RESET = reset_calibration()
 
@@ -46,8 +44,7 @@ def bench_output(tmp_path_factory):
     image = tmp_path_factory.mktemp("logic") / "cacrel_logic_tb.vvp"
     sources = [ROOT / "rtl/counter.sv", ROOT / "rtl/convert.sv", ROOT / "rtl/cacrel_logic.sv",
                ROOT / "tests/cacrel_logic_tb.sv"]
-    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-o", str(image), *map(str, sources)], check=True)
-    return subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True).stdout
+    return run_image(icarus_image(image, sources, ["-I", str(ROOT / "rtl")]))
 
 
 @pytest.fixture(scope="module")

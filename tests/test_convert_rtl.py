@@ -2,14 +2,13 @@ import math
 import random
 import re
 import subprocess
-from pathlib import Path
 
 import pytest
 
 from cacrel.convert import RATIO_MAX, convert, ratio_q412
 from cacrel.master import read_master_curve
+from conftest import ROOT, icarus_image
 
-ROOT = Path(__file__).resolve().parent.parent
 MASTER = list(read_master_curve(ROOT / "data/master_curve.json").values)
 
 LATENCY = 41
@@ -207,11 +206,7 @@ def random_vectors(rng, count):
 @pytest.fixture(scope="module")
 def convert_bench(tmp_path_factory):
     image = tmp_path_factory.mktemp("convert") / "convert_tb.vvp"
-    subprocess.run(
-        ["iverilog", "-g2012", "-o", str(image), str(ROOT / "rtl/convert.sv"), str(ROOT / "tests/convert_tb.sv")],
-        check=True,
-    )
-    return image
+    return icarus_image(image, [ROOT / "rtl/convert.sv", ROOT / "tests/convert_tb.sv"])
 
 
 def run_bench(image, vectors, folder):

@@ -1,22 +1,17 @@
 import subprocess
 from fractions import Fraction
-from pathlib import Path
 
 import pytest
 
 from cacrel.measure import CounterResult, counter_window
+from conftest import ROOT, icarus_image
 
-ROOT = Path(__file__).resolve().parent.parent
 
 
 @pytest.fixture(scope="module")
 def window_bench(tmp_path_factory):
     image = tmp_path_factory.mktemp("rtl") / "counter_window_tb.vvp"
-    subprocess.run(
-        ["iverilog", "-g2012", "-o", str(image), str(ROOT / "rtl/counter.sv"), str(ROOT / "tests/counter_window_tb.sv")],
-        check=True,
-    )
-    return image
+    return icarus_image(image, [ROOT / "rtl/counter.sv", ROOT / "tests/counter_window_tb.sv"])
 
 
 def run_window(image, period_ps, phase_ps, dmax):

@@ -1,8 +1,6 @@
 import json
 import math
 import re
-import subprocess
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -12,8 +10,8 @@ from cacrel.convert import TEMPERATURES
 from cacrel.master import (
     MasterCurve, fit_master_curve, fit_ratios, read_master_curve, reset_calibration, write_master_curve,
 )
+from conftest import ROOT, icarus_image, run_image
 
-ROOT = Path(__file__).resolve().parent.parent
 
 POINTS = np.arange(-20.0, 86.0, 5.0)
 
@@ -76,8 +74,7 @@ def test_svh_compiles_with_entries_in_place(tmp_path):
         "endmodule\n"
     )
     image = tmp_path / "table_tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-I", str(tmp_path), "-o", str(image), str(bench)], check=True)
-    output = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True).stdout
+    output = run_image(icarus_image(image, [bench], ["-I", str(tmp_path)]))
     lines = output.splitlines()
     assert [int(line) for line in lines[:16]] == list(curve.values)
     calibration = reset_calibration()

@@ -1,13 +1,12 @@
 import json
 import math
 import re
-import subprocess
 
 import numpy as np
 import pytest
 
 from cacrel import model, trim
-from conftest import ROOT
+from conftest import ROOT, icarus_image, run_image
 
 PLAIN = ROOT / "tests" / "cases" / "model_params_plain.svh"
 
@@ -267,8 +266,7 @@ module enabled;
 endmodule
 """)
     image = tmp_path / "enabled.vvp"
-    subprocess.run(["iverilog", "-g2012", f'-DPROBE_MODEL_PARAMS="{PLAIN.resolve()}"', "-o", str(image),
-                    str(ROOT / "model" / "probe_model.sv"), str(bench)], check=True)
-    shown = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True).stdout
+    shown = run_image(icarus_image(image, [ROOT / "model" / "probe_model.sv", bench],
+                                   [f'-DPROBE_MODEL_PARAMS="{PLAIN.resolve()}"']))
     # 1.0967 MHz for 10 us: 10 or 11 rising edges
     assert re.search(r"(?m)^edges 1[01]$", shown), shown
