@@ -84,7 +84,8 @@ Findings on the plan
        slow_cold and fast_hot parameters): cases conversion_after_reset, empty_window,
        equal_entries, ratio_below_table, ratio_above_table, reset_in_window, curve_write_read,
        calibration_write_read, calibration_after_reset and dmax_smallest/largest, 0 failures.
-       Row logic_reset: 0 unknown outputs with the probe running and stopped. The RTL matches
+       Row logic_reset: 0 unknown outputs with the probe running and stopped. Both rows met in
+       the clean-clone CI of 8ff1a3f, where the planted fault fraction_truncated failed 95 checks. The RTL matches
        the Python arithmetic on 4,543 vectors (tests/test_convert_rtl.py).
    * - 10
      - fb on the OTA's inverting input gives positive feedback.
@@ -428,7 +429,7 @@ design notes.
      - Row model (model bench, signoff sim at the three corners, commit 1663968): 0.165 %
        at typical, 0.335 % at slow_cold (85 C, code 31), 0.260 % at fast_hot (-20 C, code 0),
        against the whole-circuit ring -0.093, -0.004 and -0.071 %; the fit's largest residual
-       on the grid 0.30, 0.34 and 0.39 %.
+       on the grid 0.30, 0.34 and 0.39 %. The clean-clone CI of 8ff1a3f gave the same 0.335 %.
    * - 28
      - Nothing stops a row from printing "met" when the two-run figure has drifted from the
        whole circuit.
@@ -464,4 +465,5 @@ Found by runs of the extracted probe alone and of the model bench, not by readin
      - Row model at every corner, 0.335 % at the worst (above), with fit_residual_pct printed
        beside it; row model_error (the model trimmed and read against the master curve every
        0.5 C at three supplies): 0.69, 1.19 and 0.88 C. The planted fault
-       pulldown_half_length moves model_error to 12.6, 11.6 and 11.6 C.
+       pulldown_half_length moves model_error to 12.6, 11.6 and 11.6 C (the same in the
+       clean-clone CI of 8ff1a3f, where model_error was 1.19 C at the worst).
