@@ -10,6 +10,7 @@ import sys
 from dataclasses import dataclass, field
 
 from . import benches, convert, design, master, measure, spice
+from .model import nearest_setting
 
 PARAMETER_SETS = ("typical", "slow_cold", "fast_hot")
 SOURCES = ("rtl/counter.sv", "rtl/convert.sv", "rtl/cacrel_logic.sv", "model/probe_model.sv", "benches/logic_tb.sv")
@@ -146,13 +147,6 @@ def worst_error(errors):
     if not errors:
         raise ValueError("no errors to pick from")
     return measure.largest(errors, lambda entry: abs(entry[0]))
-
-
-def nearest_setting(frequencies, f_target):
-    """The setting whose frequency is nearest f_target in ln f; the lowest setting on a tie."""
-    if not frequencies:
-        raise ValueError("no settings to pick from")
-    return min(sorted(frequencies), key=lambda setting: abs(math.log(frequencies[setting] / f_target)))
 
 
 @dataclass

@@ -87,9 +87,15 @@ class Model:
 
     def trimmed_setting(self, vdda, f_target=design.F_TARGET):
         """The setting whose 30 C frequency lies nearest the target in ln f; the lower setting on a tie."""
-        settings = trim.all_settings()
-        misses = [abs(math.log(float(self.frequency(s, design.T_TRIM, vdda)) / f_target)) for s in settings]
-        return settings[min(range(len(settings)), key=lambda k: (misses[k], k))]
+        return nearest_setting({s: float(self.frequency(s, design.T_TRIM, vdda)) for s in trim.all_settings()},
+                               f_target)
+
+
+def nearest_setting(frequencies, f_target):
+    """The setting of {setting: frequency} nearest f_target in ln f; the lowest setting on a tie."""
+    if not frequencies:
+        raise ModelError("no settings to pick from")
+    return min(sorted(frequencies), key=lambda setting: abs(math.log(frequencies[setting] / f_target)))
 
 
 # Fits
