@@ -468,7 +468,8 @@ def bench_accuracy():
             return
     for temp in convert.TEMPERATURES:
         ratio = frequencies[(temp, vdd)] / f_trim
-        say(f"exact_error_{temp:+.0f}C".replace("+", "p").replace("-", "m"), convert.exact_temperature(ratio, curve.ratios) - temp)
+        say(f"exact_error_{probe.temp_label(temp)}", convert.exact_temperature(ratio, curve.ratios) - temp)
+        say(f"f_{probe.temp_label(temp)}_mhz", frequencies[(temp, vdd)] / 1e6)
     say("error_worst_at_c", worst[1][0])
     say("error_worst_at_v", worst[1][1])
     say("error_signed_c", worst[0])

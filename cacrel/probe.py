@@ -347,12 +347,26 @@ def judged(result, ratios):
                "stage_gain": result["stage_gain"]}
     if "gain_over_need" in result:
         figures["gain_over_need"] = result["gain_over_need"]
+
+    # the curves behind the worst figures, for the datasheet
+    for temp in convert.TEMPERATURES:
+        figures[f"trimmed_error_{temp_label(temp)}"] = errors[temp]
+        figures[f"f_{temp_label(temp)}_khz"] = rings[temp].frequency / 1e3
     if "normalized" in result:
         try:
-            figures["normalized_error_abs_max_c"] = abs(worst(errors_of(result["normalized"], ratios))[1])
+            normalized = errors_of(result["normalized"], ratios)
         except RingStopped as stopped:
             print(f"normalization alone: {stopped}", file=sys.stderr)
+        else:
+            figures["normalized_error_abs_max_c"] = abs(worst(normalized)[1])
+            for temp in convert.TEMPERATURES:
+                figures[f"normalized_error_{temp_label(temp)}"] = normalized[temp]
     return figures
+
+
+def temp_label(temp):
+    """A temperature as a figure name's part: m20C, p1C, p85C."""
+    return f"{temp:+.0f}C".replace("+", "p").replace("-", "m")
 
 
 # signoff command benches

@@ -169,3 +169,47 @@ def test_kick_is_read_after_the_source_rises():
     values = np.array([0.09, 0.092, 0.096, 0.096, 0.1])
     assert probe.kick_size(times, values) == pytest.approx(0.006)
     assert probe.kick_size(times, 0.2 - values) == pytest.approx(0.006)
+
+
+
+def curve_result(shift_c, normalized_shift_c=None, f30=1e6):
+    """A characterized probe on a made-up curve, whose rings read shift_c (and, normalized
+    alone, normalized_shift_c) above their temperature everywhere."""
+    ratios = [math.exp(0.03 * (temp - design.T_TRIM)) for temp in convert.TEMPERATURES]
+
+    def ring(temp, shift):
+        k = max(0, min(int((temp + shift - convert.TEMPERATURES[0]) // convert.T_STEP), len(ratios) - 2))
+        ratio = ratios[k] + (ratios[k + 1] - ratios[k]) * (temp + shift - convert.TEMPERATURES[k]) / convert.T_STEP
+        return probe.Ring(frequency=f30 * ratio, swing=0.2, stopped=False)
+
+    def sweep(shift):
+        rings = {temp: ring(temp, shift) for temp in convert.TEMPERATURES}
+        rings[design.T_TRIM] = probe.Ring(frequency=f30, swing=0.2, stopped=False)
+        return rings
+
+    slopes = {(temp, sign): probe.Ring(frequency=f30 * (1 + 0.01 * sign), swing=0.2, stopped=False)
+              for temp in (design.T_TRIM, convert.TEMPERATURES[-1]) for sign in (-1, 1)}
+    result = {"rings": sweep(shift_c), "slope_rings": slopes, "v_trim": 0.5, "s_per_v": 6.0, "stage_gain": 1.9}
+    if normalized_shift_c is not None:
+        result["normalized"] = sweep(normalized_shift_c)
+    return ratios, result
+
+
+def test_curve_figures_give_the_error_and_frequency_at_every_temperature():
+    ratios, result = curve_result(0.5, normalized_shift_c=-4.0)
+    figures = probe.judged(result, ratios)
+    for temp in convert.TEMPERATURES:
+        label = probe.temp_label(temp)
+        assert figures[f"trimmed_error_{label}"] == pytest.approx(0.5, abs=1e-9)
+        assert figures[f"normalized_error_{label}"] == pytest.approx(-4.0, abs=1e-9)
+        assert figures[f"f_{label}_khz"] == pytest.approx(result["rings"][temp].frequency / 1e3)
+    assert figures["normalized_error_abs_max_c"] == pytest.approx(4.0)
+    assert probe.temp_label(-20.0) == "m20C" and probe.temp_label(1.0) == "p1C" and probe.temp_label(85.0) == "p85C"
+
+
+def test_curve_figures_leave_out_normalization_alone_when_it_stopped():
+    ratios, result = curve_result(-1.0, normalized_shift_c=2.0)
+    result["normalized"][convert.TEMPERATURES[-1]] = probe.Ring(frequency=None, swing=0.0, stopped=True)
+    figures = probe.judged(result, ratios)
+    assert figures["trimmed_error_p85C"] == pytest.approx(-1.0, abs=1e-9)
+    assert not any(name.startswith("normalized_error") for name in figures)
