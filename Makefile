@@ -12,7 +12,8 @@ export PDK ?= ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl layout layout-png extract rules pytest signoff pending test master model-params crossings clean
+.PHONY: all rtl layout layout-png extract rules pytest signoff pending test master model-params crossings linearity \
+	datasheet-plots clean
 
 # whole circuit at typical: trim, then N, D and the counted frequency. signoff prints the figures
 # when the bench ends, so the bench's log is followed for its other lines while it runs.
@@ -95,6 +96,20 @@ model-params: rtl layout extract
 crossings: rtl layout extract
 	signoff sim mk/crossings.toml probe_range shifter ota ldo_ac trim current --corner $(CROSSINGS) --samples 0 \
 		--out build/crossings
+
+# the full-linearity record: the probe model with the RTL logic every 0.5 C at every corner and
+# supply, outside CI. The picture is drawn from the record even when points failed.
+linearity:
+	$(PYTHON) -m cacrel.linearity; status=$$?; \
+	$(PYTHON) scripts/datasheet_plots.py --linearity data/linearity.csv --out doc || status=1; exit $$status
+
+# the datasheet's curves from a finished run of $(CONFIG): make datasheet-plots RUN="clean-clone CI of 1234abc"
+SIGNOFF_BUILD ?= build/signoff/cacrel
+
+datasheet-plots:
+	@test -n "$(RUN)" || { echo "name the run: make datasheet-plots RUN=\"...\""; exit 1; }
+	$(PYTHON) scripts/datasheet_figures.py $(SIGNOFF_BUILD) "$(RUN)"
+	$(PYTHON) scripts/datasheet_plots.py --figures data/datasheet_figures.json --out doc
 
 clean:
 	rm -rf build spec

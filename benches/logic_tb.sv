@@ -14,8 +14,9 @@ module logic_tb;
   localparam int RESET_CYCLES = 5;
   // the counter's reset synchronizer takes two cycles before a start pulse counts
   localparam int RELEASE_CYCLES = 4;
-  // sweep: -20 to 85 C in steps of 5 C at each supply
+  // sweep: -20 to 85 C in steps of 5 C at each supply; linearity: the same in steps of 0.5 C
   localparam int SWEEP_STEPS = 22;
+  localparam int LINEARITY_STEPS = 211;
 
   logic        rst_n = 1'b0, ref_clk = 1'b0, start = 1'b0, calibrate = 1'b0;
   logic [11:0] dmax = 12'd256;
@@ -208,6 +209,25 @@ module logic_tb;
     write_register(D30_ADDRESS, d30_saved);
   endtask
 
+  task automatic calibrate_at_trim();
+    set_condition(30.0, 1.2);
+    set_calibrate(1'b1);
+    calibrate_windows(CALIBRATION_WINDOWS);
+    set_calibrate(1'b0);
+    read_register(N30_ADDRESS, n30_saved);
+    read_register(D30_ADDRESS, d30_saved);
+  endtask
+
+  // One window at each temperature from -20 C, every supply in turn
+  task automatic sweep_grid(input int steps, input real step_c);
+    foreach (supplies[supply])
+      for (int step = 0; step < steps; step++) begin
+        set_condition(-20.0 + step_c * step, supplies[supply]);
+        run_window();
+      end
+    set_condition(30.0, 1.2);
+  endtask
+
   task automatic main_run(input real f_target_hz);
     logic [15:0] data;
     int valid_cycles, error_cycles, unknown_cycles, latency;
@@ -231,20 +251,10 @@ module logic_tb;
     set_probe(1'b1);
 
     begin_case("calibration");
-    set_condition(30.0, 1.2);
-    set_calibrate(1'b1);
-    calibrate_windows(CALIBRATION_WINDOWS);
-    set_calibrate(1'b0);
-    read_register(N30_ADDRESS, n30_saved);
-    read_register(D30_ADDRESS, d30_saved);
+    calibrate_at_trim();
 
     begin_case("sweep");
-    foreach (supplies[supply])
-      for (int step = 0; step < SWEEP_STEPS; step++) begin
-        set_condition(-20.0 + 5.0 * step, supplies[supply]);
-        run_window();
-      end
-    set_condition(30.0, 1.2);
+    sweep_grid(SWEEP_STEPS, 5.0);
 
     begin_case("dmax_smallest");
     dmax = 12'd0;
@@ -368,6 +378,22 @@ module logic_tb;
     dmax = 12'd256;
   endtask
 
+  // Trim and calibration as a system would do them, then the fine grid
+  task automatic linearity_run(input real f_target_hz);
+    begin_case("trim");
+    trim_probe(f_target_hz);
+    enable = 1'b1;
+    repeat (RESET_CYCLES) @(negedge ref_clk);
+    rst_n = 1'b1;
+    repeat (RELEASE_CYCLES) @(negedge ref_clk);
+
+    begin_case("calibration");
+    calibrate_at_trim();
+
+    begin_case("linearity");
+    sweep_grid(LINEARITY_STEPS, 0.5);
+  endtask
+
   // A bound on simulated time, far past the longest run
   initial begin
     #100ms;
@@ -382,11 +408,12 @@ module logic_tb;
     if (!$value$plusargs("f_target=%f", f_target_hz)) f_target_hz = 0.0;
 
     if (run == "main" && f_target_hz > 0.0) main_run(f_target_hz);
+    else if (run == "linearity" && f_target_hz > 0.0) linearity_run(f_target_hz);
     else if (run == "stopped") begin
       begin_case("empty_window_after_reset");
       reset_test("stopped");
     end else begin
-      $display("usage: vvp logic_tb.vvp +run=main +f_target=HZ | +run=stopped");
+      $display("usage: vvp logic_tb.vvp +run=main|linearity +f_target=HZ | +run=stopped");
       $fatal(1);
     end
 

@@ -709,9 +709,12 @@ MODEL_AGREEMENT = 1e-6
 MODEL_ERROR_STEP_C = 0.5
 
 
-def source_commit():
-    """The commit of the project's tree, marked when files other than the model's own generated
-    ones differ from it."""
+MODEL_OUTPUTS = ("model/params_*.svh", "data/model_*.json")
+
+
+def source_commit(outputs=MODEL_OUTPUTS):
+    """The commit of the project's tree, marked when files other than the run's own outputs
+    differ from it."""
     def git(*arguments):
         done = subprocess.run(["git", "-C", str(spice.ROOT), *arguments], capture_output=True, text=True)
         if done.returncode:
@@ -719,7 +722,7 @@ def source_commit():
         return done.stdout.strip()
     commit = git("rev-parse", "--short=12", "HEAD")
     changed = git("status", "--porcelain", "--untracked-files=no", "--", ".",
-                  ":(exclude)model/params_*.svh", ":(exclude)data/model_*.json")
+                  *(f":(exclude){pattern}" for pattern in outputs))
     return commit + (" with uncommitted changes" if changed else "")
 
 

@@ -26,8 +26,14 @@ RUNS = {
 }
 RESET_PHASES = {"conversion_after_reset": "running", "empty_window_after_reset": "stopped"}
 
+# the full-linearity record (make linearity): trim and calibration at 30 C, then the fine grid
+LINEARITY_RUNS = {"linearity": ("trim", "calibration", "linearity")}
+
 SWEEP_TEMPERATURES = tuple(-20.0 + 5.0 * k for k in range(22))
+LINEARITY_TEMPERATURES = tuple(-20.0 + 0.5 * k for k in range(211))
 SWEEP_SUPPLIES = (1.08, 1.20, 1.32)
+# cases that sweep the model over a grid, whose codes are judged against the model's temperature
+GRIDS = {"sweep": SWEEP_TEMPERATURES, "linearity": LINEARITY_TEMPERATURES}
 TRIM_SETTINGS = 128
 
 REGISTERS = 32
@@ -359,7 +365,7 @@ class Judge:
 
         self.record.windows.append(Window(line, expected, tuple(self.curve), self.record.resets > 0,
                                           self.record.writes_since_reset))
-        if self.record.name == "sweep" and expected is not None and expected.valid:
+        if self.record.name in GRIDS and expected is not None and expected.valid:
             error = convert.code_temperature(expected.code) - line["temp_c"]
             self.errors.append((error, (line["temp_c"], line["vdda_v"])))
             if abs(error) > ERROR_BUDGET_C:
@@ -458,17 +464,19 @@ def rule_calibration(judge, record):
     return messages
 
 
-def rule_sweep(judge, record):
-    messages = []
-    points = [(w.line["temp_c"], w.line["vdda_v"]) for w in _normal(record)]
-    for vdda in SWEEP_SUPPLIES:
-        for temp in SWEEP_TEMPERATURES:
-            if not any(abs(t - temp) < 1e-6 and abs(v - vdda) < 1e-6 for t, v in points):
-                messages.append(f"no conversion at {temp:g} C, {vdda:g} V")
-    invalid = [w for w in _normal(record) if not w.expected.valid]
-    if invalid:
-        messages.append(f"{len(invalid)} sweep windows give no code")
-    return messages
+def rule_grid(temperatures):
+    def rule(judge, record):
+        messages = []
+        points = {(round(w.line["temp_c"], 3), round(w.line["vdda_v"], 3)) for w in _normal(record)}
+        for vdda in SWEEP_SUPPLIES:
+            for temp in temperatures:
+                if (round(temp, 3), round(vdda, 3)) not in points:
+                    messages.append(f"no conversion at {temp:g} C, {vdda:g} V")
+        invalid = [w for w in _normal(record) if not w.expected.valid]
+        if invalid:
+            messages.append(f"{len(invalid)} {record.name} windows give no code")
+        return messages
+    return rule
 
 
 def rule_dmax_smallest(judge, record):
@@ -589,7 +597,8 @@ CASE_RULES = {
     "reset_values": rule_reset_values,
     "empty_window": rule_empty_window,
     "calibration": rule_calibration,
-    "sweep": rule_sweep,
+    "sweep": rule_grid(SWEEP_TEMPERATURES),
+    "linearity": rule_grid(LINEARITY_TEMPERATURES),
     "dmax_smallest": rule_dmax_smallest,
     "dmax_largest": rule_dmax_largest,
     "equal_entries": rule_equal_entries,
@@ -653,21 +662,28 @@ class SetResult:
     short_phases: list
     errors: list
     latencies: list
+    grid: list = field(default_factory=list)
+    chosen: tuple = None
 
 
-def run_set(folder, name, parameters, curve, calibration):
+def run_set(folder, name, parameters, curve, calibration, runs=RUNS):
+    """Every run of the testbench on one parameter file, judged; grid holds the windows of the
+    grid cases and chosen the trim setting and its frequency."""
     image = compile_bench(folder, name, parameters)
-    findings, unknown, short, errors, latencies = [], 0, [], [], []
-    for run, cases in RUNS.items():
+    result = SetResult(name, [], 0, [], [], [])
+    for run, cases in runs.items():
         judge = Judge(curve, calibration, cases)
         judge.feed_text(simulate(folder, name, image, run))
         judge.finish()
-        findings += [(run, case, message) for case, message in judge.findings]
-        unknown += judge.unknown
-        short += judge.reset_samples_short()
-        errors += judge.errors
-        latencies += judge.latencies
-    return SetResult(name, findings, unknown, short, errors, latencies)
+        result.findings += [(run, case, message) for case, message in judge.findings]
+        result.unknown += judge.unknown
+        result.short_phases += judge.reset_samples_short()
+        result.errors += judge.errors
+        result.latencies += judge.latencies
+        result.grid += [w for case in GRIDS if case in judge.records for w in _normal(judge.records[case])]
+        if "trim" in judge.records and judge.records["trim"].chosen:
+            result.chosen = judge.records["trim"].chosen
+    return result
 
 
 def say(name, value):
