@@ -22,8 +22,8 @@ Run
 ---
 
 ``make linearity`` (``python3 -m cacrel.linearity``, then scripts/datasheet_plots.py) at commit
-2e308bf on Fri Dec 25 19:25:29 UTC 2026 took 12.6 s of wall time (Icarus on one core). The model parameters are those
-of ``make model-params`` at commit b93b734.
+2e308bf on Fri Dec 25 19:25:29 UTC 2026 took 12.6 s of wall time (Icarus on one core). The model
+parameters are those of ``make model-params`` at commit b93b734.
 
 .. list-table:: Worst error over −20 to 85 °C
    :header-rows: 1
