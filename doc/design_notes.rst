@@ -298,6 +298,23 @@ One wrong code was reported in every later case
    conversion under the planted fault was listed again in unrelated cases. A held code is now
    judged against the code the logic last showed.
 
+Linearity picture's title clipped
+   With the command, the commit and the date on one line the title was wider than the
+   700-pixel picture. The run now goes on a second title line.
+
+Frequency plot's log axis hard to read
+   matplotlib labelled the axis in powers of ten and crowded the minor labels near 1 MHz. The
+   axis now has plain labels, with minor ticks at 2 and 5 only.
+
+A plot test expected the wrong frequency
+   The fake run folder has 1.1 MHz at 30 C, so 50 C is 2,200 kHz, but the first version of the
+   test expected 2,000 kHz. The test was wrong and the script right.
+
+The plot tests' run folder was never committed
+   .gitignore's ``spec/``, meant for the folder that ``signoff sim`` leaves at the root, also
+   matched tests/cases/datasheet_run/spec, so the fake run's logs stayed out of the commit and
+   the tests failed in a clean checkout. The pattern is now anchored to the root (``/spec/``).
+
 Probe model
 -----------
 

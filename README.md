@@ -43,13 +43,15 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys, Python 3 with 
 | `make layout` | Draws the probe, the OTA and ldo_pass with Magic from layout/*.tcl into build/gds (never committed) |
 | `make rules` | Our own check of the kit's LU.b (substrate tie within 20 µm of every N+ area outside an n-well) and wide-line spacing rules on the three drawn cells (layout/rules.py, KLayout's Python) |
 | `make layout-png` | Redraws the layout pictures in doc/ from build/gds (scripts/layout_png.py) |
+| `make linearity` | The probe model with the RTL logic in Icarus every 0.5 °C from −20 to 85 °C at every corner and supply, trimmed and calibrated at 30 °C and 1.20 V through the logic; writes `data/linearity.csv` and `doc/linearity.png` (13 s, outside CI; doc/linearity.rst) |
+| `make datasheet-plots RUN="..." SIGNOFF_BUILD=...` | The datasheet's curves from a finished signoff run of the whole sensor (scripts/datasheet_figures.py, scripts/datasheet_plots.py) |
 | `make crossings` | Each block's shortest bench once at the crossings of the specification's ranges (mk/crossings.toml), outside CI |
 | `signoff sim signoff/cacrel.toml BENCH --corner NAME` | One bench at one corner, while designing |
 | `python3 -m cacrel.probe study --cells DIR --work DIR ...` | Probe candidate study on an ideal vprobe (doc/probe.rst) |
 
 The three configurations are `signoff/cacrel.toml` (kind models: the whole sensor, with the probe, the OTA and ldo_pass taken from their extracted layouts and the other blocks from schematic transistors), `signoff/probe.toml` and `signoff/ldo.toml` (kind analog: the drawn blocks, each with its locked row, checked by drc, lvs and pex and simulated extracted). `signoff sim ... --schematic` runs a bench on the schematics instead.
 
-Design documents: doc/probe.rst, doc/regulator.rst, doc/design_review.rst and doc/design_notes.rst.
+Design documents: doc/probe.rst, doc/regulator.rst, doc/linearity.rst, doc/design_review.rst and doc/design_notes.rst.
 
 ## Layout
 
@@ -105,6 +107,8 @@ Figures from the clean-clone `.ci/run` of commit 8ff1a3f (a path with capital le
 | trim_cover_low, trim_cover_high | ≥ 0 mV | 6.4 mV, 12.0 mV | block level, extracted | fast_hot and slow_cold, 30 °C | 6.4, 8.6 mV | met |
 
 Planted faults in the same run: fraction_truncated (the interpolation fraction truncated in rtl/convert.sv) was caught by logic_bench with 95 failed checks; pulldown_half_length (the probe's pull-downs drawn at half their length, schematic and layout) was caught by model_error at 11.6 to 12.6 °C. The logic bench's worst readings of the model over −20 to 85 °C at the three supplies were −0.50 °C at typical, −1.31 °C at slow_cold and +0.875 °C at fast_hot, with valid 41 ref_clk cycles after each window. The logic is 3,566 generic Yosys cells with 688 flip-flops (`make synth`); it has not been through the OpenROAD flow yet.
+
+Full linearity (`make linearity` at commit 2e308bf, the probe model with the RTL logic in Icarus, 1,899 points, outside CI): the worst code error is −1.375 °C at slow_cold, 1.08 V, 82 °C (typical −0.625 °C, fast_hot +1.000 °C), and the RTL gives the arithmetic's code at every point (doc/linearity.rst).
 
 The drawn blocks' own configurations in the same run: probe (probe.toml) SIGNOFF PASS, with drc, lvs and pex passed; ldo (ldo.toml) SIGNOFF PASS, with drc, lvs and pex passed and both planted faults caught (trim bits reversed, ladder taps 40 and 41 swapped).
 
