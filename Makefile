@@ -14,8 +14,9 @@ export TMPDIR ?= /tmp
 
 .PHONY: all rtl layout layout-png extract rules pytest signoff pending test master model-params crossings clean
 
-# whole circuit at typical: trim, then N, D and the counted frequency. signoff prints the figures
-# when the bench ends, so the bench's log is followed for its other lines while it runs.
+# whole circuit at typical: trim, then N, D, the counted frequency and the logic's code. signoff
+# prints the figures when the bench ends, so the bench's log is followed for its other lines while
+# it runs.
 TOP_RUN := build/signoff/cacrel.sim.top
 
 all: rtl layout extract

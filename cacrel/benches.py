@@ -249,18 +249,19 @@ def top_start():
     return found, condition, reading.frequency, excess
 
 
-def counted_window(name, condition, f_ring, excess, step, reference_pin=False):
-    """A counted run of the whole circuit with its window opened TOP_GROW_CYCLES after the kick:
-    N, D, the probe frequency over the window's edges and the counted one, those edges, the kick
-    and the ring's swing over it in the cycle before the window."""
+def counted_window(name, condition, f_ring, excess, step, calibration, reference_pin=False):
+    """A counted run of the whole circuit with its window opened TOP_GROW_CYCLES after the kick
+    and calibration's N30 and D30 written into the logic: N, D, the probe frequency over the
+    window's edges and the counted one, those edges, the kick and the ring's swing over it in
+    the cycle before the window, and the logic's outputs (see whole.counted)."""
     window = design.DMAX / design.F_REF
     t_start = TOP_GROW_CYCLES / f_ring
     node = design.KICK_NODE
     for attempt in range(ATTEMPTS):
-        stop = t_start + window + 1e-6
+        stop = t_start + window + whole.CONVERSION_TAIL
         print(f"{name}_{attempt}: counted run of {1e6 * stop:.1f} us, step {1e9 * step:g} ns", file=sys.stderr)
         counts, path = whole.counted(f"{name}_{attempt}", condition.temp, condition.vdd, condition.setting, t_start,
-                                     stop, step, excess, reference_pin, nodes=("probe_clk", node))
+                                     stop, step, calibration, excess, reference_pin, nodes=("probe_clk", node))
         data = measure.read_wrdata(path, ["probe_clk", node])
         edges = measure.crossings(data["time"], data["probe_clk"], condition.vdd / 2, "rising")
         before = edges[edges < t_start]
@@ -279,14 +280,48 @@ def counted_window(name, condition, f_ring, excess, step, reference_pin=False):
     last_cycle = (data["time"] >= before[-2]) & (data["time"] <= before[-1])
     f_simulated = (inside.size - 1) / (inside[-1] - inside[0])
     f_counted = counts["n_count"] / counts["d_count"] * design.F_REF
-    return {"n_count": counts["n_count"], "d_count": counts["d_count"], "f_sim": f_simulated, "f_count": f_counted,
+    return {**counts, "f_sim": f_simulated, "f_count": f_counted,
             "error_pct": 100 * abs(f_counted / f_simulated - 1), "edges": inside, "t_start": t_start,
-            "t_done": counts["t_done"], "kick_v": kick, "growth": float(np.ptp(data[node][last_cycle])) / abs(kick)}
+            "kick_v": kick, "growth": float(np.ptp(data[node][last_cycle])) / abs(kick)}
+
+
+def corner_calibration(f_trim):
+    """N30 and D30 of the corner's own trimmed ring at 30 C: eight windows at f_trim, their first
+    edges spread evenly over a probe period, summed as the logic sums them."""
+    calibration = convert.sum_calibration(calibration_windows(f_trim, Fraction(0)))
+    if calibration is None:
+        raise measure.MeasurementError(f"eight windows at {f_trim:.4g} Hz give no calibration")
+    return calibration
+
+
+def top_failures(run, calibration, python, vdd):
+    """What is wrong with a counted run's conversion: the register read-back, valid, and the
+    RTL's code against python, the arithmetic's conversion of the same counts."""
+    failures = []
+    if (run["n30_read"], run["d30_read"]) != (calibration.n_count, calibration.d_count):
+        failures.append(f"N30 and D30 read back as {run['n30_read']} and {run['d30_read']}, "
+                        f"written as {calibration.n_count} and {calibration.d_count}")
+    if run["error_high"] > vdd / 2:
+        failures.append("the logic's error pulsed")
+    elif not run["valid"]:
+        failures.append("the logic's valid never pulsed")
+    if not python.valid:
+        failures.append(f"the arithmetic gives no code: {python.reason}")
+    if run["code"] != python.code:
+        failures.append(f"the RTL's code {run['code']} differs from the arithmetic's {python.code}")
+    return failures
 
 
 def bench_top():
+    """The whole circuit at the corner's temperature, trimmed at 30 C, with cacrel_logic counting
+    one window and converting it against the corner's own 30 C calibration."""
     found, condition, f_ring, excess = top_start()
-    run = counted_window("top", condition, f_ring, excess, counted_step(f_ring))
+    calibration = corner_calibration(found.frequency)
+    run = counted_window("top", condition, f_ring, excess, counted_step(f_ring), calibration)
+    curve = master.read_master_curve(spice.ROOT / "data" / "master_curve.json")
+    python = convert.convert(run["n_count"], run["d_count"], calibration.n_count, calibration.d_count, curve.values,
+                             run["d_count"] == 0)
+    reading = convert.code_temperature(run["code"])
     say("trim_range", found.range)
     say("trim_code", found.code)
     say("f_trim_mhz", found.frequency / 1e6)
@@ -297,6 +332,20 @@ def bench_top():
     say("f_sim_mhz", run["f_sim"] / 1e6)
     say("f_count_mhz", run["f_count"] / 1e6)
     say("count_error_pct", run["error_pct"])
+    say("n30", calibration.n_count)
+    say("d30", calibration.d_count)
+    say("n30_read", run["n30_read"])
+    say("d30_read", run["d30_read"])
+    say("valid", int(run["valid"]))
+    if "t_valid" in run:
+        say("conversion_cycles", (run["t_valid"] - run["t_done"]) * design.F_REF)
+    say("code", run["code"])
+    say("code_python", python.code)
+    say("code_c", reading)
+    say("code_error_c", abs(reading - condition.temp))
+    failures = top_failures(run, calibration, python, condition.vdd)
+    if failures:
+        raise measure.MeasurementError("; ".join(failures))
 
 
 def bench_top_step():
@@ -306,8 +355,9 @@ def bench_top_step():
     cycle, and how far the window's first and last edges, which set N and D, lie from a reference
     edge."""
     found, condition, f_ring, excess = top_start()
-    runs = {"fine": counted_window("fine", condition, f_ring, excess, FINE_STEP, reference_pin=True),
-            "step": counted_window("step", condition, f_ring, excess, counted_step(f_ring))}
+    calibration = corner_calibration(found.frequency)
+    runs = {"fine": counted_window("fine", condition, f_ring, excess, FINE_STEP, calibration, reference_pin=True),
+            "step": counted_window("step", condition, f_ring, excess, counted_step(f_ring), calibration)}
     if runs["fine"]["t_start"] != runs["step"]["t_start"]:
         raise spice.SimulationError("the two counted runs opened their windows at different times")
     say("trim_range", found.range)

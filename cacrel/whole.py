@@ -214,95 +214,226 @@ def startup(name, temp, vdd, setting, final=None):
     return spice.work_folder() / f"{name}.txt"
 
 
-COUNTER_BITS = {"n": 13, "d": 12}
+# cacrel_logic's d_cosim ports. Inputs and outputs each go in the module's port order, and every
+# vector MSB first.
+REGISTER_PINS = ["reg_we", *(f"reg_addr{bit}" for bit in reversed(range(5))),
+                 *(f"reg_wdata{bit}" for bit in reversed(range(16)))]
+LOGIC_WORDS = {"rdata": 16, "n": 13, "d": 12, "code": 8}
+LOGIC_OUTPUTS = [f"{word}{bit}" for word, width in LOGIC_WORDS.items() for bit in reversed(range(width))]
+LOGIC_OUTPUTS += ["valid", "error"]
+
+N30_ADDRESS = 16
+D30_ADDRESS = 17
+
+# rst_n is released at RESET_CYCLES reference periods. The logic ignores the register port for
+# the next two reference edges, so the first write is taken one edge later still, at
+# FIRST_WRITE_EDGE. Register inputs change REGISTER_DELAY after a reference edge, as a system's
+# flip-flops would drive them.
+RESET_CYCLES = 3
+FIRST_WRITE_EDGE = RESET_CYCLES + 3
+REGISTER_DELAY = 10e-9
+
+# valid or error follows the end of a window by this many reference cycles
+CONVERSION_CYCLES = 41
+# a counted run goes on this long after its window, for the conversion and its reading
+CONVERSION_TAIL = (CONVERSION_CYCLES + 4) / design.F_REF
 
 
-def counter_image():
-    """The counter's Icarus image, linked into the run folder under a lower-case name, because
+def reference_edge(cycle, f_ref=design.F_REF):
+    """Time of reference edge number cycle (from 0), where the bench reference crosses its mid level rising."""
+    return (cycle + 0.5) / f_ref + 0.5e-9
+
+
+def register_steps(writes, reads, first_edge=FIRST_WRITE_EDGE, f_ref=design.F_REF):
+    """The register port's levels over time and its read times. Each (address, value) of writes
+    is taken at one reference edge from first_edge on; then each address of reads is held for one
+    cycle and read just before the next edge. Returns [(time, {pin: 0 or 1})], every pin of
+    REGISTER_PINS at 0 from time 0, and the read time of each address of reads."""
+    for address, value in writes:
+        if not (isinstance(address, int) and 0 <= address < 32 and isinstance(value, int) and 0 <= value < 1 << 16):
+            raise ValueError(f"no register write of {value!r} at address {address!r}")
+    for address in reads:
+        if not (isinstance(address, int) and 0 <= address < 32):
+            raise ValueError(f"no register read at address {address!r}")
+    if first_edge < 1:
+        raise ValueError("the first write must follow a reference edge")
+
+    def levels(enable, address, value):
+        bits = [enable, *((address >> bit) & 1 for bit in reversed(range(5))),
+                *((value >> bit) & 1 for bit in reversed(range(16)))]
+        return dict(zip(REGISTER_PINS, bits))
+
+    steps = [(0.0, levels(0, 0, 0))]
+    edge = first_edge - 1
+    for address, value in writes:
+        steps.append((reference_edge(edge, f_ref) + REGISTER_DELAY, levels(1, address, value)))
+        edge += 1
+    read_times = []
+    for address in reads:
+        steps.append((reference_edge(edge, f_ref) + REGISTER_DELAY, levels(0, address, 0)))
+        edge += 1
+        read_times.append(reference_edge(edge, f_ref) - REGISTER_DELAY)
+    if not reads:
+        steps.append((reference_edge(edge, f_ref) + REGISTER_DELAY, levels(0, 0, 0)))
+    return steps, read_times
+
+
+def register_sources(vdd, steps):
+    """PWL sources of 1 ns edges for the register pins that steps ever sets, and the digital node
+    that drives each pin: its bridge output, or d_low for a pin that stays at 0. Returns (lines,
+    the pins with a source, {pin: digital node})."""
+    lines, driven, nodes = [], [], {}
+    for pin in REGISTER_PINS:
+        levels = [step[pin] for _, step in steps]
+        if not any(levels):
+            nodes[pin] = "d_low"
+            continue
+        points = [f"0 {levels[0] * vdd:.4g}"]
+        for (time, _), before, after in zip(steps[1:], levels, levels[1:]):
+            if after != before:
+                points += [f"{time:.6g} {before * vdd:.4g}", f"{time + 1e-9:.6g} {after * vdd:.4g}"]
+        lines.append(f"v{pin} {pin} 0 pwl({' '.join(points)})")
+        driven.append(pin)
+        nodes[pin] = f"d_{pin}"
+    return lines, driven, nodes
+
+
+def logic_image():
+    """cacrel_logic's Icarus image, linked into the run folder under a lower-case name, because
     ngspice lowers the case of the whole sim_args path. Returns the name to give d_cosim."""
-    image = spice.ROOT / "build" / "counter.vvp"
+    image = spice.ROOT / "build" / "cacrel_logic.vvp"
     if not image.is_file():
         raise spice.SimulationError(f"{image} is missing: build it with make rtl")
-    link = spice.work_folder() / "counter.vvp"
+    link = spice.work_folder() / image.name
     if link.is_symlink() or link.exists():
         link.unlink()
     link.symlink_to(image)
     return link.name
 
 
-def counter_lines(vdd, t_start, dmax=design.DMAX, reference_pin=False):
-    """The counter in d_cosim (Icarus) on probe_clk, with a 10 MHz reference of 1 ns edges, reset
-    released early and one start pulse at t_start. With reference_pin the reference reaches the
-    counter through 1 kOhm and 10 fF, as the other bench pins do."""
+def logic_lines(vdd, t_start, steps, dmax=design.DMAX, reference_pin=False):
+    """cacrel_logic in d_cosim (Icarus) on probe_clk, calibrate low, with a 10 MHz reference of
+    1 ns edges, reset released at RESET_CYCLES periods, one start pulse at t_start, and its
+    register port driven through the input bridge as steps set it (see register_steps). With
+    reference_pin the reference reaches the logic through 1 kOhm and 10 fF, as rst_n and start do."""
     period = 1 / design.F_REF
+    release = RESET_CYCLES * period
     dmax_bits = [(dmax >> bit) & 1 for bit in reversed(range(12))]
-    outputs = [f"{word}{bit}" for word, width in COUNTER_BITS.items() for bit in reversed(range(width))]
     pulse = f"pulse(0 {vdd} {period / 2:.4g} 1n 1n {period / 2 - 1e-9:.4g} {period:.4g})"
-    # The counter's input bridge is ideal, so the reference needs no pin of its own. Through a
+    # The logic's input bridge is ideal, so the reference needs no pin of its own. Through a
     # 1 kOhm, 10 fF pin each reference edge took three times the time points, which at a 20 ns
     # step was a fifth to a third of a counted run's time.
     if reference_pin:
         lines = [f"vref_clk ref_clk_src 0 {pulse}", "rref_clk ref_clk_src ref_clk 1k", "cref_clk ref_clk 0 10f"]
     else:
         lines = [f"vref_clk ref_clk 0 {pulse}"]
-    # rst_n starts high: the counter's reset acts on a falling edge, which a low start never gives
-    lines += [f"vrst rst_src 0 pwl(0 {vdd} {period:.4g} {vdd} {period + 1e-9:.4g} 0 {3 * period:.4g} 0 {3 * period + 1e-9:.4g} {vdd})",
+    # The register port comes from PWL sources on the input bridge, not from a d_source: an event
+    # of a d_source inside an analog step that ngspice then rejects would take Icarus back in time.
+    register_lines, driven, register_nodes = register_sources(vdd, steps)
+    inputs = ["rst_n", "ref_clk", "probe_clk", "start", "high", *driven]
+    # rst_n starts high: the logic's reset acts on a falling edge, which a low start never gives
+    lines += [f"vrst rst_src 0 pwl(0 {vdd} {period:.4g} {vdd} {period + 1e-9:.4g} 0 {release:.4g} 0 {release + 1e-9:.4g} {vdd})",
               "rrst rst_src rst_n 1k", "crst rst_n 0 10f",
               f"vstart start_src 0 pwl(0 0 {t_start:.6g} 0 {t_start + 1e-9:.6g} {vdd} {t_start + period:.6g} {vdd} {t_start + period + 1e-9:.6g} 0)",
               "rstart start_src start 1k", "cstart start 0 10f",
               f"vhigh high 0 {vdd}",
-              "ain [rst_n ref_clk probe_clk start high] [d_rst_n d_ref_clk d_probe_clk d_start d_high] bridge_in",
+              *register_lines,
+              "ain [" + " ".join(inputs) + "] [" + " ".join(f"d_{node}" for node in inputs) + "] bridge_in",
               f".model bridge_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p",
               "alow d_high d_low inverter",
               ".model inverter d_inverter rise_delay=10p fall_delay=10p",
-              "acounter [d_rst_n d_ref_clk d_probe_clk d_start " + " ".join("d_high" if bit else "d_low" for bit in dmax_bits) + "]",
-              "+ [" + " ".join(f"d{name}" for name in outputs) + " d_done d_few] counter_model",
-              f'.model counter_model d_cosim simulation="ivlng" sim_args=["{counter_image()}"] delay=10p',
-              "aout [" + " ".join(f"d{name}" for name in outputs) + " d_done d_few] [" + " ".join(outputs) + " done few] bridge_out",
+              "alogic [d_rst_n d_ref_clk d_probe_clk d_start d_low " + " ".join("d_high" if bit else "d_low" for bit in dmax_bits),
+              "+ " + " ".join(register_nodes[pin] for pin in REGISTER_PINS) + "]",
+              "+ [" + " ".join(f"d{name}" for name in LOGIC_OUTPUTS) + "] logic_model",
+              f'.model logic_model d_cosim simulation="ivlng" sim_args=["{logic_image()}"] delay=10p',
+              "aout [" + " ".join(f"d{name}" for name in LOGIC_OUTPUTS) + "] [" + " ".join(LOGIC_OUTPUTS) + "] bridge_out",
               f".model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=1n t_fall=1n"]
     return lines
 
 
+def logic_control(vdd, t_start, stop, read_times):
+    """ngspice lines, after the transient, that read cacrel_logic's outputs: N, D and the code a
+    reference period before stop, the largest valid and error levels from t_start on, reg_rdata
+    at each read time (read0, read1, ...), the window's end, where D rises to its value, and the
+    first valid edge when valid pulsed."""
+    words = {word: " + ".join(f"{2 ** bit}*v({word}{bit})" for bit in range(width)) for word, width in LOGIC_WORDS.items()}
+    t_read = stop - 1 / design.F_REF
+    lines = [f"let {word}_word = ({sum_text}) / {vdd}" for word, sum_text in words.items()]
+    lines += [f"meas tran n_count find n_word at={t_read:.6g}",
+              f"meas tran d_count find d_word at={t_read:.6g}",
+              f"meas tran code find code_word at={t_read:.6g}",
+              f"meas tran valid_high max v(valid) from={t_start:.6g} to={stop:.6g}",
+              f"meas tran error_high max v(error) from={t_start:.6g} to={stop:.6g}"]
+    lines += [f"meas tran read{k} find rdata_word at={time:.6g}" for k, time in enumerate(read_times)]
+    # the D bits rise together, so D crosses half its value in the middle of their edges
+    lines += ["if d_count > 0.5", "let d_half = d_count / 2",
+              f"meas tran t_done when d_word=$&d_half rise=1 td={t_start:.6g}", "end",
+              f"if valid_high > {vdd / 2}", f"meas tran t_valid when v(valid)={vdd / 2} rise=1 td={t_start:.6g}", "end"]
+    return lines
+
+
+def logic_outputs(found, vdd, reads=0):
+    """cacrel_logic's outputs from the measures of logic_control: n_count, d_count, code and the
+    reads (a list) as integers, valid (valid pulsed and error did not), valid_high and error_high
+    as levels, and t_done and t_valid where they were found. A missing measure, or a word that is
+    not a whole number, which an unknown bit gives, raises SimulationError."""
+    names = ["n_count", "d_count", "code", *(f"read{k}" for k in range(reads))]
+    missing = [name for name in [*names, "valid_high", "error_high"] if name not in found]
+    if missing:
+        raise spice.SimulationError(f"the logic gave no {', '.join(missing)}")
+    outputs = {}
+    for name in names:
+        value = found[name]
+        if abs(value - round(value)) > 1e-3:
+            raise spice.SimulationError(f"the logic's {name} reads {value:.6g}, not a whole number")
+        outputs[name] = int(round(value))
+    outputs["reads"] = [outputs.pop(f"read{k}") for k in range(reads)]
+    high = vdd / 2
+    outputs["valid_high"], outputs["error_high"] = found["valid_high"], found["error_high"]
+    outputs["valid"] = found["valid_high"] > high and found["error_high"] < high
+    for name in ("t_done", "t_valid"):
+        if name in found:
+            outputs[name] = found[name]
+    return outputs
+
+
 def reference_edges(start, stop, f_ref=design.F_REF):
-    """Times at which the counter's reference crosses its mid level rising, from start to stop."""
+    """Times at which the logic's reference crosses its mid level rising, from start to stop."""
     period = 1 / f_ref
     first = math.ceil((start - period / 2 - 0.5e-9) / period)
     last = math.floor((stop - period / 2 - 0.5e-9) / period)
-    return [(cycle + 0.5) * period + 0.5e-9 for cycle in range(max(first, 0), last + 1)]
+    return [reference_edge(cycle, f_ref) for cycle in range(max(first, 0), last + 1)]
 
 
 # progress reports of a counted run, which takes minutes
 COUNTED_MARKS = 10
 
 
-def counted(name, temp, vdd, setting, t_start, stop, step, excess=0.0, reference_pin=False, nodes=("probe_clk",)):
-    """Run the whole circuit with the counter from its DC point, with step as the largest time
-    step, and return N, D, few, the window's end and the kick node's DC value, and the waveform
-    file of nodes. With excess the regulator starts at the running ring's load (see kick_line);
-    reference_pin is counter_lines'. The run reports its progress on stderr."""
+def counted(name, temp, vdd, setting, t_start, stop, step, calibration, excess=0.0, reference_pin=False,
+            nodes=("probe_clk",)):
+    """Run the whole circuit with cacrel_logic from its DC point, with step as the largest time
+    step. N30 and D30 of calibration are written through the register port and read back; the
+    run's end, stop, must leave the conversion its CONVERSION_TAIL after the window. Returns
+    logic_outputs with n30_read and d30_read, the kick node's DC value and the waveform file of
+    nodes. With excess the regulator starts at the running ring's load (see kick_line);
+    reference_pin is logic_lines'. The run reports its progress on stderr."""
     point = start_point(name + "_op", temp, vdd, setting, excess)
-    words = {word: " + ".join(f"{2 ** bit}*v({word}{bit})" for bit in range(width)) for word, width in COUNTER_BITS.items()}
-    t_read = stop - 0.5e-6
-    control = ["save " + " ".join(nodes) + " done few " +
-               " ".join(f"{word}{bit}" for word, width in COUNTER_BITS.items() for bit in range(width)),
+    writes = [(N30_ADDRESS, calibration.n_count), (D30_ADDRESS, calibration.d_count)]
+    steps, read_times = register_steps(writes, [N30_ADDRESS, D30_ADDRESS])
+    control = ["save " + " ".join(nodes) + " " + " ".join(LOGIC_OUTPUTS),
                *spice.progress_stops(stop, COUNTED_MARKS),
                f"tran {step:.4g} {stop:.6g}",
                *spice.progress_lines(stop, COUNTED_MARKS),
-               f"let n_word = ({words['n']}) / {vdd}",
-               f"let d_word = ({words['d']}) / {vdd}",
-               f"let few_word = v(few) / {vdd}",
-               f"meas tran n_count find n_word at={t_read:.6g}",
-               f"meas tran d_count find d_word at={t_read:.6g}",
-               f"meas tran few_edges find few_word at={t_read:.6g}",
-               f"meas tran t_done when v(done)={vdd / 2} rise=1",
+               *logic_control(vdd, t_start, stop, read_times),
                f"wrdata {name}.txt {' '.join(nodes)}"]
-    extra = [kick_line(point, excess), *counter_lines(vdd, t_start, reference_pin=reference_pin)]
+    extra = [kick_line(point, excess), *logic_lines(vdd, t_start, steps, reference_pin=reference_pin)]
     found = spice.measures(spice.run(name, body(temp, vdd, setting, control, extra), progress=True))
-    missing = [key for key in ("n_count", "d_count", "few_edges", "t_done") if key not in found]
-    if missing:
-        raise spice.SimulationError(f"{name}: the counter gave no {', '.join(missing)}")
-    found["node_dc"] = point["node_dc"]
-    return found, spice.work_folder() / f"{name}.txt"
+    outputs = logic_outputs(found, vdd, reads=2)
+    if "t_done" not in outputs:
+        raise spice.SimulationError(f"{name}: the logic ended no window")
+    outputs["n30_read"], outputs["d30_read"] = outputs.pop("reads")
+    outputs["node_dc"] = point["node_dc"]
+    return outputs, spice.work_folder() / f"{name}.txt"
 
 
 def top_lines(open_fb, without=()):

@@ -217,7 +217,8 @@ DC sweep of every trim setting took minutes
 Counter image not found from a folder with capitals
    ngspice lowers the case of a d_cosim sim_args path, so every whole-circuit counter bench
    failed in a clone at a path with capitals. The benches now link the image into each run
-   folder as counter.vvp and name it relatively.
+   folder under its own lower-case name (counter.vvp, now cacrel_logic.vvp) and name it
+   relatively.
 
 Digital reference stopped the counter's co-simulation
    A reference clock from a d_source, in place of the analog pulse, left out the time points of
@@ -226,6 +227,15 @@ Digital reference stopped the counter's co-simulation
    solves the step, and backs them up when ngspice rejects the step; d_cosim cannot take Icarus
    back. The reference stays an analog pulse on the counter's input bridge, with which no run
    has shown the fault.
+
+Register port from a d_source took Icarus back in time
+   The top bench first drove cacrel_logic's register port (the N30 and D30 writes and their
+   read-back) from a d_source vector file. The typical run counted, wrote, read back and
+   converted correctly, but its log held three "time reversal in Icarus Shim VPI" errors, at the
+   d_source's events of 560.5 and 860.5 ns, so the bench failed. It is the fault of the digital
+   reference above, with only five events in the run. The register pins that move are now PWL
+   sources of 1 ns edges on the logic's input bridge, and the pins that stay low are tied to
+   the bridge's low node.
 
 Logic and measurement
 ---------------------

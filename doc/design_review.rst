@@ -220,9 +220,10 @@ trim ranges, a cap_cmim load, a summed calibration) and reviewed again. Findings
    * - 22
      - A clone at a path with capitals fails every counter bench.
      - serious
-     - The counter image is linked into each run folder under a lower-case name.
-     - tests/test_counter_cosim.py runs the counter from a folder with capitals; CI from a
-       clone at such a path gave function_typical 1.111 MHz and function_corners 0.217 %.
+     - The d_cosim image (the counter's, now the whole logic's) is linked into each run folder
+       under a lower-case name.
+     - tests/test_logic_cosim.py runs the logic from a folder with capitals; CI from a clone at
+       such a path gave function_typical 1.111 MHz and function_corners 0.217 % with the counter.
    * - 23
      - The pass device has no cap_cmim load.
      - minor

@@ -8,12 +8,17 @@ LOGIC_SOURCES := rtl/counter.sv rtl/convert.sv rtl/cacrel_logic.sv
 
 .PHONY: rtl counter_tb synth
 
-# The d_cosim image; ngspice lowers the case of its path, so the name stays lower case
-rtl: $(BUILD)/counter.vvp
+# The d_cosim images: the counter alone and the whole logic. ngspice lowers the case of
+# their paths, so the names stay lower case.
+rtl: $(BUILD)/counter.vvp $(BUILD)/cacrel_logic.vvp
 
 $(BUILD)/counter.vvp: rtl/counter.sv
 	mkdir -p $(BUILD)
 	$(IVERILOG) -g2012 -o $@ $^
+
+$(BUILD)/cacrel_logic.vvp: $(LOGIC_SOURCES) rtl/master_curve.svh
+	mkdir -p $(BUILD)
+	$(IVERILOG) -g2012 -I rtl -s cacrel_logic -o $@ $(LOGIC_SOURCES)
 
 $(BUILD)/counter_tb.vvp: rtl/counter.sv tests/counter_tb.sv
 	mkdir -p $(BUILD)

@@ -154,3 +154,59 @@ def test_counted_step_follows_the_ring_down_to_two_nanoseconds():
     assert benches.counted_step(218e3) == pytest.approx(22.94e-9, rel=1e-3)
     assert benches.counted_step(3.4e6) == 2e-9
     assert benches.counted_step(1.1e6) > benches.counted_step(2.2e6)
+
+
+# The top bench's calibration and its conversion checks
+
+def test_corner_calibration_sums_eight_windows():
+    # A 1 MHz ring gives 26 edges in a window of 25.6 us when its first edge comes in the first
+    # 0.6 us, so N = 25 and D = 250 at offsets 0 to 4/8, and N = 24 and D = 240 at 5/8 to 7/8
+    assert benches.corner_calibration(1e6) == convert.Calibration(5 * 25 + 3 * 24, 5 * 250 + 3 * 240)
+    assert benches.corner_calibration(1.1e6) == master.reset_calibration()
+
+
+def test_corner_calibration_that_overflows_fails():
+    # 50 MHz gives N of about 1280 a window, past the 13-bit N30 in eight
+    with pytest.raises(measure.MeasurementError):
+        benches.corner_calibration(50e6)
+
+
+CALIBRATION = convert.Calibration(218, 1982)
+GOOD_RUN = {"n30_read": 218, "d30_read": 1982, "valid": True, "valid_high": 1.2, "error_high": 0.0, "code": 114}
+
+
+def python_code(code, valid=True):
+    return convert.Conversion(code, valid, not valid, 0, "" if valid else "zero divisor")
+
+
+def test_good_conversion_has_no_failure():
+    assert benches.top_failures(GOOD_RUN, CALIBRATION, python_code(114), 1.2) == []
+
+
+@pytest.mark.parametrize("rtl, python", [(114, 115), (115, 114)])
+def test_code_mismatch_fails_either_way(rtl, python):
+    failures = benches.top_failures({**GOOD_RUN, "code": rtl}, CALIBRATION, python_code(python), 1.2)
+    assert len(failures) == 1 and "differs" in failures[0]
+
+
+@pytest.mark.parametrize("reads", [(1982, 218), (218, 1981), (0, 0)])
+def test_read_back_mismatch_fails(reads):
+    run = {**GOOD_RUN, "n30_read": reads[0], "d30_read": reads[1]}
+    failures = benches.top_failures(run, CALIBRATION, python_code(114), 1.2)
+    assert len(failures) == 1 and "read back" in failures[0]
+
+
+def test_missing_valid_fails():
+    run = {**GOOD_RUN, "valid": False, "valid_high": 0.0}
+    assert benches.top_failures(run, CALIBRATION, python_code(114), 1.2) == ["the logic's valid never pulsed"]
+
+
+def test_error_pulse_fails():
+    run = {**GOOD_RUN, "valid": False, "error_high": 1.2}
+    assert benches.top_failures(run, CALIBRATION, python_code(114), 1.2) == ["the logic's error pulsed"]
+
+
+def test_arithmetic_without_a_code_fails():
+    run = {**GOOD_RUN, "code": 0}
+    failures = benches.top_failures(run, CALIBRATION, python_code(0, valid=False), 1.2)
+    assert failures == ["the arithmetic gives no code: zero divisor"]
