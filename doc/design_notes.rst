@@ -603,6 +603,33 @@ Counted run of the top bench past 45 minutes at slow_cold
    the ring before the regulator had settled at the running load, as the hot ring transients
    once did, so it read 0.4 % high.
 
+Conversion logic in the counted run
+   The top bench now runs cacrel_logic in place of the bare counter. After reset the register
+   port writes N30 and D30, the sums of eight windows of the corner's trimmed ring at 30 C as the
+   counter would take them, reads them back, and the run goes on 45 reference cycles past the
+   window so that valid or error, 41 cycles after the window's end, falls inside it. That adds
+   3.5 us of ring to every run. Each run below was a ``signoff sim`` of the top bench beside
+   one other ngspice run on the machine, the former bench from a clone of the commit before the
+   change (9dad437), with times from the run folders' file stamps.
+
+   ==========  ===========  ============  ==========
+   corner      simulated    counted run   bench
+               (us)         (s)           (s)
+   ==========  ===========  ============  ==========
+   typical     30.2, 33.7   135, 152      179, 196
+   slow_cold   44.9, 48.4   91, 99        137, 144
+   fast_hot    27.8, 31.3   254, 284      300, 330
+   ==========  ===========  ============  ==========
+
+   Each pair gives the former run first. The counted run's time grows about as its simulated time
+   does (by 12, 9 and 12 % against 12, 8 and 13 %), so the bench takes 17, 7 and 30 s more. N and
+   D did not move. The register pins' edges and the longer run change the time points, so f_sim
+   moved by at most 6e-6 of itself (count_error_pct 0.098297, 0.348537 and 0.26025 % before,
+   0.098245, 0.349096 and 0.260193 % now).
+
+   The three runs gave the codes 114, 0 and 241 (29.875, -20 and 85.4375 C), each equal to the
+   arithmetic's code for the same counts.
+
 Start-up transients ran 100 us each, side by side
    The start-up bench ran three 100 us transients (the trimmed code and codes 0 and 31 of the
    trimmed range) side by side, judged against their last sample. At fast_hot each took about 30
