@@ -35,14 +35,17 @@ def test_missing_image_fails(capital_folder, monkeypatch, tmp_path):
         whole.logic_image()
 
 
-def run_logic(folder, calibration, t_start=2e-6):
-    """cacrel_logic on a 1 MHz bench probe clock, with calibration written through the register
-    port: its outputs and the N30 and D30 read back."""
+PROBE_1MHZ = "vprobe probe_src 0 pulse(0 1.2 0.35u 1n 1n 499n 1u)"
+
+
+def run_logic(folder, calibration, t_start=2e-6, probe=PROBE_1MHZ):
+    """cacrel_logic on a bench probe clock, 1 MHz unless told, with calibration written through
+    the register port: its outputs and the N30 and D30 read back."""
     writes = [(whole.N30_ADDRESS, calibration.n_count), (whole.D30_ADDRESS, calibration.d_count)]
     steps, read_times = whole.register_steps(writes, [whole.N30_ADDRESS, whole.D30_ADDRESS])
     stop = t_start + design.DMAX / design.F_REF + whole.CONVERSION_TAIL
     lines = ["known answer for the logic in d_cosim",
-             "vprobe probe_src 0 pulse(0 1.2 0.35u 1n 1n 499n 1u)", "rprobe probe_src probe_clk 1k",
+             probe, "rprobe probe_src probe_clk 1k",
              "cprobe probe_clk 0 10f",
              *whole.logic_lines(1.2, t_start, steps),
              ".control", "set num_threads=1", "save " + " ".join(whole.LOGIC_OUTPUTS), f"tran 2n {stop:.6g}",
@@ -69,6 +72,15 @@ def test_logic_converts_from_a_folder_with_capitals(capital_folder, calibration)
     assert expected.valid
     assert outputs["code"] == expected.code
     assert outputs["t_valid"] - outputs["t_done"] == pytest.approx(whole.CONVERSION_CYCLES / design.F_REF, abs=1e-9)
+
+
+def test_stopped_probe_gives_error_and_no_valid(capital_folder):
+    outputs = run_logic(capital_folder, CALIBRATIONS[0], probe="vprobe probe_src 0 0")
+    assert (outputs["n_count"], outputs["d_count"]) == (0, 0)
+    assert outputs["error_high"] == pytest.approx(1.2)
+    assert outputs["valid_high"] == pytest.approx(0.0)
+    assert not outputs["valid"]
+    assert "t_done" not in outputs and "t_valid" not in outputs
 
 
 def test_the_two_calibrations_give_different_codes():
