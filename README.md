@@ -25,7 +25,7 @@ The technique is the single-point-calibration probe of Cochet et al. (A 225 µm�
 | cacrel_analog | cells/cacrel_analog.sp | Analog top that wires the blocks |
 | counter | rtl/counter.sv | 13-bit Gray counter on probe_clk, sampled in the ref_clk domain, N and D of one window |
 | convert | rtl/convert.sv | Ratio r = N·D30 / (D·N30) in Q4.12 by a restoring divider, four-step search of the master curve, rounded interpolation, saturation and the error checks; valid or error 41 ref_clk cycles after a window ends |
-| cacrel_logic | rtl/cacrel_logic.sv | Logic top: counter, conversion, calibration summed over eight valid windows, register port (master curve at 0 to 15, N30 and D30 at 16 and 17) |
+| cacrel_logic | rtl/cacrel_logic.sv | Logic top: counter, conversion, calibration summed over eight valid windows, register port (master curve at 0 to 15, N30 and D30 at 16 and 17); the whole-circuit top bench runs it in d_cosim |
 | probe model | model/probe_model.sv | Real-number model of the regulator and the ring for simulation, with fitted parameters of each corner in model/params_*.svh |
 | measurement | cacrel/ | Waveform measurement, counter emulation, conversion arithmetic, probe study, block-level sensor runs (cacrel/block.py), trim search, master-curve fit and the command benches |
 
@@ -35,7 +35,7 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys, Python 3 with 
 
 | Command | What it does |
 |---|---|
-| `make` | Draws the layouts, trims the whole circuit at typical and runs it with the counter in d_cosim, following the bench's progress; prints N, D and the counted frequency (8.5 and 9.6 minutes in two fresh clones, beside other runs on the 8 cores) |
+| `make` | Draws the layouts, trims the whole circuit at typical and runs it with the conversion logic (cacrel_logic) in d_cosim, N30 and D30 written through its register port, following the bench's progress; prints N, D, the counted frequency, the logic's code and its reading (3.6 minutes beside one other run) |
 | `make test` | The CI: builds the counter, runs its Icarus testbench and pytest, then `signoff run` on each configuration in `signoff/` (cacrel on every core, with ldo and then probe on two cores beside it) and prints `signoff/pending` |
 | `make model-params` | Fits the probe model at typical, slow_cold and fast_hot from block runs and rewrites `model/params_<corner>.svh` and `data/model_<corner>.json` |
 | `make synth` | Yosys generic synthesis of the logic top through read_slang; fails on a latch, a logic loop or an error, and prints the cell count |
@@ -105,6 +105,7 @@ Figures from the clean-clone `.ci/run` of commit 8ff1a3f (a path with capital le
 | shifter_swing | ≥ 200 mV | 480 mV | probe and shifter | slow_cold | 480 mV | met |
 | ota_gain | ≥ 61 dB | 43.6 dB | whole circuit, extracted | fast_hot | 43.5 dB | missed, pending, three attempts in doc/attempts |
 | trim_cover_low, trim_cover_high | ≥ 0 mV | 6.4 mV, 12.0 mV | block level, extracted | fast_hot and slow_cold, 30 °C | 6.4, 8.6 mV | met |
+| top_code_error (the RTL's code in the whole-circuit run, read against the corner's temperature) | ≤ 2.5 °C | not yet in CI; 0.4375 °C at fast_hot with `signoff sim` (typical 0.125, slow_cold 0), the RTL's code equal to the arithmetic's at each corner | whole circuit, extracted, RTL in d_cosim | fast_hot | | met (signoff sim) |
 
 Planted faults in the same run: fraction_truncated (the interpolation fraction truncated in rtl/convert.sv) was caught by logic_bench with 95 failed checks; pulldown_half_length (the probe's pull-downs drawn at half their length, schematic and layout) was caught by model_error at 11.6 to 12.6 °C. The logic bench's worst readings of the model over −20 to 85 °C at the three supplies were −0.50 °C at typical, −1.31 °C at slow_cold and +0.875 °C at fast_hot, with valid 41 ref_clk cycles after each window. The logic is 3,566 generic Yosys cells with 688 flip-flops (`make synth`); it has not been through the OpenROAD flow yet.
 
