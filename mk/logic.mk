@@ -6,7 +6,7 @@ YOSYS ?= yosys
 BUILD ?= build
 LOGIC_SOURCES := rtl/counter.sv rtl/convert.sv rtl/cacrel_logic.sv
 
-.PHONY: rtl counter_tb synth
+.PHONY: rtl counter_tb synth flow
 
 # The d_cosim image; ngspice lowers the case of its path, so the name stays lower case
 rtl: $(BUILD)/counter.vvp
@@ -34,3 +34,10 @@ synth: $(LOGIC_SOURCES) rtl/master_curve.svh
 	rm -f $(BUILD)/synth_stat.txt
 	TMPDIR=/tmp $(YOSYS) -q -l $(BUILD)/synth.log -p '$(SYNTH_SCRIPT)'
 	awk '$$2 == "cells" { print "cacrel_logic cells = " $$1; found = 1 } END { exit !found }' $(BUILD)/synth_stat.txt
+
+# The logic through the kit's stock OpenROAD flow into $(BUILD)/flow, with its slack, checks,
+# area and energy (the bench flow of signoff/cacrel.toml runs the same)
+FLOW_CORES ?= 4
+
+flow:
+	$(PYTHON) -m cacrel.flow --work $(BUILD)/flow --cores $(FLOW_CORES)
