@@ -5,13 +5,14 @@
 module flow_power_tb;
 
   localparam real REF_PERIOD_NS = 100.0;
-  localparam int RESET_CYCLES = 5;
+  // over one probe period at 1.1 MHz
+  localparam int RESET_CYCLES = 12;
   // the counter's reset synchronizer takes two cycles before a start pulse counts
   localparam int RELEASE_CYCLES = 4;
   // a conversion takes 41 cycles after the window; stop well after that
   localparam int TAIL_CYCLES = 128;
 
-  logic        rst_n = 1'b0, ref_clk = 1'b0, probe_clk = 1'b0, start = 1'b0, calibrate = 1'b0;
+  logic        rst_n = 1'b1, ref_clk = 1'b0, probe_clk = 1'b0, start = 1'b0, calibrate = 1'b0;
   logic [11:0] dmax = 12'd256;
   logic        reg_we = 1'b0;
   logic [4:0]  reg_addr = '0;
@@ -31,13 +32,16 @@ module flow_power_tb;
 
   always #(REF_PERIOD_NS / 2) ref_clk = ~ref_clk;
 
-  // The probe starts a third of a period in, off the reference's edges
+  // The probe's first edge comes a third of a period in, off the reference's edges
   initial begin
     void'($value$plusargs("probe_hz=%f", probe_hz));
     void'($value$plusargs("vcd=%s", vcd));
     probe_half_ns = 0.5e9 / probe_hz;
     #(probe_half_ns / 1.5);
-    forever #(probe_half_ns) probe_clk = ~probe_clk;
+    forever begin
+      probe_clk = ~probe_clk;
+      #(probe_half_ns);
+    end
   end
 
   realtime opened, closed;
@@ -45,7 +49,11 @@ module flow_power_tb;
   logic seen_valid, seen_error;
   logic [7:0] seen_code;
 
+  // The RTL's reset acts on the falling edge of rst_n, so it starts high. It is held over
+  // more than one probe period so that the probe domain sees it as the netlist does.
   initial begin
+    @(negedge ref_clk);
+    rst_n = 1'b0;
     repeat (RESET_CYCLES) @(negedge ref_clk);
     rst_n = 1'b1;
     repeat (RELEASE_CYCLES) @(negedge ref_clk);

@@ -31,6 +31,7 @@ LIBRARIES = {
     "typical": "sg13g2_stdcell_typ_1p20V_25C.lib",
 }
 CELL_MODELS = ("sg13g2_stdcell.v", "sg13g2_udp.v")
+RTL = ("rtl/counter.sv", "rtl/convert.sv", "rtl/cacrel_logic.sv")
 ORFS_FOLDERS = ("logs", "objects", "reports", "results")
 CORES = 4
 
@@ -169,6 +170,9 @@ def parse_power(text):
 @dataclass(frozen=True)
 class Conversion:
     code: int
+    n_count: int
+    d_count: int
+    cycles: int
     start_ns: float
     end_ns: float
 
@@ -179,15 +183,15 @@ class Conversion:
 
 def parse_conversion(text):
     """The gate-level run's one conversion (benches/flow_power_tb.sv); it must end valid."""
-    fields = _one(r"^conversion valid=(\d) error=(\d) code=(\d+) n=\d+ d=\d+ cycles=\d+ "
+    fields = _one(r"^conversion valid=(\d) error=(\d) code=(\d+) n=(\d+) d=(\d+) cycles=(\d+) "
                   rf"start_ns=({NUMBER}) end_ns=({NUMBER})$", text, "conversion")
-    valid, error, code = (int(value) for value in fields[:3])
-    start, end = (_number(value, "conversion time") for value in fields[3:])
+    valid, error, code, n_count, d_count, cycles = (int(value) for value in fields[:6])
+    start, end = (_number(value, "conversion time") for value in fields[6:])
     if valid != 1 or error != 0:
-        raise FlowError(f"the gate-level conversion ended with valid={valid} error={error}")
+        raise FlowError(f"the conversion ended with valid={valid} error={error}")
     if end <= start:
-        raise FlowError(f"the gate-level conversion ends at {end} ns, before its start at {start} ns")
-    return Conversion(code, start, end)
+        raise FlowError(f"the conversion ends at {end} ns, before its start at {start} ns")
+    return Conversion(code, n_count, d_count, cycles, start, end)
 
 
 def energy_nj(power_w, conversion):
@@ -229,7 +233,7 @@ def run_orfs(work, cores):
     if result.returncode != 0:
         raise FlowError(f"the stock flow exited with {result.returncode}; end of {log}:\n{_tail(log)}")
     results = work / "results" / PLATFORM / DESIGN / "base"
-    for name in ("6_final.odb", "6_final.spef", "6_final.v"):
+    for name in ("6_final.odb", "6_final.spef", "6_final.v", "6_final.gds"):
         if not (results / name).is_file():
             raise FlowError(f"the stock flow left no {name}")
     return results
@@ -271,25 +275,39 @@ def layout(results, folder, cores):
     return parse_layout(text, report.read_text())
 
 
-def simulate_conversion(results, folder):
-    """One conversion of the final netlist with the kit's cell models in Icarus, dumped to a VCD."""
-    models = kit_folder("PDK_ROOT") / PLATFORM / "libs.ref" / "sg13g2_stdcell" / "verilog"
-    sources = [TESTBENCH, results / "6_final.v"] + [models / name for name in CELL_MODELS]
+def simulate_conversion(folder, name, sources, options=()):
+    """One conversion of the logic in Icarus, dumped to folder/NAME.vcd."""
     for source in sources:
-        if not source.is_file():
+        if not Path(source).is_file():
             raise FlowError(f"no {source}")
-    image, vcd = folder / "flow_power.vvp", folder / "flow_power.vcd"
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(source) for source in sources],
-                              capture_output=True, text=True)
-    (folder / "flow_power_compile.log").write_text(compiled.stdout + compiled.stderr)
+    image, vcd = folder / f"{name}.vvp", folder / f"{name}.vcd"
+    compiled = subprocess.run(["iverilog", "-g2012", *options, "-o", str(image), str(TESTBENCH)]
+                              + [str(source) for source in sources], capture_output=True, text=True)
+    (folder / f"{name}_compile.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0:
-        raise FlowError(f"iverilog failed: {compiled.stderr.strip()[-2000:]}")
+        raise FlowError(f"{name}: iverilog failed: {compiled.stderr.strip()[-2000:]}")
     run = subprocess.run(["vvp", "-n", str(image), f"+probe_hz={design.F_TARGET:.6f}", f"+vcd={vcd}"],
                          capture_output=True, text=True)
-    (folder / "flow_power_run.log").write_text(run.stdout + run.stderr)
+    (folder / f"{name}_run.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
-        raise FlowError(f"vvp exited with {run.returncode}: {run.stderr.strip()[-2000:]}")
+        raise FlowError(f"{name}: vvp exited with {run.returncode}: {run.stderr.strip()[-2000:]}")
     return parse_conversion(run.stdout), vcd
+
+
+def rtl_conversion(folder):
+    return simulate_conversion(folder, "conversion_rtl", [ROOT / source for source in RTL],
+                               options=("-I", str(ROOT / "rtl")))
+
+
+def netlist_conversion(results, folder):
+    """The final netlist with the kit's cell models; it must convert exactly as the RTL does."""
+    models = kit_folder("PDK_ROOT") / PLATFORM / "libs.ref" / "sg13g2_stdcell" / "verilog"
+    sources = [results / "6_final.v"] + [models / name for name in CELL_MODELS]
+    conversion, vcd = simulate_conversion(folder, "conversion_netlist", sources)
+    expected, _ = rtl_conversion(folder)
+    if conversion != expected:
+        raise FlowError(f"the final netlist converts as {conversion}, the RTL as {expected}")
+    return conversion, vcd
 
 
 def power(results, folder, vcd):
@@ -308,14 +326,13 @@ def say(name, value):
 def measure(work, cores):
     began = time.monotonic()
     results = run_orfs(work, cores)
-    minutes = (time.monotonic() - began) / 60
     folder = work / "measure"
     folder.mkdir(exist_ok=True)
     corners = {corner: timing(results, folder, corner) for corner in ("slow", "fast")}
     checked = layout(results, folder, cores)
-    conversion, vcd = simulate_conversion(results, folder)
+    conversion, vcd = netlist_conversion(results, folder)
     total_w = power(results, folder, vcd)
-    return corners, checked, conversion, total_w, minutes
+    return corners, checked, conversion, total_w, (time.monotonic() - began) / 60
 
 
 def report(corners, checked, conversion, total_w, minutes):
@@ -342,6 +359,8 @@ def report(corners, checked, conversion, total_w, minutes):
     say("power_uw", total_w * 1e6)
     say("conversion_us", conversion.duration_s * 1e6)
     say("conversion_code", conversion.code)
+    print("energy: report_power at the typical library, with the switching activity of a gate-level run of "
+          "the conversion", file=sys.stderr)
     say("energy_nj", energy_nj(total_w, conversion))
     say("flow_minutes", minutes)
 

@@ -3,7 +3,7 @@ import subprocess
 
 import pytest
 
-from cacrel import flow
+from cacrel import design, flow
 from conftest import ROOT
 
 CASES = ROOT / "tests" / "cases"
@@ -139,7 +139,8 @@ CONVERSION = "conversion valid=1 error=0 code=114 n=26 d=236 cycles=297 start_ns
 
 def test_conversion_and_energy_known_answer():
     conversion = flow.parse_conversion("VCD info: dumpfile opened\n" + CONVERSION)
-    assert conversion == flow.Conversion(code=114, start_ns=900.0, end_ns=30800.0)
+    assert conversion == flow.Conversion(code=114, n_count=26, d_count=236, cycles=297, start_ns=900.0,
+                                         end_ns=30800.0)
     assert conversion.duration_s == pytest.approx(29.9e-6)
     # 1 mW over 29.9 us
     assert flow.energy_nj(1e-3, conversion) == pytest.approx(29.9)
@@ -156,6 +157,31 @@ def test_conversion_and_energy_known_answer():
 def test_conversion_refuses_a_bad_run(text):
     with pytest.raises(flow.FlowError):
         flow.parse_conversion(text)
+
+
+def test_power_testbench_converts_on_the_rtl(tmp_path):
+    conversion, vcd = flow.rtl_conversion(tmp_path)
+    # the trimmed probe at 30 C reads near code 114, with one probe period every 9.09 reference cycles
+    assert 105 <= conversion.code <= 123
+    assert conversion.d_count / conversion.n_count == pytest.approx(design.F_REF / design.F_TARGET, rel=0.05)
+    assert conversion.cycles > 256
+    assert vcd.stat().st_size > 0
+
+
+def test_netlist_must_convert_as_the_rtl(tmp_path, monkeypatch):
+    netlist = flow.parse_conversion(CONVERSION)
+    rtl = flow.parse_conversion(CONVERSION.replace("code=114", "code=115"))
+    monkeypatch.setattr(flow, "simulate_conversion", lambda *args, **options: (netlist, tmp_path / "netlist.vcd"))
+    monkeypatch.setattr(flow, "rtl_conversion", lambda folder: (rtl, tmp_path / "rtl.vcd"))
+    with pytest.raises(flow.FlowError):
+        flow.netlist_conversion(tmp_path, tmp_path)
+    monkeypatch.setattr(flow, "rtl_conversion", lambda folder: (netlist, tmp_path / "rtl.vcd"))
+    assert flow.netlist_conversion(tmp_path, tmp_path) == (netlist, tmp_path / "netlist.vcd")
+
+
+def test_netlist_conversion_needs_the_netlist(tmp_path):
+    with pytest.raises(flow.FlowError):
+        flow.netlist_conversion(tmp_path, tmp_path)
 
 
 # The bench itself
