@@ -325,6 +325,55 @@ The plot tests' run folder was never committed
    matched tests/cases/datasheet_run/spec, so the fake run's logs stayed out of the commit and
    the tests failed in a clean checkout. The pattern is now anchored to the root (``/spec/``).
 
+Logic flow
+----------
+
+``python3 -m cacrel.flow`` (the bench flow and ``make flow``) takes the conversion logic through
+the kit's stock ORFS flow and then reads the final layout in OpenROAD sessions of our own: one
+library a session for the slack, the detailed router's DRC and the antenna check, and the power
+of one conversion from a gate-level Icarus run.
+
+The power testbench never left reset in the RTL
+   With rst_n held low from time 0 there was no falling edge and no probe_clk edge in reset, so
+   the RTL's probe counter stayed unknown and its window ended in error with N = D = 0, while
+   the cell models reset on the level and converted. rst_n now starts high, falls at the first
+   ref_clk falling edge and is held for 12 cycles, longer than a probe period, and the bench
+   fails unless the netlist's conversion equals the RTL's.
+
+Synthesis merged registers that the SDC named
+   probe_gray[12] was merged into probe_binary[12], and the counter's ref_clk reset synchronizer
+   into the top's. The SDC therefore picks the crossing by its 13 capture pins
+   (gray_meta*/D) and stops if it finds another number, and there are four reset synchronizer
+   flip-flops, not six.
+
+rst_n had no input delay
+   check_setup flagged rst_n. It now has 0 ns against ref_clk, so its 10 ns release bound has a
+   start point.
+
+Drivers without parasitics
+   78 drivers had no parasitics, every one a clock-tree dummy load with a floating output. The
+   timing session now fails only on unannotated drivers of loaded nets, and reads each pin's own
+   net, because get_nets -of_objects on a floating pin warns (STA-0101).
+
+Lower utilization gained little
+   CORE_UTILIZATION 30 with PLACE_DENSITY 0.5 cut detailed routing by 18 s (206 s against
+   224 s) for a larger die, so the flow stays at 40 %.
+
+Icarus warnings on the cell models
+   Icarus prints "sorry: ifnone with an edge-sensitive path" for the kit's cell models. These
+   are specify paths, unused without -gspecify, and the compile succeeds.
+
+valid read after its pulse
+   The power testbench first read valid after its one-cycle pulse had ended. It now samples it
+   when the pulse is detected.
+
+The logic draws a hundred times the analog current (open)
+   One conversion costs 23.7 nJ in the logic (794 uW over 29.9 us at typical) against about
+   150 pJ in the analog part. Half is the clock tree and 48 % the flip-flops' clock pins,
+   because every one of the 683 flip-flops, the 256 of the master-curve bank among them, is
+   clocked at 10 MHz. Gating the curve bank and the divider would cut most of it, but the
+   platform marks its clock-gate cells as don't-use, so the flow leaves them out.
+
 Probe model
 -----------
 

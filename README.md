@@ -38,6 +38,7 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys, Python 3 with 
 | `make` | Draws the layouts, trims the whole circuit at typical and runs it with the conversion logic (cacrel_logic) in d_cosim, N30 and D30 written through its register port, following the bench's progress; prints N, D, the counted frequency, the logic's code and its reading (3.6 minutes beside one other run) |
 | `make test` | The CI: builds the counter, runs its Icarus testbench and pytest, then `signoff run` on each configuration in `signoff/` (cacrel on every core, with ldo and then probe on two cores beside it) and prints `signoff/pending` |
 | `make model-params` | Fits the probe model at typical, slow_cold and fast_hot from block runs and rewrites `model/params_<corner>.svh` and `data/model_<corner>.json` |
+| `make flow` | The conversion logic through the kit's stock OpenROAD flow into build/flow, then our own OpenROAD sessions on the final layout; prints the setup and hold slack, the violations, the area, the cell count and the energy of one conversion (5.7 minutes on 4 cores) |
 | `make synth` | Yosys generic synthesis of the logic top through read_slang; fails on a latch, a logic loop or an error, and prints the cell count |
 | `make master` | Fits the master curve at typical from block runs of the extracted regulator and probe and rewrites `rtl/master_curve.svh` and `data/master_curve.json` |
 | `make layout` | Draws the probe, the OTA and ldo_pass with Magic from layout/*.tcl into build/gds (never committed) |
@@ -88,7 +89,9 @@ Figures from the clean-clone `.ci/run` of commit 8ff1a3f (a path with capital le
 | model (probe model against transistors) | ≤ 3 % | 0.335 % (typical 0.165 %) | model against block level, extracted | slow_cold | | met |
 | logic_bench | 0 failures | 0 | RTL with the model, Icarus | | | met |
 | logic_reset | 0 unknown outputs | 0 | RTL with the model, Icarus | | | met |
-| flow_setup, flow_hold, flow_violations | | | | | | not built, pending |
+| flow_setup | ≥ 0 ns | 9.549 ns (`signoff sim`, not yet CI) | stock flow's final layout, extracted parasitics | slow library (1.08 V, 125 °C) | | met |
+| flow_hold | ≥ 0 ns | 0.111 ns (`signoff sim`, not yet CI) | stock flow's final layout, extracted parasitics | fast library (1.32 V, −40 °C) | | met |
+| flow_violations | 0 markers | 0 (`signoff sim`, not yet CI) | stock flow's final layout | | | met |
 | block_vs_whole | ≤ 0.1 °C | 0.052 °C | block against whole circuit | slow_cold | | met |
 | block_vs_whole_per_v | ≤ 0.2 °C/V | 0.084 °C/V | block against whole circuit | slow_cold | | met |
 | trim_block_vs_whole | ≤ 0.1 step | 0.043 step | block against whole circuit | slow_cold, 30 °C | | met |
@@ -107,7 +110,7 @@ Figures from the clean-clone `.ci/run` of commit 8ff1a3f (a path with capital le
 | trim_cover_low, trim_cover_high | ≥ 0 mV | 6.4 mV, 12.0 mV | block level, extracted | fast_hot and slow_cold, 30 °C | 6.4, 8.6 mV | met |
 | top_code_error (the RTL's code in the whole-circuit run, read against the corner's temperature) | ≤ 2.5 °C | not yet in CI; 0.4375 °C at fast_hot with `signoff sim` (typical 0.125, slow_cold 0), the RTL's code equal to the arithmetic's at each corner | whole circuit, extracted, RTL in d_cosim | fast_hot | | met (signoff sim) |
 
-Planted faults in the same run: fraction_truncated (the interpolation fraction truncated in rtl/convert.sv) was caught by logic_bench with 95 failed checks; pulldown_half_length (the probe's pull-downs drawn at half their length, schematic and layout) was caught by model_error at 11.6 to 12.6 °C. The logic bench's worst readings of the model over −20 to 85 °C at the three supplies were −0.50 °C at typical, −1.31 °C at slow_cold and +0.875 °C at fast_hot, with valid 41 ref_clk cycles after each window. The logic is 3,566 generic Yosys cells with 688 flip-flops (`make synth`); it has not been through the OpenROAD flow yet.
+Planted faults in the same run: fraction_truncated (the interpolation fraction truncated in rtl/convert.sv) was caught by logic_bench with 95 failed checks; pulldown_half_length (the probe's pull-downs drawn at half their length, schematic and layout) was caught by model_error at 11.6 to 12.6 °C. The logic bench's worst readings of the model over −20 to 85 °C at the three supplies were −0.50 °C at typical, −1.31 °C at slow_cold and +0.875 °C at fast_hot, with valid 41 ref_clk cycles after each window. The logic is 3,566 generic Yosys cells with 688 flip-flops (`make synth`). Through the stock OpenROAD flow (`signoff sim signoff/cacrel.toml flow` of commit 200e869) it is 5,360 standard cells (fill aside; 683 flip-flops, 248 clock-tree cells) with 86,097 µm² of cell area on a 475 × 475 µm die at 44.7 % utilization, and one conversion at dmax = 256 costs 23.7 nJ (794 µW over 29.9 µs, OpenROAD's report_power at the typical library on the activity of a gate-level Icarus run of that conversion). The worst setup path is the rst_n release bound; the Gray crossing keeps 24.5 ns of slack against its 25 ns bound.
 
 Full linearity (`make linearity` at commit 2e308bf, the probe model with the RTL logic in Icarus, 1,899 points, outside CI): the worst code error is −1.375 °C at slow_cold, 1.08 V, 82 °C (typical −0.625 °C, fast_hot +1.000 °C), and the RTL gives the arithmetic's code at every point (doc/linearity.rst).
 
