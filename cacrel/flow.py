@@ -4,7 +4,6 @@
 """
 
 import argparse
-import math
 import os
 import re
 import shutil
@@ -15,6 +14,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import design
+from .measure import finite_number
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
@@ -57,13 +57,7 @@ def _one(pattern, text, what):
 
 
 def _number(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise FlowError(f"{what}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise FlowError(f"{what}: {text!r} is not finite")
-    return value
+    return finite_number(text, FlowError, what)
 
 
 def _done(text, word):

@@ -5,7 +5,6 @@
 
 import argparse
 import csv
-import math
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -84,13 +83,7 @@ def write_record(path, points, notes):
 
 
 def _number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise RecordError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise RecordError(f"{where}: {text!r} is not finite")
-    return value
+    return measure.finite_number(text, RecordError, where)
 
 
 def _integer(text, where):

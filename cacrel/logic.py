@@ -3,7 +3,6 @@
     python3 -m cacrel.logic
 """
 
-import math
 import re
 import subprocess
 import sys
@@ -62,13 +61,7 @@ def _integer(text):
 
 
 def _number(text):
-    try:
-        value = float(text)
-    except ValueError:
-        raise LineError(f"{text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise LineError(f"{text!r} is not finite")
-    return value
+    return measure.finite_number(text, LineError)
 
 
 def _word(text):

@@ -288,6 +288,18 @@ def counting_error(result, f_probe, f_ref):
     return result.n_count * f_ref / (result.d_count * f_probe) - 1
 
 
+def finite_number(text, error=MeasurementError, where=None):
+    """text as a finite float; otherwise error, its message led by where."""
+    lead = f"{where}: " if where else ""
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise error(f"{lead}{text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise error(f"{lead}{text!r} is not finite")
+    return value
+
+
 def largest(entries, size):
     """The entry with the largest size(entry); the first one on a tie. entries must not be empty."""
     entries = list(entries)

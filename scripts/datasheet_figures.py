@@ -8,7 +8,6 @@ Generator of data/datasheet_figures.json.
 
 import argparse
 import json
-import math
 import re
 import sys
 import tomllib
@@ -17,6 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from cacrel import convert  # noqa: E402
+from cacrel.measure import finite_number  # noqa: E402
 from cacrel.probe import temp_label  # noqa: E402
 
 GENERATOR = "scripts/datasheet_figures.py"
@@ -56,12 +56,7 @@ def read_log(path):
         name, value = match.groups()
         if not FIGURE_NAME.fullmatch(name):
             raise FigureError(f"{path}:{number}: {name!r} is not a figure name")
-        try:
-            number_value = float(value)
-        except ValueError:
-            raise FigureError(f"{path}:{number}: {name} = {value!r} is not a number") from None
-        if not math.isfinite(number_value):
-            raise FigureError(f"{path}:{number}: {name} = {value} is not finite")
+        number_value = finite_number(value, FigureError, f"{path}:{number}: {name}")
         if name in figures and figures[name] != number_value:
             raise FigureError(f"{path}:{number}: {name} printed twice, {figures[name]} and {number_value}")
         figures[name] = number_value

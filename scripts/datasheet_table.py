@@ -12,9 +12,12 @@ corner; mismatch samples are left out except in the rows that are about them.
 
 import argparse
 import csv
-import math
 import sys
 from dataclasses import dataclass
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from cacrel.measure import finite_number  # noqa: E402
 
 CORNERS = ("typical", "slow_cold", "fast_hot")
 COLUMNS = ("row", "where", "value", "unit", "netlist")
@@ -64,13 +67,7 @@ class ValuesError(ValueError):
 
 
 def number(text):
-    try:
-        value = float(text)
-    except ValueError:
-        raise ValuesError(f"{text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise ValuesError(f"{text!r} is not finite")
-    return value
+    return finite_number(text, ValuesError)
 
 
 def read_values(path):

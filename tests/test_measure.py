@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from cacrel.measure import (
-    CounterResult, MeasurementError, counter_window, counting_error, crossings,
+    CounterResult, MeasurementError, counter_window, counting_error, crossings, finite_number,
     cycle_average, cycle_changes, edge_shift, frequency, pick_worst, read_wrdata, sampling_margin, settle_hold,
     settle_time, window_stats,
     worst_counter_window,
@@ -446,3 +446,15 @@ def test_rule_never_ends_a_ring_of_four_holds_early(period_us, ratio):
         stop = next(c for c in checks if settle_hold(times, values, FINAL, HOLD, BAND, at=min(c, times[-1])).held)
         seen = times <= stop
         assert settle_time(times[seen], values[seen], 10e-6, final=FINAL) == whole
+
+
+@pytest.mark.parametrize("text, value", [("1.5", 1.5), ("-2e-3", -2e-3), (" 7 ", 7.0)])
+def test_finite_number_reads_a_number(text, value):
+    assert finite_number(text) == value
+
+
+@pytest.mark.parametrize("text, message", [("1.5.2", "not a number"), ("", "not a number"), (None, "not a number"),
+                                           ("nan", "not finite"), ("-inf", "not finite")])
+def test_finite_number_refuses_garbage_with_its_place(text, message):
+    with pytest.raises(KeyError, match=f"row 3: .*{message}"):
+        finite_number(text, KeyError, "row 3")
