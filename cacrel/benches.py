@@ -4,6 +4,7 @@
         model|model_params
 """
 
+import concurrent.futures
 import functools
 import math
 import re
@@ -696,11 +697,19 @@ def bench_startup():
     finals = startup_finals(sensor, settings)
     say("trim_range", found.range)
     say("trim_code", found.code)
+
+    # The three transients run side by side, each ngspice on one thread. One after the other
+    # they were the longest bench run of CI at fast_hot (22 minutes), which ended the whole run.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(settings)) as pool:
+        runs = {name: pool.submit(whole.startup, f"startup_{name}", corner["temp"], corner["vdd"], setting,
+                                  finals[name].vprobe)
+                for name, setting in settings.items()}
+        paths = {name: run.result() for name, run in runs.items()}
+
     settle = {}
     for name, setting in settings.items():
         final = finals[name].vprobe
-        path = whole.startup(f"startup_{name}", corner["temp"], corner["vdd"], setting, final)
-        data = measure.read_wrdata(path, ["vprobe"])
+        data = measure.read_wrdata(paths[name], ["vprobe"])
         settle[name], hold = settled_run(f"startup_{name}", data, final)
         say(f"code_{name}", setting[1])
         say(f"vprobe_final_{name}_v", final)

@@ -369,9 +369,9 @@ valid read after its pulse
 
 The logic draws a hundred times the analog current (open)
    One conversion costs 23.7 nJ in the logic (794 uW over 29.9 us at typical) against about
-   150 pJ in the analog part. Half is the clock tree and 48 % the flip-flops' clock pins,
-   because every one of the 683 flip-flops, the 256 of the master-curve bank among them, is
-   clocked at 10 MHz. Gating the curve bank and the divider would cut most of it, but the
+   150 pJ in the analog part. The clock network takes 50.2 % and the flip-flops' internal power
+   48.5 %, because every one of the 683 flip-flops, the 256 of the master-curve bank among them,
+   is clocked at 10 MHz. Gating the curve bank and the divider would cut most of it, but the
    platform marks its clock-gate cells as don't-use, so the flow leaves them out.
 
 Probe model
@@ -719,6 +719,16 @@ Start-up deck tolerances
    points (132 s) and 38.84 us. reltol 5e-4, alone or with trtol 20, stopped at typical and at
    slow_cold with a timestep too small on ibias, about 20 us after the ramp, and trtol 20 alone
    stopped at typical the same way, so the deck keeps the configuration's tolerances.
+
+The start-up bench at fast_hot ended CI by itself
+   In the clean-clone CI of 8a32ac6 (38.0 minutes) every bench run of the cacrel configuration
+   had ended by 1,420 s except the start-up bench at fast_hot, which started at 533 s and ran its
+   three transients one after the other (8.1, 6.5 and 6.3 minutes) until 1,843 s, while most
+   cores stood idle. The bench now runs them side by side, each ngspice on one thread, and still
+   ends each at its own hold check. Alone on the machine ``signoff sim ... startup --corner
+   fast_hot`` then took 7.4 minutes, the three transients 6.0 to 6.5 minutes each, with the same
+   figures to the last digit (settle times 39.084, 38.470 and 39.615 us). No whole CI run has
+   been made with this change.
 
 Block-level sensor figures
 --------------------------
