@@ -130,9 +130,11 @@ Cases from the second review
        by (1+n) times the shift.
      - serious
      - Held. The probe needs 0.671 V at ss, 0.528 V at tt and 0.381 V at ff for 1 MHz at 30 C.
-       A static range select is planned and not built.
-     - Open. Row trim_target: 22.0 steps at slow_cold and 23.8 at fast_hot (0.46 at typical with
-       mismatch). Row error follows: 13.6 C and 14.4 C.
+       A static range select was added: range[1:0] picks one of four overlapping ranges of 32
+       taps (doc/regulator.rst).
+     - Closed. Row trim_target: 0.499 step at worst over 10 samples at each corner, and row
+       error 0.875 C, in the clean-clone CI of 8a32ac6 (22.0 and 23.8 steps, 13.6 and 14.4 C
+       before the range select).
    * - R2
      - Supply sensitivity taken from 8-bit codes can pass above 2 C/V.
      - serious
@@ -294,7 +296,9 @@ regulator was redone.
      - D30 overflows the register for dmax over 512.
      - serious
      - The arithmetic returns no calibration; the RTL must widen or flag it.
-     - tests/test_convert.py. The RTL is not built yet (pending).
+     - tests/test_convert.py, and in the RTL (rtl/cacrel_logic.sv stores nothing and pulses
+       error once) the logic bench's calibration_overflow case, met in the clean-clone CI of
+       8a32ac6.
    * - V9
      - The calibration window sequence was not defined on calibrate's rise.
      - minor
@@ -309,8 +313,9 @@ regulator was redone.
      - The specification speaks of a supply of about 0.5 V while the trim points run from
        0.43 to 0.84 V.
      - minor
-     - Stated and explained in the datasheet (not written yet, pending).
-     - None yet.
+     - Stated and explained in the datasheet (doc/datasheet.rst, its opening, pins and the
+       section on the stack of three diodes).
+     - Reading.
    * - V12
      - Slips in the plan's figures (115 steps are 448.5 mV, the ladder draws 1.56 uA).
      - minor
