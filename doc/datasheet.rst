@@ -19,7 +19,7 @@ figures come from simulation only. No silicon has been measured.
 Features
 --------
 
-Figures here and below come from the clean-clone CI of commit 8a32ac6 unless a line names
+Figures here and below come from the clean-clone CI of commit 7411cf6 unless a line names
 another run.
 
 - -20 to 85 C with a 1.08 to 1.32 V supply, one trim and calibration at 30 C
@@ -177,7 +177,7 @@ and each such run checks itself against whole-circuit rings at its corner within
 
 .. include:: datasheet_characteristics.rst
 
-Energy and area, from the clean-clone CI of 8a32ac6:
+Energy and area, from the clean-clone CI of 7411cf6:
 
 =====================================================  ======================  ==========================================
 Figure                                                 Value                   Taken from
@@ -211,19 +211,19 @@ Curves
 .. figure:: datasheet_error.png
 
    Exact reading error after the 30 C trim at each corner's own supply, block level, extracted
-   (accuracy bench, clean-clone CI of 8a32ac6). The code adds up to half a code (0.22 C) of
+   (accuracy bench, clean-clone CI of 7411cf6). The code adds up to half a code (0.22 C) of
    rounding and the counting error of one window.
 
 .. figure:: datasheet_normalization.png
 
    The probe alone on an ideal vprobe, read against the typical master curve: supply trim
    against normalization alone, with vprobe held at the typical trim point (probe_slope bench,
-   extracted probe, clean-clone CI of 8a32ac6). At typical the two are the same run.
+   extracted probe, clean-clone CI of 7411cf6). At typical the two are the same run.
 
 .. figure:: datasheet_frequency.png
 
    Probe frequency against temperature after the 30 C trim, block level, extracted (accuracy
-   bench, clean-clone CI of 8a32ac6).
+   bench, clean-clone CI of 7411cf6).
 
 .. figure:: linearity.png
 

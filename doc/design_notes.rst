@@ -727,8 +727,9 @@ The start-up bench at fast_hot ended CI by itself
    cores stood idle. The bench now runs them side by side, each ngspice on one thread, and still
    ends each at its own hold check. Alone on the machine ``signoff sim ... startup --corner
    fast_hot`` then took 7.4 minutes, the three transients 6.0 to 6.5 minutes each, with the same
-   figures to the last digit (settle times 39.084, 38.470 and 39.615 us). No whole CI run has
-   been made with this change.
+   figures to the last digit (settle times 39.084, 38.470 and 39.615 us). In the clean-clone CI
+   of 7411cf6 the bench took 784 s at fast_hot (1,310 before), the rows 1,526 s against 1,846, and the whole
+   CI 32.8 minutes against 38.0.
 
 Block-level sensor figures
 --------------------------

@@ -70,9 +70,9 @@ Pictures made by `make layout-png` (scripts/layout_png.py) from the GDS of the c
 
 The error, supply-sensitivity and trim figures are taken block by block: the regulator (bias, extracted OTA and ldo_pass) at DC with a bench sink drawing the running probe's mean current, and the extracted probe alone on that vprobe with the shifter on the same vdda (cacrel/block.py). The accuracy and trim benches check themselves against whole-circuit rings at their corner's trimmed code and print none of their figures when the two differ by more than 0.1 °C, 0.2 °C/V or a tenth of a trim step (rows block_vs_whole, block_vs_whole_per_v and trim_block_vs_whole). Those figures are "block level, extracted, checked against the whole circuit". The probe model is fitted from the same kind of block runs at each corner and compared with block readings off its fit grid and with one whole-circuit ring; the logic rows come from the RTL and the model in Icarus.
 
-Figures from the clean-clone `.ci/run` of commit 8a32ac6 (a path with capital letters, an empty HOME, 8 cores), the worst over the corners typical (tt, 1.20 V, 30 °C), slow_cold (ss, 1.08 V, −20 °C, worst-case passives) and fast_hot (ff, 1.32 V, 85 °C, best-case passives). Its cacrel verdict was SIGNOFF OPEN: every row that failed stands in signoff/pending. Schematic figures are from the run of commit 123baea, before the block-level benches.
+Figures from the clean-clone `.ci/run` of commit 7411cf6 (a path with capital letters, an empty HOME, 8 cores), the worst over the corners typical (tt, 1.20 V, 30 °C), slow_cold (ss, 1.08 V, −20 °C, worst-case passives) and fast_hot (ff, 1.32 V, 85 °C, best-case passives). Its cacrel verdict was SIGNOFF OPEN: every row that failed stands in signoff/pending. Schematic figures are from the run of commit 123baea, before the block-level benches.
 
-| Row | Limit | CI of 8a32ac6 | Taken from | At | Schematic (123baea) | Status |
+| Row | Limit | CI of 7411cf6 | Taken from | At | Schematic (123baea) | Status |
 |---|---|---|---|---|---|---|
 | function_typical | 0.8 to 1.25 MHz | 1.0976 MHz | whole circuit, extracted | typical | 1.111 MHz | met |
 | function_corners | ≤ 1 % | 0.349 % | whole circuit, extracted | slow_cold | 0.217 % | met |
@@ -110,7 +110,7 @@ Figures from the clean-clone `.ci/run` of commit 8a32ac6 (a path with capital le
 | trim_cover_low, trim_cover_high | ≥ 0 mV | 6.4 mV, 12.0 mV | block level, extracted | fast_hot and slow_cold, 30 °C | 6.4, 8.6 mV | met |
 | top_code_error (the RTL's code in the whole-circuit run, read against the corner's temperature) | ≤ 2.5 °C | 0.4375 °C (code 241 at 85 °C; typical code 114, 0.125 °C; slow_cold code 0, 0 °C), the RTL's code equal to the arithmetic's at each corner | whole circuit, extracted, RTL in d_cosim | fast_hot | | met |
 
-Planted faults in the same run: fraction_truncated (the interpolation fraction truncated in rtl/convert.sv) was caught by logic_bench with 95 failed checks; pulldown_half_length (the probe's pull-downs drawn at half their length, schematic and layout) was caught by model_error at 11.6 to 12.6 °C (the same in the CI of 8a32ac6). The logic bench's worst readings of the model over −20 to 85 °C at the three supplies were −0.50 °C at typical, −1.31 °C at slow_cold and +0.875 °C at fast_hot, with valid 41 ref_clk cycles after each window. The logic is 3,566 generic Yosys cells with 688 flip-flops (`make synth`). Through the stock OpenROAD flow (the bench flow in the same run, and `signoff sim` of commit 200e869 alike) it is 5,360 standard cells (fill aside; 683 flip-flops, 248 clock-tree cells) with 86,097 µm² of cell area on a 475 × 475 µm die at 44.7 % utilization, and one conversion at dmax = 256 costs 23.7 nJ (794 µW over 29.9 µs, OpenROAD's report_power at the typical library on the activity of a gate-level Icarus run of that conversion). The worst setup path is the rst_n release bound; the Gray crossing keeps 24.5 ns of slack against its 25 ns bound.
+Planted faults in the same run: fraction_truncated (the interpolation fraction truncated in rtl/convert.sv) was caught by logic_bench with 95 failed checks; pulldown_half_length (the probe's pull-downs drawn at half their length, schematic and layout) was caught by model_error at 11.6 to 12.6 °C. The logic bench's worst readings of the model over −20 to 85 °C at the three supplies were −0.50 °C at typical, −1.31 °C at slow_cold and +0.875 °C at fast_hot, with valid 41 ref_clk cycles after each window. The logic is 3,566 generic Yosys cells with 688 flip-flops (`make synth`). Through the stock OpenROAD flow (the bench flow in the same run, and `signoff sim` of commit 200e869 alike) it is 5,360 standard cells (fill aside; 683 flip-flops, 248 clock-tree cells) with 86,097 µm² of cell area on a 475 × 475 µm die at 44.7 % utilization, and one conversion at dmax = 256 costs 23.7 nJ (794 µW over 29.9 µs, OpenROAD's report_power at the typical library on the activity of a gate-level Icarus run of that conversion). The worst setup path is the rst_n release bound; the Gray crossing keeps 24.5 ns of slack against its 25 ns bound.
 
 Full linearity (`make linearity` at commit 2e308bf, the probe model with the RTL logic in Icarus, 1,899 points, outside CI): the worst code error is −1.375 °C at slow_cold, 1.08 V, 82 °C (typical −0.625 °C, fast_hot +1.000 °C), and the RTL gives the arithmetic's code at every point (doc/linearity.rst).
 
@@ -118,24 +118,24 @@ The drawn blocks' own configurations in the same run: probe (probe.toml) SIGNOFF
 
 ## CI
 
-`.ci/run` installs pytest, numpy, klayout and matplotlib from PyPI, checks that the tools and the kit are present, and runs `make test`. The recorded run, of commit 8a32ac6 (a fresh clone at a path with capital letters and an empty HOME, on 8 cores, with nothing else running), passed (exit 0) in 2,277 s, 38.0 minutes, within the 40-minute bound but over the 30 minutes that CI aims at. The cacrel configuration's rows took 1,846 s and its two planted faults 371 s after them, most of it the model bench rerun at three corners under pulldown_half_length; the ldo and probe configurations ran beside it on two cores. The rows' time was set by one run: startup at fast_hot ran its three transients one after the other for 1,310 s and ended 425 s after every other run. The start-up bench now runs the three side by side (doc/design_notes.rst, CI time). Wall time of each bench's runs in that run, summed over its corners and samples (from the run folders' file stamps, so runs that shared the cores read long):
+`.ci/run` installs pytest, numpy, klayout and matplotlib from PyPI, checks that the tools and the kit are present, and runs `make test`. The recorded run, of commit 7411cf6 (a fresh clone at a path with capital letters and an empty HOME, on 8 cores, with nothing else running), passed (exit 0) in 1,965 s, 32.8 minutes, within the 40-minute bound and a little over the 30 minutes that CI aims at. The cacrel configuration's rows took 1,526 s and its two planted faults 379 s after them, most of it the model bench rerun at three corners under pulldown_half_length; the ldo and probe configurations ran beside it on two cores. The clean-clone CI of 8a32ac6 before it, with the same figures, took 2,277 s: there the start-up bench at fast_hot ran its three transients one after the other and ended the rows 425 s after every other run, and it now runs them side by side (doc/design_notes.rst, CI time). Wall time of each bench's runs in the run of 7411cf6, summed over its corners and samples (from the run folders' file stamps, so runs that shared the cores read long):
 
 | Configuration | Bench | Runs | Wall time, summed |
 |---|---|---|---|
-| cacrel | accuracy | 13 (3 corners and 10 mismatch samples at typical) | 48 min |
-| cacrel | startup | 3 | 35 min |
+| cacrel | accuracy | 13 (3 corners and 10 mismatch samples at typical) | 54 min |
+| cacrel | model | 3 | 33 min |
 | cacrel | trim | 33 (each corner: a nominal run and 10 mismatch samples at 30 °C) | 32 min |
-| cacrel | model | 3 | 24 min |
+| cacrel | startup | 3 (three transients side by side in each) | 22 min |
 | cacrel | top | 3 | 16 min |
+| cacrel | flow | 1 (no corners; ORFS on 4 threads) | 12 min |
 | cacrel | probe_slope | 3 | 10 min |
-| cacrel | flow | 1 (no corners; ORFS on 4 threads) | 9 min |
 | cacrel | ldo_ac | 7 | 8 min |
-| cacrel | ota | 3 | 2 min |
 | cacrel | current | 1 | 2 min |
+| cacrel | ota | 3 | 2 min |
 | cacrel | shifter, probe_range | 3 each | 1.4 and 1.2 min |
 | cacrel | logic | 1 (no corners) | 4 s |
-| cacrel | faults | 2 | 371 s |
-| ldo | spec and faults | | 647 s and 695 s |
-| probe | spec | | 109 s |
+| cacrel | faults | 2 | 379 s |
+| ldo | spec and faults | | 696 s and 825 s |
+| probe | spec | | 110 s |
 
 The benches master, model_params, ladder, top_step, startup_full and counter_cosim have no row and do not run in CI; they serve `make master`, `make model-params`, the ladder generator, the top bench's time step and the check of the start-up bench's stop rule (doc/design_notes.rst, CI time) with `signoff sim`.
