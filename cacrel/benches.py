@@ -286,10 +286,10 @@ def counted_window(name, condition, f_ring, excess, step, calibration, reference
             "kick_v": kick, "growth": float(np.ptp(data[node][last_cycle])) / abs(kick)}
 
 
-def corner_calibration(f_trim):
-    """N30 and D30 of the corner's own trimmed ring at 30 C: eight windows at f_trim, their first
-    edges spread evenly over a probe period, summed as the logic sums them."""
-    calibration = convert.sum_calibration(calibration_windows(f_trim, Fraction(0)))
+def corner_calibration(f_trim, offset=Fraction(0)):
+    """N30 and D30 of a trimmed ring at 30 C: eight windows at f_trim, their first edges spread
+    evenly over a probe period from offset, summed as the logic sums them."""
+    calibration = convert.sum_calibration(calibration_windows(f_trim, offset))
     if calibration is None:
         raise measure.MeasurementError(f"eight windows at {f_trim:.4g} Hz give no calibration")
     return calibration
@@ -411,9 +411,7 @@ def worst_error(frequencies, f_trim, curve, phases=PHASES):
     windows = {(f_probe, phase): measure.counter_window(f_probe, phase, design.F_REF, design.DMAX)
                for f_probe in set(frequencies.values()) for phase in offsets}
     for offset in offsets:
-        calibration = convert.sum_calibration(calibration_windows(f_trim, offset / convert.CALIBRATION_WINDOWS))
-        if calibration is None:
-            raise measure.MeasurementError("the 30 C windows give no calibration")
+        calibration = corner_calibration(f_trim, offset / convert.CALIBRATION_WINDOWS)
         for (temp, vdd), f_probe in frequencies.items():
             for phase in offsets:
                 error = coded_temperature(f_probe, calibration, curve, phase, windows[(f_probe, phase)]) - temp

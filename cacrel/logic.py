@@ -8,7 +8,7 @@ import subprocess
 import sys
 from dataclasses import dataclass, field
 
-from . import benches, convert, design, master, measure, spice
+from . import convert, design, master, measure, spice
 from .model import nearest_setting
 
 PARAMETER_SETS = ("typical", "slow_cold", "fast_hot")
@@ -612,9 +612,7 @@ CASE_RULES = {
 
 def reset_calibration():
     """N30 and D30 reset values: eight windows at the trim target, first edges spread over a period."""
-    calibration = convert.sum_calibration(benches.calibration_windows(design.F_TARGET, 0))
-    if calibration is None:
-        raise spice.SimulationError("the trim target gives no reset calibration")
+    calibration = master.reset_calibration()
     return calibration.n_count, calibration.d_count
 
 
@@ -690,7 +688,7 @@ def main():
     results = []
     try:
         calibration = reset_calibration()
-    except spice.SimulationError as fault:
+    except measure.MeasurementError as fault:
         print(f"error: {fault}", file=sys.stderr)
         return 1
     for name in PARAMETER_SETS:

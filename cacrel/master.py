@@ -9,7 +9,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import design
-from .convert import ENTRIES, FRACTION_BITS, RATIO_MAX, TEMPERATURES, curve_rising, sum_calibration
+from .convert import ENTRIES, FRACTION_BITS, RATIO_MAX, TEMPERATURES, curve_rising
 
 T_TRIM = 30.0
 
@@ -77,12 +77,9 @@ def _check_run(run):
 def reset_calibration():
     """N30 and D30 of the typical die: eight windows at the trim target with their first edges
     spread evenly over a probe period, summed as the calibration logic sums them."""
-    from .benches import calibration_windows
+    from .benches import corner_calibration
 
-    calibration = sum_calibration(calibration_windows(design.F_TARGET, 0))
-    if calibration is None:
-        raise ValueError("the windows at the trim target give no calibration")
-    return calibration
+    return corner_calibration(design.F_TARGET)
 
 
 def write_master_curve(curve, svh_path, json_path):
