@@ -12,7 +12,7 @@ export PDK ?= ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl layout layout-png extract rules pytest signoff pending test master model-params crossings linearity \
+.PHONY: all rtl layout layout-png extract rules pytest signoff pending test master model-params crossings startup-crossings linearity \
 	datasheet-plots clean
 
 # whole circuit at typical: trim, then N, D, the counted frequency and the logic's code. signoff
@@ -97,6 +97,14 @@ model-params: rtl layout extract
 crossings: rtl layout extract
 	signoff sim mk/crossings.toml probe_range shifter ota ldo_ac trim current --corner $(CROSSINGS) --samples 0 \
 		--out build/crossings
+
+# the start-up bench once at every crossing of the supply ends with the temperature ends, at tt,
+# ss and ff, outside CI; each bench runs its three transients side by side
+STARTUP_CROSSINGS_JOBS ?= 2
+
+startup-crossings: rtl layout extract
+	signoff sim mk/crossings.toml startup --corner typical,slow_cold,fast_hot --at vdd=1.08,1.32 --at temp=-20,85 \
+		--samples 0 -j $(STARTUP_CROSSINGS_JOBS) --out build/startup_crossings
 
 # the full-linearity record: the probe model with the RTL logic every 0.5 C at every corner and
 # supply, outside CI. The picture is drawn from the record even when points failed.

@@ -36,15 +36,22 @@ END_PIECE_MAX = 50e-6
 MIM_DENSITY = 1.503e-3  # F/m^2, from an AC run of the kit's cap_cmim
 # The kit's cap_cmim stops at 30 um a side, so Cc is drawn as equal units in parallel.
 CC_UNITS = 16
+# A quarter of Cc goes from the gate to vssa, so the gate starts the supply ramp at three
+# quarters of vdda, just under the pass device's threshold, and the OTA slews it 0.27 V less.
+# Both plates' far ends are quiet rails, so the loop sees the same Cc.
+CC_GROUND_UNITS = 4
 
-# Pass device: units of one size. One is always on and a second joins in range 3,
-# through two series switches on the inverted range bits. The slow die trims into
-# range 3 and needs both units to hold its gate above the OTA's floor at 1.08 V;
-# every other die must keep its gate under the OTA's ceiling at 1.32 V with one.
+# Pass device: one unit that is always on and two more that join in range 3, through two
+# series switches on the inverted range bits. The slow die trims into range 3; with three
+# units its gate sits 0.15 V higher at 1.08 V and 85 C, where the pass device would otherwise
+# run in its linear region and the loop's crossover fall to 10 kHz. Every other die must keep
+# its gate under the OTA's ceiling at 1.32 V with the first unit alone, which is why that one
+# is only 0.26 um wide (0.3 um left the fast die 46 mV of gate margin at -20 C).
 PASS_W = 0.22
 PASS_L = 1.0
+PASS_FIRST_W = 0.26
 PASS_SWITCH = "w=0.5u l=0.13u"
-PASS_RANGE3_UNITS = 1
+PASS_RANGE3_UNITS = 2
 
 def rhigh_length(resistance, width):
     """Drawn length of an rhigh bar of the given resistance."""
@@ -169,8 +176,9 @@ def netlist(args):
     emit("")
     emit(".subckt ldo_pass vdda vssa gate vprobe fb trim0 trim1 trim2 trim3 trim4 range0 range1")
     emit("")
-    emit(f"* pass device, units of {args.pass_w:g}/{args.pass_l:g}, the second one in range 3 alone")
-    emit(f"XMpass_0 vprobe gate vdda vdda sg13_lv_pmos w={args.pass_w:.2f}u l={args.pass_l:.2f}u ng=1")
+    emit(f"* pass device, a {PASS_FIRST_W:g}/{args.pass_l:g} unit, and {PASS_RANGE3_UNITS} of "
+         f"{args.pass_w:g}/{args.pass_l:g} in range 3 alone")
+    emit(f"XMpass_0 vprobe gate vdda vdda sg13_lv_pmos w={PASS_FIRST_W:.2f}u l={args.pass_l:.2f}u ng=1")
     for unit in range(1, PASS_RANGE3_UNITS + 1):
         emit(f"XMpass_{unit} pass_1 gate vdda vdda sg13_lv_pmos w={args.pass_w:.2f}u l={args.pass_l:.2f}u ng=1")
     emit(f"XMpsw_0 pass_sw range0_n pass_1 vdda sg13_lv_pmos {PASS_SWITCH} ng=1")
@@ -178,9 +186,10 @@ def netlist(args):
     emit("")
     side = (args.cc_pf * 1e-12 / CC_UNITS / MIM_DENSITY) ** 0.5
     emit(f"* Cc {args.cc_pf:.2f} pF, dominant pole; start-up slews the gate at 0.25 uA / Cc")
-    emit(f"* {CC_UNITS} equal units in parallel, as drawn; top plate on the gate")
+    emit(f"* {CC_UNITS} equal units, as drawn; top plate on the gate, the last {CC_GROUND_UNITS} to vssa")
     for unit in range(CC_UNITS):
-        emit(f"XCc{unit} gate vdda cap_cmim w={um(side)} l={um(side)}")
+        rail = "vssa" if unit >= CC_UNITS - CC_GROUND_UNITS else "vdda"
+        emit(f"XCc{unit} gate {rail} cap_cmim w={um(side)} l={um(side)}")
     side = (args.cl_pf * 1e-12 / MIM_DENSITY) ** 0.5
     emit(f"* load capacitor {args.cl_pf:.2f} pF; the ladder's own area capacitance does most of the")
     emit("* filtering of the ring's current pulses")
