@@ -47,7 +47,8 @@ proc ntap {x1 y1 x2 y2} {
 # drains on its left strip and sources on its right one, so a series link hops
 # over the other side's unit on that side's own track below the row.
 set pitch 11.2
-set slots 24
+set units 7
+set slots [expr {2 * $units + 2}]
 set strip_left 0.15
 set strip_right 10.53
 set y_bar 24.32
@@ -75,7 +76,7 @@ for {set slot 0} {$slot < $slots} {incr slot} {
     set unit [expr {($slot - 1) / 2}]
     set y_track [set y_track_$side]
 
-    if {$unit < 10} {
+    if {$unit < $units - 1} {
         drop [expr {$x + $strip_right}] 0.3 $y_track
         drop [expr {$x + 2 * $pitch + $strip_left}] 0.3 $y_track
         track [expr {$x + $strip_right}] [expr {$x + 2 * $pitch + $strip_left}] $y_track
