@@ -12,6 +12,7 @@ set ranges 4
 set segments {}
 set bottom {}
 set units 0
+set groundunits 0
 set handle [open $schematic]
 foreach line [split [read $handle] \n] {
     if {![regexp {^(X\S+) .* w=([0-9.]+)u l=([0-9.]+)u} $line -> name w l]} continue
@@ -19,9 +20,14 @@ foreach line [split [read $handle] \n] {
         XRseg* {lappend segments [list $w $l]}
         XRtop* {set top [list $w $l]}
         XRbot* {lappend bottom [list $w $l]}
-        XCc*   {set cc [list $w $l]; incr units}
+        XCc*   {
+            set cc [list $w $l]
+            incr units
+            if {[lindex $line 2] eq "vssa"} {incr groundunits}
+        }
         XCl    {set cl [list $w $l]}
-        XMpass_0 {set pass [list $w $l]}
+        XMpass_0 {set passfirst [list $w $l]}
+        XMpass_* {set pass [list $w $l]}
         XMpsw_0  {set passswitch [list $w $l]}
         XMin_range0 {set inverter [list $w $l]}
         XMs_c0_0 {set switch [list $w $l]}
@@ -114,6 +120,7 @@ set bare {viasrc 0 viadrn 0 viagate 0 botc 0}
 set nswitch [makedevice sg13_lv_nmos [concat [list w [lindex $switch 0] l [lindex $switch 1]] $bare]]
 set ninv [makedevice sg13_lv_nmos [concat [list w [lindex $inverter 0] l [lindex $inverter 1]] $bare]]
 set pinv [makedevice sg13_lv_pmos [concat [list w [lindex $inverter 0] l [lindex $inverter 1]] $bare]]
+set ppassfirst [makedevice sg13_lv_pmos [concat [list w [lindex $passfirst 0] l [lindex $passfirst 1]] $bare]]
 set ppass [makedevice sg13_lv_pmos [concat [list w [lindex $pass 0] l [lindex $pass 1]] $bare]]
 set ppsw [makedevice sg13_lv_pmos [concat [list w [lindex $passswitch 0] l [lindex $passswitch 1]] $bare]]
 
@@ -465,19 +472,37 @@ stack $xtie $yvssa 1 3
 
 set xpass0 -16.0
 set xpass1 -13.0
-set xpsw0 -10.0
-set xpsw1 -8.0
-putcell $ppass $xpass0 [expr {$yp - $padoffset}] v
+set xpass2 -10.0
+set xpsw0 -7.0
+set xpsw1 -5.0
+putcell $ppassfirst $xpass0 [expr {$yp - $padoffset}] v
 putcell $ppass $xpass1 [expr {$yp - $padoffset}] 180
+putcell $ppass $xpass2 [expr {$yp - $padoffset}] 180
 putcell $ppsw $xpsw0 [expr {$yp - $padoffset}] 180
 putcell $ppsw $xpsw1 [expr {$yp - $padoffset}] 180
 set padpass [expr {[lindex $pass 1] / 2.0 + 0.22}]
 set padpsw 0.255
 
-# vdda between the two pass units, pass_1 and pass_sw along the chain
+# vdda between the first two pass units and right of the third
 hline m1 [expr {$xpass0 + $padpass}] [expr {$xpass1 - $padpass}] $yp 0.16
 vline m1 [expr {($xpass0 + $xpass1) / 2.0}] $yp [expr {$yp + 1.5}] 0.26
-hline m1 [expr {$xpass1 + $padpass}] [expr {$xpsw0 - $padpsw}] $yp 0.16
+set xvdda [expr {$xpass2 + 1.5}]
+hline m1 [expr {$xpass2 + $padpass}] $xvdda $yp 0.16
+vline m1 $xvdda [expr {$yp - 0.08}] [expr {$yp + 1.5}] 0.26
+
+# pass_1 between the range-3 units, over to the first switch on Metal2
+set xjoin [expr {($xpass1 + $xpass2) / 2.0}]
+set xlink [expr {$xpsw0 - $padpsw - 0.55}]
+set ylink [expr {$yp + 0.7}]
+hline m1 [expr {$xpass1 + $padpass}] [expr {$xpass2 - $padpass}] $yp 0.16
+hline m1 $xlink [expr {$xpsw0 - $padpsw}] $yp 0.16
+foreach x [list $xjoin $xlink] {
+    vline m1 $x [expr {$yp - 0.08}] [expr {$ylink + 0.15}] 0.26
+    via 1 $x $ylink
+}
+hline m2 [expr {$xjoin - 0.15}] [expr {$xlink + 0.15}] $ylink
+
+# pass_sw between the switches
 hline m1 [expr {$xpsw0 + $padpsw}] [expr {$xpsw1 - $padpsw}] $yp 0.16
 
 # vprobe from both ends of the row up to the top bar
@@ -493,11 +518,11 @@ hline m2 $xbar $xvpr $yvprobe
 portlabel vprobe m2 $xvpr 0.0
 
 # gates: gate net on Metal2 under the pass units, range bits up to the channel
-foreach x [list $xpass0 $xpass1 $xpsw0 $xpsw1] {
+foreach x [list $xpass0 $xpass1 $xpass2 $xpsw0 $xpsw1] {
     vline m1 $x [expr {$yp - 0.4}] [expr {$yp - 1.35}] 0.26
     via 1 $x [expr {$yp - 1.2}]
 }
-hline m2 [expr {$xpass0 - 0.15}] [expr {$xpass1 + 0.15}] [expr {$yp - 1.2}]
+hline m2 [expr {$xpass0 - 0.15}] [expr {$xpass2 + 0.15}] [expr {$yp - 1.2}]
 portlabel gate m2 [expr {($xpass0 + $xpass1) / 2.0}] [expr {$yp - 1.2}]
 foreach x [list $xpsw0 $xpsw1] {
     square m2 $x [expr {$yp - 1.2}] 0.48
@@ -567,13 +592,21 @@ stack $xvssaleft $cly 3 5
 lassign $cc w l
 set columns [expr {int(sqrt($units))}]
 set rows [expr {$units / $columns}]
+
+# The PCell joins each column's bottom plates on Metal5, so the units on
+# vssa must make up one whole column; they take the first.
+if {$groundunits != $rows} {
+    error "Cc has $groundunits units on vssa, the layout puts one column of $rows there"
+}
+
 box 0 0 0 0
 set p [sg13g2::cap_cmim_defaults]
 dict set p w $w; dict set p l $l; dict set p nx $columns; dict set p ny $rows
 magic::gencell sg13g2::cap_cmim cc {*}$p
 select cell cc
 lassign [box values] ax1 ay1 ax2 ay2
-set ccleft -19.9
+# left edge in line with Cl's
+set ccleft $cx1
 set cctop [expr {$ybank - 4.0}]
 move to [g $ccleft]um [g [expr {$cctop - ($ay2 - $ay1)}]]um
 select cell cc
@@ -592,9 +625,23 @@ set xccvia [expr {($xpass0 + $xpass1) / 2.0}]
 rect m6 [expr {$xccvia - 1.0}] $strap [expr {$ax1 + $tab}] [expr {$strap + 2.0}]
 stack $xccvia [expr {$strap + 1.0}] 2 6
 vline m2 $xccvia [expr {$strap + 1.0}] [expr {$yp - 1.2}]
-rect m5 [expr {$ax1 - 0.1}] [expr {$ay1 - 1.4}] $railright [expr {$ay1}]
-rect m5 [expr {$railright - 2.0}] [expr {$ay1 - 1.4}] $railright [expr {$yp + 2.0}]
+
+# bottom plates: the first column up to the left vssa line, the others
+# joined along the lower edge and taken up to vdda from the last one
+set ccpitch [expr {($ax2 - $ax1 + 0.6) / $columns}]
+vline m5 $xvssaleft [expr {$ay2 - 0.4}] [expr {$yvssa + 0.15}] 1.0
+stack $xvssaleft $yvssa 3 5
+rect m5 [expr {$railright - 2.0}] [expr {$ay2 - 0.4}] $railright [expr {$yp + 2.0}]
 stack [expr {$railright - 1.0}] [expr {$yp + 1.5}] 1 5
+
+# The units' Metal5 stops 0.3 um above the array's lower edge, and their
+# sides are longer than 10 um, so the rail keeps 0.6 um (M5.f) from them
+# and reaches the 1 um stubs at the column centres through short tabs.
+rect m5 [expr {$ax1 + $ccpitch}] [expr {$ay1 - 1.7}] $ax2 [expr {$ay1 - 0.3}]
+for {set column 1} {$column < $columns} {incr column} {
+    set x [expr {$ax1 + $tab + $column * $ccpitch}]
+    rect m5 [expr {$x - 0.5}] [expr {$ay1 - 0.3}] [expr {$x + 0.5}] [expr {$ay1 + 0.1}]
+}
 
 # ---------------------------------------------------------------------------
 # write the GDS, then add rhigh's nSD (7/0) and EXTBlock (111/0): Magic
