@@ -15,26 +15,35 @@ XMp1_1 mp1_1 inp tail vdda sg13_lv_pmos w=4u l=10u ng=1
 XMp2_0 out inn mp2_1 vdda sg13_lv_pmos w=4u l=10u ng=1
 XMp2_1 mp2_1 inn tail vdda sg13_lv_pmos w=4u l=10u ng=1
 
-* nMOS mirror load, each device seven 24/10 units in series (24/70)
+* nMOS mirror load, each device eleven 24/6.4 units in series (24/70)
 * The model holds only up to L = 10 um, so the long devices are stacks.
 * The width keeps the mirror near weak inversion, so the output keeps its gain
 * down to a 0.2 V gate. The length trades the Early voltage against the mirror
 * pole: its 16 pF of gate lags the output at the end of the start-up slew, and
-* 110 um let vprobe overshoot and settle in 65 us at ss, 85 C, 1.08 V; 55 um
-* cost the typical die a tenth of its supply sensitivity.
-XMn1_0 diode diode mn1_1 vssa sg13_lv_nmos w=24u l=10u ng=1
-XMn1_1 mn1_1 diode mn1_2 vssa sg13_lv_nmos w=24u l=10u ng=1
-XMn1_2 mn1_2 diode mn1_3 vssa sg13_lv_nmos w=24u l=10u ng=1
-XMn1_3 mn1_3 diode mn1_4 vssa sg13_lv_nmos w=24u l=10u ng=1
-XMn1_4 mn1_4 diode mn1_5 vssa sg13_lv_nmos w=24u l=10u ng=1
-XMn1_5 mn1_5 diode mn1_6 vssa sg13_lv_nmos w=24u l=10u ng=1
-XMn1_6 mn1_6 diode vssa vssa sg13_lv_nmos w=24u l=10u ng=1
-XMn2_0 out diode mn2_1 vssa sg13_lv_nmos w=24u l=10u ng=1
-XMn2_1 mn2_1 diode mn2_2 vssa sg13_lv_nmos w=24u l=10u ng=1
-XMn2_2 mn2_2 diode mn2_3 vssa sg13_lv_nmos w=24u l=10u ng=1
-XMn2_3 mn2_3 diode mn2_4 vssa sg13_lv_nmos w=24u l=10u ng=1
-XMn2_4 mn2_4 diode mn2_5 vssa sg13_lv_nmos w=24u l=10u ng=1
-XMn2_5 mn2_5 diode mn2_6 vssa sg13_lv_nmos w=24u l=10u ng=1
-XMn2_6 mn2_6 diode vssa vssa sg13_lv_nmos w=24u l=10u ng=1
+* 110 um let vprobe overshoot and settle in 65 us at ss, 85 C, 1.08 V. The stack
+* has eleven short units, not seven of 10 um: each inner node cascodes the unit
+* above it, and seven units left the slow die 3.41 C/V of supply sensitivity.
+XMn1_0 diode diode mn1_1 vssa sg13_lv_nmos w=24u l=6.4u ng=1
+XMn1_1 mn1_1 diode mn1_2 vssa sg13_lv_nmos w=24u l=6.4u ng=1
+XMn1_2 mn1_2 diode mn1_3 vssa sg13_lv_nmos w=24u l=6.4u ng=1
+XMn1_3 mn1_3 diode mn1_4 vssa sg13_lv_nmos w=24u l=6.4u ng=1
+XMn1_4 mn1_4 diode mn1_5 vssa sg13_lv_nmos w=24u l=6.4u ng=1
+XMn1_5 mn1_5 diode mn1_6 vssa sg13_lv_nmos w=24u l=6.4u ng=1
+XMn1_6 mn1_6 diode mn1_7 vssa sg13_lv_nmos w=24u l=6.4u ng=1
+XMn1_7 mn1_7 diode mn1_8 vssa sg13_lv_nmos w=24u l=6.4u ng=1
+XMn1_8 mn1_8 diode mn1_9 vssa sg13_lv_nmos w=24u l=6.4u ng=1
+XMn1_9 mn1_9 diode mn1_10 vssa sg13_lv_nmos w=24u l=6.4u ng=1
+XMn1_10 mn1_10 diode vssa vssa sg13_lv_nmos w=24u l=6.4u ng=1
+XMn2_0 out diode mn2_1 vssa sg13_lv_nmos w=24u l=6.4u ng=1
+XMn2_1 mn2_1 diode mn2_2 vssa sg13_lv_nmos w=24u l=6.4u ng=1
+XMn2_2 mn2_2 diode mn2_3 vssa sg13_lv_nmos w=24u l=6.4u ng=1
+XMn2_3 mn2_3 diode mn2_4 vssa sg13_lv_nmos w=24u l=6.4u ng=1
+XMn2_4 mn2_4 diode mn2_5 vssa sg13_lv_nmos w=24u l=6.4u ng=1
+XMn2_5 mn2_5 diode mn2_6 vssa sg13_lv_nmos w=24u l=6.4u ng=1
+XMn2_6 mn2_6 diode mn2_7 vssa sg13_lv_nmos w=24u l=6.4u ng=1
+XMn2_7 mn2_7 diode mn2_8 vssa sg13_lv_nmos w=24u l=6.4u ng=1
+XMn2_8 mn2_8 diode mn2_9 vssa sg13_lv_nmos w=24u l=6.4u ng=1
+XMn2_9 mn2_9 diode mn2_10 vssa sg13_lv_nmos w=24u l=6.4u ng=1
+XMn2_10 mn2_10 diode vssa vssa sg13_lv_nmos w=24u l=6.4u ng=1
 
 .ends ota

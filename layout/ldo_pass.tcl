@@ -481,10 +481,11 @@ putcell $ppass $xpass2 [expr {$yp - $padoffset}] 180
 putcell $ppsw $xpsw0 [expr {$yp - $padoffset}] 180
 putcell $ppsw $xpsw1 [expr {$yp - $padoffset}] 180
 set padpass [expr {[lindex $pass 1] / 2.0 + 0.22}]
+set padfirst [expr {[lindex $passfirst 1] / 2.0 + 0.22}]
 set padpsw 0.255
 
 # vdda between the first two pass units and right of the third
-hline m1 [expr {$xpass0 + $padpass}] [expr {$xpass1 - $padpass}] $yp 0.16
+hline m1 [expr {$xpass0 + $padfirst}] [expr {$xpass1 - $padpass}] $yp 0.16
 vline m1 [expr {($xpass0 + $xpass1) / 2.0}] $yp [expr {$yp + 1.5}] 0.26
 set xvdda [expr {$xpass2 + 1.5}]
 hline m1 [expr {$xpass2 + $padpass}] $xvdda $yp 0.16
@@ -506,9 +507,9 @@ hline m2 [expr {$xjoin - 0.15}] [expr {$xlink + 0.15}] $ylink
 hline m1 [expr {$xpsw0 + $padpsw}] [expr {$xpsw1 - $padpsw}] $yp 0.16
 
 # vprobe from both ends of the row up to the top bar
-set xvpl [expr {$xpass0 - $padpass - 0.7}]
+set xvpl [expr {$xpass0 - $padfirst - 0.7}]
 set xvpr [expr {$xpsw1 + $padpsw + 0.5}]
-hline m1 $xvpl [expr {$xpass0 - $padpass}] $yp 0.16
+hline m1 $xvpl [expr {$xpass0 - $padfirst}] $yp 0.16
 hline m1 [expr {$xpsw1 + $padpsw}] $xvpr $yp 0.16
 via 1 $xvpl $yp
 via 1 $xvpr $yp

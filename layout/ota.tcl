@@ -46,21 +46,22 @@ proc ntap {x1 y1 x2 y2} {
 # Units alternate A B A B (A the diode side) between two dummies. Each unit
 # drains on its left strip and sources on its right one, so a series link hops
 # over the other side's unit on that side's own track below the row.
-set pitch 11.2
-set units 7
+set length 6.4
+set pitch [expr {$length + 1.2}]
+set units 11
 set slots [expr {2 * $units + 2}]
 set strip_left 0.15
-set strip_right 10.53
+set strip_right [expr {$length + 0.53}]
 set y_bar 24.32
 set y_track_a -0.8
 set y_track_b -1.6
 set y_vssa -2.6
 set y_tie_top 26.0
-set right [expr {($slots - 1) * $pitch + 10.68}]
+set right [expr {($slots - 1) * $pitch + $length + 0.68}]
 
 for {set slot 0} {$slot < $slots} {incr slot} {
     set x [expr {$slot * $pitch}]
-    device nmos xn$slot $x 0 24 10
+    device nmos xn$slot $x 0 24 $length
 
     if {$slot == 0 || $slot == $slots - 1} {
         # dummy, every terminal on vssa
@@ -68,7 +69,7 @@ for {set slot 0} {$slot < $slots} {incr slot} {
             rect m2 [expr {$x + $strip - 0.1}] $y_vssa [expr {$x + $strip + 0.1}] 0.3
             via via1 m1 m2 [expr {$x + $strip}] $y_vssa
         }
-        rect m1 [expr {$x + 5.0}] $y_bar [expr {$x + 5.7}] $y_tie_top
+        rect m1 [expr {$x + $length / 2 - 0.35}] $y_bar [expr {$x + $length / 2 + 0.35}] $y_tie_top
         continue
     }
 
@@ -87,7 +88,7 @@ for {set slot 0} {$slot < $slots} {incr slot} {
 }
 
 # Gate bar over both stacks, tied to the diode side's top drain
-rect m1 $pitch $y_bar [expr {($slots - 2) * $pitch + 10.68}] [expr {$y_bar + 0.3}]
+rect m1 $pitch $y_bar [expr {($slots - 2) * $pitch + $length + 0.68}] [expr {$y_bar + 0.3}]
 set x_diode [expr {$pitch + $strip_left}]
 rect m2 [expr {$x_diode - 0.1}] 24.0 [expr {$x_diode + 0.1}] [expr {$y_bar + 0.3}]
 via via1 m1 m2 $x_diode [expr {$y_bar + 0.15}]

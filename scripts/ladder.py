@@ -52,6 +52,10 @@ PASS_L = 1.0
 PASS_FIRST_W = 0.26
 PASS_SWITCH = "w=0.5u l=0.13u"
 PASS_RANGE3_UNITS = 2
+# Range 3 also serves the fast die in the step and span rows, whose gate at 1.32 V must stay
+# under the OTA's ceiling: two 0.22/1 um units left it at 0.74 V and compressed range 3's span
+# at ff, 30 C to 117.1 mV, so the range-3 units are 1.7 um long (span 120.9 mV).
+PASS_RANGE3_L = 1.7
 
 def rhigh_length(resistance, width):
     """Drawn length of an rhigh bar of the given resistance."""
@@ -177,10 +181,10 @@ def netlist(args):
     emit(".subckt ldo_pass vdda vssa gate vprobe fb trim0 trim1 trim2 trim3 trim4 range0 range1")
     emit("")
     emit(f"* pass device, a {PASS_FIRST_W:g}/{args.pass_l:g} unit, and {PASS_RANGE3_UNITS} of "
-         f"{args.pass_w:g}/{args.pass_l:g} in range 3 alone")
+         f"{args.pass_w:g}/{PASS_RANGE3_L:g} in range 3 alone")
     emit(f"XMpass_0 vprobe gate vdda vdda sg13_lv_pmos w={PASS_FIRST_W:.2f}u l={args.pass_l:.2f}u ng=1")
     for unit in range(1, PASS_RANGE3_UNITS + 1):
-        emit(f"XMpass_{unit} pass_1 gate vdda vdda sg13_lv_pmos w={args.pass_w:.2f}u l={args.pass_l:.2f}u ng=1")
+        emit(f"XMpass_{unit} pass_1 gate vdda vdda sg13_lv_pmos w={args.pass_w:.2f}u l={PASS_RANGE3_L:.2f}u ng=1")
     emit(f"XMpsw_0 pass_sw range0_n pass_1 vdda sg13_lv_pmos {PASS_SWITCH} ng=1")
     emit(f"XMpsw_1 vprobe range1_n pass_sw vdda sg13_lv_pmos {PASS_SWITCH} ng=1")
     emit("")
