@@ -41,6 +41,8 @@ LINES = (
     Line("supply_sensitivity", "Supply sensitivity", "1.08 to 1.32 V at -20, 30 and 85 C", "block level, extracted"),
     Line("supply_current", "Supply current, ibias included", "typical, 25 C, probe running", "whole circuit, extracted"),
     Line("startup", "Start-up to 1 % of final vprobe", "10 us ramp of vdda and ibias", "whole circuit, extracted"),
+    Line("startup_temp_ends", "Start-up to 1 % of final vprobe, temperature ends", "10 us ramp, -20 and 85 C",
+         "whole circuit, extracted"),
     Line("function_typical", "Counted probe frequency after trim", "typical, 30 C", "whole circuit, extracted"),
     Line("function_corners", "Counted against simulated frequency", "one window, dmax = 256", "whole circuit, extracted"),
     Line("trim_step", "Trim step", "30 C, every range", "block level, extracted"),
