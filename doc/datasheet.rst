@@ -23,8 +23,9 @@ Figures here and below come from the clean-clone CI of commit 7411cf6 unless a l
 another run.
 
 - -20 to 85 C with a 1.08 to 1.32 V supply, one trim and calibration at 30 C
-- Worst error after trim 0.875 C over corners, temperature and supply, block level on the
-  extracted layouts (budget 2.5 C)
+- Worst error after trim 1.375 C over corners, temperature and supply with the trim and
+  calibration at 30 C and 1.20 V (probe model, make linearity); 0.875 C on the extracted
+  layouts with each corner trimmed at its own supply (budget 2.5 C)
 - 8-bit code, 0.4375 C a code, code 0 at -20 C and code 240 at 85 C
 - 4.24 uA analog supply current with the 1 uA bias current
 - 29.9 us a conversion at dmax = 256, 152 pJ in the analog part and 23.7 nJ in the logic

@@ -34,7 +34,8 @@ class Line:
 
 
 LINES = (
-    Line("error", "Temperature error after the 30 C trim", "-20 to 85 C, 1.08 to 1.32 V, code read against temperature",
+    Line("error", "Temperature error after the 30 C trim",
+         "-20 to 85 C, 1.08 to 1.32 V, code read against temperature, trimmed at the corner's own supply",
          "block level, extracted"),
     Line("error_mismatch", "Temperature error with mismatch", "typical, 10 fixed-seed samples",
          "block level, extracted", samples=True),

@@ -76,8 +76,8 @@ Figures from the clean-clone `.ci/run` of commit 7411cf6 (a path with capital le
 |---|---|---|---|---|---|---|
 | function_typical | 0.8 to 1.25 MHz | 1.0976 MHz | whole circuit, extracted | typical | 1.111 MHz | met |
 | function_corners | ≤ 1 % | 0.349 % | whole circuit, extracted | slow_cold | 0.217 % | met |
-| error after 30 °C trim | ≤ 2.5 °C | 0.875 °C | block level, extracted | slow_cold | 1.31 °C | met |
-| error_stretch | ≤ 1.5 °C | 0.875 °C | block level, extracted | slow_cold | 1.31 °C | met |
+| error after 30 °C trim | ≤ 2.5 °C | 0.875 °C | block level, extracted | slow_cold, trimmed at its own supply | 1.31 °C | met |
+| error_stretch | ≤ 1.5 °C | 0.875 °C | block level, extracted | slow_cold, trimmed at its own supply | 1.31 °C | met |
 | supply_sensitivity | ≤ 2 °C/V | 2.81 °C/V (typical 1.86, fast_hot 1.09) | block level, extracted | slow_cold | 2.88 °C/V | missed, pending |
 | trim_step | ≤ 4 mV | 3.907 mV | block level, extracted | fast_hot, 30 °C | 3.919 mV | met |
 | trim_span | ≥ 120 mV | 120.18 mV | block level, extracted | slow_cold, 30 °C | 120.30 mV | met |
