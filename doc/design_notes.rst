@@ -147,6 +147,47 @@ Ladder bench read no internal node
    The DC sweep named its values after the node, and a node path such as xdut.fb printed a name
    the parser never matched. Values are now labelled with the dots replaced.
 
+Start-up at the slow die when hot
+   The start-up row's corners start the slow die only at -20 C. At ss, 85 C, 1.08 V (worst-case
+   passives) vprobe took 62.8 to 66.5 us to stay within 1 % (``signoff sim`` of the startup bench
+   at commit 56348d0, trimmed to range 3, code 25). The hot ring draws about 1 uA, and the two
+   pass units had 0.245 V across them with the gate at 0.26 V, in their linear region, so the
+   loop's DC gain fell to 35 to 40 dB and its crossover to 10 to 14 kHz. The gate, slewed down at
+   I_tail / Cc, also went on falling for about 10 us after fb passed vref, while the 25 pF gate of
+   the 24/110 um mirror discharged, so vprobe overshot by 3 % and came back at the slow rate.
+
+   We searched with a stand-in of the start-up deck, the ring held at its trip point with a
+   resistor for its running current (30 s a run against 24 minutes, 61.8 us at the failing case
+   against the bench's 65.2 us), beside the ldo_ac decks at nine cases and the regulator's DC line
+   regulation at 85 C. More range-3 units raised the hot crossover but cost phase margin at ss,
+   -20 C, 1.32 V, and the larger Cc that won it back slewed for longer (57 to 60 us). A second
+   tail unit lost 8 deg at the same crossover, a 1 or 2 um wide pair lost phase margin at ss,
+   -20 C, and wider code-tree switches lost 1.4 deg through their capacitance. The mirror's length
+   decided the overshoot: 36 us at 55 um against 60 us at 110 um, at a small cost in line
+   regulation. The typical die at 85 C, 1.08 V came next (46 us), with its single pass unit low
+   in the gate window, and a 0.26 um first unit brought it to 35 us.
+
+   Fix: a 0.26/1 um first pass unit with two 0.22/1.7 um units in range 3, a 24/70 um mirror and
+   12 pF of Cc, a quarter of it from the gate to vssa so that the gate starts the ramp at three
+   quarters of vdda, just under the pass threshold. Drawn and extracted, ldo_ac gave 51.6 and
+   53.9 deg at slow_cold, -20 C (52.2 and 54.2 before) and 48.3 deg at 1.32 V (48.97 before),
+   and the accuracy bench 2.63 C/V at slow_cold (2.81) and 1.88 C/V at typical (1.86).
+
+Mirror drawn as seven 10 um units lost line regulation
+   The first drawing of the 24/70 um mirror used seven 24/10 um units a side. The accuracy bench
+   at slow_cold then read 3.41 C/V, against 2.63 C/V with eleven units of 6.4 um, and the DC
+   line regulation at the slow die, 85 C, was 12.5 against 9.6 mV/V. Each
+   inner node of the stack cascodes the unit above it, so the number of units matters as well
+   as the total length. The mirror is now eleven 24/6.4 um units a side.
+
+Range-3 span of the fast die with two 1 um range-3 units
+   The fast die never trims into range 3, but the span row holds every range at every corner.
+   With two 0.22/1 um range-3 units its gate at ff, 30 C, 1.32 V sat at 0.74 V, against the OTA's
+   ceiling, and range 3's span fell to 117.5 mV (ldo_steps). One 0.33 um unit gave 120.5 mV,
+   two 0.165 um units 119.8 mV and two 0.22/1.33 um units 119.9 mV, since narrow and short
+   devices carry more than their W/L. Two 0.22/1.7 um units give 120.9 mV, and the stand-in
+   start-up at ss, 85 C, 1.08 V stayed at 40 us.
+
 Whole circuit
 -------------
 

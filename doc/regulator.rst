@@ -16,13 +16,14 @@ Device                        Size (um)               Reason
 ============================  ======================  =================================================
 OTA input pair                4/20 (2 x 4/10),        Widest pair whose tail node keeps the output
                               wells on vdda           ceiling over the fast die's gate at 1.32 V.
-OTA nMOS mirror               24/110 (11 x 24/10)     Near weak inversion, so the output keeps its gain
-                                                      down to a 0.2 V gate; Early voltage about 12 V.
-Pass device                   0.22/1, a second unit   See the gate window below.
-                              in range 3
+OTA nMOS mirror               24/70 (11 x 24/6.4)     Near weak inversion, so the output keeps its gain
+                                                      down to a 0.2 V gate. The length sets the
+                                                      start-up overshoot (see below).
+Pass device                   0.26/1, two 0.22/1.7    See the gate window below.
+                              units in range 3
 Pass switches                 0.5/0.13 pMOS           Two in series on the inverted range bits.
-Cc (cap_cmim)                 16 units of 15.8 x      Dominant pole.
-                              15.8, 6.0 pF
+Cc (cap_cmim)                 16 units of 22.3 x      Dominant pole; 4 units to vssa set the gate's
+                              22.3, 12.0 pF           level at power-up.
 C_L (cap_cmim)                5.8 x 5.8, 0.05 pF      The ladder's own capacitance does most of the
                                                       filtering, and more C_L costs phase margin.
 Tapped ladder segments        w = 5 to 6.5, >= 100    116 taps in equal vprobe steps of 3.905 mV.
@@ -34,8 +35,10 @@ Range decoder                 four NOR2 of 0.3/0.13   One-hot selects, so only t
                                                       switches hang their tracks on the ladder.
 ============================  ======================  =================================================
 
-The OTA's long devices are series stacks of 10 um units, because the kit's model holds only up
-to L = 10 um.
+The OTA's long devices are series stacks, because the kit's model holds only up to L = 10 um.
+The mirror's stack has eleven 6.4 um units rather than seven of 10 um: each inner node
+cascodes the unit above it, and with seven units the loop's line regulation at the slow die,
+85 C, fell from 10 to 12.5 mV of vprobe per volt (the accuracy bench read 3.41 C/V).
 
 Trim ranges
 -----------
@@ -71,8 +74,11 @@ the floor, and the fast die at 0.43 V and 1.32 V a narrow one to keep it under t
 0.22/1 um device, 1.7 uA: 0.06 V at ss, -20 C, 1.08 V against 0.67 V at ff, -20 C, 1.32 V).
 
 The trim point tells the slow die apart, because it alone trims into range 3. So the pass
-device is one 0.22/1 um unit, and a second unit joins it in range 3 through two series switches
-on the inverted range bits. Every range drives the same unit at ranges 0 to 2, so the typical
+device is one 0.26/1 um unit, and two 0.22/1.7 um units join it in range 3 through two series
+switches on the inverted range bits. The first unit is as wide as the fast die's ceiling allows
+(62 mV of gate margin at ff, -20 C, 1.32 V against 80 mV with 0.22 um). Three units keep the slow
+die's gate at 0.4 V at 85 C and 1.08 V, where two left it at 0.26 V with the pass device in its
+linear region (see start-up below). Every range drives the same unit at ranges 0 to 2, so the typical
 die behaves the same on either side of the taps that ranges 1 and 2 share. A fast die in range 3
 (which no fast die uses) still regulates at 1.32 V, so every range meets the step and span rows
 at every corner. Giving ranges 1 to 3 two to four units compressed the fast die's steps to
@@ -82,7 +88,7 @@ Stability and start-up
 ----------------------
 
 The loop has the dominant pole at the gate (Cc), the output pole at vprobe (the ladder, the
-probe and C_out), the OTA mirror's pole and zero (its 25 pF of gate) and the fb node. ldo_ac
+probe and C_out), the OTA mirror's pole and zero (its 16 pF of gate) and the fb node. ldo_ac
 breaks the loop at fb through 1 Mohm from a unity copy of fb, with the running ring's excess
 current drawn by a bench sink, and takes C_out from the admittance at vprobe at the crossover.
 

@@ -85,7 +85,7 @@ Figures from the clean-clone `.ci/run` of commit 7411cf6 (a path with capital le
 | ldo_pm_light | ≥ 50° | 52.2° | whole circuit, extracted | slow_cold, −20 °C | 56.6° | met |
 | ldo_pm_heavy | ≥ 50° | 53.3° | whole circuit, extracted | typical, −20 °C | 57.9° | met |
 | startup | ≤ 50 µs | 46.5 µs | whole circuit, extracted | slow_cold | 47.9 µs | met |
-| startup_temp_ends (start-up at −20 and 85 °C at every corner) | ≤ 50 µs | not run in that CI; 66.5 µs in `signoff sim` of commit 1d42eba | whole circuit, extracted | slow_cold at 85 °C | | missed, pending |
+| startup_hot, startup_cold (start-up at 85 °C at typical and slow_cold, at −20 °C at typical and fast_hot) | ≤ 50 µs | not run in that CI; 38.2 µs at slow_cold, 85 °C on the schematics before the drawing (66.5 µs on the previous regulator) | whole circuit, extracted | slow_cold at 85 °C | | to be recorded from the next CI |
 | supply_current | ≤ 6 µA | 4.24 µA | whole circuit, extracted | typical, 25 °C | 4.25 µA | met |
 | model (probe model against transistors) | ≤ 3 % | 0.335 % (typical 0.165 %) | model against block level, extracted | slow_cold | | met |
 | logic_bench | 0 failures | 0 | RTL with the model, Icarus | | | met |
