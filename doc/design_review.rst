@@ -372,11 +372,12 @@ The regulator change (four pass units switched by the range bits, a 4/20 um pair
        the drift into the error as it is.
      - Row error: 0.88 C at fast_hot, 1.31 C at slow_cold, met.
    * - W5
-     - Start-up takes 53.4 us at ss, 85 C, 1.08 V with the 24/110 um mirror.
+     - Start-up took 66.5 us at ss, 85 C, 1.08 V: the pass units ran linear and the 24/110 um
+       mirror's lag left a 3 % overshoot.
      - serious
-     - None: the 24/110 um mirror stays (W4). ss at 85 C and 1.08 V is not among the corners or
-       the crossings that make crossings runs, and was not run again.
-     - Row startup: 47.9 us at slow_cold, met.
+     - Two 0.22/1.7 um range-3 units, a 0.26 um first unit, a 24/70 um mirror, 12 pF Cc with a
+       quarter to vssa (design notes).
+     - Rows startup_hot and startup_cold; make startup-crossings.
    * - W6
      - The gate is highest at -20 C, 1.32 V, light load, not at 85 C.
      - minor
