@@ -180,6 +180,24 @@ Mirror drawn as seven 10 um units lost line regulation
    inner node of the stack cascodes the unit above it, so the number of units matters as well
    as the total length. The mirror is now eleven 24/6.4 um units a side.
 
+   ``make startup-crossings`` (the start-up bench at tt, ss and ff, each at 1.08 and 1.32 V and
+   -20 and 85 C) ran on that drawing, seven 10 um mirror units and two 0.22/1 um range-3 units,
+   in two calls split by corner. Settle times in us, the worst of the three codes:
+
+   =======  ==============  ==============  =============  =============
+   die      1.08 V, -20 C   1.32 V, -20 C   1.08 V, 85 C   1.32 V, 85 C
+   =======  ==============  ==============  =============  =============
+   tt       34.0            25.1            41.9           30.0
+   ss       41.5            31.5            47.8           36.0
+   ff       25.1            22.1            36.6           29.3
+   =======  ==============  ==============  =============  =============
+
+   The stand-in had put the slow die at 85 C, 1.08 V near 33 us, so it reads that case about
+   9 us short once the pass units are strong; it served to rank the designs, not to sign them.
+   The sweep on the final drawing (eleven mirror units, 1.7 um range-3 units) was started but
+   not finished; the CI rows startup, startup_hot and startup_cold give its figures at the
+   corners.
+
 Range-3 span of the fast die with two 1 um range-3 units
    The fast die never trims into range 3, but the span row holds every range at every corner.
    With two 0.22/1 um range-3 units its gate at ff, 30 C, 1.32 V sat at 0.74 V, against the OTA's

@@ -101,13 +101,14 @@ steps meet the mismatch budget fits the 0.5 pF. The output pole is what matters:
 54.3 deg. A smaller Cc (5 pF) lost phase (46.6 deg), because the output pole, not the OTA
 mirror's pole and zero near 20 and 40 kHz, sets the margin there.
 
-Start-up needs no assist. Cc holds the gate at vdda during the ramp, and the OTA pulls it down
-at I_tail / Cc. vprobe then overshoots by 11 to 14 % of its final value 14 to 24 us after the
-ramp's end and rings about it with a period of 32 us (slow_cold) to 44 us (fast_hot), each half
-period 4 to 13 times smaller than the one before, so it enters its 1 % band for good 38 to 47 us
-after the ramp. The start-up bench judges vprobe against the DC value of the regulator with the
-running ring's mean current drawn, and the period of the loop's ringing sets how long vprobe
-must hold in the band before a run ends (Design notes, CI time).
+Start-up needs no assist. A quarter of Cc runs from the gate to vssa, so the gate starts the
+ramp at three quarters of vdda, just under the pass device's threshold, and the OTA pulls it
+down from there at I_tail / Cc (21 mV/us). At the end of the slew the mirror's gate lags the
+output, which leaves vprobe a small overshoot that decays at the loop's crossover. The slowest
+case is the slow die at 85 C and 1.08 V with the heavier load (the trimmed code + 3), where the
+hot ring's current holds the crossover near 10 kHz: STARTUP_HOT_FIGURE. The start-up bench
+judges vprobe against the DC value of the regulator with the running ring's mean current
+drawn, and ends a run once vprobe has held in the band for 12 us (Design notes, CI time).
 
 Supply sensitivity
 ------------------
