@@ -106,7 +106,8 @@ ramp at three quarters of vdda, just under the pass device's threshold, and the 
 down from there at I_tail / Cc (21 mV/us). At the end of the slew the mirror's gate lags the
 output, which leaves vprobe a small overshoot that decays at the loop's crossover. The slowest
 case is the slow die at 85 C and 1.08 V with the heavier load (the trimmed code + 3), where the
-hot ring's current holds the crossover near 10 kHz: STARTUP_HOT_FIGURE. The start-up bench
+hot ring's current holds the crossover near 10 kHz. An earlier drawing with 1 um range-3 units
+settled there in 47.8 us (Design notes), and the row startup_hot holds the final one to 50 us. The start-up bench
 judges vprobe against the DC value of the regulator with the running ring's mean current
 drawn, and ends a run once vprobe has held in the band for 12 us (Design notes, CI time).
 
