@@ -70,7 +70,7 @@ Pictures made by `make layout-png` (scripts/layout_png.py) from the GDS of the c
 
 The error, supply-sensitivity and trim figures are taken block by block: the regulator (bias, extracted OTA and ldo_pass) at DC with a bench sink drawing the running probe's mean current, and the extracted probe alone on that vprobe with the shifter on the same vdda (cacrel/block.py). The accuracy and trim benches check themselves against whole-circuit rings at their corner's trimmed code and print none of their figures when the two differ by more than 0.1 °C, 0.2 °C/V or a tenth of a trim step (rows block_vs_whole, block_vs_whole_per_v and trim_block_vs_whole). Those figures are "block level, extracted, checked against the whole circuit". The probe model is fitted from the same kind of block runs at each corner and compared with block readings off its fit grid and with one whole-circuit ring; the logic rows come from the RTL and the model in Icarus.
 
-The regulator was changed after that run to repair start-up at the slow die when hot (doc/design_notes.rst, Start-up at the slow die when hot), so the rows of the regulator in the table below still show the previous core. `signoff sim` runs on drawn cores since then: on the drawing with eleven 24/6.4 µm mirror units and 0.22/1 µm range-3 units, accuracy gave 2.63 °C/V at slow_cold (1.88 °C/V at typical) with the error at 0.875 °C, and ldo_ac 51.6° light and 53.9° heavy at slow_cold, −20 °C and 48.3° at 1.32 V; on the final drawing (0.22/1.7 µm range-3 units), ldo_steps gave a largest step of 3.923 mV and a smallest span of 120.40 mV over the three corners. The start-up bench at the crossings is in the design notes. No whole CI run of the final drawing has been recorded yet.
+The regulator was changed after that run to repair start-up at the slow die when hot (doc/design_notes.rst, Start-up at the slow die when hot), so the rows of the regulator in the table below still show the previous core. `signoff sim` runs on drawn cores since then: on the drawing with eleven 24/6.4 µm mirror units and 0.22/1 µm range-3 units, accuracy gave 2.63 °C/V at slow_cold (1.88 °C/V at typical) with the error at 0.875 °C, and ldo_ac 51.6° light and 53.9° heavy at slow_cold, −20 °C and 48.3° at 1.32 V; on the final drawing (0.22/1.7 µm range-3 units), ldo_steps gave a largest step of 3.923 mV and a smallest span of 120.40 mV over the three corners. The start-up bench at the crossings is in the design notes. A clean-clone `.ci/run` of commit 6b4e6d1 (the final drawing) was still running when these lines were written; its bench logs read so far gave start-up 37.2 µs at slow_cold and 36.5 µs at typical, ldo_ac 54.2° at slow_cold, −20 °C and a gate margin of 59.9 mV at fast_hot, −20 °C, and the ldo configuration's ldo_block 52.3° at slow_cold, −20 °C. Its verdicts and the rows startup_hot, startup_cold and ldo_pm_high_supply were not seen, so no whole CI run of the final drawing is recorded.
 
 Figures from the clean-clone `.ci/run` of commit 7411cf6 (a path with capital letters, an empty HOME, 8 cores), the worst over the corners typical (tt, 1.20 V, 30 °C), slow_cold (ss, 1.08 V, −20 °C, worst-case passives) and fast_hot (ff, 1.32 V, 85 °C, best-case passives). Its cacrel verdict was SIGNOFF OPEN: every row that failed stands in signoff/pending. Schematic figures are from the run of commit 123baea, before the block-level benches.
 
