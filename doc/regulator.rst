@@ -76,10 +76,10 @@ the floor, and the fast die at 0.43 V and 1.32 V a narrow one to keep it under t
 The trim point tells the slow die apart, because it alone trims into range 3. So the pass
 device is one 0.26/1 um unit, and two 0.22/1.7 um units join it in range 3 through two series
 switches on the inverted range bits. The first unit is as wide as the fast die's ceiling allows
-(62 mV of gate margin at ff, -20 C, 1.32 V against 80 mV with 0.22 um). Three units keep the slow
-die's gate at 0.4 V at 85 C and 1.08 V, where two left it at 0.26 V with the pass device in its
-linear region (see start-up below). Every range drives the same unit at ranges 0 to 2, so the typical
-die behaves the same on either side of the taps that ranges 1 and 2 share. A fast die in range 3
+(60 mV of gate margin at ff, -20 C, 1.32 V against 80 mV with 0.22 um). Three units hold the
+slow die's gate at 0.29 to 0.32 V at 85 C and 1.08 V, where two left it at 0.24 to 0.27 V with
+the pass device near its linear region (see start-up below). Every range drives the same unit
+at ranges 0 to 2, so the typical die behaves the same on either side of the taps that ranges 1 and 2 share. A fast die in range 3
 (which no fast die uses) still regulates at 1.32 V, so every range meets the step and span rows
 at every corner. Giving ranges 1 to 3 two to four units compressed the fast die's steps to
 3.4 mV at 1.32 V (span 109 mV).

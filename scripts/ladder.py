@@ -43,8 +43,8 @@ CC_GROUND_UNITS = 4
 
 # Pass device: one unit that is always on and two more that join in range 3, through two
 # series switches on the inverted range bits. The slow die trims into range 3; with three
-# units its gate sits 0.15 V higher at 1.08 V and 85 C, where the pass device would otherwise
-# run in its linear region and the loop's crossover fall to 10 kHz. Every other die must keep
+# units its gate sits at 0.29 to 0.32 V at 1.08 V and 85 C (0.24 to 0.27 V with the former
+# two), further from the linear region where the loop's crossover falls. Every other die must keep
 # its gate under the OTA's ceiling at 1.32 V with the first unit alone, which is why that one
 # is only 0.26 um wide (0.3 um left the fast die 46 mV of gate margin at -20 C).
 PASS_W = 0.22
