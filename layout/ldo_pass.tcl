@@ -11,6 +11,7 @@ set ranges 4
 # sizes from the schematic
 set segments {}
 set bottom {}
+set rz {}
 set units 0
 set groundunits 0
 set handle [open $schematic]
@@ -20,6 +21,7 @@ foreach line [split [read $handle] \n] {
         XRseg* {lappend segments [list $w $l]}
         XRtop* {set top [list $w $l]}
         XRbot* {lappend bottom [list $w $l]}
+        XRz*   {lappend rz [list $w $l]}
         XCc*   {
             set cc [list $w $l]
             incr units
@@ -112,6 +114,26 @@ proc resistor {name w l x y} {
     return [lindex [box values] 3]
 }
 
+# Equal bars in series, one at each x with its poly top at ytop, neighbours joined
+# on Metal2 at alternate ends, the lower first; returns the lower and upper head centres.
+proc barchain {prefix sizes xs ytop} {
+    global head
+    for {set index 0} {$index < [llength $sizes]} {incr index} {
+        lassign [lindex $sizes $index] w l
+        set x [lindex $xs $index]
+        set end [resistor $prefix$index $w $l [expr {$x - $w / 2.0}] 0.0]
+        select cell $prefix$index
+        move to [g [expr {$x - $w / 2.0}]]um [g [expr {$ytop - $end}]]um
+    }
+    set low [expr {$ytop - $end + $head}]
+    set high [expr {$ytop - $head}]
+    for {set index 1} {$index < [llength $sizes]} {incr index} {
+        set y [expr {$index % 2 ? $low : $high}]
+        hline m2 [lindex $xs [expr {$index - 1}]] [lindex $xs $index] $y
+    }
+    return [list $low $high]
+}
+
 load ldo_pass
 drc off
 
@@ -202,19 +224,8 @@ move to [g [expr {$xbar - $w / 2.0}]]um [g [expr {[lindex $ytap 0] + $head - $he
 set yvprobe [expr {[lindex $ytap 0] + 2 * $head - $height}]
 hline m2 $xbar 0.0 [lindex $ytap 0]
 
-set yend [expr {[lindex $ytap end] + $head}]
-for {set index 0} {$index < [llength $bottom]} {incr index} {
-    lassign [lindex $bottom $index] w l
-    set x [lindex $xbars $index]
-    set end [resistor bot$index $w $l [expr {$x - $w / 2.0}] 0.0]
-    select cell bot$index
-    move to [g [expr {$x - $w / 2.0}]]um [g [expr {$yend - $end}]]um
-}
-set barlow [expr {$yend - $end + $head}]
-set barhigh [expr {$yend - $head}]
+lassign [barchain bot $bottom $xbars [expr {[lindex $ytap end] + $head}]] barlow barhigh
 hline m2 [lindex $xbars 0] 0.0 $barhigh
-hline m2 [lindex $xbars 1] [lindex $xbars 0] $barlow
-hline m2 [lindex $xbars 2] [lindex $xbars 1] $barhigh
 hline m2 $xvssaleft [lindex $xbars 2] $barlow
 stack $xvssaleft $barlow 2 3
 
@@ -595,10 +606,11 @@ set columns [expr {int(sqrt($units))}]
 set rows [expr {$units / $columns}]
 
 # The PCell joins each column's bottom plates on Metal5, so the units on
-# vssa must make up one whole column; they take the first.
-if {$groundunits != $rows} {
-    error "Cc has $groundunits units on vssa, the layout puts one column of $rows there"
+# vssa must make up whole columns; they take the first.
+if {$groundunits % $rows != 0} {
+    error "Cc has $groundunits units on vssa, the layout puts whole columns of $rows there"
 }
+set groundcolumns [expr {$groundunits / $rows}]
 
 box 0 0 0 0
 set p [sg13g2::cap_cmim_defaults]
@@ -621,25 +633,48 @@ for {set column 0} {$column < $columns} {incr column} {
     set x [expr {$ax1 + $tab + $column * ($ax2 - $ax1 - 2 * $tab) / ($columns - 1)}]
     rect m6 [expr {$x - 0.82}] [expr {$ay2 - 0.1}] [expr {$x + 0.82}] $strap
 }
-rect m6 [expr {$ax1 + $tab - 1.0}] $strap [expr {$ax2 - $tab + 1.0}] [expr {$strap + 2.0}]
-set xccvia [expr {($xpass0 + $xpass1) / 2.0}]
-rect m6 [expr {$xccvia - 1.0}] $strap [expr {$ax1 + $tab}] [expr {$strap + 2.0}]
-stack $xccvia [expr {$strap + 1.0}] 2 6
-vline m2 $xccvia [expr {$strap + 1.0}] [expr {$yp - 1.2}]
 
-# bottom plates: the first column up to the left vssa line, the others
-# joined along the lower edge and taken up to vdda from the last one
+# Rz right of the array, bar tops level with it: the gate on Metal2 under the
+# strap to the first bar, the last bar's free end up to the strap past the bars
+set xrz {}
+for {set index 0} {$index < [llength $rz]} {incr index} {
+    lappend xrz [expr {$ax2 + 3.0 + 2.5 * $index}]
+}
+lassign [barchain rz $rz $xrz $ay2] rzlow rzhigh
+set ygateline [expr {$strap + 1.0}]
+set xgatedrop [expr {($xpass0 + $xpass1) / 2.0}]
+vline m2 $xgatedrop [expr {$ygateline - 0.15}] [expr {$yp - 1.2}]
+hline m2 [expr {$xgatedrop - 0.15}] [expr {[lindex $xrz 0] + 0.15}] $ygateline
+vline m2 [lindex $xrz 0] $rzhigh $ygateline
+
+set lastbar [expr {[llength $rz] - 1}]
+set yrzend [expr {$lastbar % 2 ? $rzhigh : $rzlow}]
+set xcctop [expr {[lindex $xrz $lastbar] + 1.5}]
+hline m2 [lindex $xrz $lastbar] [expr {$xcctop + 0.15}] $yrzend
+vline m2 $xcctop $yrzend $ygateline
+stack $xcctop $ygateline 2 6
+rect m6 [expr {$ax1 + $tab - 1.0}] $strap [expr {$xcctop + 1.0}] [expr {$strap + 2.0}]
+
+# bottom plates: the vssa columns joined along the lower edge and up to the
+# left vssa line, the vdda columns joined along it and round the bars to the
+# vdda rail
 set ccpitch [expr {($ax2 - $ax1 + 0.6) / $columns}]
-vline m5 $xvssaleft [expr {$ay2 - 0.4}] [expr {$yvssa + 0.15}] 1.0
-stack $xvssaleft $yvssa 3 5
-rect m5 [expr {$railright - 2.0}] [expr {$ay2 - 0.4}] $railright [expr {$yp + 2.0}]
-stack [expr {$railright - 1.0}] [expr {$yp + 1.5}] 1 5
+set xsplit [expr {$ax1 + $groundcolumns * $ccpitch}]
+if {$groundcolumns > 0} {
+    vline m5 $xvssaleft [expr {$ay2 - 0.4}] [expr {$yvssa + 0.15}] 1.0
+    stack $xvssaleft $yvssa 3 5
+    rect m5 $ax1 [expr {$ay1 - 1.7}] [expr {$xsplit - 0.6}] [expr {$ay1 - 0.3}]
+}
+if {$groundcolumns < $columns} {
+    rect m5 $xsplit [expr {$ay1 - 1.7}] $railright [expr {$ay1 - 0.3}]
+    rect m5 [expr {$railright - 2.0}] [expr {$ay1 - 1.7}] $railright [expr {$yp + 2.0}]
+    stack [expr {$railright - 1.0}] [expr {$yp + 1.5}] 1 5
+}
 
 # The units' Metal5 stops 0.3 um above the array's lower edge, and their
-# sides are longer than 10 um, so the rail keeps 0.6 um (M5.f) from them
-# and reaches the 1 um stubs at the column centres through short tabs.
-rect m5 [expr {$ax1 + $ccpitch}] [expr {$ay1 - 1.7}] $ax2 [expr {$ay1 - 0.3}]
-for {set column 1} {$column < $columns} {incr column} {
+# sides are longer than 10 um, so the rails keep 0.6 um (M5.f) from them
+# and reach the 1 um stubs at the column centres through short tabs.
+for {set column 0} {$column < $columns} {incr column} {
     set x [expr {$ax1 + $tab + $column * $ccpitch}]
     rect m5 [expr {$x - 0.5}] [expr {$ay1 - 0.3}] [expr {$x + 0.5}] [expr {$ay1 + 0.1}]
 }

@@ -36,10 +36,16 @@ END_PIECE_MAX = 50e-6
 MIM_DENSITY = 1.503e-3  # F/m^2, from an AC run of the kit's cap_cmim
 # The kit's cap_cmim stops at 30 um a side, so Cc is drawn as equal units in parallel.
 CC_UNITS = 16
-# A quarter of Cc goes from the gate to vssa, so the gate starts the supply ramp at three
-# quarters of vdda, just under the pass device's threshold, and the OTA slews it 0.27 V less.
-# Both plates' far ends are quiet rails, so the loop sees the same Cc.
-CC_GROUND_UNITS = 4
+# Half of Cc goes from the gate to vssa, so the gate starts the supply ramp at half of vdda,
+# between the slow die's final gate when hot (0.29 V at 1.08 V) and the fast die's when cold
+# (0.73 V at 1.32 V), and the OTA slews it a short way at either end. Both plates' far ends are
+# quiet rails, so the loop sees the same Cc.
+CC_GROUND_UNITS = 8
+# Rz in series with Cc puts a zero near the crossover, which lifts the phase margin at the cold
+# corners where the output pole at vprobe sits close to it. That lets Cc be half as large, which
+# doubles the hot slow die's crossover, where the pass device is near its linear region and the
+# start-up's approach is slowest, and the slew rate at start-up. rhigh bars 1 um wide.
+RZ_OHMS = 200e3
 
 # Pass device: one unit that is always on and two more that join in range 3, through two
 # series switches on the inverted range bits. The slow die trims into range 3; with three
@@ -190,10 +196,12 @@ def netlist(args):
     emit("")
     side = (args.cc_pf * 1e-12 / CC_UNITS / MIM_DENSITY) ** 0.5
     emit(f"* Cc {args.cc_pf:.2f} pF, dominant pole; start-up slews the gate at 0.25 uA / Cc")
-    emit(f"* {CC_UNITS} equal units, as drawn; top plate on the gate, the last {CC_GROUND_UNITS} to vssa")
+    emit(f"* {CC_UNITS} equal units, as drawn; top plates on cc_top, the last {CC_GROUND_UNITS} to vssa")
     for unit in range(CC_UNITS):
         rail = "vssa" if unit >= CC_UNITS - CC_GROUND_UNITS else "vdda"
-        emit(f"XCc{unit} gate {rail} cap_cmim w={um(side)} l={um(side)}")
+        emit(f"XCc{unit} cc_top {rail} cap_cmim w={um(side)} l={um(side)}")
+    emit(f"* Rz {args.rz_kohm:g} kohm from the gate to Cc, the zero at 1 / (2 pi Rz Cc)")
+    lines += end_bar("z", "gate", "cc_top", args.rz_kohm * 1e3)
     side = (args.cl_pf * 1e-12 / MIM_DENSITY) ** 0.5
     emit(f"* load capacitor {args.cl_pf:.2f} pF; the ladder's own area capacitance does most of the")
     emit("* filtering of the ring's current pulses")
@@ -259,6 +267,7 @@ def main():
     parser.add_argument("--fb-offset-mv", type=float, default=0.0,
                         help="OTA systematic offset at fb, mV, from the ladder bench")
     parser.add_argument("--cc-pf", type=float, default=6.0, help="Cc, pF")
+    parser.add_argument("--rz-kohm", type=float, default=RZ_OHMS / 1e3, help="Rz in series with Cc, kohm")
     parser.add_argument("--cl-pf", type=float, default=0.05, help="load capacitor at vprobe, pF")
     parser.add_argument("--pass-w", type=float, default=PASS_W, help="pass unit width, um")
     parser.add_argument("--pass-l", type=float, default=PASS_L, help="pass unit length, um")
