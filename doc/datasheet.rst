@@ -41,7 +41,7 @@ Block diagram
      ibias 1 uA -> bias --> OTA tail 0.25 uA
                        \--> shifter tails 0.5 + 0.25 uA
      fb (tap) --> OTA (+)      vref 0.39 V --> OTA (-)
-                  OTA out --> pass gate --||Cc 12 pF||-- vdda (a quarter to vssa)
+                  OTA out --> pass gate --Rz 200 kohm--||Cc 6 pF||-- vdda (half to vssa)
                               pass pMOS --> vprobe --> rhigh ladder, 116 taps
                               --> tap mux (range[1:0], trim[4:0]) --> fb
      vprobe --> probe (7-stage nMOS ring) --> ph_a, ph_b --> shifter --> probe_clk (1.2 V)
@@ -51,10 +51,10 @@ The analog part (cells/cacrel_analog.sp) holds the bias block, the OTA, the pass
 ladder and tap mux, the probe and the level shifter. The logic (rtl/cacrel_logic.sv) holds the
 counter, the conversion and the registers.
 
-A quarter of Cc runs from the pass gate to vssa, so the gate starts the supply ramp at three
-quarters of vdda and the probe supply settles sooner. Supply steps faster than the regulator's
-loop (crossover 10 to 80 kHz) reach the pass device's Vsg at a quarter of their size, so vdda
-should be free of fast steps during a conversion.
+Half of Cc runs from the pass gate to vssa, so the gate starts the supply ramp at half of vdda
+and the probe supply settles sooner. Supply steps faster than the regulator's loop (crossover
+13 to 100 kHz) but slower than the zero of Rz and Cc (130 kHz) reach the pass device's Vsg at
+half their size, so vdda should be free of fast steps during a conversion.
 
 Pins
 ----

@@ -167,7 +167,7 @@ Start-up at the slow die when hot
    regulation. The typical die at 85 C, 1.08 V came next (46 us), with its single pass unit low
    in the gate window, and a 0.26 um first unit brought it to 35 us.
 
-   Fix: a 0.26/1 um first pass unit with two 0.22/1.7 um units in range 3, a 24/70 um mirror and
+   First fix: a 0.26/1 um first pass unit with two 0.22/1.7 um units in range 3, a 24/70 um mirror and
    12 pF of Cc, a quarter of it from the gate to vssa so that the gate starts the ramp at three
    quarters of vdda, just under the pass threshold. Drawn and extracted, ldo_ac gave 51.6 and
    53.9 deg at slow_cold, -20 C (52.2 and 54.2 before) and 48.3 deg at 1.32 V (48.97 before),
@@ -194,9 +194,8 @@ Mirror drawn as seven 10 um units lost line regulation
 
    The stand-in had put the slow die at 85 C, 1.08 V near 33 us, so it reads that case about
    9 us short once the pass units are strong; it served to rank the designs, not to sign them.
-   The sweep on the final drawing (eleven mirror units, 1.7 um range-3 units) was started but
-   not finished; the CI rows startup, startup_hot and startup_cold give its figures at the
-   corners.
+   The sweep on the next drawing (eleven mirror units, 1.7 um range-3 units) was not finished.
+   Its CI missed startup_hot (next note).
 
 Range-3 span of the fast die with two 1 um range-3 units
    The fast die never trims into range 3, but the span row holds every range at every corner.
@@ -205,6 +204,43 @@ Range-3 span of the fast die with two 1 um range-3 units
    two 0.165 um units 119.8 mV and two 0.22/1.33 um units 119.9 mV, since narrow and short
    devices carry more than their W/L. Two 0.22/1.7 um units give 120.9 mV, and the stand-in
    start-up at ss, 85 C, 1.08 V stayed at 40 us.
+
+Start-up at the slow die when hot, with 1.7 um range-3 units
+   The drawing above (12 pF of Cc, a quarter of it on vssa, 1.7 um range-3 units, the 24/70 um
+   mirror) took 67.6 us at ss, 85 C, 1.08 V at the trimmed code + 3, and 51.4 and 58.7 us at
+   codes 22 and 25 (``signoff sim`` of the startup bench at slow_cold, 85 C, on ec9eb07, the
+   same as its CI). The 1.7 um units that the fast die's span needs leave the slow die's pass
+   device deeper in its linear region. vprobe came within 3 % of final about 30 us after the
+   ramp and then crept up at the loop's crossover, 7 kHz at that case with 12 pF. A stronger
+   range 3 is ruled out twice over: 0.22/1 um units compress the fast die's range-3 span to
+   117 mV and take the phase margin at ss, -20 C, 1.32 V from 50.2 to 48.3 deg.
+
+   We ran the start-up deck of that case (code 28) on the extracted netlist with its devices
+   edited (settle times in us, the bench's DC final), and the loop gain at the nine ldo_ac cases:
+
+   ==========================================================  ===========  ===================
+   Variant                                                     Start-up     Phase margin, worst
+   ==========================================================  ===========  ===================
+   as drawn                                                    67.6         50.2 deg
+   half of Cc on vssa                                          56.4         50.2 deg
+   0.22/1 um range-3 units, half of Cc on vssa                 36.7         48.3 deg
+   6 pF of Cc alone                                            not run      40.0 deg
+   6 pF of Cc with 200 kohm in series, a quarter on vssa       29.1         75.2 deg
+   6 pF of Cc with 200 kohm in series, half on vssa            27.2         75.2 deg
+   the same with the 24/110 um mirror                          29.0         74.2 deg
+   ==========================================================  ===========  ===================
+
+   Fix: Rz of 200 kohm in series with Cc, and Cc halved to 6 pF. Its zero near 130 kHz lifts the
+   phase margin at the cold corners, where the output pole at vprobe sits near the crossover, so
+   the smaller Cc doubles the hot crossover and the start-up slew. Half of Cc goes to vssa, so
+   the gate starts the ramp at half of vdda, which shortens the slow die's slew at little cost
+   to the fast die (10.1 us at ff, -20 C, 1.32 V, overshooting to 0.50 V for a final of 0.43 V).
+   We also drew the 24/110 um mirror again with Rz. At code 22 the slow die at 85 C then
+   overshot its final by 1.1 % and came back through the mirror's slow pole, settling in
+   42.9 us, and the OTA gain at fast_hot stayed at 37.7 dB (37.5 dB with 24/70 um in the CI of
+   ec9eb07, 43.5 dB with 24/110 um and the 0.22 um first unit). The fast die's gate sits
+   19 mV nearer the OTA's ceiling with the 0.26 um first unit (gate margin 61 against 80 mV),
+   which is the likelier cause of that loss; it was not run apart. The mirror stays 24/70 um.
 
 Whole circuit
 -------------

@@ -375,8 +375,8 @@ The regulator change (four pass units switched by the range bits, a 4/20 um pair
      - Start-up took 66.5 us at ss, 85 C, 1.08 V: the pass units ran linear and the 24/110 um
        mirror's lag left a 3 % overshoot.
      - serious
-     - Two 0.22/1.7 um range-3 units, a 0.26 um first unit, a 24/70 um mirror, 12 pF Cc with a
-       quarter to vssa (design notes).
+     - Rz of 200 kohm in series with a 6 pF Cc, half of it to vssa, and three pass units in
+       range 3 (design notes).
      - Rows startup_hot and startup_cold; make startup-crossings.
    * - W6
      - The gate is highest at -20 C, 1.32 V, light load, not at 85 C.

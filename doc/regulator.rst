@@ -3,7 +3,8 @@ Regulator
 
 The probe supply vprobe comes from a pMOS pass device whose gate is driven by a pMOS-input
 five-transistor OTA. The OTA compares a ladder tap (fb, on the diode side) with the bench
-reference vref (0.39 V through 10 kohm), and Cc from the gate to vdda sets the dominant pole.
+reference vref (0.39 V through 10 kohm). Cc at the gate sets the dominant pole, and Rz in series
+with it a zero near the crossover.
 The bias block mirrors the 1 uA bench current into the OTA tail (0.25 uA) and the two shifter
 tails. The ladder has four overlapping ranges of 32 codes, selected by range[1:0] and
 trim[4:0].
@@ -16,14 +17,16 @@ Device                        Size (um)               Reason
 ============================  ======================  =================================================
 OTA input pair                4/20 (2 x 4/10),        Widest pair whose tail node keeps the output
                               wells on vdda           ceiling over the fast die's gate at 1.32 V.
-OTA nMOS mirror               24/70 (11 x 24/6.4)     Near weak inversion, so the output keeps its gain
-                                                      down to a 0.2 V gate. The length sets the
-                                                      start-up overshoot (see below).
+OTA nMOS mirror               24/110 (11 x 24/10)     Near weak inversion, so the output keeps its gain
+                                                      down to a 0.2 V gate. The length gives an Early
+                                                      voltage near 12 V.
 Pass device                   0.26/1, two 0.22/1.7    See the gate window below.
                               units in range 3
 Pass switches                 0.5/0.13 pMOS           Two in series on the inverted range bits.
-Cc (cap_cmim)                 16 units of 22.3 x      Dominant pole; 4 units to vssa set the gate's
-                              22.3, 12.0 pF           level at power-up.
+Cc (cap_cmim)                 16 units of 15.8 x      Dominant pole; 8 units to vssa set the gate's
+                              15.8, 6.0 pF            level at power-up.
+Rz (rhigh)                    three bars w = 1,       Zero near the crossover, for the phase margin
+                              200 kohm                at the cold corners (see below).
 C_L (cap_cmim)                5.8 x 5.8, 0.05 pF      The ladder's own capacitance does most of the
                                                       filtering, and more C_L costs phase margin.
 Tapped ladder segments        w = 5 to 6.5, >= 100    116 taps in equal vprobe steps of 3.905 mV.
@@ -36,9 +39,9 @@ Range decoder                 four NOR2 of 0.3/0.13   One-hot selects, so only t
 ============================  ======================  =================================================
 
 The OTA's long devices are series stacks, because the kit's model holds only up to L = 10 um.
-The mirror's stack has eleven 6.4 um units rather than seven of 10 um: each inner node
-cascodes the unit above it, and with seven units the loop's line regulation at the slow die,
-85 C, fell from 10 to 12.5 mV of vprobe per volt (the accuracy bench read 3.41 C/V).
+Each inner node of the mirror's stack cascodes the unit above it, so the number of units
+matters as well as the total length: at 24/70 um, seven 10 um units gave the slow die, 85 C,
+a line regulation of 12.5 mV of vprobe per volt against 9.6 mV/V with eleven 6.4 um units.
 
 Trim ranges
 -----------
@@ -87,29 +90,30 @@ at every corner. Giving ranges 1 to 3 two to four units compressed the fast die'
 Stability and start-up
 ----------------------
 
-The loop has the dominant pole at the gate (Cc), the output pole at vprobe (the ladder, the
-probe and C_out), the OTA mirror's pole and zero (its 16 pF of gate) and the fb node. ldo_ac
-breaks the loop at fb through 1 Mohm from a unity copy of fb, with the running ring's excess
-current drawn by a bench sink, and takes C_out from the admittance at vprobe at the crossover.
+The loop has the dominant pole at the gate (Cc), the zero of Rz and Cc, the output pole at
+vprobe (the ladder, the probe and C_out), the OTA mirror's pole and zero (its 16 pF of gate) and
+the fb node. ldo_ac breaks the loop at fb through 1 Mohm from a unity copy of fb, with the
+running ring's excess current drawn by a bench sink, and takes C_out from the admittance at
+vprobe at the crossover.
 
-C_out is 0.83 to 0.91 pF, not the 0.5 pF that the plan budgeted. The ladder's own area
+C_out is 1.1 to 1.44 pF, not the 0.5 pF that the plan budgeted. The ladder's own area
 capacitance seen at vprobe is 0.96 pF with 150 um^2 segments, 0.71 pF with 100 um^2 and 0.45 pF
 with 50 um^2 (AC runs of the ladder alone at 70 kHz with 0.01 pF of C_L), so no ladder whose
-steps meet the mismatch budget fits the 0.5 pF. The output pole is what matters: at ss, 1.32 V,
--20 C (a crossing of the specification's ranges) 150 um^2 segments with 0.2 pF of C_L gave
-48.1 deg, 0.05 pF of C_L 49.9 deg, 7.5 pF of Cc 49.7 deg, and 100 um^2 segments with 0.05 pF
-54.3 deg. A smaller Cc (5 pF) lost phase (46.6 deg), because the output pole, not the OTA
-mirror's pole and zero near 20 and 40 kHz, sets the margin there.
+steps meet the mismatch budget fits the 0.5 pF. The output pole then sits near the crossover at
+the cold corners, and Cc alone had to be 12 pF to keep 50 deg at ss, -20 C, 1.32 V (6 pF alone
+gave 40 deg there). Rz of 200 kohm in series with Cc puts a zero at 1 / (2 pi Rz Cc), about
+130 kHz, which gives that phase back, so Cc is 6 pF. The smaller Cc doubles the crossover of the
+hot slow die, where the pass device works near its linear region and the loop is slowest.
 
-Start-up needs no assist. A quarter of Cc runs from the gate to vssa, so the gate starts the
-ramp at three quarters of vdda, just under the pass device's threshold, and the OTA pulls it
-down from there at I_tail / Cc (21 mV/us). At the end of the slew the mirror's gate lags the
-output, which leaves vprobe a small overshoot that decays at the loop's crossover. The slowest
-case is the slow die at 85 C and 1.08 V with the heavier load (the trimmed code + 3), where the
-hot ring's current holds the crossover near 10 kHz. An earlier drawing with 1 um range-3 units
-settled there in 47.8 us (Design notes), and the row startup_hot holds the final one to 50 us. The start-up bench
-judges vprobe against the DC value of the regulator with the running ring's mean current
-drawn, and ends a run once vprobe has held in the band for 12 us (Design notes, CI time).
+Start-up needs no assist. Half of Cc runs from Rz to vssa, so the gate starts the ramp at half
+of vdda, between the slow die's final gate when hot (0.29 V at 1.08 V) and the fast die's when
+cold (0.73 V at 1.32 V), and the OTA slews it from there at I_tail / Cc (42 mV/us). The slow die
+at 85 C and 1.08 V, where the hot ring's current holds the crossover near 12 kHz, settles in 21
+to 28 us at its trimmed code and 3 codes either side (signoff sim of the startup bench), and
+the fast die, whose gate starts under its final level at 1.32 V, overshoots briefly and
+settles sooner. The start-up bench judges vprobe against the DC value of the regulator with
+the running ring's mean current drawn, and ends a run once vprobe has held in the band for
+12 us (Design notes, CI time).
 
 Supply sensitivity
 ------------------
