@@ -58,7 +58,7 @@ layout-png: layout
 	$(PYTHON) scripts/layout_png.py build/gds/probe.gds doc/layout_probe.png --size 700
 	$(PYTHON) scripts/layout_png.py build/gds/ota.gds doc/layout_ota.png --size 700
 	$(PYTHON) scripts/layout_png.py build/gds/ldo_pass.gds doc/layout_ldo_pass.png --size 700
-	$(PYTHON) scripts/layout_png.py build/gds/ldo_pass.gds doc/layout_ldo_pass_foot.png --size 360 --window=-26,-112,70,120
+	$(PYTHON) scripts/layout_png.py build/gds/ldo_pass.gds doc/layout_ldo_pass_foot.png --size 360 --window=-26,-88,70,120
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -62,7 +62,7 @@ The probe, the OTA and ldo_pass are drawn by short Magic scripts on the kit's de
 |---|---|---|---|
 | probe | 478 µm² | 44.9 fF | Seven stages in one row, equal neighbours, dummy devices at both ends |
 | ota | 7,865 µm² (signoff's drc run of the eleven-unit mirror; its extracted wiring capacitance was not read again) | 492 fF on the seven-unit drawing (about 330 fF of it the mirror's gate area, which the model already holds) | Input pair and mirror interdigitated with dummies |
-| ldo_pass | 159,093 µm² (a 1.55 mm ladder column beside the mux; most of the box is empty) | 5,576 fF | Ladder segments in one column with dummies at both ends, taps in order; Cc as 16 unit cap_cmim, the first column of four on vssa |
+| ldo_pass | 155,783 µm² (a 1.55 mm ladder column beside the mux; most of the box is empty) | 5,543 fF | Ladder segments in one column with dummies at both ends, taps in order; Cc as 16 unit cap_cmim, the first two columns of four on vssa; Rz as three 1 µm rhigh bars beside it |
 
 Pictures made by `make layout-png` (scripts/layout_png.py) from the GDS of the commit they are committed with: doc/layout_probe.png, doc/layout_ota.png, doc/layout_ldo_pass.png (turned 90 degrees) and doc/layout_ldo_pass_foot.png (the pass devices, pin bank, range decoder, Cc array and the foot of the ladder).
 
