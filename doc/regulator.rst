@@ -102,13 +102,15 @@ with 50 um^2 (AC runs of the ladder alone at 70 kHz with 0.01 pF of C_L), so no 
 steps meet the mismatch budget fits the 0.5 pF. The output pole then sits near the crossover at
 the cold corners, and Cc alone had to be 12 pF to keep 50 deg at ss, -20 C, 1.32 V (6 pF alone
 gave 40 deg there). Rz of 200 kohm in series with Cc puts a zero at 1 / (2 pi Rz Cc), about
-130 kHz, which gives that phase back, so Cc is 6 pF. The smaller Cc doubles the crossover of the
+130 kHz, which gives that phase back, so Cc is 6 pF. ldo_ac then reads 73.7 to 86.5 deg over
+the three corners at both temperature ends, and 85.7 deg at ss, -20 C, 1.32 V, with crossovers
+from 13 to 120 kHz (signoff sim on the drawn core). The smaller Cc doubles the crossover of the
 hot slow die, where the pass device works near its linear region and the loop is slowest.
 
 Start-up needs no assist. Half of Cc runs from Rz to vssa, so the gate starts the ramp at half
 of vdda, between the slow die's final gate when hot (0.29 V at 1.08 V) and the fast die's when
 cold (0.73 V at 1.32 V), and the OTA slews it from there at I_tail / Cc (42 mV/us). The slow die
-at 85 C and 1.08 V, where the hot ring's current holds the crossover near 12 kHz, settles in 21
+at 85 C and 1.08 V, where the hot ring's current holds the crossover near 13 kHz, settles in 21
 to 28 us at its trimmed code and 3 codes either side (signoff sim of the startup bench), and
 the fast die, whose gate starts under its final level at 1.32 V, overshoots briefly and
 settles sooner. The start-up bench judges vprobe against the DC value of the regulator with
