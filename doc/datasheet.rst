@@ -19,13 +19,13 @@ figures come from simulation only. No silicon has been measured.
 Features
 --------
 
-Figures here and below come from the clean-clone CI of commit 7411cf6 unless a line names
+Figures here and below come from the clean-clone CI of commit 61469cc unless a line names
 another run.
 
 - -20 to 85 C with a 1.08 to 1.32 V supply, one trim and calibration at 30 C
 - Worst error after trim 1.375 C over corners, temperature and supply with the trim and
-  calibration at 30 C and 1.20 V (probe model, make linearity); 0.875 C on the extracted
-  layouts with each corner trimmed at its own supply (budget 2.5 C)
+  calibration at 30 C and 1.20 V (probe model, make linearity at commit 2e308bf); 1.75 C on
+  the extracted layouts with each corner trimmed at its own supply (budget 2.5 C)
 - 8-bit code, 0.4375 C a code, code 0 at -20 C and code 240 at 85 C
 - 4.24 uA analog supply current with the 1 uA bias current
 - 29.9 us a conversion at dmax = 256, 152 pJ in the analog part and 23.7 nJ in the logic
@@ -183,7 +183,12 @@ and each such run checks itself against whole-circuit rings at its corner within
 
 .. include:: datasheet_characteristics.rst
 
-Energy and area, from the clean-clone CI of 7411cf6:
+Start-up is slowest for the slow die at 85 C and 1.08 V with the trimmed code + 3, where the
+hot ring's current holds the regulator's crossover near 13 kHz: 27.96 us in the row
+startup_hot. The start-up bench ran once more at every crossing of 1.08 and 1.32 V with -20 and
+85 C on tt, ss and ff transistors, and none took longer (Design notes).
+
+Energy and area, from the clean-clone CI of 61469cc:
 
 =====================================================  ======================  ==========================================
 Figure                                                 Value                   Taken from
@@ -194,8 +199,8 @@ Logic, standard cells placed and routed                86,097 um^2, 5,360      f
                                                        cells
 Logic, die of the stock flow                           475 x 475 um            flow bench, 44.7 % utilization
 Probe, drawn (bounding box)                            478 um^2                probe configuration
-OTA, drawn                                             11,541 um^2             ldo configuration
-ldo_pass (pass device, Cc, ladder, mux), drawn         155,755 um^2            ldo configuration
+OTA, drawn                                             7,865 um^2              ldo configuration
+ldo_pass (pass device, Cc, ladder, mux), drawn         155,783 um^2            ldo configuration
 =====================================================  ======================  ==========================================
 
 The analog energy is the supply current at typical times 1.2 V over one conversion. The
@@ -217,19 +222,19 @@ Curves
 .. figure:: datasheet_error.png
 
    Exact reading error after the 30 C trim at each corner's own supply, block level, extracted
-   (accuracy bench, clean-clone CI of 7411cf6). The code adds up to half a code (0.22 C) of
+   (accuracy bench, clean-clone CI of 61469cc). The code adds up to half a code (0.22 C) of
    rounding and the counting error of one window.
 
 .. figure:: datasheet_normalization.png
 
    The probe alone on an ideal vprobe, read against the typical master curve: supply trim
    against normalization alone, with vprobe held at the typical trim point (probe_slope bench,
-   extracted probe, clean-clone CI of 7411cf6). At typical the two are the same run.
+   extracted probe, clean-clone CI of 61469cc). At typical the two are the same run.
 
 .. figure:: datasheet_frequency.png
 
    Probe frequency against temperature after the 30 C trim, block level, extracted (accuracy
-   bench, clean-clone CI of 7411cf6).
+   bench, clean-clone CI of 61469cc).
 
 .. figure:: linearity.png
 
@@ -301,12 +306,12 @@ and listed in signoff/pending.
      - Reason
    * - Supply sensitivity
      - 2 C/V
-     - 2.81 C/V at slow_cold (typical 1.86, fast_hot 1.09)
-     - The five-transistor OTA gives 43 to 49 dB, and the slow die's feedback factor of 0.47
+     - 2.83 C/V at slow_cold (typical 1.88, fast_hot 1.30)
+     - The five-transistor OTA gives 37 to 48 dB, and the slow die's feedback factor of 0.47
        needs about 56 dB. Three attempts are recorded in doc/regulator.rst.
    * - OTA DC gain
      - 61 dB
-     - 43.6 dB at fast_hot
+     - 37.5 dB at fast_hot (43.6 dB with the earlier 0.22 um first pass unit)
      - The lv nMOS mirror's Early voltage and the pass gate's window limit the five-transistor
        OTA. Recorded out of reach after three attempts.
    * - Capacitance at vprobe
@@ -321,8 +326,6 @@ and listed in signoff/pending.
      - The probe alone on an ideal vprobe is read against the typical curve, which carries the
        typical regulator's drift of about +3 mV from 30 to 85 C. The whole sensor's error row
        is met.
-   * - Phase margin at 1.32 V
-     - 50 deg
-     - 48.97 deg at slow_cold, -20 C
-     - One attempt so far (the one-hot range decoder). The taps' own lines at vprobe are the
-       next step.
+
+The error's stretch goal of 1.5 C, which is not a limit, is missed at fast_hot (1.75 C on the
+extracted layouts), where the fast die's OTA gain is lowest. The 2.5 C limit holds.

@@ -242,6 +242,37 @@ Start-up at the slow die when hot, with 1.7 um range-3 units
    19 mV nearer the OTA's ceiling with the 0.26 um first unit (gate margin 61 against 80 mV),
    which is the likelier cause of that loss; it was not run apart. The mirror stays 24/70 um.
 
+   The start-up bench on the drawing with Rz, settle times in us, the worst of the three codes.
+   Eight crossings ran with ``signoff sim mk/crossings.toml startup`` (the configuration of
+   ``make startup-crossings``), ss at 1.08 V, 85 C with ``signoff sim`` of the startup bench at
+   slow_cold, and the other three (ss at 1.08 V, -20 C, ff at 1.32 V) are the rows startup and
+   startup_cold of the clean-clone CI of 61469cc:
+
+   =======  ==============  ==============  =============  =============
+   die      1.08 V, -20 C   1.32 V, -20 C   1.08 V, 85 C   1.32 V, 85 C
+   =======  ==============  ==============  =============  =============
+   tt       15.0            8.4             24.4           14.7
+   ss       9.1             10.0            28.0           17.4
+   ff       6.2             10.3            18.3           13.1
+   =======  ==============  ==============  =============  =============
+
+   The slowest case is still the slow die at 85 C, 1.08 V, now at the trimmed code + 3 (21.3 and
+   24.3 us at codes 22 and 25). The startup_full bench ran the trimmed code of that case to
+   100 us: vprobe settled in 24.3 us, the same as under the hold rule, which stopped the run at
+   47 us, and its mean over the last 12 us lay 0.4 mV under the DC final. Its two other codes
+   were stopped unfinished to free the cores for CI.
+
+Fast die's error after the start-up repair (open)
+   Since the CI of ec9eb07 the fast die reads 1.75 C off at the error row's worst point
+   (0.875 C in the CI of 7411cf6), so the stretch goal of 1.5 C is missed there while the
+   binding 2.5 C holds; the CI of 61469cc, with Rz, gives the same. In the same change the fast
+   die's OTA gain fell from 43.6 to 37.5 dB (ota bench) and its gate margin from 80 to 59.9 mV:
+   the 0.26 um first pass unit, which took the typical die's start-up at 85 C, 1.08 V from 46
+   to 35 us before Rz, puts the fast die's gate 20 mV nearer the OTA's ceiling, where the
+   output device has less drain room. That is the likelier cause of both; it was not run apart.
+   With Rz the typical die at 85 C, 1.08 V settles in 24.4 us, so a 0.22 um first unit again is
+   the next step, to be checked against start-up, the gate window and the error rows.
+
 Whole circuit
 -------------
 
