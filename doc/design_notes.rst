@@ -270,8 +270,13 @@ Fast die's error after the start-up repair (open)
    the 0.26 um first pass unit, which took the typical die's start-up at 85 C, 1.08 V from 46
    to 35 us before Rz, puts the fast die's gate 20 mV nearer the OTA's ceiling, where the
    output device has less drain room. That is the likelier cause of both; it was not run apart.
-   With Rz the typical die at 85 C, 1.08 V settles in 24.4 us, so a 0.22 um first unit again is
-   the next step, to be checked against start-up, the gate window and the error rows.
+   With Rz the typical die at 85 C, 1.08 V settles in 24.4 us, so we tried a 0.22 um first unit
+   again in a working copy with Rz (schematic regenerated, layout drawn and extracted, not yet
+   through LVS or a whole CI). ``signoff sim`` gave an OTA gain of 43.4 dB and an error of
+   0.875 C at fast_hot, so the stretch goal is met there again (supply sensitivity 1.19 C/V),
+   and the typical die's start-up at 85 C, 1.08 V took 18.3 us. The slow die's start-up at
+   85 C, its supply sensitivity, the steps, the spans and the gate margins were not run on it,
+   so the drawing keeps the 0.26 um unit until they are.
 
 Whole circuit
 -------------

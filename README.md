@@ -111,7 +111,7 @@ Figures from the clean-clone `.ci/run` of commit 61469cc (a path with capital le
 | trim_cover_low, trim_cover_high | ≥ 0 mV | 5.1 mV, 12.7 mV | block level, extracted | fast_hot and slow_cold, 30 °C | 6.4, 8.6 mV | met |
 | top_code_error (the RTL's code in the whole-circuit run, read against the corner's temperature) | ≤ 2.5 °C | 1.3125 °C (code 243 at 85 °C; typical 0.125 °C; slow_cold code 1, 0.4375 °C), the RTL's code equal to the arithmetic's at each corner | whole circuit, extracted, RTL in d_cosim | fast_hot | | met |
 
-error_stretch, the specification's 1.5 °C stretch goal for the error, is missed at fast_hot (1.75 °C) since the CI of ec9eb07; it read 0.875 °C in the CI of 7411cf6, and the binding 2.5 °C row holds. The same change of the regulator took the fast die's OTA gain from 43.6 to 37.5 dB, with its pass gate 20 mV nearer the OTA's ceiling from the 0.26 µm first pass unit (gate margin 59.9 against 80 mV). That is the likelier cause; it was not run apart. A 0.22 µm first unit again, which start-up with Rz may no longer need, is the next step (doc/design_notes.rst, Fast die's error after the start-up repair).
+error_stretch, the specification's 1.5 °C stretch goal for the error, is missed at fast_hot (1.75 °C) since the CI of ec9eb07; it read 0.875 °C in the CI of 7411cf6, and the binding 2.5 °C row holds. The same change of the regulator took the fast die's OTA gain from 43.6 to 37.5 dB, with its pass gate 20 mV nearer the OTA's ceiling from the 0.26 µm first pass unit (gate margin 59.9 against 80 mV). That is the likelier cause; it was not run apart. A working copy with a 0.22 µm first unit and Rz gave 43.4 dB and 0.875 °C at fast_hot and 18.3 µs of start-up for the typical die at 85 °C, 1.08 V (`signoff sim`); its other rows were not run, so the drawing keeps the 0.26 µm unit for now (doc/design_notes.rst, Fast die's error after the start-up repair).
 
 Planted faults in the same run: fraction_truncated (the interpolation fraction truncated in rtl/convert.sv) was caught by logic_bench with 95 failed checks; pulldown_half_length (the probe's pull-downs drawn at half their length, schematic and layout) was caught by model_error at 11.7 to 12.6 °C. The ldo configuration beside it took 1,514 s for its rows and 1,928 s for its two faults on two cores. The logic bench's worst readings of the model over −20 to 85 °C at the three supplies were −0.50 °C at typical, −1.31 °C at slow_cold and +0.875 °C at fast_hot, with valid 41 ref_clk cycles after each window. The logic is 3,566 generic Yosys cells with 688 flip-flops (`make synth`). Through the stock OpenROAD flow (the bench flow in the same run, and `signoff sim` of commit 200e869 alike) it is 5,360 standard cells (fill aside; 683 flip-flops, 248 clock-tree cells) with 86,097 µm² of cell area on a 475 × 475 µm die at 44.7 % utilization, and one conversion at dmax = 256 costs 23.7 nJ (794 µW over 29.9 µs, OpenROAD's report_power at the typical library on the activity of a gate-level Icarus run of that conversion). The worst setup path is the rst_n release bound; the Gray crossing keeps 24.5 ns of slack against its 25 ns bound.
 
