@@ -17,9 +17,9 @@ Device                        Size (um)               Reason
 ============================  ======================  =================================================
 OTA input pair                4/20 (2 x 4/10),        Widest pair whose tail node keeps the output
                               wells on vdda           ceiling over the fast die's gate at 1.32 V.
-OTA nMOS mirror               24/110 (11 x 24/10)     Near weak inversion, so the output keeps its gain
-                                                      down to a 0.2 V gate. The length gives an Early
-                                                      voltage near 12 V.
+OTA nMOS mirror               24/70 (11 x 24/6.4)     Near weak inversion, so the output keeps its gain
+                                                      down to a 0.2 V gate. A longer mirror lets
+                                                      vprobe overshoot at start-up (Design notes).
 Pass device                   0.26/1, two 0.22/1.7    See the gate window below.
                               units in range 3
 Pass switches                 0.5/0.13 pMOS           Two in series on the inverted range bits.
