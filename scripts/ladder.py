@@ -120,7 +120,7 @@ def um(value):
 
 
 def end_bar(name, start, end, resistance):
-    """An untapped end of the ladder, in equal series pieces of END_WIDTH."""
+    """An untapped rhigh bar (a ladder end or Rz), in equal series pieces of END_WIDTH."""
     lines, node = [], start
     pieces = split(resistance, END_WIDTH, END_PIECE_MAX)
     for index, length in enumerate(pieces):
