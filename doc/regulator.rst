@@ -20,7 +20,7 @@ OTA input pair                4/20 (2 x 4/10),        Widest pair whose tail nod
 OTA nMOS mirror               24/70 (11 x 24/6.4)     Near weak inversion, so the output keeps its gain
                                                       down to a 0.2 V gate. A longer mirror lets
                                                       vprobe overshoot at start-up (Design notes).
-Pass device                   0.26/1, two 0.22/1.7    See the gate window below.
+Pass device                   0.22/1, two 0.22/1.7    See the gate window below.
                               units in range 3
 Pass switches                 0.5/0.13 pMOS           Two in series on the inverted range bits.
 Cc (cap_cmim)                 16 units of 15.8 x      Dominant pole; 8 units to vssa set the gate's
@@ -77,10 +77,11 @@ the floor, and the fast die at 0.43 V and 1.32 V a narrow one to keep it under t
 0.22/1 um device, 1.7 uA: 0.06 V at ss, -20 C, 1.08 V against 0.67 V at ff, -20 C, 1.32 V).
 
 The trim point tells the slow die apart, because it alone trims into range 3. So the pass
-device is one 0.26/1 um unit, and two 0.22/1.7 um units join it in range 3 through two series
-switches on the inverted range bits. The first unit is as wide as the fast die's ceiling allows
-(60 mV of gate margin at ff, -20 C, 1.32 V against 80 mV with 0.22 um). Three units hold the
-slow die's gate at 0.29 to 0.32 V at 85 C and 1.08 V, where two left it at 0.24 to 0.27 V with
+device is one 0.22/1 um unit, and two 0.22/1.7 um units join it in range 3 through two series
+switches on the inverted range bits. The first unit leaves the fast die 80 mV of gate margin at
+ff, -20 C, 1.32 V. A 0.26 um first unit left 60 mV and cost the fast die's OTA 6 dB of gain
+and the error its stretch goal at fast_hot (Design notes). Three units hold the
+slow die's gate at 0.27 to 0.30 V at 85 C and 1.08 V, where two left it at 0.24 to 0.27 V with
 the pass device near its linear region (see start-up below). Every range drives the same unit
 at ranges 0 to 2, so the typical die behaves the same on either side of the taps that ranges 1 and 2 share. A fast die in range 3
 (which no fast die uses) still regulates at 1.32 V, so every range meets the step and span rows
@@ -102,16 +103,16 @@ with 50 um^2 (AC runs of the ladder alone at 70 kHz with 0.01 pF of C_L), so no 
 steps meet the mismatch budget fits the 0.5 pF. The output pole then sits near the crossover at
 the cold corners, and Cc alone had to be 12 pF to keep 50 deg at ss, -20 C, 1.32 V (6 pF alone
 gave 40 deg there). Rz of 200 kohm in series with Cc puts a zero at 1 / (2 pi Rz Cc), about
-130 kHz, which gives that phase back, so Cc is 6 pF. ldo_ac then reads 73.7 to 86.5 deg over
-the three corners at both temperature ends, and 85.7 deg at ss, -20 C, 1.32 V, with crossovers
-from 13 to 120 kHz (signoff sim on the drawn core). The smaller Cc doubles the crossover of the
+130 kHz, which gives that phase back, so Cc is 6 pF. ldo_ac then reads 73.6 to 86.0 deg over
+the three corners at both temperature ends, and 85.6 deg at ss, -20 C, 1.32 V, with crossovers
+from 12 to 116 kHz (signoff sim on the drawn core with the 0.22 um first pass unit). The smaller Cc doubles the crossover of the
 hot slow die, where the pass device works near its linear region and the loop is slowest.
 
 Start-up needs no assist. Half of Cc runs from Rz to vssa, so the gate starts the ramp at half
-of vdda, between the slow die's final gate when hot (0.29 V at 1.08 V) and the fast die's when
-cold (0.73 V at 1.32 V), and the OTA slews it from there at I_tail / Cc (42 mV/us). The slow die
-at 85 C and 1.08 V, where the hot ring's current holds the crossover near 13 kHz, settles in 21
-to 28 us at its trimmed code and 3 codes either side (signoff sim of the startup bench), and
+of vdda, between the slow die's final gate when hot (0.27 to 0.30 V at 1.08 V) and the fast
+die's when cold (0.71 V at 1.32 V), and the OTA slews it from there at I_tail / Cc (42 mV/us). The slow die
+at 85 C and 1.08 V, where the hot ring's current holds the crossover near 12 kHz, settles in 23
+to 31 us at its trimmed code and 3 codes either side (signoff sim of the startup bench), and
 the fast die, whose gate starts under its final level at 1.32 V, overshoots briefly and
 settles sooner. The start-up bench judges vprobe against the DC value of the regulator with
 the running ring's mean current drawn, and ends a run once vprobe has held in the band for

@@ -49,13 +49,15 @@ RZ_OHMS = 200e3
 
 # Pass device: one unit that is always on and two more that join in range 3, through two
 # series switches on the inverted range bits. The slow die trims into range 3; with three
-# units its gate sits at 0.29 to 0.32 V at 1.08 V and 85 C (0.24 to 0.27 V with the former
+# units its gate sits at 0.27 to 0.30 V at 1.08 V and 85 C (0.24 to 0.27 V with the former
 # two), further from the linear region where the loop's crossover falls. Every other die must keep
-# its gate under the OTA's ceiling at 1.32 V with the first unit alone, which is why that one
-# is only 0.26 um wide (0.3 um left the fast die 46 mV of gate margin at -20 C).
+# its gate under the OTA's ceiling at 1.32 V with the first unit alone. A 0.26 um first unit,
+# which helped the typical die's start-up when hot before Rz, put the fast die's gate 20 mV
+# nearer that ceiling and cost its OTA 6 dB of gain (0.3 um left 46 mV of gate margin at -20 C),
+# so with Rz the first unit is 0.22 um like the others.
 PASS_W = 0.22
 PASS_L = 1.0
-PASS_FIRST_W = 0.26
+PASS_FIRST_W = 0.22
 PASS_SWITCH = "w=0.5u l=0.13u"
 PASS_RANGE3_UNITS = 2
 # Range 3 also serves the fast die in the step and span rows, whose gate at 1.32 V must stay
