@@ -788,22 +788,47 @@ def point_name(condition):
     return name.replace("+", "p").replace("-", "m").replace(".", "p")
 
 
+# The model bench's probe grid and its regulator runs by range are independent decks, run up to
+# MODEL_JOBS side by side, each ngspice on one thread and under a name of its own. One after the
+# other they took 10 of the bench's 16 minutes, and the bench at three corners is the last run
+# of CI under the planted fault pulldown_half_length.
+MODEL_JOBS = 4
+
+
 def model_gains(sensor, law):
-    """vprobe of every setting at 30 C and 1.2 V, a deck a range, with the sink following the
-    running ring's current. A range whose KLU run fails is run again on the default solver, which
-    is slower but held the operating points where KLU fell back to a transient one (slow_cold,
-    range 1 code 0). Returns the vprobe by setting and how many ranges took the default solver."""
-    found, slow = {}, 0
-    for range_code in range(trim.RANGES):
+    """vprobe of every setting at 30 C and 1.2 V, a deck a range, the ranges side by side, with
+    the sink following the running ring's current. A range whose KLU run fails is run again on
+    the default solver, which is slower but held the operating points where KLU fell back to a
+    transient one (slow_cold, range 1 code 0). Returns the vprobe by setting and how many ranges
+    took the default solver."""
+    def one(range_code):
+        part = block.Sensor(f"{sensor.label}_range{range_code}")
         loads = {block.Condition(design.T_TRIM, model.VDDA_NOMINAL, (range_code, code)): 0.0 for code in range(trim.CODES)}
         try:
-            values = sensor.vprobe(loads, law)
+            return part.vprobe(loads, law), 0
         except spice.SimulationError as fault:
             print(f"range {range_code} again on the default solver: {fault}", file=sys.stderr)
-            values = sensor.vprobe(loads, law, solver="")
-            slow += 1
-        found.update({condition.setting: value for condition, value in values.items()})
+            return part.vprobe(loads, law, solver=""), 1
+
+    found, slow = {}, 0
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(MODEL_JOBS, trim.RANGES)) as pool:
+        for values, fallback in pool.map(one, range(trim.RANGES)):
+            found.update({condition.setting: value for condition, value in values.items()})
+            slow += fallback
     return found, slow
+
+
+def grid_rings(sensor, label, points):
+    """The probe alone at each point of the model grid, in up to MODEL_JOBS decks side by side:
+    {point: probe.Ring}."""
+    parts = whole.chunks(points, MODEL_JOBS)
+    runners = [probe.Runner(sensor.runner.vdd, sensor.runner.cells_lines, label=f"{label}_grid{index + 1}")
+               for index in range(len(parts))]
+    rings = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(parts)) as pool:
+        for found in pool.map(lambda job: job[0].rings(job[1]), zip(runners, parts)):
+            rings.update(found)
+    return rings
 
 
 def model_fit(label, run):
@@ -825,7 +850,7 @@ def model_fit(label, run):
     print(f"probe grid of {len(MODEL_GRID_TEMPERATURES)} temperatures by {MODEL_GRID_LEVELS} levels", file=sys.stderr)
     grid = {(temp, float(v)): probe.Point(temp, float(v), guess_frequency(temp) * math.exp(design.S_PER_V * (v - v_trim)), vdd)
             for temp in MODEL_GRID_TEMPERATURES for v in levels}
-    rings = sensor.runner.rings(list(grid.values()))
+    rings = grid_rings(sensor, label, list(grid.values()))
     stopped = [key for key, point in grid.items() if rings[point].stopped]
     if stopped:
         where = ", ".join(f"{temp:g} C {1e3 * v:.1f} mV" for temp, v in stopped)

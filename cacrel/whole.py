@@ -1,5 +1,6 @@
 """Decks of the whole analog circuit for the command benches: DC trim codes and probe transients."""
 
+import concurrent.futures
 import math
 
 from . import design, spice, trim
@@ -49,24 +50,55 @@ def body(temp, vdd, setting, control, extra=(), solver=SOLVER):
                       *stimulus(vdd, setting), *extra, ".control", "set num_threads=1", *control, ".endc"])
 
 
-def dc_points(name, temp, vdd, settings, nodes):
-    """Voltages of nodes at each (range, code) setting with the ring held at its DC point, in one
-    run, as {setting: {node: volts}}. A node inside the analog top is named by its path, such as
-    xdut.fb."""
+# Every held-ring operating point of a sweep starts from scratch (each goes through gmin
+# stepping), so a sweep is split into DC_JOBS decks of neighbouring settings that run side by
+# side, each ngspice on one thread. A sweep of 128 settings took 8 to 10 minutes as one deck in
+# CI, where the ldo configuration's planted fault runs it at three corners one after the other.
+DC_JOBS = 4
+
+
+def chunks(items, count):
+    """items in at most count runs of neighbours, as equal as can be, in their order."""
+    items = list(items)
+    count = max(1, min(count, len(items)))
+    size, extra = divmod(len(items), count)
+    out, start = [], 0
+    for index in range(count):
+        end = start + size + (1 if index < extra else 0)
+        out.append(items[start:end])
+        start = end
+    return out
+
+
+def dc_points(name, temp, vdd, settings, nodes, jobs=DC_JOBS):
+    """Voltages of nodes at each (range, code) setting with the ring held at its DC point, as
+    {setting: {node: volts}}, from up to jobs decks run side by side (name_1, name_2, ...; one
+    deck keeps name). A node inside the analog top is named by its path, such as xdut.fb."""
     def label(node, r, c):
         return f"{node.replace('.', '_')}_r{r}c{c}"
-    control = []
-    for setting in settings:
-        control += [f"alter v{pin} dc={level * vdd}" for pin, level in setting_levels(setting).items()]
-        control.append("op")
-        control += [f'echo "{label(node, *setting)} = $&v({node})"' for node in nodes]
-    log = spice.run(name, body(temp, vdd, settings[0], control, solver=""))
-    spice.operating_points_converged(log, name)
-    found = spice.measures(log)
-    try:
-        return {(r, c): {node: found[label(node, r, c).lower()] for node in nodes} for r, c in settings}
-    except KeyError as missing:
-        raise spice.SimulationError(f"{name}: no DC value for {missing}") from None
+
+    def run(deck, part):
+        control = []
+        for setting in part:
+            control += [f"alter v{pin} dc={level * vdd}" for pin, level in setting_levels(setting).items()]
+            control.append("op")
+            control += [f'echo "{label(node, *setting)} = $&v({node})"' for node in nodes]
+        log = spice.run(deck, body(temp, vdd, part[0], control, solver=""))
+        spice.operating_points_converged(log, deck)
+        found = spice.measures(log)
+        try:
+            return {(r, c): {node: found[label(node, r, c).lower()] for node in nodes} for r, c in part}
+        except KeyError as missing:
+            raise spice.SimulationError(f"{deck}: no DC value for {missing}") from None
+
+    parts = chunks(settings, jobs)
+    decks = [name] if len(parts) == 1 else [f"{name}_{index + 1}" for index in range(len(parts))]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(parts)) as pool:
+        runs = [pool.submit(run, deck, part) for deck, part in zip(decks, parts)]
+        values = {}
+        for future in runs:
+            values.update(future.result())
+    return values
 
 
 def dc_vprobe(name, temp, vdd, settings=None):

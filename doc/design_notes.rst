@@ -862,6 +862,33 @@ The start-up bench at fast_hot ended CI by itself
    of 7411cf6 the bench took 784 s at fast_hot (1,310 before), the rows 1,526 s against 1,846, and the whole
    CI 32.8 minutes against 38.0.
 
+CI doubled with the start-up rows at both temperature ends
+   The clean-clone CI of 61469cc took 75.3 minutes against 32.8 for 7411cf6. The rows
+   startup_hot and startup_cold added four start-up benches, each a trim search and three
+   transients side by side (one hot transient took 14.6 minutes beside seven other runs), and
+   signoff started them after every other row's runs. The cacrel rows (3,447 s) and the ldo
+   configuration beside them (rows 1,514 s, then its planted fault trim_bits_reversed, which runs
+   the 128-setting held-ring sweep at three corners one after the other, 1,926 s) ended
+   together, and the planted fault pulldown_half_length then ran the model bench at three
+   corners on three of the eight cores for 958 s.
+
+   Tried and not kept: reltol 1e-3 in the start-up deck. At typical, 85 C it took 6,887 time
+   points instead of 23,857 and gave the same settle time (14.98 against 15.05 us), but at ss,
+   85 C, 1.08 V it stopped at 33.4 us with a timestep too small on ibias, as 5e-4 had
+   (Start-up deck tolerances).
+
+   Changes, each run against the code before it on the same drawing:
+
+   - the rows startup_hot and startup_cold come first among the project rows, so signoff starts
+     their runs right after those of the locked rows;
+   - the held-ring sweep runs as four decks of 32 settings side by side. Every operating point
+     of it starts with gmin stepping anyway, and the ldo configuration's steps bench at typical
+     gave the same 128 values to the printed digit, in 2.6 minutes against 8 to 11 beside other
+     runs;
+   - the model bench runs its probe grid as four decks and its four ranges of regulator runs
+     side by side: at typical every one of its 89 log lines was the same, in 564 s against 912 s
+     (the two ran together, beside two start-up transients).
+
 Block-level sensor figures
 --------------------------
 
