@@ -791,8 +791,9 @@ def point_name(condition):
 # The model bench's probe grid and its regulator runs by range are independent decks, run up to
 # MODEL_JOBS side by side, each ngspice on one thread and under a name of its own. One after the
 # other they took 10 of the bench's 16 minutes, and the bench at three corners is the last run
-# of CI under the planted fault pulldown_half_length.
-MODEL_JOBS = 4
+# of CI under the planted fault pulldown_half_length. Two at a time keeps those three benches
+# within the 8 cores; one deck and four side by side gave the same figures to the last digit.
+MODEL_JOBS = 2
 
 
 def model_gains(sensor, law):
@@ -805,7 +806,7 @@ def model_gains(sensor, law):
         part = block.Sensor(f"{sensor.label}_range{range_code}")
         loads = {block.Condition(design.T_TRIM, model.VDDA_NOMINAL, (range_code, code)): 0.0 for code in range(trim.CODES)}
         try:
-            return part.vprobe(loads, law), 0
+            return part.vprobe(loads, law, fallback=False), 0
         except spice.SimulationError as fault:
             print(f"range {range_code} again on the default solver: {fault}", file=sys.stderr)
             return part.vprobe(loads, law, solver=""), 1

@@ -2,6 +2,7 @@
 the running probe's mean current from vprobe, and the probe alone on that vprobe with the shifter
 on the same vdda."""
 
+import sys
 from dataclasses import dataclass
 
 import numpy as np
@@ -89,10 +90,13 @@ class Sensor:
         self.runner = probe.Runner(spice.corner()["vdd"], spice.circuit_lines(top=False, header=header),
                                    label=f"{label}_probe")
 
-    def vprobe(self, loads, law=None, solver=whole.SOLVER):
+    def vprobe(self, loads, law=None, solver=whole.SOLVER, fallback=True):
         """vprobe of the regulator at each condition with the sink at its current, in one run:
         {Condition: sink (A)} -> {Condition: V}. A SinkLaw draws its current on top. solver is
-        the deck's solver option line, KLU unless given."""
+        the deck's solver option line, KLU unless given. With fallback, a KLU run in which an
+        operating point fell back to a transient one runs again on the default solver (name_default);
+        in the clean-clone CI of 07a8345 KLU left one point of a mismatch sample 39 mV low that
+        way, and the default solver gave the other points to the printed digit."""
         control = []
         for index, (condition, sink) in enumerate(loads.items()):
             control += [f"option temp={condition.temp:g}", f"alter vdda dc={condition.vdd:g}",
@@ -102,7 +106,15 @@ class Sensor:
         self.count += 1
         name = f"{self.label}_dc_{self.count}"
         log = spice.run(name, regulator_deck(control, law, solver))
-        spice.operating_points_converged(log, name)
+        try:
+            spice.operating_points_converged(log, name)
+        except spice.SimulationError as fault:
+            if not (fallback and solver):
+                raise
+            print(f"{fault}; run again on the default solver", file=sys.stderr)
+            name = f"{name}_default"
+            log = spice.run(name, regulator_deck(control, law, ""))
+            spice.operating_points_converged(log, name)
         found = spice.measures(log)
         try:
             return {condition: found[f"vprobe_{index}"] for index, condition in enumerate(loads)}

@@ -52,9 +52,11 @@ def body(temp, vdd, setting, control, extra=(), solver=SOLVER):
 
 # Every held-ring operating point of a sweep starts from scratch (each goes through gmin
 # stepping), so a sweep is split into DC_JOBS decks of neighbouring settings that run side by
-# side, each ngspice on one thread. A sweep of 128 settings took 8 to 10 minutes as one deck in
-# CI, where the ldo configuration's planted fault runs it at three corners one after the other.
-DC_JOBS = 4
+# side, each ngspice on one thread, with the same values (four decks of 32 gave all 128 to the
+# printed digit). A sweep of 128 settings took 8 to 10 minutes as one deck in CI, where the ldo
+# configuration's planted fault runs it at three corners one after the other. Four decks a
+# sweep put 16 threads on the 8 cores of CI beside the cacrel configuration, so two it is.
+DC_JOBS = 2
 
 
 def chunks(items, count):

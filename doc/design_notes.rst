@@ -889,6 +889,26 @@ CI doubled with the start-up rows at both temperature ends
      side by side: at typical every one of its 89 log lines was the same, in 564 s against 912 s
      (the two ran together, beside two start-up transients).
 
+   The clean-clone CI of 07a8345, with these changes, took 4,843 s (80.7 minutes) and failed on
+   two runs. The ldo configuration ended after 1,723 s of spec and faults (3,442 s before), but
+   its four-deck sweeps ran beside the cacrel configuration's first runs, the 8 cores carried a
+   load of 15 to 18, and the cacrel rows took 4,056 s (3,447 before). The flow bench passed its
+   30 minutes there, and one mismatch sample of the accuracy bench stopped on a KLU operating
+   point that fell back to a transient one (next note). So the CI is bound by the cores, and
+   splitting a bench only helps where cores stand idle, which is at the planted faults' runs.
+   The sweep and the model bench now take two decks at a time, which keeps the three model
+   benches of the planted fault within the 8 cores, and the flow bench has 20 minutes (60 with
+   signoff's patience).
+
+KLU's transient fallback in a mismatch sample
+   In the clean-clone CI of 07a8345 the accuracy bench's mismatch sample 2 at typical stopped:
+   in its regulator deck of 42 operating points, KLU's gmin and source stepping failed at one
+   point (-20 C), ngspice took a transient operating point and gave vprobe 0.5897 V where its
+   neighbours read 0.629 V, and the bench's check of the log stopped the run. The same deck on
+   the default solver converged at every point, and gave 0.629213 V there and the other 41
+   values to the printed digit. A block-level regulator deck now runs once more on the default
+   solver when KLU fell back to a transient point; a fallback there too still stops the bench.
+
 Block-level sensor figures
 --------------------------
 

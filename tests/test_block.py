@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from cacrel import benches, block, master, measure, probe, spice
+from cacrel import benches, block, master, measure, probe, spice, whole
 
 SAMPLE_HEADER = """* typical temp=30 sample 3
 .lib /kit/models/cornerMOSlv.lib mos_tt_mismatch
@@ -210,3 +210,48 @@ def test_transient_operating_point_fails():
 
 def test_converged_operating_points_pass():
     spice.operating_points_converged("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nvprobe_0 = 0.63\n", "settings")
+
+
+# A KLU run whose operating point fell back to a transient one runs again on the default solver
+
+TRANSIENT = "Note: Transient op started\nNote: Transient op finished successfully\n"
+
+
+def bare_sensor(monkeypatch, answers):
+    """A Sensor whose regulator runs answer from answers[solver line] and are recorded."""
+    sensor = object.__new__(block.Sensor)
+    sensor.label, sensor.count = "accuracy", 0
+    runs = []
+    monkeypatch.setattr(block, "regulator_deck", lambda control, law=None, solver=whole.SOLVER: solver)
+    monkeypatch.setattr(spice, "run", lambda name, body: runs.append((name, body)) or answers[body])
+    return sensor, runs
+
+
+LOADS = {block.Condition(30.0, 1.2, (1, 3)): 0.0, block.Condition(85.0, 1.2, (1, 3)): 2e-7}
+
+
+def test_transient_fallback_under_klu_runs_again_on_the_default_solver(monkeypatch):
+    sensor, runs = bare_sensor(monkeypatch, {whole.SOLVER: "vprobe_0 = 0.6291\n" + TRANSIENT + "vprobe_1 = 0.5897\n",
+                                             "": "vprobe_0 = 0.6291\nvprobe_1 = 0.6292\n"})
+    values = sensor.vprobe(LOADS)
+    assert [name for name, _ in runs] == ["accuracy_dc_1", "accuracy_dc_1_default"]
+    assert list(values.values()) == [pytest.approx(0.6291), pytest.approx(0.6292)]
+
+
+def test_clean_klu_run_is_not_run_again(monkeypatch):
+    sensor, runs = bare_sensor(monkeypatch, {whole.SOLVER: "vprobe_0 = 0.6291\nvprobe_1 = 0.6292\n"})
+    sensor.vprobe(LOADS)
+    assert [name for name, _ in runs] == ["accuracy_dc_1"]
+
+
+def test_fallback_on_the_default_solver_too_fails(monkeypatch):
+    sensor, _ = bare_sensor(monkeypatch, {whole.SOLVER: TRANSIENT, "": TRANSIENT + "vprobe_0 = 0.1\nvprobe_1 = 0.1\n"})
+    with pytest.raises(spice.SimulationError, match="accuracy_dc_1_default"):
+        sensor.vprobe(LOADS)
+
+
+def test_without_fallback_the_klu_fault_is_raised(monkeypatch):
+    sensor, runs = bare_sensor(monkeypatch, {whole.SOLVER: TRANSIENT})
+    with pytest.raises(spice.SimulationError, match="accuracy_dc_1"):
+        sensor.vprobe(LOADS, fallback=False)
+    assert len(runs) == 1

@@ -40,12 +40,18 @@ def fake_runs(monkeypatch, broken=None):
 
 def test_sweep_merges_every_deck(monkeypatch):
     decks = fake_runs(monkeypatch)
-    values = whole.dc_points("settings", 30.0, 1.2, trim.all_settings(), ["vprobe", "xdut.fb"])
+    values = whole.dc_points("settings", 30.0, 1.2, trim.all_settings(), ["vprobe", "xdut.fb"], jobs=4)
     assert sorted(decks) == ["settings_1", "settings_2", "settings_3", "settings_4"]
     assert len(values) == trim.RANGES * trim.CODES
     assert values[(2, 5)]["vprobe"] == pytest.approx(0.605)
     assert values[(2, 5)]["xdut.fb"] == pytest.approx(0.305)
     assert values[(0, 31)]["vprobe"] == pytest.approx(0.431)
+
+
+def test_sweep_runs_dc_jobs_decks_by_default(monkeypatch):
+    decks = fake_runs(monkeypatch)
+    whole.dc_points("settings", 30.0, 1.2, trim.all_settings(), ["vprobe"])
+    assert sorted(decks) == [f"settings_{index + 1}" for index in range(whole.DC_JOBS)]
 
 
 def test_one_deck_keeps_its_name(monkeypatch):
@@ -58,4 +64,4 @@ def test_one_deck_keeps_its_name(monkeypatch):
 def test_missing_value_in_one_deck_fails(monkeypatch):
     fake_runs(monkeypatch, broken="settings_3")
     with pytest.raises(spice.SimulationError, match="settings_3"):
-        whole.dc_points("settings", 30.0, 1.2, trim.all_settings(), ["vprobe", "xdut.fb"])
+        whole.dc_points("settings", 30.0, 1.2, trim.all_settings(), ["vprobe", "xdut.fb"], jobs=4)
