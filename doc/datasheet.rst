@@ -19,12 +19,12 @@ figures come from simulation only. No silicon has been measured.
 Features
 --------
 
-Figures here and below come from the clean-clone CI of commit 61469cc unless a line names
+Figures here and below come from the clean-clone CI of commit 2572051 unless a line names
 another run.
 
 - -20 to 85 C with a 1.08 to 1.32 V supply, one trim and calibration at 30 C
 - Worst error after trim 1.375 C over corners, temperature and supply with the trim and
-  calibration at 30 C and 1.20 V (probe model, make linearity at commit 2e308bf); 1.75 C on
+  calibration at 30 C and 1.20 V (probe model, make linearity at commit 2e308bf); 0.875 C on
   the extracted layouts with each corner trimmed at its own supply (budget 2.5 C)
 - 8-bit code, 0.4375 C a code, code 0 at -20 C and code 240 at 85 C
 - 4.24 uA analog supply current with the 1 uA bias current
@@ -184,11 +184,13 @@ and each such run checks itself against whole-circuit rings at its corner within
 .. include:: datasheet_characteristics.rst
 
 Start-up is slowest for the slow die at 85 C and 1.08 V with the trimmed code + 3, where the
-hot ring's current holds the regulator's crossover near 13 kHz: 27.96 us in the row
+hot ring's current holds the regulator's crossover near 12 kHz: 31.46 us in the row
 startup_hot. The start-up bench ran once more at every crossing of 1.08 and 1.32 V with -20 and
 85 C on tt, ss and ff transistors, and none took longer (Design notes).
 
-Energy and area, from the clean-clone CI of 61469cc:
+Energy and area, from the clean-clone CI of 2572051; the logic's figures are from the flow bench
+in the clean-clone CI of 61469cc, since in that of 2572051 the bench ran past its time-out
+(the logic is the same in both):
 
 =====================================================  ======================  ==========================================
 Figure                                                 Value                   Taken from
@@ -222,19 +224,19 @@ Curves
 .. figure:: datasheet_error.png
 
    Exact reading error after the 30 C trim at each corner's own supply, block level, extracted
-   (accuracy bench, clean-clone CI of 61469cc). The code adds up to half a code (0.22 C) of
+   (accuracy bench, clean-clone CI of 2572051). The code adds up to half a code (0.22 C) of
    rounding and the counting error of one window.
 
 .. figure:: datasheet_normalization.png
 
    The probe alone on an ideal vprobe, read against the typical master curve: supply trim
    against normalization alone, with vprobe held at the typical trim point (probe_slope bench,
-   extracted probe, clean-clone CI of 61469cc). At typical the two are the same run.
+   extracted probe, clean-clone CI of 2572051). At typical the two are the same run.
 
 .. figure:: datasheet_frequency.png
 
    Probe frequency against temperature after the 30 C trim, block level, extracted (accuracy
-   bench, clean-clone CI of 61469cc).
+   bench, clean-clone CI of 2572051).
 
 .. figure:: linearity.png
 
@@ -306,12 +308,12 @@ and listed in signoff/pending.
      - Reason
    * - Supply sensitivity
      - 2 C/V
-     - 2.83 C/V at slow_cold (typical 1.88, fast_hot 1.30)
-     - The five-transistor OTA gives 37 to 48 dB, and the slow die's feedback factor of 0.47
+     - 2.95 C/V at slow_cold (typical 2.02, fast_hot 1.19)
+     - The five-transistor OTA gives 43 to 48 dB, and the slow die's feedback factor of 0.47
        needs about 56 dB. Three attempts are recorded in doc/regulator.rst.
    * - OTA DC gain
      - 61 dB
-     - 37.5 dB at fast_hot (43.6 dB with the earlier 0.22 um first pass unit)
+     - 43.4 dB at fast_hot (typical 47.5, slow_cold 48.1)
      - The lv nMOS mirror's Early voltage and the pass gate's window limit the five-transistor
        OTA. Recorded out of reach after three attempts.
    * - Capacitance at vprobe
@@ -327,5 +329,6 @@ and listed in signoff/pending.
        typical regulator's drift of about +3 mV from 30 to 85 C. The whole sensor's error row
        is met.
 
-The error's stretch goal of 1.5 C, which is not a limit, is missed at fast_hot (1.75 C on the
-extracted layouts), where the fast die's OTA gain is lowest. The 2.5 C limit holds.
+The error's stretch goal of 1.5 C, which is not a limit, is met at every corner (0.875 C at
+worst on the extracted layouts). The supply sensitivity's stretch goal of 1 C/V is missed, as
+its 2 C/V limit is.

@@ -242,7 +242,8 @@ Start-up at the slow die when hot, with 1.7 um range-3 units
    19 mV nearer the OTA's ceiling with the 0.26 um first unit (gate margin 61 against 80 mV),
    which is the likelier cause of that loss; it was not run apart. The mirror stays 24/70 um.
 
-   The start-up bench on the drawing with Rz, settle times in us, the worst of the three codes.
+   The start-up bench on the drawing with Rz and the 0.26 um first unit, settle times in us, the
+   worst of the three codes.
    Eight crossings ran with ``signoff sim mk/crossings.toml startup`` (the configuration of
    ``make startup-crossings``), ss at 1.08 V, 85 C with ``signoff sim`` of the startup bench at
    slow_cold, and the other three (ss at 1.08 V, -20 C, ff at 1.32 V) are the rows startup and
@@ -262,21 +263,53 @@ Start-up at the slow die when hot, with 1.7 um range-3 units
    47 us, and its mean over the last 12 us lay 0.4 mV under the DC final. Its two other codes
    were stopped unfinished to free the cores for CI.
 
-Fast die's error after the start-up repair (open)
-   Since the CI of ec9eb07 the fast die reads 1.75 C off at the error row's worst point
-   (0.875 C in the CI of 7411cf6), so the stretch goal of 1.5 C is missed there while the
-   binding 2.5 C holds; the CI of 61469cc, with Rz, gives the same. In the same change the fast
+Fast die's error after the start-up repair
+   Since the CI of ec9eb07 the fast die read 1.75 C off at the error row's worst point
+   (0.875 C in the CI of 7411cf6), so the stretch goal of 1.5 C was missed there while the
+   binding 2.5 C held; the CI of 61469cc, with Rz, gave the same. In the same change the fast
    die's OTA gain fell from 43.6 to 37.5 dB (ota bench) and its gate margin from 80 to 59.9 mV:
    the 0.26 um first pass unit, which took the typical die's start-up at 85 C, 1.08 V from 46
-   to 35 us before Rz, puts the fast die's gate 20 mV nearer the OTA's ceiling, where the
-   output device has less drain room. That is the likelier cause of both; it was not run apart.
-   With Rz the typical die at 85 C, 1.08 V settles in 24.4 us, so we tried a 0.22 um first unit
-   again in a working copy with Rz (schematic regenerated, layout drawn and extracted, not yet
-   through LVS or a whole CI). ``signoff sim`` gave an OTA gain of 43.4 dB and an error of
-   0.875 C at fast_hot, so the stretch goal is met there again (supply sensitivity 1.19 C/V),
-   and the typical die's start-up at 85 C, 1.08 V took 18.3 us. The slow die's start-up at
-   85 C, its supply sensitivity, the steps, the spans and the gate margins were not run on it,
-   so the drawing keeps the 0.26 um unit until they are.
+   to 35 us before Rz, put the fast die's gate 20 mV nearer the OTA's ceiling, where the
+   output device has less drain room. A listed miss worsened by more than a tenth is no repair,
+   so this had to be mended too.
+
+   Fix: with Rz the typical die's start-up no longer needs the wider unit, so the first pass
+   unit is 0.22/1 um again. Drawn and extracted (DRC, LVS and PEX clean), ``signoff sim`` gave:
+
+   - ota bench: 43.4 dB at fast_hot (37.5 with 0.26 um), 47.5 dB at typical, 48.1 dB at
+     slow_cold;
+   - accuracy bench at fast_hot (in a working copy with the same drawing, and the same in the
+     clean-clone CI of 2572051): error 0.875 C, so the stretch goal is met there again, supply
+     sensitivity 1.19 C/V;
+   - accuracy bench at slow_cold: supply sensitivity 2.95 C/V (2.83 with 0.26 um; 2.81 before
+     the start-up repair, so 5 % worse, inside the tenth), error 0.875 C;
+   - ldo_ac: phase margin 73.6 to 86.0 deg over the three corners at -20 and 85 C, 85.6 deg at
+     ss, -20 C, 1.32 V, gate margin 80.5 mV at ff, -20 C (59.9 mV with 0.26 um), crossovers
+     12 to 116 kHz;
+   - ldo configuration's steps bench at 30 C: largest step 3.925 mV, smallest span 120.31 mV
+     (slow_cold), 120.93 mV at fast_hot;
+   - start-up at ss, 85 C, 1.08 V: 31.5 us at the trimmed code + 3 (23.4 and 27.0 us at codes
+     22 and 25), against 28.0 us with 0.26 um.
+
+   The start-up bench on this drawing, settle times in us, the worst of the three codes. Eight
+   crossings ran with ``signoff sim mk/crossings.toml startup``, ss at 1.08 V, 85 C with
+   ``signoff sim`` of the startup bench at slow_cold, and ss at 1.08 V, -20 C and ff at 1.32 V
+   come from the rows startup and startup_cold of the clean-clone CI of 2572051:
+
+   =======  ==============  ==============  =============  =============
+   die      1.08 V, -20 C   1.32 V, -20 C   1.08 V, 85 C   1.32 V, 85 C
+   =======  ==============  ==============  =============  =============
+   tt       15.7            8.0             18.3           15.6
+   ss       9.4             9.5             31.5           17.5
+   ff       10.8            10.0            20.3           10.9
+   =======  ==============  ==============  =============  =============
+
+   The slowest case is still the slow die at 85 C, 1.08 V at the trimmed code + 3, with 18.5 us
+   to spare. The clean-clone CI of 2572051 gave the same figures as these runs wherever both ran
+   (ota gain, supply sensitivity, phase and gate margins, start-up at ss, 85 C), the rows that
+   the repair had to keep held at each corner (trim step 3.913 mV, span 120.22 mV, trim target
+   0.457 step, error 0.875 C, supply current 4.24 uA), and model_error and top_code_error fell
+   to 1.19 and 0.875 C (1.81 and 1.31 C with 0.26 um).
 
 Whole circuit
 -------------
@@ -897,8 +930,15 @@ CI doubled with the start-up rows at both temperature ends
    point that fell back to a transient one (next note). So the CI is bound by the cores, and
    splitting a bench only helps where cores stand idle, which is at the planted faults' runs.
    The sweep and the model bench now take two decks at a time, which keeps the three model
-   benches of the planted fault within the 8 cores, and the flow bench has 20 minutes (60 with
-   signoff's patience).
+   benches of the planted fault within the 8 cores. The clean-clone CI of 2572051 took 4,675 s
+   (77.9 minutes): cacrel rows 3,737 s and faults 790 s, ldo rows 1,176 s and faults 1,505 s,
+   every row's figure the same as in the CI of 07a8345, and mismatch sample 2 measured through
+   the default solver. It failed on the flow bench alone: that commit gave it 20 minutes, on a
+   reading of signoff's patience as a factor on a bench's minutes, which is less than the
+   default 30 that the bench had already run past in the CI of 07a8345. The flow bench now has
+   60 minutes. ``signoff sim`` of the flow bench after that change took 15.7 minutes beside the
+   CI's planted-fault runs and gave setup slack 9.549 ns, hold slack 0.111 ns and no violation,
+   as in the CI of 61469cc.
 
 KLU's transient fallback in a mismatch sample
    In the clean-clone CI of 07a8345 the accuracy bench's mismatch sample 2 at typical stopped:

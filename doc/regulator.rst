@@ -133,15 +133,18 @@ The specification asks for a pMOS-input five-transistor OTA, and three attempts 
 1    6/10 um pair, 0.5/40 um mirror, one pass device,    OTA 41.4 to 44.3 dB; 2.35 to 5.41 C/V
      one trim range (first cut)                          (accuracy bench, all three corners)
 2    4/20 um pair, 24/110 um mirror, pass units by       OTA 43.5 to 48.6 dB; 2.88 C/V at
-     range (this design)                                 slow_cold, 1.05 C/V at fast_hot
+     range (before the start-up repair)                  slow_cold, 1.05 C/V at fast_hot
 3    20/20 um pair with the same mirror                  OTA 53.2 dB at slow_cold (estimate
                                                          1.8 C/V), but 39.3 dB and a 13 mV gate
                                                          margin at fast_hot, -20 C
 ===  ==================================================  ====================================
 
-A 2/20 um pair with three or four pass units in range 3 gave 3.77 and 3.66 C/V at slow_cold
-against 3.58 C/V for this design in the same runs (all three read against an earlier master
-curve), so the pass device's headroom is not the cause. The gain that the slow die needs and the
+The design now has the pair of attempt 2, the 24/70 um mirror, Rz and three pass units in range
+3 (the start-up repair): OTA 43.4 to 48.1 dB and 2.95 C/V at slow_cold (typical 2.02, fast_hot
+1.19) in the clean-clone CI of 2572051. A 2/20 um pair with three or four pass units in range 3
+gave 3.77 and 3.66 C/V at slow_cold against 3.58 C/V for attempt 2's design in the same runs
+(all three read against an earlier master curve), so the pass device's headroom is not the
+cause. The gain that the slow die needs and the
 ceiling that the fast die needs pull the pair's size in opposite directions, so the row stays
 open. Attempt 2's figures are from ``signoff sim`` runs of the accuracy and ota benches; the
 README gives those of the recorded CI run.
