@@ -98,6 +98,7 @@ Figures from the clean-clone `.ci/run` of commit 2572051 (a path with capital le
 | trim_block_vs_whole | ≤ 0.1 step | 0.053 step | block against whole circuit | slow_cold, 30 °C | | met |
 | error_mismatch, 10 samples | ≤ 2.5 °C | 0.875 °C | block level, extracted | typical, samples 2, 3, 5, 7 and 10 | 0.44 °C (4 samples) | met |
 | model_error (model trimmed, every 0.5 °C, three supplies) | ≤ 2.5 °C | 1.1875 °C (typical 0.875) | model | fast_hot | | met |
+| supply_sensitivity_met_corners (the supply sensitivity at typical and fast_hot) | ≤ 2 °C/V | 2.02 °C/V (fast_hot 1.19) | block level, extracted | typical | | missed, pending |
 | probe_slope_error | ≤ 0.8 °C | 1.05 °C | probe alone, extracted | slow_cold | 1.29 °C | missed, pending |
 | probe_slope_change | ≤ 0.15 °C/mV | 0.144 | probe alone, extracted | slow_cold | 0.144 | met |
 | probe_gain_margin | ≥ 1.3 | 1.55 | probe alone, extracted | fast_hot | 1.55 | met |
