@@ -4,16 +4,20 @@
 * Both rows are drawn interdigitated with a dummy unit at each end, every terminal on
 * its own rail (vdda in the pair row, vssa in the mirror row), so LVS drops them.
 
-* input pair, each device two 4/10 units in series (4/20)
+* input pair, each device three 9/10 units in series (9/30)
 * Wells on vdda, not on the tail: the body effect lifts the tail node, and more
 * so at high vdda, which keeps the output ceiling above the pass gate at fast_hot.
-* W/L 0.2 is the widest pair whose tail at ff, 85 C (0.85 V) still leaves the
-* output device 0.25 V of drain room under it at the 0.60 V pass gate. A longer
-* pair loads fb and costs phase margin.
-XMp1_0 diode inp mp1_1 vdda sg13_lv_pmos w=4u l=10u ng=1
-XMp1_1 mp1_1 inp tail vdda sg13_lv_pmos w=4u l=10u ng=1
-XMp2_0 out inn mp2_1 vdda sg13_lv_pmos w=4u l=10u ng=1
-XMp2_1 mp2_1 inn tail vdda sg13_lv_pmos w=4u l=10u ng=1
+* The width sets the pair's gm/Id, which the OTA's gain follows most: 9/30
+* gives 49.4 dB at typical against 47.5 dB with 4/20, and the 30 um length keeps
+* W/L at 0.3, whose tail node still leaves the fast die's pass gate 60 mV under
+* the output's ceiling at ff, -20 C, 1.32 V (20/20 left 13 mV). The gate area
+* on fb costs the fast die 3 deg of phase margin (70.5 deg).
+XMp1_0 diode inp mp1_1 vdda sg13_lv_pmos w=9u l=10u ng=1
+XMp1_1 mp1_1 inp mp1_2 vdda sg13_lv_pmos w=9u l=10u ng=1
+XMp1_2 mp1_2 inp tail vdda sg13_lv_pmos w=9u l=10u ng=1
+XMp2_0 out inn mp2_1 vdda sg13_lv_pmos w=9u l=10u ng=1
+XMp2_1 mp2_1 inn mp2_2 vdda sg13_lv_pmos w=9u l=10u ng=1
+XMp2_2 mp2_2 inn tail vdda sg13_lv_pmos w=9u l=10u ng=1
 
 * nMOS mirror load, each device eleven 24/6.4 units in series (24/70)
 * The model holds only up to L = 10 um, so the long devices are stacks.

@@ -15,8 +15,9 @@ Sizes
 ============================  ======================  =================================================
 Device                        Size (um)               Reason
 ============================  ======================  =================================================
-OTA input pair                4/20 (2 x 4/10),        Widest pair whose tail node keeps the output
-                              wells on vdda           ceiling over the fast die's gate at 1.32 V.
+OTA input pair                9/30 (3 x 9/10),        W/L of 0.3 for the gm/Id that the gain follows,
+                              wells on vdda           with a tail node that keeps the output ceiling
+                                                      over the fast die's gate at 1.32 V, -20 C.
 OTA nMOS mirror               24/70 (11 x 24/6.4)     Near weak inversion, so the output keeps its gain
                                                       down to a 0.2 V gate. A longer mirror lets
                                                       vprobe overshoot at start-up (Design notes).
