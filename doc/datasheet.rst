@@ -201,7 +201,7 @@ Logic, standard cells placed and routed                86,097 um^2, 5,360      f
                                                        cells
 Logic, die of the stock flow                           475 x 475 um            flow bench, 44.7 % utilization
 Probe, drawn (bounding box)                            478 um^2                probe configuration
-OTA, drawn                                             7,865 um^2              ldo configuration
+OTA, drawn                                             8,789 um^2              ldo configuration
 ldo_pass (pass device, Cc, ladder, mux), drawn         155,783 um^2            ldo configuration
 =====================================================  ======================  ==========================================
 

@@ -136,7 +136,8 @@ Wider OTA pair lost the fast die's ceiling
    its lower Vsg took the tail node down, the fast die's gate margin fell to 13 mV at -20 C and
    its gain to 39.3 dB. A 2/20 um pair (with three or four pass units in range 3) moved slow_cold's
    supply sensitivity the other way (3.66 to 3.77 against 3.58 C/V in the same runs). The 4/20 um
-   pair stays.
+   pair stayed until the 9/30 um pair (Typical die's supply sensitivity after the start-up
+   repair).
 
 C_out over its budget (open)
    The ladder's area capacitance alone puts 0.96 pF at vprobe with 150 um^2 segments, and 0.71 pF
@@ -310,6 +311,61 @@ Fast die's error after the start-up repair
    the repair had to keep held at each corner (trim step 3.913 mV, span 120.22 mV, trim target
    0.457 step, error 0.875 C, supply current 4.24 uA), and model_error and top_code_error fell
    to 1.19 and 0.875 C (1.81 and 1.31 C with 0.26 um).
+
+Typical die's supply sensitivity after the start-up repair
+   The clean-clone CI of 2572051 read 2.02 C/V at typical (1.86 C/V in that of 7411cf6,
+   before the repair): at 85 C the typical die's vprobe rose 1.9 mV from 1.08 to 1.32 V. The
+   specification's row stood in the pending list for the slow die, whose figure stayed within
+   a tenth of its listed miss, so no check failed; the row supply_sensitivity_met_corners now
+   holds typical and fast_hot to the same 2 C/V. Cause: the typical die trims into range 1,
+   where none of the repair's range-3 units act and Rz does not act at DC, so only the 24/70 um
+   mirror changed its figure, taking the OTA's gain from 48.15 to 47.5 dB. The input error over
+   the supply range is 0.24 V / A, so about 8 % more of it reached vprobe.
+
+   The mirror's length sets the slow die's overshoot at start-up, so the gain had to come from
+   the pair. ``signoff sim`` of the ota, ldo_ac and accuracy benches in working copies with the
+   OTA on its schematic and the other blocks drawn (the 4/20 um row from the CI of 2572051):
+
+   ======  =====  ==================  ==============  ==================
+   pair    W/L    OTA gain, dB        gate margin,    supply
+                                      mV              sensitivity, C/V
+   ======  =====  ==================  ==============  ==================
+   4/20    0.2    47.5, 48.1, 43.4    80.5            2.02, 2.95, 1.19
+   4/30    0.13   46.9
+   6/30    0.2    48.2, 48.7, 44.2    81.9            1.93
+   6/20    0.3    48.7, 49.3, 43.4    59.8            1.76, 2.59, 1.03
+   9/30    0.3    49.4, 49.9, 44.0    60.7            1.67, 2.44, 0.94
+   ======  =====  ==================  ==============  ==================
+
+   The figures are at typical, slow_cold and fast_hot, or at typical alone where one is given;
+   the gate margin is the fast die's at -20 C, 1.32 V.
+
+   The gain follows the pair's gm/Id more than its length: at W/L 0.2 the 30 um pair gained
+   0.7 dB, and the 4/30 um pair, deeper in moderate inversion, lost 0.6 dB. A W/L of 0.3 lowers
+   the pair's Vsg, and with it the output's ceiling, so the fast die's gate margin falls by
+   20 mV; 6/30 um kept the margin but left typical 3 % under the limit. The pair is 9/30 um
+   (three 9/10 um units a side). On the drawn OTA, ``signoff sim`` gave 49.4, 49.9 and
+   44.0 dB and 1.67 C/V at typical, with the error there at 0.44 C, and ldo_ac 70.5 to
+   81.2 deg of phase margin at the three corners' temperature ends (73.6 to 86.0 before), 77.3 deg
+   at ss, -20 C, 1.32 V (85.6) and 60.7 mV of gate margin. ``make startup-crossings`` on this
+   drawing, settle times in us, the worst of the three codes:
+
+   =======  ==============  ==============  =============  =============
+   die      1.08 V, -20 C   1.32 V, -20 C   1.08 V, 85 C   1.32 V, 85 C
+   =======  ==============  ==============  =============  =============
+   tt       14.6            7.6             26.2           20.0
+   ss       13.5            9.1             26.1           15.7
+   ff       10.6            9.3             19.5           11.2
+   =======  ==============  ==============  =============  =============
+
+   The slow die at 85 C, 1.08 V is 5 us faster than with the 4/20 um pair (31.5 us); the
+   typical die at 85 C is 4 to 8 us slower (not analysed further), and every crossing keeps
+   23.8 us to the limit.
+
+   Left as they were: the ladder, and the master curve. The ladder bench at typical now prints
+   an offset of 1.39 mV and a slope of -4.6e-5 at fb (1.36 mV and -2.4e-4 before); the ladder
+   generator moves no segment by more than 0.032 % with them, a sixteenth of a segment's
+   0.5 % mismatch sigma. The probe model's parameters were refitted (``make model-params``).
 
 Whole circuit
 -------------

@@ -450,7 +450,7 @@ design notes.
 Measured on the block-level sensor
 ----------------------------------
 
-Found by runs of the extracted probe alone and of the model bench, not by reading.
+Found by runs of the block-level benches, not by reading.
 
 .. list-table::
    :header-rows: 1
@@ -474,3 +474,8 @@ Found by runs of the extracted probe alone and of the model bench, not by readin
        0.5 C at three supplies): 0.69, 1.19 and 0.88 C. The planted fault
        pulldown_half_length moves model_error to 12.6, 11.6 and 11.6 C (the same in the
        clean-clone CI of 8ff1a3f, where model_error was 1.19 C at the worst).
+   * - 30
+     - Typical die, 85 C: 2.02 C/V after the start-up repair's shorter OTA mirror.
+     - minor
+     - OTA pair 9/30 um.
+     - Row supply_sensitivity_met_corners: 1.67 C/V typical, 0.94 fast_hot (signoff sim).

@@ -71,7 +71,8 @@ Gate window
 -----------
 
 The OTA's output can rise to its tail node less about 4 UT and fall to about 0.12 V. The tail
-node is vref plus the pair's Vsg, from 0.81 V (ff, 85 C, 1.08 V) to 0.96 V (ss, -20 C, 1.32 V).
+node is vref plus the pair's Vsg: 0.83 V at ff, 85 C and 0.95 V at ss, -20 C, both at 1.32 V
+(ldo_ac's operating points).
 The pass gate sits one Vsg under vdda. A single lv pMOS cannot stay inside that window over the
 whole process spread: the slow die at 0.84 V and 1.08 V needs a wide device to keep its gate off
 the floor, and the fast die at 0.43 V and 1.32 V a narrow one to keep it under the ceiling (a
@@ -79,8 +80,10 @@ the floor, and the fast die at 0.43 V and 1.32 V a narrow one to keep it under t
 
 The trim point tells the slow die apart, because it alone trims into range 3. So the pass
 device is one 0.22/1 um unit, and two 0.22/1.7 um units join it in range 3 through two series
-switches on the inverted range bits. The first unit leaves the fast die 80 mV of gate margin at
-ff, -20 C, 1.32 V. A 0.26 um first unit left 60 mV and cost the fast die's OTA 6 dB of gain
+switches on the inverted range bits. The first unit leaves the fast die 61 mV of gate margin at
+ff, -20 C, 1.32 V under the 9/30 um pair's ceiling, and 110 mV at 85 C (80 mV at -20 C under the
+4/20 um pair, whose tail sat higher). A 0.26 um first unit, which lifts the fast die's gate at
+every temperature, left 60 mV under the 4/20 um pair and cost the fast die's OTA 6 dB of gain
 and the error its stretch goal at fast_hot (Design notes). Three units hold the
 slow die's gate at 0.27 to 0.30 V at 85 C and 1.08 V, where two left it at 0.24 to 0.27 V with
 the pass device near its linear region (see start-up below). Every range drives the same unit
@@ -104,16 +107,16 @@ with 50 um^2 (AC runs of the ladder alone at 70 kHz with 0.01 pF of C_L), so no 
 steps meet the mismatch budget fits the 0.5 pF. The output pole then sits near the crossover at
 the cold corners, and Cc alone had to be 12 pF to keep 50 deg at ss, -20 C, 1.32 V (6 pF alone
 gave 40 deg there). Rz of 200 kohm in series with Cc puts a zero at 1 / (2 pi Rz Cc), about
-130 kHz, which gives that phase back, so Cc is 6 pF. ldo_ac then reads 73.6 to 86.0 deg over
-the three corners at both temperature ends, and 85.6 deg at ss, -20 C, 1.32 V, with crossovers
-from 12 to 116 kHz (signoff sim on the drawn core with the 0.22 um first pass unit). The smaller Cc doubles the crossover of the
+130 kHz, which gives that phase back, so Cc is 6 pF. ldo_ac then reads 70.5 to 81.2 deg over
+the three corners at both temperature ends, and 77.3 deg at ss, -20 C, 1.32 V, with crossovers
+from 13.6 to 134.6 kHz (signoff sim on the drawn core with the 9/30 um pair). The smaller Cc doubles the crossover of the
 hot slow die, where the pass device works near its linear region and the loop is slowest.
 
 Start-up needs no assist. Half of Cc runs from Rz to vssa, so the gate starts the ramp at half
 of vdda, between the slow die's final gate when hot (0.27 to 0.30 V at 1.08 V) and the fast
 die's when cold (0.71 V at 1.32 V), and the OTA slews it from there at I_tail / Cc (42 mV/us). The slow die
-at 85 C and 1.08 V, where the hot ring's current holds the crossover near 12 kHz, settles in 23
-to 31 us at its trimmed code and 3 codes either side (signoff sim of the startup bench), and
+at 85 C and 1.08 V, where the hot ring's current holds the crossover near 12 kHz, settles in 20
+to 26 us at its trimmed code and 3 codes either side (make startup-crossings), and
 the fast die, whose gate starts under its final level at 1.32 V, overshoots briefly and
 settles sooner. The start-up bench judges vprobe against the DC value of the regulator with
 the running ring's mean current drawn, and ends a run once vprobe has held in the band for
@@ -140,12 +143,17 @@ The specification asks for a pMOS-input five-transistor OTA, and three attempts 
                                                          margin at fast_hot, -20 C
 ===  ==================================================  ====================================
 
-The design now has the pair of attempt 2, the 24/70 um mirror, Rz and three pass units in range
-3 (the start-up repair): OTA 43.4 to 48.1 dB and 2.95 C/V at slow_cold (typical 2.02, fast_hot
-1.19) in the clean-clone CI of 2572051. A 2/20 um pair with three or four pass units in range 3
+The design now has a 9/30 um pair (three 9/10 um units a side), the 24/70 um mirror, Rz and
+three pass units in range 3: OTA 44.0 to 49.9 dB (ota bench on the drawn OTA), and 1.67 C/V at
+typical on the drawn core (accuracy bench), where the row supply_sensitivity_met_corners holds
+typical and fast_hot to 2 C/V. With the OTA on its schematic the slow die read 2.44 C/V and
+the fast die 0.94 C/V. The pair's W/L of 0.3 lowers its Vsg, and with it the output's ceiling,
+so the fast die's gate margin at -20 C, 1.32 V is 61 mV against the row's 50 mV; a 20/20 um
+pair took it to 13 mV (attempt 3), and a longer pair at W/L 0.2 gained only 0.7 dB (Design
+notes). A 2/20 um pair with three or four pass units in range 3
 gave 3.77 and 3.66 C/V at slow_cold against 3.58 C/V for attempt 2's design in the same runs
 (all three read against an earlier master curve), so the pass device's headroom is not the
 cause. The gain that the slow die needs and the
-ceiling that the fast die needs pull the pair's size in opposite directions, so the row stays
+ceiling that the fast die needs pull the pair's W/L in opposite directions, so the row stays
 open. Attempt 2's figures are from ``signoff sim`` runs of the accuracy and ota benches; the
 README gives those of the recorded CI run.

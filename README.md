@@ -61,7 +61,7 @@ The probe, the OTA and ldo_pass are drawn by short Magic scripts on the kit's de
 | Cell | Drawn area (signoff's CELL.area_um2, bounding box) | Extracted wiring capacitance | Matching |
 |---|---|---|---|
 | probe | 478 µm² | 44.9 fF | Seven stages in one row, equal neighbours, dummy devices at both ends |
-| ota | 7,865 µm² | 557 fF | Input pair and mirror interdigitated with dummies |
+| ota | 8,789 µm² | 618 fF | Input pair and mirror interdigitated with dummies |
 | ldo_pass | 155,783 µm² (a 1.55 mm ladder column beside the mux; most of the box is empty) | 5,543 fF | Ladder segments in one column with dummies at both ends, taps in order; Cc as 16 unit cap_cmim, the first two columns of four on vssa; Rz as three 1 µm rhigh bars beside it |
 
 Pictures made by `make layout-png` (scripts/layout_png.py) from the GDS of the commit they are committed with: doc/layout_probe.png, doc/layout_ota.png, doc/layout_ldo_pass.png (turned 90 degrees) and doc/layout_ldo_pass_foot.png (the pass devices, pin bank, range decoder, Cc array and the foot of the ladder).
@@ -98,7 +98,7 @@ Figures from the clean-clone `.ci/run` of commit 2572051 (a path with capital le
 | trim_block_vs_whole | ≤ 0.1 step | 0.053 step | block against whole circuit | slow_cold, 30 °C | | met |
 | error_mismatch, 10 samples | ≤ 2.5 °C | 0.875 °C | block level, extracted | typical, samples 2, 3, 5, 7 and 10 | 0.44 °C (4 samples) | met |
 | model_error (model trimmed, every 0.5 °C, three supplies) | ≤ 2.5 °C | 1.1875 °C (typical 0.875) | model | fast_hot | | met |
-| supply_sensitivity_met_corners (the supply sensitivity at typical and fast_hot) | ≤ 2 °C/V | 2.02 °C/V (fast_hot 1.19) | block level, extracted | typical | | missed, pending |
+| supply_sensitivity_met_corners (the supply sensitivity at typical and fast_hot) | ≤ 2 °C/V | 2.02 °C/V (fast_hot 1.19), with the 4/20 µm OTA pair; 1.67 °C/V at typical with the 9/30 µm pair (`signoff sim` of the accuracy bench on the drawn core, no whole CI yet) | block level, extracted | typical | | met with the 9/30 µm pair in `signoff sim`; missed in the CI of 2572051 |
 | probe_slope_error | ≤ 0.8 °C | 1.05 °C | probe alone, extracted | slow_cold | 1.29 °C | missed, pending |
 | probe_slope_change | ≤ 0.15 °C/mV | 0.144 | probe alone, extracted | slow_cold | 0.144 | met |
 | probe_gain_margin | ≥ 1.3 | 1.55 | probe alone, extracted | fast_hot | 1.55 | met |
