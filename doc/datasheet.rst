@@ -19,7 +19,7 @@ figures come from simulation only. No silicon has been measured.
 Features
 --------
 
-Figures here and below come from the clean-clone CI of commit 2572051 unless a line names
+Figures here and below come from the clean-clone CI of commit a0f9d17 unless a line names
 another run.
 
 - -20 to 85 C with a 1.08 to 1.32 V supply, one trim and calibration at 30 C
@@ -53,7 +53,7 @@ counter, the conversion and the registers.
 
 Half of Cc runs from the pass gate to vssa, so the gate starts the supply ramp at half of vdda
 and the probe supply settles sooner. Supply steps faster than the regulator's loop (crossover
-13 to 120 kHz) but slower than the zero of Rz and Cc (130 kHz) reach the pass device's Vsg at
+14 to 135 kHz) but slower than the zero of Rz and Cc (130 kHz) reach the pass device's Vsg at
 half their size, so vdda should be free of fast steps during a conversion.
 
 Pins
@@ -184,13 +184,11 @@ and each such run checks itself against whole-circuit rings at its corner within
 .. include:: datasheet_characteristics.rst
 
 Start-up is slowest for the slow die at 85 C and 1.08 V with the trimmed code + 3, where the
-hot ring's current holds the regulator's crossover near 12 kHz: 31.46 us in the row
+hot ring's current holds the regulator's crossover near 14 kHz: 26.07 us in the row
 startup_hot. The start-up bench ran once more at every crossing of 1.08 and 1.32 V with -20 and
 85 C on tt, ss and ff transistors, and none took longer (Design notes).
 
-Energy and area, from the clean-clone CI of 2572051; the logic's figures are from the flow bench
-in the clean-clone CI of 61469cc, since in that of 2572051 the bench ran past its time-out
-(the logic is the same in both):
+Energy and area, from the clean-clone CI of a0f9d17, the logic's from its flow bench:
 
 =====================================================  ======================  ==========================================
 Figure                                                 Value                   Taken from
@@ -224,19 +222,19 @@ Curves
 .. figure:: datasheet_error.png
 
    Exact reading error after the 30 C trim at each corner's own supply, block level, extracted
-   (accuracy bench, clean-clone CI of 2572051). The code adds up to half a code (0.22 C) of
+   (accuracy bench, clean-clone CI of a0f9d17). The code adds up to half a code (0.22 C) of
    rounding and the counting error of one window.
 
 .. figure:: datasheet_normalization.png
 
    The probe alone on an ideal vprobe, read against the typical master curve: supply trim
    against normalization alone, with vprobe held at the typical trim point (probe_slope bench,
-   extracted probe, clean-clone CI of 2572051). At typical the two are the same run.
+   extracted probe, clean-clone CI of a0f9d17). At typical the two are the same run.
 
 .. figure:: datasheet_frequency.png
 
    Probe frequency against temperature after the 30 C trim, block level, extracted (accuracy
-   bench, clean-clone CI of 2572051).
+   bench, clean-clone CI of a0f9d17).
 
 .. figure:: linearity.png
 
@@ -308,12 +306,12 @@ and listed in signoff/pending.
      - Reason
    * - Supply sensitivity
      - 2 C/V
-     - 2.95 C/V at slow_cold (typical 2.02, fast_hot 1.19)
-     - The five-transistor OTA gives 43 to 48 dB, and the slow die's feedback factor of 0.47
+     - 2.44 C/V at slow_cold (typical 1.67, fast_hot 0.94)
+     - The five-transistor OTA gives 44 to 50 dB, and the slow die's feedback factor of 0.47
        needs about 56 dB. Three attempts are recorded in doc/regulator.rst.
    * - OTA DC gain
      - 61 dB
-     - 43.4 dB at fast_hot (typical 47.5, slow_cold 48.1)
+     - 44.0 dB at fast_hot (typical 49.4, slow_cold 49.9)
      - The lv nMOS mirror's Early voltage and the pass gate's window limit the five-transistor
        OTA. Recorded out of reach after three attempts.
    * - Capacitance at vprobe

@@ -367,6 +367,16 @@ Typical die's supply sensitivity after the start-up repair
    generator moves no segment by more than 0.032 % with them, a sixteenth of a segment's
    0.5 % mismatch sigma. The probe model's parameters were refitted (``make model-params``).
 
+   The clean-clone CI of a0f9d17 (exit 0) gave the same figures as these runs wherever both
+   ran: supply sensitivity 1.67 C/V at typical and 0.94 C/V at fast_hot, so the row
+   supply_sensitivity_met_corners is met, and 2.44 C/V at slow_cold, where the listed miss
+   fell from 2.95 C/V; OTA gain 44.0 to 49.9 dB; gate margin 60.7 mV; start-up 26.07 us at
+   ss, 85 C and 24.1 us at tt, 85 C. The other rows held at each corner: error 0.875 C
+   (0.875 C with mismatch), trim step 3.911 mV, span 120.26 mV, trim target 0.497 step, supply
+   current 4.24 uA, model_error 1.125 C and top_code_error 0.875 C; probe_cout (1.44 pF) and
+   probe_slope_error (1.05 C) are unchanged. Both planted faults of each configuration were
+   caught.
+
 Whole circuit
 -------------
 

@@ -478,4 +478,4 @@ Found by runs of the block-level benches, not by reading.
      - Typical die, 85 C: 2.02 C/V after the start-up repair's shorter OTA mirror.
      - minor
      - OTA pair 9/30 um.
-     - Row supply_sensitivity_met_corners: 1.67 C/V typical, 0.94 fast_hot (signoff sim).
+     - Row supply_sensitivity_met_corners: 1.67 C/V typical, 0.94 fast_hot (CI of a0f9d17).

@@ -109,7 +109,7 @@ the cold corners, and Cc alone had to be 12 pF to keep 50 deg at ss, -20 C, 1.32
 gave 40 deg there). Rz of 200 kohm in series with Cc puts a zero at 1 / (2 pi Rz Cc), about
 130 kHz, which gives that phase back, so Cc is 6 pF. ldo_ac then reads 70.5 to 81.2 deg over
 the three corners at both temperature ends, and 77.3 deg at ss, -20 C, 1.32 V, with crossovers
-from 13.6 to 134.6 kHz (signoff sim on the drawn core with the 9/30 um pair). The smaller Cc doubles the crossover of the
+from 13.6 to 134.6 kHz (signoff sim on the drawn core with the 9/30 um pair; the same in the clean-clone CI of a0f9d17). The smaller Cc doubles the crossover of the
 hot slow die, where the pass device works near its linear region and the loop is slowest.
 
 Start-up needs no assist. Half of Cc runs from Rz to vssa, so the gate starts the ramp at half
@@ -144,10 +144,9 @@ The specification asks for a pMOS-input five-transistor OTA, and three attempts 
 ===  ==================================================  ====================================
 
 The design now has a 9/30 um pair (three 9/10 um units a side), the 24/70 um mirror, Rz and
-three pass units in range 3: OTA 44.0 to 49.9 dB (ota bench on the drawn OTA), and 1.67 C/V at
-typical on the drawn core (accuracy bench), where the row supply_sensitivity_met_corners holds
-typical and fast_hot to 2 C/V. With the OTA on its schematic the slow die read 2.44 C/V and
-the fast die 0.94 C/V. The pair's W/L of 0.3 lowers its Vsg, and with it the output's ceiling,
+three pass units in range 3: OTA 44.0 to 49.9 dB, and 2.44 C/V at slow_cold, 1.67 C/V at
+typical and 0.94 C/V at fast_hot on the drawn core (clean-clone CI of a0f9d17), where the row
+supply_sensitivity_met_corners holds typical and fast_hot to 2 C/V. The pair's W/L of 0.3 lowers its Vsg, and with it the output's ceiling,
 so the fast die's gate margin at -20 C, 1.32 V is 61 mV against the row's 50 mV; a 20/20 um
 pair took it to 13 mV (attempt 3), and a longer pair at W/L 0.2 gained only 0.7 dB (Design
 notes). A 2/20 um pair with three or four pass units in range 3

@@ -70,51 +70,51 @@ Pictures made by `make layout-png` (scripts/layout_png.py) from the GDS of the c
 
 The error, supply-sensitivity and trim figures are taken block by block: the regulator (bias, extracted OTA and ldo_pass) at DC with a bench sink drawing the running probe's mean current, and the extracted probe alone on that vprobe with the shifter on the same vdda (cacrel/block.py). The accuracy and trim benches check themselves against whole-circuit rings at their corner's trimmed code and print none of their figures when the two differ by more than 0.1 °C, 0.2 °C/V or a tenth of a trim step (rows block_vs_whole, block_vs_whole_per_v and trim_block_vs_whole). Those figures are "block level, extracted, checked against the whole circuit". The probe model is fitted from the same kind of block runs at each corner and compared with block readings off its fit grid and with one whole-circuit ring; the logic rows come from the RTL and the model in Icarus.
 
-Figures from the clean-clone `.ci/run` of commit 2572051 (a path with capital letters, an empty HOME, 8 cores), the worst over the corners typical (tt, 1.20 V, 30 °C), slow_cold (ss, 1.08 V, −20 °C, worst-case passives) and fast_hot (ff, 1.32 V, 85 °C, best-case passives). Its cacrel verdict was SIGNOFF FAIL for one reason outside signoff/pending: the flow bench passed the 20 minutes that commit gave it, with the cores loaded by the other runs, so the three flow rows have no value from that run. The bench now has 60 minutes, and its figures below are from `signoff sim` of the flow bench after that change (tree of 2572051 with the 60-minute time-out, 15.7 minutes beside the CI's planted-fault runs; the same figures as the clean-clone CI of 61469cc); no whole CI has run since. Every other row that failed stands in signoff/pending. The clone lay outside the project's folder, so its lock check found no ../shared/lock (N/A). Schematic figures are from the run of commit 123baea, before the block-level benches.
+Figures from the clean-clone `.ci/run` of commit a0f9d17 (a path with capital letters, an empty HOME, 8 cores, exit 0), the worst over the corners typical (tt, 1.20 V, 30 °C), slow_cold (ss, 1.08 V, −20 °C, worst-case passives) and fast_hot (ff, 1.32 V, 85 °C, best-case passives). Its cacrel verdict was SIGNOFF OPEN: every row that failed stands in signoff/pending. The clone lay outside the project's folder, so its lock check found no ../shared/lock (N/A). Schematic figures are from the run of commit 123baea, before the block-level benches.
 
-| Row | Limit | CI of 2572051 | Taken from | At | Schematic (123baea) | Status |
+| Row | Limit | CI of a0f9d17 | Taken from | At | Schematic (123baea) | Status |
 |---|---|---|---|---|---|---|
-| function_typical | 0.8 to 1.25 MHz | 1.1024 MHz | whole circuit, extracted | typical | 1.111 MHz | met |
-| function_corners | ≤ 1 % | 0.194 % | whole circuit, extracted | fast_hot | 0.217 % | met |
+| function_typical | 0.8 to 1.25 MHz | 1.0976 MHz | whole circuit, extracted | typical | 1.111 MHz | met |
+| function_corners | ≤ 1 % | 0.369 % | whole circuit, extracted | slow_cold | 0.217 % | met |
 | error after 30 °C trim | ≤ 2.5 °C | 0.875 °C (typical 0.4375, fast_hot 0.875) | block level, extracted | slow_cold, trimmed at its own supply | 1.31 °C | met |
 | error_stretch | ≤ 1.5 °C | 0.875 °C | block level, extracted | slow_cold, trimmed at its own supply | 1.31 °C | stretch row, met (missed at fast_hot with 1.75 °C in the CIs of ec9eb07 and 61469cc; see below) |
-| supply_sensitivity | ≤ 2 °C/V | 2.95 °C/V (typical 2.02, fast_hot 1.19) | block level, extracted | slow_cold | 2.88 °C/V | missed, pending |
-| trim_step | ≤ 4 mV | 3.913 mV | block level, extracted | fast_hot, 30 °C | 3.919 mV | met |
-| trim_span | ≥ 120 mV | 120.22 mV | block level, extracted | slow_cold, 30 °C | 120.30 mV | met |
-| trim_target, 10 samples a corner | ≤ 1 step | 0.457 step | block level, extracted | fast_hot, 30 °C, sample 2 | 0.48 step | met |
-| ldo_pm_light | ≥ 50° | 73.7° | whole circuit, extracted | fast_hot, 85 °C | 56.6° | met |
-| ldo_pm_heavy | ≥ 50° | 73.6° | whole circuit, extracted | fast_hot, 85 °C | 57.9° | met |
-| startup | ≤ 50 µs | 18.5 µs (slow_cold 9.4, fast_hot 10.9) | whole circuit, extracted | typical | 47.9 µs | met |
-| startup_hot, startup_cold (start-up at 85 °C at typical and slow_cold, at −20 °C at typical and fast_hot) | ≤ 50 µs | 31.46 µs (typical 16.3 at 85 °C; 12.8 and 10.0 µs at −20 °C) | whole circuit, extracted | slow_cold at 85 °C | | met |
+| supply_sensitivity | ≤ 2 °C/V | 2.44 °C/V (typical 1.67, fast_hot 0.94) | block level, extracted | slow_cold | 2.88 °C/V | missed, pending |
+| trim_step | ≤ 4 mV | 3.911 mV | block level, extracted | fast_hot, 30 °C | 3.919 mV | met |
+| trim_span | ≥ 120 mV | 120.26 mV | block level, extracted | slow_cold, 30 °C | 120.30 mV | met |
+| trim_target, 10 samples a corner | ≤ 1 step | 0.497 step | block level, extracted | fast_hot, 30 °C, sample 6 | 0.48 step | met |
+| ldo_pm_light | ≥ 50° | 70.6° | whole circuit, extracted | fast_hot, 85 °C | 56.6° | met |
+| ldo_pm_heavy | ≥ 50° | 70.5° | whole circuit, extracted | fast_hot, 85 °C | 57.9° | met |
+| startup | ≤ 50 µs | 18.5 µs (slow_cold 13.5, fast_hot 11.2) | whole circuit, extracted | typical | 47.9 µs | met |
+| startup_hot, startup_cold (start-up at 85 °C at typical and slow_cold, at −20 °C at typical and fast_hot) | ≤ 50 µs | 26.07 µs (typical 24.1 at 85 °C; 12.3 and 9.3 µs at −20 °C) | whole circuit, extracted | slow_cold at 85 °C | | met |
 | supply_current | ≤ 6 µA | 4.24 µA | whole circuit, extracted | typical, 25 °C | 4.25 µA | met |
-| model (probe model against transistors) | ≤ 3 % | 0.325 % (typical 0.204 %) | model against block level, extracted | slow_cold | | met |
+| model (probe model against transistors) | ≤ 3 % | 0.310 % (typical 0.188 %) | model against block level, extracted | slow_cold | | met |
 | logic_bench | 0 failures | 0 | RTL with the model, Icarus | | | met |
 | logic_reset | 0 unknown outputs | 0 | RTL with the model, Icarus | | | met |
 | flow_setup | ≥ 0 ns | 9.549 ns | stock flow's final layout, extracted parasitics | slow library (1.08 V, 125 °C) | | met |
 | flow_hold | ≥ 0 ns | 0.111 ns | stock flow's final layout, extracted parasitics | fast library (1.32 V, −40 °C) | | met |
 | flow_violations | 0 markers | 0 | stock flow's final layout | | | met |
-| block_vs_whole | ≤ 0.1 °C | 0.057 °C | block against whole circuit | slow_cold | | met |
-| block_vs_whole_per_v | ≤ 0.2 °C/V | 0.063 °C/V | block against whole circuit | slow_cold | | met |
+| block_vs_whole | ≤ 0.1 °C | 0.075 °C | block against whole circuit | slow_cold | | met |
+| block_vs_whole_per_v | ≤ 0.2 °C/V | 0.108 °C/V | block against whole circuit | slow_cold | | met |
 | trim_block_vs_whole | ≤ 0.1 step | 0.053 step | block against whole circuit | slow_cold, 30 °C | | met |
-| error_mismatch, 10 samples | ≤ 2.5 °C | 0.875 °C | block level, extracted | typical, samples 2, 3, 5, 7 and 10 | 0.44 °C (4 samples) | met |
-| model_error (model trimmed, every 0.5 °C, three supplies) | ≤ 2.5 °C | 1.1875 °C (typical 0.875) | model | fast_hot | | met |
-| supply_sensitivity_met_corners (the supply sensitivity at typical and fast_hot) | ≤ 2 °C/V | 2.02 °C/V (fast_hot 1.19), with the 4/20 µm OTA pair; 1.67 °C/V at typical with the 9/30 µm pair (`signoff sim` of the accuracy bench on the drawn core, no whole CI yet) | block level, extracted | typical | | met with the 9/30 µm pair in `signoff sim`; missed in the CI of 2572051 |
+| error_mismatch, 10 samples | ≤ 2.5 °C | 0.875 °C | block level, extracted | typical, samples 2, 7 and 9 | 0.44 °C (4 samples) | met |
+| model_error (model trimmed, every 0.5 °C, three supplies) | ≤ 2.5 °C | 1.125 °C (typical 0.8125) | model | fast_hot | | met |
+| supply_sensitivity_met_corners (the supply sensitivity at typical and fast_hot) | ≤ 2 °C/V | 1.67 °C/V (fast_hot 0.94) | block level, extracted | typical | | met (2.02 °C/V at typical with the 4/20 µm OTA pair in the CI of 2572051) |
 | probe_slope_error | ≤ 0.8 °C | 1.05 °C | probe alone, extracted | slow_cold | 1.29 °C | missed, pending |
 | probe_slope_change | ≤ 0.15 °C/mV | 0.144 | probe alone, extracted | slow_cold | 0.144 | met |
 | probe_gain_margin | ≥ 1.3 | 1.55 | probe alone, extracted | fast_hot | 1.55 | met |
 | probe_kick | ≤ 10 mV | 6.7 mV | probe alone, extracted | slow_cold | 6.5 mV | met |
 | probe_growth | ≥ 5 | 35.6 | probe alone, extracted | fast_hot | 39.5 | met |
 | probe_cout | ≤ 0.5 pF | 1.44 pF | whole circuit, extracted | fast_hot, 85 °C | 0.91 pF | missed, pending, three attempts in doc/attempts |
-| ldo_gate_margin | ≥ 50 mV | 80.5 mV | whole circuit, extracted | fast_hot, −20 °C | 80 mV | met |
-| ldo_pm_high_supply | ≥ 50° | 85.6° | whole circuit, extracted | slow_cold at 1.32 V, −20 °C | 54.3° | met |
+| ldo_gate_margin | ≥ 50 mV | 60.7 mV | whole circuit, extracted | fast_hot, −20 °C | 80 mV | met |
+| ldo_pm_high_supply | ≥ 50° | 77.3° | whole circuit, extracted | slow_cold at 1.32 V, −20 °C | 54.3° | met |
 | shifter_swing | ≥ 200 mV | 480 mV | probe and shifter | slow_cold | 480 mV | met |
-| ota_gain | ≥ 61 dB | 43.4 dB (typical 47.5, slow_cold 48.1) | whole circuit, extracted | fast_hot | 43.5 dB | missed, pending, three attempts in doc/attempts |
-| trim_cover_low, trim_cover_high | ≥ 0 mV | 5.7 mV, 12.5 mV | block level, extracted | fast_hot and slow_cold, 30 °C | 6.4, 8.6 mV | met |
+| ota_gain | ≥ 61 dB | 44.0 dB (typical 49.4, slow_cold 49.9) | whole circuit, extracted | fast_hot | 43.5 dB | missed, pending, three attempts in doc/attempts |
+| trim_cover_low, trim_cover_high | ≥ 0 mV | 6.2 mV, 12.2 mV | block level, extracted | fast_hot and slow_cold, 30 °C | 6.4, 8.6 mV | met |
 | top_code_error (the RTL's code in the whole-circuit run, read against the corner's temperature) | ≤ 2.5 °C | 0.875 °C (code 242 at 85 °C; typical 0.125 °C; slow_cold code 0, 0 °C), the RTL's code equal to the arithmetic's at each corner | whole circuit, extracted, RTL in d_cosim | fast_hot | | met |
 
-error_stretch, the specification's 1.5 °C stretch goal for the error, is met at every corner in the CI of 2572051 (0.875 °C at worst). It was missed at fast_hot (1.75 °C) in the CIs of ec9eb07 and 61469cc, where a 0.26 µm first pass unit put the fast die's pass gate 20 mV nearer the OTA's ceiling (gate margin 59.9 against 80 mV) and took its OTA gain from 43.6 to 37.5 dB; the first unit is 0.22 µm again (doc/design_notes.rst, Fast die's error after the start-up repair).
+error_stretch, the specification's 1.5 °C stretch goal for the error, is met at every corner in the CI of a0f9d17 (0.875 °C at worst). It was missed at fast_hot (1.75 °C) in the CIs of ec9eb07 and 61469cc, where a 0.26 µm first pass unit put the fast die's pass gate 20 mV nearer the OTA's ceiling (gate margin 59.9 against 80 mV) and took its OTA gain from 43.6 to 37.5 dB; the first unit is 0.22 µm again (doc/design_notes.rst, Fast die's error after the start-up repair).
 
-Planted faults in the same run: fraction_truncated (the interpolation fraction truncated in rtl/convert.sv) was caught by logic_bench with 95 failed checks; pulldown_half_length (the probe's pull-downs drawn at half their length, schematic and layout) was caught by model_error at 11.7 to 12.6 °C. The ldo configuration beside it took 1,176 s for its rows and 1,505 s for its two faults on two cores. The logic bench's worst readings of the model over −20 to 85 °C at the three supplies were −0.50 °C at typical, −1.31 °C at slow_cold and +0.875 °C at fast_hot, with valid 41 ref_clk cycles after each window. The logic is 3,566 generic Yosys cells with 688 flip-flops (`make synth`). Through the stock OpenROAD flow (the bench flow in the same run, and `signoff sim` of commit 200e869 alike) it is 5,360 standard cells (fill aside; 683 flip-flops, 248 clock-tree cells) with 86,097 µm² of cell area on a 475 × 475 µm die at 44.7 % utilization, and one conversion at dmax = 256 costs 23.7 nJ (794 µW over 29.9 µs, OpenROAD's report_power at the typical library on the activity of a gate-level Icarus run of that conversion). The worst setup path is the rst_n release bound; the Gray crossing keeps 24.5 ns of slack against its 25 ns bound.
+Planted faults in the same run: fraction_truncated (the interpolation fraction truncated in rtl/convert.sv) was caught by logic_bench with 103 failed checks; pulldown_half_length (the probe's pull-downs drawn at half their length, schematic and layout) was caught by model_error at 11.6 to 12.6 °C. The ldo configuration beside it took 1,097 s for its rows and 1,290 s for its two faults on two cores, and gave SIGNOFF PASS, as did the probe configuration. The logic bench's worst readings of the model over −20 to 85 °C at the three supplies were −0.50 °C at typical, −1.31 °C at slow_cold and +1.00 °C at fast_hot (the probe model refitted with the 9/30 µm OTA pair), with valid 41 ref_clk cycles after each window. The logic is 3,566 generic Yosys cells with 688 flip-flops (`make synth`). Through the stock OpenROAD flow (the bench flow in the same run, and `signoff sim` of commit 200e869 alike) it is 5,360 standard cells (fill aside; 683 flip-flops, 248 clock-tree cells) with 86,097 µm² of cell area on a 475 × 475 µm die at 44.7 % utilization, and one conversion at dmax = 256 costs 23.7 nJ (794 µW over 29.9 µs, OpenROAD's report_power at the typical library on the activity of a gate-level Icarus run of that conversion). The worst setup path is the rst_n release bound; the Gray crossing keeps 24.5 ns of slack against its 25 ns bound.
 
 Full linearity (`make linearity` at commit 2e308bf, the probe model with the RTL logic in Icarus, 1,899 points, outside CI): the worst code error is −1.375 °C at slow_cold, 1.08 V, 82 °C (typical −0.625 °C, fast_hot +1.000 °C), and the RTL gives the arithmetic's code at every point (doc/linearity.rst).
 
@@ -122,7 +122,7 @@ The drawn blocks' own configurations in the same run: probe (probe.toml) SIGNOFF
 
 ## CI
 
-`.ci/run` installs pytest, numpy, klayout and matplotlib from PyPI, checks that the tools and the kit are present, and runs `make test`. The last recorded run, of commit 2572051 (a fresh clone at a path with capital letters and an empty HOME, on 8 cores, with nothing else running), took 4,675 s (77.9 minutes): the cacrel configuration's rows 3,737 s, then its two planted faults 790 s, with the ldo and probe configurations on two job slots beside it (ldo rows 1,176 s and faults 1,505 s, probe 458 s). It exited 2 because the flow bench passed its 20 minutes (see Results). That is over the 40 minutes that CI keeps to, and the CI is bound by its cores: the runs of the three configurations kept a load of 10 to 19 on the 8 cores for most of the run. The rows startup_hot and startup_cold, which hold start-up to 50 µs at both temperature ends, added four start-up benches (each a 30 °C trim search and three transients side by side; a hot transient alone takes 12 to 15 minutes), and took the clean-clone CI from 1,965 s for 7411cf6 to 4,517 s for 61469cc. Since then the rows startup_hot and startup_cold come first among the project rows, and the held-ring sweep and the model bench run two decks at a time with the same values; the CI of 07a8345, with four decks at a time, took 4,843 s. A looser reltol in the start-up deck stalls on ibias at the slow die when hot (doc/design_notes.rst, CI time). The clean-clone CI of 7411cf6 took 1,965 s (32.8 minutes); its rows took 1,526 s and its faults 379 s. Wall time of each bench's runs in the run of 7411cf6, summed over its corners and samples (from the run folders' file stamps, so runs that shared the cores read long):
+`.ci/run` installs pytest, numpy, klayout and matplotlib from PyPI, checks that the tools and the kit are present, and runs `make test`. The last recorded run, of commit a0f9d17 (a fresh clone at a path with capital letters and an empty HOME, on 8 cores, with nothing else running), exited 0 after 3,473 s (57.9 minutes): the cacrel configuration's rows 2,905 s, then its two planted faults 474 s, with the ldo and probe configurations on two job slots beside it (ldo rows 1,097 s and faults 1,290 s, probe rows 225 s). That is over the 40 minutes that CI keeps to, and the CI is bound by its cores: the load on the 8 cores read 10 to 19 at the times it was sampled during the rows. The CI of 2572051 took 4,675 s and exited 2 on the flow bench's 20-minute time-out (now 60 minutes); the 20 minutes between the two runs were not analysed bench by bench. The rows startup_hot and startup_cold, which hold start-up to 50 µs at both temperature ends, added four start-up benches (each a 30 °C trim search and three transients side by side; a hot transient alone takes 12 to 15 minutes), and took the clean-clone CI from 1,965 s for 7411cf6 to 4,517 s for 61469cc. Since then the rows startup_hot and startup_cold come first among the project rows, and the held-ring sweep and the model bench run two decks at a time with the same values; the CI of 07a8345, with four decks at a time, took 4,843 s. A looser reltol in the start-up deck stalls on ibias at the slow die when hot (doc/design_notes.rst, CI time). The clean-clone CI of 7411cf6 took 1,965 s (32.8 minutes); its rows took 1,526 s and its faults 379 s. Wall time of each bench's runs in the run of 7411cf6, summed over its corners and samples (from the run folders' file stamps, so runs that shared the cores read long):
 
 | Configuration | Bench | Runs | Wall time, summed |
 |---|---|---|---|
