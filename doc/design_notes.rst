@@ -314,13 +314,13 @@ Fast die's error after the start-up repair
 
 Typical die's supply sensitivity after the start-up repair
    The clean-clone CI of 2572051 read 2.02 C/V at typical (1.86 C/V in that of 7411cf6,
-   before the repair): at 85 C the typical die's vprobe rose 1.9 mV from 1.08 to 1.32 V. The
-   specification's row stood in the pending list for the slow die, whose figure stayed within
-   a tenth of its listed miss, so no check failed; the row supply_sensitivity_met_corners now
-   holds typical and fast_hot to the same 2 C/V. Cause: the typical die trims into range 1,
-   where none of the repair's range-3 units act and Rz does not act at DC, so only the 24/70 um
-   mirror changed its figure, taking the OTA's gain from 48.15 to 47.5 dB. The input error over
-   the supply range is 0.24 V / A, so about 8 % more of it reached vprobe.
+   before the repair). The specification's row stood in the pending list for the slow die,
+   whose figure stayed within a tenth of its listed miss, so no check failed; the row
+   supply_sensitivity_met_corners now holds typical and fast_hot to the same 2 C/V. Cause: the
+   typical die trims into range 1, where none of the repair's range-3 units act and Rz does not
+   act at DC, so only the 24/70 um mirror changed its figure, taking the OTA's gain from
+   48.15 dB (CI of 7411cf6) to 47.5 dB. The input error over the supply range is 0.24 V / A,
+   so about 8 % more of it reached vprobe.
 
    The mirror's length sets the slow die's overshoot at start-up, so the gain had to come from
    the pair. ``signoff sim`` of the ota, ldo_ac and accuracy benches in working copies with the
@@ -362,7 +362,8 @@ Typical die's supply sensitivity after the start-up repair
    typical die at 85 C is 4 to 8 us slower (not analysed further), and every crossing keeps
    23.8 us to the limit.
 
-   Left as they were: the ladder, and the master curve. The ladder bench at typical now prints
+   Left as they were: the master curve, since the typical error stayed at 0.44 C, and the
+   ladder. The ladder bench at typical now prints
    an offset of 1.39 mV and a slope of -4.6e-5 at fb (1.36 mV and -2.4e-4 before); the ladder
    generator moves no segment by more than 0.032 % with them, a sixteenth of a segment's
    0.5 % mismatch sigma. The probe model's parameters were refitted (``make model-params``).

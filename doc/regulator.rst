@@ -81,10 +81,9 @@ the floor, and the fast die at 0.43 V and 1.32 V a narrow one to keep it under t
 The trim point tells the slow die apart, because it alone trims into range 3. So the pass
 device is one 0.22/1 um unit, and two 0.22/1.7 um units join it in range 3 through two series
 switches on the inverted range bits. The first unit leaves the fast die 61 mV of gate margin at
-ff, -20 C, 1.32 V under the 9/30 um pair's ceiling, and 110 mV at 85 C (80 mV at -20 C under the
-4/20 um pair, whose tail sat higher). A 0.26 um first unit, which lifts the fast die's gate at
-every temperature, left 60 mV under the 4/20 um pair and cost the fast die's OTA 6 dB of gain
-and the error its stretch goal at fast_hot (Design notes). Three units hold the
+ff, -20 C, 1.32 V under the 9/30 um pair's ceiling, and 110 mV at 85 C. A 0.26 um first unit
+lifts the fast die's gate at every temperature: with the earlier 4/20 um pair it cost the fast
+die's OTA 6 dB of gain and the error its stretch goal at fast_hot (Design notes). Three units hold the
 slow die's gate at 0.27 to 0.30 V at 85 C and 1.08 V, where two left it at 0.24 to 0.27 V with
 the pass device near its linear region (see start-up below). Every range drives the same unit
 at ranges 0 to 2, so the typical die behaves the same on either side of the taps that ranges 1 and 2 share. A fast die in range 3
@@ -109,13 +108,13 @@ the cold corners, and Cc alone had to be 12 pF to keep 50 deg at ss, -20 C, 1.32
 gave 40 deg there). Rz of 200 kohm in series with Cc puts a zero at 1 / (2 pi Rz Cc), about
 130 kHz, which gives that phase back, so Cc is 6 pF. ldo_ac then reads 70.5 to 81.2 deg over
 the three corners at both temperature ends, and 77.3 deg at ss, -20 C, 1.32 V, with crossovers
-from 13.6 to 134.6 kHz (signoff sim on the drawn core with the 9/30 um pair; the same in the clean-clone CI of a0f9d17). The smaller Cc doubles the crossover of the
-hot slow die, where the pass device works near its linear region and the loop is slowest.
+from 13.6 to 134.6 kHz (signoff sim on the drawn core, and the same in the clean-clone CI of
+a0f9d17). The smaller Cc doubles the crossover of the hot slow die, where the pass device works near its linear region and the loop is slowest.
 
 Start-up needs no assist. Half of Cc runs from Rz to vssa, so the gate starts the ramp at half
 of vdda, between the slow die's final gate when hot (0.27 to 0.30 V at 1.08 V) and the fast
 die's when cold (0.71 V at 1.32 V), and the OTA slews it from there at I_tail / Cc (42 mV/us). The slow die
-at 85 C and 1.08 V, where the hot ring's current holds the crossover near 12 kHz, settles in 20
+at 85 C and 1.08 V, where the hot ring's current holds the crossover near 14 kHz, settles in 20
 to 26 us at its trimmed code and 3 codes either side (make startup-crossings), and
 the fast die, whose gate starts under its final level at 1.32 V, overshoots briefly and
 settles sooner. The start-up bench judges vprobe against the DC value of the regulator with
@@ -146,13 +145,12 @@ The specification asks for a pMOS-input five-transistor OTA, and three attempts 
 The design now has a 9/30 um pair (three 9/10 um units a side), the 24/70 um mirror, Rz and
 three pass units in range 3: OTA 44.0 to 49.9 dB, and 2.44 C/V at slow_cold, 1.67 C/V at
 typical and 0.94 C/V at fast_hot on the drawn core (clean-clone CI of a0f9d17), where the row
-supply_sensitivity_met_corners holds typical and fast_hot to 2 C/V. The pair's W/L of 0.3 lowers its Vsg, and with it the output's ceiling,
-so the fast die's gate margin at -20 C, 1.32 V is 61 mV against the row's 50 mV; a 20/20 um
-pair took it to 13 mV (attempt 3), and a longer pair at W/L 0.2 gained only 0.7 dB (Design
-notes). A 2/20 um pair with three or four pass units in range 3
-gave 3.77 and 3.66 C/V at slow_cold against 3.58 C/V for attempt 2's design in the same runs
-(all three read against an earlier master curve), so the pass device's headroom is not the
-cause. The gain that the slow die needs and the
-ceiling that the fast die needs pull the pair's W/L in opposite directions, so the row stays
-open. Attempt 2's figures are from ``signoff sim`` runs of the accuracy and ota benches; the
+supply_sensitivity_met_corners holds typical and fast_hot to 2 C/V. The pair's W/L of 0.3
+lowers its Vsg, and with it the output's ceiling, so the fast die's gate margin at -20 C,
+1.32 V is 61 mV against the row's 50 mV; a 20/20 um pair took it to 13 mV (attempt 3), and a
+longer pair at W/L 0.2 gained only 0.7 dB (Design notes). A 2/20 um pair with three or four
+pass units in range 3 gave 3.77 and 3.66 C/V at slow_cold against 3.58 C/V for attempt 2's
+design in the same runs (all three read against an earlier master curve), so the pass device's
+headroom is not the cause. The gain that the slow die needs and the ceiling that the fast die
+needs pull the pair's W/L in opposite directions, so the row stays open. Attempt 2's figures are from ``signoff sim`` runs of the accuracy and ota benches; the
 README gives those of the recorded CI run.
