@@ -69,7 +69,7 @@ def regulator_deck(control, law=None, solver=whole.SOLVER):
     setting = (0, 0)
     lines = [*spice.circuit_lines(top=False), solver,
              *[line for line in whole.stimulus(vdd, setting) if not line.startswith(("xdut", "xload"))],
-             *whole.top_lines(open_fb=False, without=PROBE_NODES), *TAIL_LOADS, "iring vprobe 0 dc 0",
+             *whole.top_lines(loop_cut=False, without=PROBE_NODES), *TAIL_LOADS, "iring vprobe 0 dc 0",
              *([law.line()] if law else []), ".control", "set num_threads=1", *control, ".endc"]
     return "\n".join(lines)
 

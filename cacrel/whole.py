@@ -470,10 +470,10 @@ def counted(name, temp, vdd, setting, t_start, stop, step, calibration, excess=0
     return outputs, spice.work_folder() / f"{name}.txt"
 
 
-def top_lines(open_fb, without=()):
+def top_lines(loop_cut, without=()):
     """The body of cells/cacrel_analog.sp as top-level lines, vssa on ground, with the OTA's
-    input taken from fb_open instead of fb when open_fb is set. Elements on the nodes named in
-    without are left out."""
+    input on its own node ota_in instead of fb when loop_cut is set, for LOOP_BENCH to join the
+    two. Elements on the nodes named in without are left out."""
     text = (spice.ROOT / "cells" / "cacrel_analog.sp").read_text()
     body = text[text.lower().index(".subckt"):text.lower().index(".ends")].splitlines()[1:]
     lines = []
@@ -481,55 +481,65 @@ def top_lines(open_fb, without=()):
         tokens = ["0" if token == "vssa" else token for token in line.split()]
         if not tokens or tokens[0].startswith("*") or set(tokens[1:]) & set(without):
             continue
-        if open_fb and tokens[0].lower() == "xota":
+        if loop_cut and tokens[0].lower() == "xota":
             if tokens[3] != "fb":
                 raise spice.SimulationError("the OTA's non-inverting input in cacrel_analog is not fb")
-            tokens[3] = "fb_open"
+            tokens[3] = "ota_in"
         lines.append(" ".join(tokens))
     return lines
 
 
-# bench elements of the loop break and the output-capacitance probe. The break resistor hangs
-# on a unity copy of fb, not on fb itself: the OTA's input gate leaks up to 60 pA at ff, 85 C,
-# which a 1 Gohm break from fb turned into a 60 mV error of the operating point.
-LOOP_BENCH = ["ebreak fb_copy 0 fb 0 1", "rbreak fb_copy fb_open 1meg", "cinject inject fb_open 1",
-              "vinject inject 0 dc 0 ac 1", "iout 0 vprobe dc 0 ac 0"]
+# bench elements of the loop gain and the output-capacitance probe. vinject joins fb to the
+# OTA's input, so the input pair loads the ladder tap as it does in the circuit and the DC point
+# is the circuit's own. It injects the test voltage, and when iinject injects the test current
+# at fb, it carries the part that enters the OTA's input. iout drives vprobe.
+LOOP_BENCH = ["vinject fb ota_in dc 0 ac 1", "iinject 0 fb dc 0 ac 0", "iout 0 vprobe dc 0 ac 0"]
 
-# Loop gain of a loop broken at fb (fb_open drives the OTA), the OTA's own gain to gate, the
-# feedback factor fb/vprobe, the gate level against the OTA's output ceiling (tail less 4 UT) and
-# the capacitance at vprobe
+# Loop gain by double injection at fb (R. D. Middlebrook, "Measurement of loop gain in feedback
+# systems"). With the voltage injected, Tv = -v(fb)/v(ota_in). With a unit current injected at
+# fb, of which ix enters the OTA's input, Ti = (1 - ix) / ix. T = (Tv Ti - 1) / (Tv + Ti + 2) is
+# written without dividing by ix, which is 0 for an input that draws nothing. We also take the
+# OTA's own gain to gate, the feedback factor fb/vprobe, the gate level against the OTA's output
+# ceiling (tail less 4 UT) and the capacitance at vprobe. The plots are op1, then ac1 to ac4.
 LOOP_CONTROL = ["op",
                 "let ceiling = v(ota_tail) - 4*v(ut)",
                 "let beta = v(fb)/v(vprobe)",
                 'echo "gate_v = $&v(gate)"', 'echo "ceiling_v = $&ceiling"', 'echo "vprobe_v = $&v(vprobe)"',
                 'echo "beta_value = $&beta"',
                 "ac dec 40 1 1e9",
-                "let loop = -v(fb)/v(fb_open)", "let loop_db = db(loop)", "let loop_phase = 180/pi*cph(loop)",
-                "let ota_db = db(v(gate)/v(fb_open))",
-                "meas ac dc_gain_db find loop_db at=1",
+                "let tv = -v(fb)/v(ota_in)",
+                "let ota_db = db(v(gate)/v(ota_in))",
                 "meas ac ota_gain_db find ota_db at=1",
+                "alter @vinject[acmag] = 0", "alter @iinject[acmag] = 1",
+                "ac dec 40 1 1e9",
+                "let ix = i(vinject)",
+                "let loop = (ac1.tv*(1 - ix) - ix)/(ac1.tv*ix + 1 + ix)",
+                "let loop_db = db(loop)", "let loop_phase = 180/pi*cph(loop)",
+                "meas ac dc_gain_db find loop_db at=1",
                 "meas ac ugf_hz when loop_db=0 fall=1",
                 "meas ac phase_deg find loop_phase when loop_db=0 fall=1",
-                # capacitance at vprobe from its admittance at the crossover, loop open, where
-                # it sets the output pole; the ladder's spread capacitance counts only in part
+                # capacitance at vprobe at the crossover with the OTA's input held, where it sets
+                # the output pole. The voltage-injection run (ac3) and the vprobe-drive run (ac4)
+                # are added in the proportion that holds ota_in still, which also takes the input
+                # pair's load off fb. The ladder's spread capacitance counts only in part.
                 "set crossover = $&ugf_hz",
+                "alter @iinject[acmag] = 0", "alter @vinject[acmag] = 1", "ac lin 1 $crossover $crossover",
                 "alter @vinject[acmag] = 0", "alter @iout[acmag] = 1", "ac lin 1 $crossover $crossover",
-                "let admittance = 1/v(vprobe)", "let cap_out = imag(admittance)/(2*pi*$crossover)",
+                "let held = v(vprobe) - v(ota_in)*ac3.v(vprobe)/ac3.v(ota_in)",
+                "let admittance = 1/held", "let cap_out = imag(admittance)/(2*pi*$crossover)",
                 'echo "cout_f = $&cap_out"']
 
 
 def loop_gain(name, temp, vdd, setting, ring_excess=0.0):
-    """Regulator loop gain with the probe and shifter attached, broken at fb by a 1 Mohm bench
-    resistor from a unity copy of fb, with the test signal through a bench capacitor, so the
-    operating point is kept. An inductor would do the same at DC, but its branch equation ruins
-    the matrix's conditioning above a few tens of kHz.
+    """Regulator loop gain with the probe and shifter attached, by double injection at fb
+    (LOOP_CONTROL), the loop closed at DC and in every run.
 
     A ring held at its DC point draws less than it does running, so ring_excess (A), the running
     ring's average current less its DC-point current, is drawn from vprobe by a bench sink, and
     the pass device and the gate sit where they do with the ring running."""
     lines = [*spice.circuit_lines(top=False), f'.include "{STDCELL}"', f".temp {temp}",
              *[line for line in stimulus(vdd, setting) if not line.startswith("xdut")],
-             *top_lines(open_fb=True), f"iring vprobe 0 dc {ring_excess:.6g}",
+             *top_lines(loop_cut=True), f"iring vprobe 0 dc {ring_excess:.6g}",
              *LOOP_BENCH, "btemp ut 0 v=8.617e-5*(temper+273.15)",
              ".control", "set num_threads=1", *LOOP_CONTROL, ".endc"]
     return loop_figures(spice.measures(spice.run(name, "\n".join(lines))), name)

@@ -11,7 +11,8 @@
 * gives 49.4 dB at typical against 47.5 dB with 4/20, and the 30 um length keeps
 * W/L at 0.3, whose tail node still leaves the fast die's pass gate 60 mV under
 * the output's ceiling at ff, -20 C, 1.32 V (20/20 left 13 mV). The gate area
-* on fb costs the fast die 3 deg of phase margin (70.5 deg).
+* loads fb, the ladder tap, and lowers the fb node's pole. The fast die keeps
+* 59.5 deg of phase margin at -20 C, 1.32 V, the least of the corners (ldo_ac).
 XMp1_0 diode inp mp1_1 vdda sg13_lv_pmos w=9u l=10u ng=1
 XMp1_1 mp1_1 inp mp1_2 vdda sg13_lv_pmos w=9u l=10u ng=1
 XMp1_2 mp1_2 inp tail vdda sg13_lv_pmos w=9u l=10u ng=1

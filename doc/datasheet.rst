@@ -53,7 +53,7 @@ counter, the conversion and the registers.
 
 Half of Cc runs from the pass gate to vssa, so the gate starts the supply ramp at half of vdda
 and the probe supply settles sooner. Supply steps faster than the regulator's loop (crossover
-14 to 135 kHz) but slower than the zero of Rz and Cc (130 kHz) reach the pass device's Vsg at
+14 to 119 kHz) but slower than the zero of Rz and Cc (130 kHz) reach the pass device's Vsg at
 half their size, so vdda should be free of fast steps during a conversion.
 
 Pins

@@ -122,8 +122,8 @@ Step margin read across the ranges
 
 OTA gate leakage through the loop-break resistor
    The OTA's input gate leaks up to 60 pA at ff, 85 C, which the 1 Gohm break resistor from fb
-   turned into a 60 mV error of the loop's operating point. The break now hangs 1 Mohm on a unity
-   copy of fb.
+   turned into a 60 mV error of the loop's operating point. The break then hung 1 Mohm on a unity
+   copy of fb; the loop gain has since been taken by double injection at fb, with no break.
 
 Narrow mirror lost the loop gain when hot
    A 2/110 um mirror (for a diode node clear of 4 UT at ff, 85 C) left the ss die's loop gain at
@@ -345,9 +345,9 @@ Typical die's supply sensitivity after the start-up repair
    the pair's Vsg, and with it the output's ceiling, so the fast die's gate margin falls by
    20 mV; 6/30 um kept the margin but left typical 3 % under the limit. The pair is 9/30 um
    (three 9/10 um units a side). On the drawn OTA, ``signoff sim`` gave 49.4, 49.9 and
-   44.0 dB and 1.67 C/V at typical, with the error there at 0.44 C, and ldo_ac 70.5 to
-   81.2 deg of phase margin at the three corners' temperature ends (73.6 to 86.0 before), 77.3 deg
-   at ss, -20 C, 1.32 V (85.6) and 60.7 mV of gate margin. ``make startup-crossings`` on this
+   44.0 dB and 1.67 C/V at typical, with the error there at 0.44 C, and 60.7 mV of gate
+   margin. The pair's gate area on fb lowers the fb node's pole, and the phase margin it leaves
+   is given in Regulator, Stability and start-up. ``make startup-crossings`` on this
    drawing, settle times in us, the worst of the three codes:
 
    =======  ==============  ==============  =============  =============
@@ -406,8 +406,9 @@ Loop-gain break lost accuracy above about 40 kHz
    A linear two-pole loop with the bench's break (1e6 H from fb to fb_open, 1 F injection)
    read its crossover at 40 kHz with a phase of -180 deg, where 78.6 kHz and -128 deg are right:
    the inductor's branch equation, with a coefficient of 1e11 at those frequencies, spoils the
-   matrix. A 1 Gohm resistor in its place keeps the DC point and gives the right answer; the
-   test in tests/test_loop.py holds it.
+   matrix. A 1 Gohm resistor in its place kept the DC point and gave the right answer. The
+   loop gain is now taken by double injection at fb, whose known answers tests/test_loop.py
+   holds.
 
 Hot rings measured before the regulator settled
    Each ring transient started from the DC point, where the held ring draws less than the running

@@ -479,3 +479,9 @@ Found by runs of the block-level benches, not by reading.
      - minor
      - OTA pair 9/30 um.
      - Row supply_sensitivity_met_corners: 1.67 C/V typical, 0.94 fast_hot (CI of a0f9d17).
+   * - 31
+     - ldo_ac fed the OTA's input from a copy of fb, so the input pair's gate missed the
+       ladder tap.
+     - minor
+     - Double injection at fb.
+     - tests/test_loop.py; ldo_pm rows 59.5 deg at worst (signoff sim of ldo_ac).

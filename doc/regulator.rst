@@ -96,9 +96,12 @@ Stability and start-up
 
 The loop has the dominant pole at the gate (Cc), the zero of Rz and Cc, the output pole at
 vprobe (the ladder, the probe and C_out), the OTA mirror's pole and zero (its 16 pF of gate) and
-the fb node. ldo_ac breaks the loop at fb through 1 Mohm from a unity copy of fb, with the
-running ring's excess current drawn by a bench sink, and takes C_out from the admittance at
-vprobe at the crossover.
+the fb node, where the OTA's input pair loads the ladder tap. ldo_ac takes the loop gain by
+double injection at fb (R. D. Middlebrook, "Measurement of loop gain in feedback systems"): a
+test voltage, then a test current, injected between the tap and the OTA's input, so the loop
+stays closed and the input pair's gate stays on the tap. The running ring's excess current is
+drawn by a bench sink, and C_out is the capacitance of the admittance at vprobe at the
+crossover with the OTA's input held.
 
 C_out is 1.1 to 1.44 pF, not the 0.5 pF that the plan budgeted. The ladder's own area
 capacitance seen at vprobe is 0.96 pF with 150 um^2 segments, 0.71 pF with 100 um^2 and 0.45 pF
@@ -106,10 +109,9 @@ with 50 um^2 (AC runs of the ladder alone at 70 kHz with 0.01 pF of C_L), so no 
 steps meet the mismatch budget fits the 0.5 pF. The output pole then sits near the crossover at
 the cold corners, and Cc alone had to be 12 pF to keep 50 deg at ss, -20 C, 1.32 V (6 pF alone
 gave 40 deg there). Rz of 200 kohm in series with Cc puts a zero at 1 / (2 pi Rz Cc), about
-130 kHz, which gives that phase back, so Cc is 6 pF. ldo_ac then reads 70.5 to 81.2 deg over
-the three corners at both temperature ends, and 77.3 deg at ss, -20 C, 1.32 V, with crossovers
-from 13.6 to 134.6 kHz (signoff sim on the drawn core, and the same in the clean-clone CI of
-a0f9d17). The smaller Cc doubles the crossover of the hot slow die, where the pass device works near its linear region and the loop is slowest.
+130 kHz, which gives that phase back, so Cc is 6 pF. ldo_ac then reads 59.5 to 81.5 deg over
+the three corners at both temperature ends, the least at ff, -20 C, 1.32 V, and 67.1 deg at ss,
+-20 C, 1.32 V, with crossovers from 13.6 to 118.9 kHz (signoff sim of ldo_ac on the drawn core). The smaller Cc doubles the crossover of the hot slow die, where the pass device works near its linear region and the loop is slowest.
 
 Start-up needs no assist. Half of Cc runs from Rz to vssa, so the gate starts the ramp at half
 of vdda, between the slow die's final gate when hot (0.27 to 0.30 V at 1.08 V) and the fast

@@ -82,8 +82,8 @@ Figures from the clean-clone `.ci/run` of commit a0f9d17 (a path with capital le
 | trim_step | ≤ 4 mV | 3.911 mV | block level, extracted | fast_hot, 30 °C | 3.919 mV | met |
 | trim_span | ≥ 120 mV | 120.26 mV | block level, extracted | slow_cold, 30 °C | 120.30 mV | met |
 | trim_target, 10 samples a corner | ≤ 1 step | 0.497 step | block level, extracted | fast_hot, 30 °C, sample 6 | 0.48 step | met |
-| ldo_pm_light | ≥ 50° | 70.6° | whole circuit, extracted | fast_hot, 85 °C | 56.6° | met |
-| ldo_pm_heavy | ≥ 50° | 70.5° | whole circuit, extracted | fast_hot, 85 °C | 57.9° | met |
+| ldo_pm_light | ≥ 50° | 59.5° (signoff sim of ldo_ac, loop gain by double injection at fb) | whole circuit, extracted | fast_hot, −20 °C | 56.6° | met |
+| ldo_pm_heavy | ≥ 50° | 59.5° (signoff sim of ldo_ac, loop gain by double injection at fb) | whole circuit, extracted | fast_hot, −20 °C | 57.9° | met |
 | startup | ≤ 50 µs | 18.5 µs (slow_cold 13.5, fast_hot 11.2) | whole circuit, extracted | typical | 47.9 µs | met |
 | startup_hot, startup_cold (start-up at 85 °C at typical and slow_cold, at −20 °C at typical and fast_hot) | ≤ 50 µs | 26.07 µs (typical 24.1 at 85 °C; 12.3 and 9.3 µs at −20 °C) | whole circuit, extracted | slow_cold at 85 °C | | met |
 | supply_current | ≤ 6 µA | 4.24 µA | whole circuit, extracted | typical, 25 °C | 4.25 µA | met |
@@ -106,7 +106,7 @@ Figures from the clean-clone `.ci/run` of commit a0f9d17 (a path with capital le
 | probe_growth | ≥ 5 | 35.6 | probe alone, extracted | fast_hot | 39.5 | met |
 | probe_cout | ≤ 0.5 pF | 1.44 pF | whole circuit, extracted | fast_hot, 85 °C | 0.91 pF | missed, pending, three attempts in doc/attempts |
 | ldo_gate_margin | ≥ 50 mV | 60.7 mV | whole circuit, extracted | fast_hot, −20 °C | 80 mV | met |
-| ldo_pm_high_supply | ≥ 50° | 77.3° | whole circuit, extracted | slow_cold at 1.32 V, −20 °C | 54.3° | met |
+| ldo_pm_high_supply | ≥ 50° | 67.1° (signoff sim of ldo_ac, loop gain by double injection at fb) | whole circuit, extracted | slow_cold at 1.32 V, −20 °C | 54.3° | met |
 | shifter_swing | ≥ 200 mV | 480 mV | probe and shifter | slow_cold | 480 mV | met |
 | ota_gain | ≥ 61 dB | 44.0 dB (typical 49.4, slow_cold 49.9) | whole circuit, extracted | fast_hot | 43.5 dB | missed, pending, three attempts in doc/attempts |
 | trim_cover_low, trim_cover_high | ≥ 0 mV | 6.2 mV, 12.2 mV | block level, extracted | fast_hot and slow_cold, 30 °C | 6.4, 8.6 mV | met |
