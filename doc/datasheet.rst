@@ -19,7 +19,7 @@ figures come from simulation only. No silicon has been measured.
 Features
 --------
 
-Figures here and below come from the clean-clone CI of commit a0f9d17 unless a line names
+Figures here and below come from the clean-clone CI of commit 7bb48ea unless a line names
 another run.
 
 - -20 to 85 C with a 1.08 to 1.32 V supply, one trim and calibration at 30 C
@@ -311,7 +311,7 @@ and listed in signoff/pending.
        needs about 56 dB. Three attempts are recorded in doc/regulator.rst.
    * - OTA DC gain
      - 61 dB
-     - 44.0 dB at fast_hot (typical 49.4, slow_cold 49.9)
+     - 44.1 dB at fast_hot (typical 49.4, slow_cold 49.9)
      - The lv nMOS mirror's Early voltage and the pass gate's window limit the five-transistor
        OTA. Recorded out of reach after three attempts.
    * - Capacitance at vprobe

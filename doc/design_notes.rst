@@ -777,6 +777,14 @@ Drawn blocks' configurations beside the whole sensor's
    on two slots against 12 on eight. The configurations run one after the other again, and the
    top bench has 45 minutes; no CI run has followed that change.
 
+Model bench passed its 30 minutes
+   The clean-clone CI of 5f5e11f took 113.5 minutes and exited 2. At every corner the model
+   bench had not finished after its 30 minutes, beside the start-up benches, the flow and the
+   ldo and probe configurations (load 18 to 19 on the 8 cores), so model and model_error gave
+   no value and the planted fault pulldown_half_length could not be judged. On that host the
+   ldo configuration took 1.8 times as long as in the CI of a0f9d17, and the probe's spec 2.9
+   times. The model bench now has 60 minutes.
+
 Ring transients cut to fourteen cycles
    A ring transient ran 12 cycles of growth and measured 6. In all 272 ring runs of the accuracy
    bench in the CI run of 021b23b, the frequency over cycles 10 to 13 lies within 0.15 % of the

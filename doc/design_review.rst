@@ -484,4 +484,4 @@ Found by runs of the block-level benches, not by reading.
        ladder tap.
      - minor
      - Double injection at fb.
-     - tests/test_loop.py; ldo_pm rows 59.5 deg at worst (signoff sim of ldo_ac).
+     - tests/test_loop.py; ldo_pm rows 59.5 deg at worst (CI of 7bb48ea).

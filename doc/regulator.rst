@@ -111,7 +111,8 @@ the cold corners, and Cc alone had to be 12 pF to keep 50 deg at ss, -20 C, 1.32
 gave 40 deg there). Rz of 200 kohm in series with Cc puts a zero at 1 / (2 pi Rz Cc), about
 130 kHz, which gives that phase back, so Cc is 6 pF. ldo_ac then reads 59.5 to 81.5 deg over
 the three corners at both temperature ends, the least at ff, -20 C, 1.32 V, and 67.1 deg at ss,
--20 C, 1.32 V, with crossovers from 13.6 to 118.9 kHz (signoff sim of ldo_ac on the drawn core). The smaller Cc doubles the crossover of the hot slow die, where the pass device works near its linear region and the loop is slowest.
+-20 C, 1.32 V, with crossovers from 13.6 to 118.9 kHz (signoff sim of ldo_ac on the drawn core, and the same
+in the clean-clone CI of 7bb48ea). The smaller Cc doubles the crossover of the hot slow die, where the pass device works near its linear region and the loop is slowest.
 
 Start-up needs no assist. Half of Cc runs from Rz to vssa, so the gate starts the ramp at half
 of vdda, between the slow die's final gate when hot (0.27 to 0.30 V at 1.08 V) and the fast
@@ -145,8 +146,8 @@ The specification asks for a pMOS-input five-transistor OTA, and three attempts 
 ===  ==================================================  ====================================
 
 The design now has a 9/30 um pair (three 9/10 um units a side), the 24/70 um mirror, Rz and
-three pass units in range 3: OTA 44.0 to 49.9 dB, and 2.44 C/V at slow_cold, 1.67 C/V at
-typical and 0.94 C/V at fast_hot on the drawn core (clean-clone CI of a0f9d17), where the row
+three pass units in range 3: OTA 44.1 to 49.9 dB, and 2.44 C/V at slow_cold, 1.67 C/V at
+typical and 0.94 C/V at fast_hot on the drawn core (clean-clone CI of 7bb48ea), where the row
 supply_sensitivity_met_corners holds typical and fast_hot to 2 C/V. The pair's W/L of 0.3
 lowers its Vsg, and with it the output's ceiling, so the fast die's gate margin at -20 C,
 1.32 V is 61 mV against the row's 50 mV; a 20/20 um pair took it to 13 mV (attempt 3), and a

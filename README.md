@@ -70,9 +70,9 @@ Pictures made by `make layout-png` (scripts/layout_png.py) from the GDS of the c
 
 The error, supply-sensitivity and trim figures are taken block by block: the regulator (bias, extracted OTA and ldo_pass) at DC with a bench sink drawing the running probe's mean current, and the extracted probe alone on that vprobe with the shifter on the same vdda (cacrel/block.py). The accuracy and trim benches check themselves against whole-circuit rings at their corner's trimmed code and print none of their figures when the two differ by more than 0.1 °C, 0.2 °C/V or a tenth of a trim step (rows block_vs_whole, block_vs_whole_per_v and trim_block_vs_whole). Those figures are "block level, extracted, checked against the whole circuit". The probe model is fitted from the same kind of block runs at each corner and compared with block readings off its fit grid and with one whole-circuit ring; the logic rows come from the RTL and the model in Icarus.
 
-Figures from the clean-clone `.ci/run` of commit a0f9d17 (a path with capital letters, an empty HOME, 8 cores, exit 0), the worst over the corners typical (tt, 1.20 V, 30 °C), slow_cold (ss, 1.08 V, −20 °C, worst-case passives) and fast_hot (ff, 1.32 V, 85 °C, best-case passives). Its cacrel verdict was SIGNOFF OPEN: every row that failed stands in signoff/pending. The clone lay outside the project's folder, so its lock check found no ../shared/lock (N/A). Schematic figures are from the run of commit 123baea, before the block-level benches.
+Figures from the clean-clone `.ci/run` of commit 7bb48ea (a path with capital letters, an empty HOME, 8 cores, exit 0), the worst over the corners typical (tt, 1.20 V, 30 °C), slow_cold (ss, 1.08 V, −20 °C, worst-case passives) and fast_hot (ff, 1.32 V, 85 °C, best-case passives). Its cacrel verdict was SIGNOFF OPEN: every row that failed stands in signoff/pending. The clone lay outside the project's folder, so its lock check found no ../shared/lock (N/A). Schematic figures are from the run of commit 123baea, before the block-level benches.
 
-| Row | Limit | CI of a0f9d17 | Taken from | At | Schematic (123baea) | Status |
+| Row | Limit | CI of 7bb48ea | Taken from | At | Schematic (123baea) | Status |
 |---|---|---|---|---|---|---|
 | function_typical | 0.8 to 1.25 MHz | 1.0976 MHz | whole circuit, extracted | typical | 1.111 MHz | met |
 | function_corners | ≤ 1 % | 0.369 % | whole circuit, extracted | slow_cold | 0.217 % | met |
@@ -82,8 +82,8 @@ Figures from the clean-clone `.ci/run` of commit a0f9d17 (a path with capital le
 | trim_step | ≤ 4 mV | 3.911 mV | block level, extracted | fast_hot, 30 °C | 3.919 mV | met |
 | trim_span | ≥ 120 mV | 120.26 mV | block level, extracted | slow_cold, 30 °C | 120.30 mV | met |
 | trim_target, 10 samples a corner | ≤ 1 step | 0.497 step | block level, extracted | fast_hot, 30 °C, sample 6 | 0.48 step | met |
-| ldo_pm_light | ≥ 50° | 59.5° (signoff sim of ldo_ac, loop gain by double injection at fb) | whole circuit, extracted | fast_hot, −20 °C | 56.6° | met |
-| ldo_pm_heavy | ≥ 50° | 59.5° (signoff sim of ldo_ac, loop gain by double injection at fb) | whole circuit, extracted | fast_hot, −20 °C | 57.9° | met |
+| ldo_pm_light | ≥ 50° | 59.5° | whole circuit, extracted | fast_hot, −20 °C | 56.6° | met |
+| ldo_pm_heavy | ≥ 50° | 59.5° | whole circuit, extracted | fast_hot, −20 °C | 57.9° | met |
 | startup | ≤ 50 µs | 18.5 µs (slow_cold 13.5, fast_hot 11.2) | whole circuit, extracted | typical | 47.9 µs | met |
 | startup_hot, startup_cold (start-up at 85 °C at typical and slow_cold, at −20 °C at typical and fast_hot) | ≤ 50 µs | 26.07 µs (typical 24.1 at 85 °C; 12.3 and 9.3 µs at −20 °C) | whole circuit, extracted | slow_cold at 85 °C | | met |
 | supply_current | ≤ 6 µA | 4.24 µA | whole circuit, extracted | typical, 25 °C | 4.25 µA | met |
@@ -106,15 +106,15 @@ Figures from the clean-clone `.ci/run` of commit a0f9d17 (a path with capital le
 | probe_growth | ≥ 5 | 35.6 | probe alone, extracted | fast_hot | 39.5 | met |
 | probe_cout | ≤ 0.5 pF | 1.44 pF | whole circuit, extracted | fast_hot, 85 °C | 0.91 pF | missed, pending, three attempts in doc/attempts |
 | ldo_gate_margin | ≥ 50 mV | 60.7 mV | whole circuit, extracted | fast_hot, −20 °C | 80 mV | met |
-| ldo_pm_high_supply | ≥ 50° | 67.1° (signoff sim of ldo_ac, loop gain by double injection at fb) | whole circuit, extracted | slow_cold at 1.32 V, −20 °C | 54.3° | met |
+| ldo_pm_high_supply | ≥ 50° | 67.1° | whole circuit, extracted | slow_cold at 1.32 V, −20 °C | 54.3° | met |
 | shifter_swing | ≥ 200 mV | 480 mV | probe and shifter | slow_cold | 480 mV | met |
-| ota_gain | ≥ 61 dB | 44.0 dB (typical 49.4, slow_cold 49.9) | whole circuit, extracted | fast_hot | 43.5 dB | missed, pending, three attempts in doc/attempts |
+| ota_gain | ≥ 61 dB | 44.1 dB (typical 49.4, slow_cold 49.9) | whole circuit, extracted | fast_hot | 43.5 dB | missed, pending, three attempts in doc/attempts |
 | trim_cover_low, trim_cover_high | ≥ 0 mV | 6.2 mV, 12.2 mV | block level, extracted | fast_hot and slow_cold, 30 °C | 6.4, 8.6 mV | met |
 | top_code_error (the RTL's code in the whole-circuit run, read against the corner's temperature) | ≤ 2.5 °C | 0.875 °C (code 242 at 85 °C; typical 0.125 °C; slow_cold code 0, 0 °C), the RTL's code equal to the arithmetic's at each corner | whole circuit, extracted, RTL in d_cosim | fast_hot | | met |
 
-error_stretch, the specification's 1.5 °C stretch goal for the error, is met at every corner in the CI of a0f9d17 (0.875 °C at worst). It was missed at fast_hot (1.75 °C) in the CIs of ec9eb07 and 61469cc, where a 0.26 µm first pass unit put the fast die's pass gate 20 mV nearer the OTA's ceiling (gate margin 59.9 against 80 mV) and took its OTA gain from 43.6 to 37.5 dB; the first unit is 0.22 µm again (doc/design_notes.rst, Fast die's error after the start-up repair).
+error_stretch, the specification's 1.5 °C stretch goal for the error, is met at every corner in the CI of 7bb48ea (0.875 °C at worst). It was missed at fast_hot (1.75 °C) in the CIs of ec9eb07 and 61469cc, where a 0.26 µm first pass unit put the fast die's pass gate 20 mV nearer the OTA's ceiling (gate margin 59.9 against 80 mV) and took its OTA gain from 43.6 to 37.5 dB; the first unit is 0.22 µm again (doc/design_notes.rst, Fast die's error after the start-up repair).
 
-Planted faults in the same run: fraction_truncated (the interpolation fraction truncated in rtl/convert.sv) was caught by logic_bench with 103 failed checks; pulldown_half_length (the probe's pull-downs drawn at half their length, schematic and layout) was caught by model_error at 11.6 to 12.6 °C. The ldo configuration beside it took 1,097 s for its rows and 1,290 s for its two faults on two cores, and gave SIGNOFF PASS, as did the probe configuration. The logic bench's worst readings of the model over −20 to 85 °C at the three supplies were −0.50 °C at typical, −1.31 °C at slow_cold and +1.00 °C at fast_hot (the probe model refitted with the 9/30 µm OTA pair), with valid 41 ref_clk cycles after each window. The logic is 3,566 generic Yosys cells with 688 flip-flops (`make synth`). Through the stock OpenROAD flow (the bench flow in the same run, and `signoff sim` of commit 200e869 alike) it is 5,360 standard cells (fill aside; 683 flip-flops, 248 clock-tree cells) with 86,097 µm² of cell area on a 475 × 475 µm die at 44.7 % utilization, and one conversion at dmax = 256 costs 23.7 nJ (794 µW over 29.9 µs, OpenROAD's report_power at the typical library on the activity of a gate-level Icarus run of that conversion). The worst setup path is the rst_n release bound; the Gray crossing keeps 24.5 ns of slack against its 25 ns bound.
+Planted faults in the same run: fraction_truncated (the interpolation fraction truncated in rtl/convert.sv) was caught by logic_bench with 103 failed checks; pulldown_half_length (the probe's pull-downs drawn at half their length, schematic and layout) was caught by model_error at 11.6 to 12.6 °C. The ldo configuration beside it took 2,043 s for its rows and 2,289 s for its two faults on two cores, and gave SIGNOFF PASS, as did the probe configuration. The logic bench's worst readings of the model over −20 to 85 °C at the three supplies were −0.50 °C at typical, −1.31 °C at slow_cold and +1.00 °C at fast_hot (the probe model refitted with the 9/30 µm OTA pair), with valid 41 ref_clk cycles after each window. The logic is 3,566 generic Yosys cells with 688 flip-flops (`make synth`). Through the stock OpenROAD flow (the bench flow in the same run, and `signoff sim` of commit 200e869 alike) it is 5,360 standard cells (fill aside; 683 flip-flops, 248 clock-tree cells) with 86,097 µm² of cell area on a 475 × 475 µm die at 44.7 % utilization, and one conversion at dmax = 256 costs 23.7 nJ (794 µW over 29.9 µs, OpenROAD's report_power at the typical library on the activity of a gate-level Icarus run of that conversion). The worst setup path is the rst_n release bound; the Gray crossing keeps 24.5 ns of slack against its 25 ns bound.
 
 Full linearity (`make linearity` at commit 2e308bf, the probe model with the RTL logic in Icarus, 1,899 points, outside CI): the worst code error is −1.375 °C at slow_cold, 1.08 V, 82 °C (typical −0.625 °C, fast_hot +1.000 °C), and the RTL gives the arithmetic's code at every point (doc/linearity.rst).
 
@@ -122,7 +122,7 @@ The drawn blocks' own configurations in the same run: probe (probe.toml) SIGNOFF
 
 ## CI
 
-`.ci/run` installs pytest, numpy, klayout and matplotlib from PyPI, checks that the tools and the kit are present, and runs `make test`. The last recorded run, of commit a0f9d17 (a fresh clone at a path with capital letters and an empty HOME, on 8 cores, with nothing else running), exited 0 after 3,473 s (57.9 minutes): the cacrel configuration's rows 2,905 s, then its two planted faults 474 s, with the ldo and probe configurations on two job slots beside it (ldo rows 1,097 s and faults 1,290 s, probe rows 225 s). That is over the 40 minutes that CI keeps to, and the CI is bound by its cores: the load on the 8 cores read 10 to 19 at the times it was sampled during the rows. The CI of 2572051 took 4,675 s and exited 2 on the flow bench's 20-minute time-out (now 60 minutes); the 20 minutes between the two runs were not analysed bench by bench. The rows startup_hot and startup_cold, which hold start-up to 50 µs at both temperature ends, added four start-up benches (each a 30 °C trim search and three transients side by side; a hot transient alone takes 12 to 15 minutes), and took the clean-clone CI from 1,965 s for 7411cf6 to 4,517 s for 61469cc. Since then the rows startup_hot and startup_cold come first among the project rows, and the held-ring sweep and the model bench run two decks at a time with the same values; the CI of 07a8345, with four decks at a time, took 4,843 s. A looser reltol in the start-up deck stalls on ibias at the slow die when hot (doc/design_notes.rst, CI time). The clean-clone CI of 7411cf6 took 1,965 s (32.8 minutes); its rows took 1,526 s and its faults 379 s. Wall time of each bench's runs in the run of 7411cf6, summed over its corners and samples (from the run folders' file stamps, so runs that shared the cores read long):
+`.ci/run` installs pytest, numpy, klayout and matplotlib from PyPI, checks that the tools and the kit are present, and runs `make test`. The last recorded run, of commit 7bb48ea (a fresh clone at a path with capital letters and an empty HOME, on 8 cores, with nothing else running), exited 0 after 6,947 s (115.8 minutes): the cacrel configuration's rows 5,893 s, then its two planted faults 868 s, with the ldo and probe configurations on two job slots beside it (ldo rows 2,043 s and faults 2,289 s, probe rows 675 s). The CI of a0f9d17 ran the same benches but for the loop-gain measurement, on another host, in 3,473 s (57.9 minutes): rows 2,905 s, faults 474 s, ldo rows 1,097 s and faults 1,290 s, probe rows 225 s. Both are over the 40 minutes that CI keeps to, and the CI is bound by its cores: the load on the 8 cores read 10 to 19 at the times it was sampled during the rows. On the host of 7bb48ea, the CI of 5f5e11f exited 2 after 113.5 minutes, when the model bench passed its 30 minutes at every corner; it has 60 minutes now (doc/design_notes.rst, CI time). The CI of 2572051 took 4,675 s and exited 2 on the flow bench's 20-minute time-out (now 60 minutes); the 20 minutes between the two runs were not analysed bench by bench. The rows startup_hot and startup_cold, which hold start-up to 50 µs at both temperature ends, added four start-up benches (each a 30 °C trim search and three transients side by side; a hot transient alone takes 12 to 15 minutes), and took the clean-clone CI from 1,965 s for 7411cf6 to 4,517 s for 61469cc. Since then the rows startup_hot and startup_cold come first among the project rows, and the held-ring sweep and the model bench run two decks at a time with the same values; the CI of 07a8345, with four decks at a time, took 4,843 s. A looser reltol in the start-up deck stalls on ibias at the slow die when hot (doc/design_notes.rst, CI time). The clean-clone CI of 7411cf6 took 1,965 s (32.8 minutes); its rows took 1,526 s and its faults 379 s. Wall time of each bench's runs in the run of 7411cf6, summed over its corners and samples (from the run folders' file stamps, so runs that shared the cores read long):
 
 | Configuration | Bench | Runs | Wall time, summed |
 |---|---|---|---|
