@@ -42,14 +42,19 @@ def circuit(gain, pole1, pole2, gate, input_share=0.0):
     return lines
 
 
+def vprobe_admittance(c_node, s):
+    """Admittance at vprobe of the probe's resistor and capacitor and the divider, with c_node on fb."""
+    return 1 / R_PROBE + s * C_PROBE + 1 / (R_TOP + 1 / (1 / R_BOTTOM + s * c_node))
+
+
 def loop(gain, pole1, pole2, input_share, frequency, input_seen=True):
     """The loop gain at frequency; with input_seen False, as a break that drives the amplifier's
     input from an ideal source reads it: the input's capacitance off fb."""
     amp, c1, c_fb, c_in = parts(gain, pole1, pole2, input_share)
     s = 2j * math.pi * frequency
-    bottom = 1 / (1 / R_BOTTOM + s * (c_fb + (c_in if input_seen else 0)))
-    out = 1 / (1 / R_PROBE + s * C_PROBE + 1 / (R_TOP + bottom))
-    return amp / (1 + s * 1e6 * c1) * G_PASS * out * bottom / (R_TOP + bottom)
+    c_node = c_fb + (c_in if input_seen else 0)
+    bottom = 1 / (1 / R_BOTTOM + s * c_node)
+    return amp / (1 + s * 1e6 * c1) * G_PASS / vprobe_admittance(c_node, s) * bottom / (R_TOP + bottom)
 
 
 def margin(gain, pole1, pole2, input_share, input_seen=True):
@@ -65,9 +70,7 @@ def held_capacitance(pole1, pole2, input_share, frequency):
     """Capacitance at vprobe with the amplifier's input held: the probe capacitor and the
     divider, whose fb node carries its own capacitor but not the amplifier's input."""
     _, _, c_fb, _ = parts(1, pole1, pole2, input_share)
-    s = 2j * math.pi * frequency
-    admittance = 1 / R_PROBE + s * C_PROBE + 1 / (R_TOP + 1 / (1 / R_BOTTOM + s * c_fb))
-    return admittance.imag / (2 * math.pi * frequency)
+    return vprobe_admittance(c_fb, 2j * math.pi * frequency).imag / (2 * math.pi * frequency)
 
 
 def run(tmp_path, lines):
